@@ -1,0 +1,37 @@
+# enkdoubler20 build and check targets
+CONFIG := signoff/enkdoubler20.toml
+PYTHON ?= python3
+
+.PHONY: all check test tables signoff top sizing lock clean
+
+all: check
+
+# the test command: unit tests, then sign-off on every configuration
+check: test tables
+	set -e; for config in signoff/*.toml; do case "$$config" in *.limits.toml) continue;; esac; signoff run "$$config"; done
+
+# unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q
+
+# every row at every corner, with the mismatch samples and the planted fault
+signoff:
+	signoff run $(CONFIG)
+
+# main job: the top bench at the typical corner, with the spur table
+top:
+	signoff sim $(CONFIG) top --corner tt
+
+# device tables (npn13G2 and sg13_hv) from ngspice sweeps: tables rebuilds them into
+# build/sizing for sign-off to compare, sizing rewrites the committed ones
+tables:
+	$(PYTHON) sizing/sweep.py --jobs 2 --out build/sizing
+
+sizing:
+	$(PYTHON) sizing/sweep.py --jobs 2
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build spec

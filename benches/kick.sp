@@ -1,0 +1,34 @@
+enkdoubler20 kick: input off, a 1 mA 10 ps kick, differential and common mode
+.include ../spice/enkdoubler20.spice
+.include ../spice/inductor.spice
+.param fin=10g ain=0 supkick=0 kickdm=1m kickcm=0
+.param code4=1 code3=0 code2=0 code1=0 code0=0
+.include source.inc
+.include code.inc
+
+* differential kick from INN into INP; common-mode kick into both inputs
+ikickdm inn inp pulse(0 {kickdm} 0.5n 2p 2p 10p 1)
+ikickcp 0 inp pulse(0 {kickcm} 0.5n 2p 2p 10p 1)
+ikickcn 0 inn pulse(0 {kickcm} 0.5n 2p 2p 10p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+
+tran 1p 3.5n 0 1p
+wrdata kick_dm.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+
+alterparam kickdm=0
+alterparam kickcm=1m
+reset
+tran 1p 3.5n 0 1p
+wrdata kick_cm.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+
+alterparam kickcm=0
+alterparam supkick=0.1
+reset
+tran 1p 3.5n 0 1p
+wrdata kick_supply.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+.endc
+.end

@@ -1,0 +1,17 @@
+enkdoubler20 top: 10 GHz, 0 dBm, trim code 16
+.include ../spice/enkdoubler20.spice
+.include ../spice/inductor.spice
+.param fin=10g ain=0.4472 supkick=0 code4=1 code3=0 code2=0 code1=0 code0=0
+.include source.inc
+.include code.inc
+.options method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(vcc) i(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
++ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+tran 0.5p 5n 0 0.5p
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat v(outp) v(outn) v(vcc) i(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
++ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review of the enkdoubler20 plan
+======================================
+
+The plan was reviewed before design work by reading and hand calculation. Each
+finding below was then worked into the first transistor cut, and the test or run
+that covers it is named. Figures quoted here are from schematic runs of
+``signoff sim`` at the typical corner unless a row says otherwise. A second set
+of cases, found later by reading the plan again, follows the first table.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With a Q = 10 emitter inductor on a fast RF device the resonance
+       w0^2 L_E Cbe = 1 + gm (R_LE + re) has no solution, and the RF current
+       lags only 82 to 84 deg, so the error at the quad is near 10 deg.
+     - blocks quadrature_error
+     - The RF pair is a slow device, 60 emitters a side at 37 uA each
+       (w0 Cbe near 1.6 gm/Q_L). The resonance formula gave 2.2 to 3.3 nH, but in
+       large signal at 0 dBm those values left 8 to 9 deg of error, so L_E was
+       set to 1.5 nH from the band bench (see the note on the quadrature). In
+       small signal the current passes -90 deg at 8.0 GHz, not at 10 GHz.
+     - pole bench (q, f90_ghz), band bench (quad_err_max_deg) at every corner
+   * - R2
+     - The error read as |arg(i_RF) - arg(v_LO) - 90| is about 180 deg on a
+       working circuit of the other polarity.
+     - blocks quadrature_error
+     - The figure is ||wrap(arg i_RF - arg v_LO)| - 90|, with i_RF the
+       differential current into the RF collectors from the quad emitters,
+       read across the 0.5 ohm wire model between the two blocks.
+     - unit tests at -90, +90, -80 and +100 deg with the current's sign
+       swapped; band bench
+   * - R3
+     - The trim step left out re and R_BE/(beta+1) of the follower and the
+       mismatch of the binary carry.
+     - blocks trim_step
+     - Every term is counted, so R_LS is 123 ohm, not 140 ohm. The DAC units
+       are 200 um2 at 0.5 V overdrive (0.2% sigma), so the carry error stays
+       near 1% sigma.
+     - dac bench at three corners with 10 samples, printing carry_step_mv
+   * - R4
+     - trim_range measured from 0 V includes the LO offset.
+     - blocks trim_range
+     - The reach is taken about the DAC midpoint (V(15) + V(16))/2.
+     - dac bench; unit test with a known offset
+   * - R5
+     - The RF current leaves out the Cbc feedthrough, so the tank swing, the
+       quad Vce and the buffer current were all larger than planned.
+     - erodes vce_max and outbuf margin
+     - The drive divider puts 45% of the input swing on the RF bases, the
+       tails run at 2.2 mA, the buffer sinks 8 mA a side and its collector
+       drop is 0.6 V. The smallest RF collector current is 0.29 mA of 2.23 mA,
+       so the peak excursion is 0.87 of the bias, over the 0.8 aim.
+     - top bench (irf_min_ma, tank_swing_v, vce_max_v at 3.465 V and both
+       temperature ends)
+   * - R6
+     - With the LO off the balanced quad hides ringing inside, and the
+       L_E and C_T loop with 10 pF settles in 1.4 ns.
+     - erodes kick
+     - settle_ns is the worst of v(OUTP,OUTN), v(LOP,LON) and the RF
+       differential current, and C_T is 3 pF.
+     - kick bench at every corner; unit test on a ringing waveform
+   * - R7
+     - The trim search at full length fills the CI time.
+     - erodes CI time
+     - SAR decisions use 2 ns runs (1 ns settling, 10 cycles); only the held
+       and untrimmed runs are full length.
+     - trim bench; CPU seconds in the README
+   * - R8
+     - A tank centred at 20 GHz and detuned low breaks the 2 dB flatness at
+       slow_cold.
+     - erodes p2f0_flatness
+     - The tank is tuned so the power rises from 9.5 to 10.5 GHz input,
+       against the 1/f fall of the RF current.
+     - band bench at every corner
+   * - R9
+     - The LO-offset leak is 1.5 Vos/V_LO, not 0.75.
+     - minor
+     - The model is not built yet. The rule is kept for it.
+     - model (pending)
+   * - R10
+     - One Vbe for every device misplaces the DC plan by up to 0.1 V.
+     - minor
+     - Vbe is read from the sizing tables at each device's own density, and
+       the DC levels below are from the operating point.
+     - top bench vce_max_v; sizing tables
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The kick bench cannot see a common-mode ring of the tank and output
+       followers, whose capacitive load and inductive base can make a
+       Colpitts oscillator.
+     - erodes kick
+     - The tank is a coupled centre-tapped spiral, whose common-mode
+       inductance is a third of its differential one. The kick bench adds a common-mode kick at the input pins
+       and takes the tank, output and LO common modes into settle_ns. The
+       tank nodes are not pins, so the common-mode kick reaches the tank
+       through the followers and the quad. A supply kick is printed apart
+       (supply_settle_ns), because its 1.6 ns tail is the bias RC recovery.
+     - kick bench at every corner
+   * - C2
+     - The three drawn cells are never joined and checked as one core, so a
+       swap or short between them, or the XP/XN wire capacitance, is never
+       seen.
+     - blocks the extracted rows
+     - Not built yet. The layout is to be one core cell placing and routing
+       quad, rfpair and trimdac, with DRC, LVS and extraction on that cell and
+       the top rows run on its netlist.
+     - pending (layout)

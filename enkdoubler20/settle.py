@@ -1,0 +1,67 @@
+"""Settling time after a kick, and picking the worst of several figures."""
+
+import math
+
+import numpy as np
+
+from .waveform import WaveformError, check_record
+
+
+def settle_time(time, values, start=0.0, fraction=0.02, baseline=0.0, hold=None, source=None):
+    """Time from start to the last moment |values - baseline| leaves fraction of its peak.
+
+    The peak is taken after start. The record must end inside the band and stay
+    there for hold seconds (by default 5% of the span after start); otherwise
+    the signal has not been shown to settle and we raise rather than return a
+    figure near the record length.
+    """
+    where = source or "waveform"
+    time, values = check_record(time, values, source)
+    if not 0.0 < fraction < 1.0:
+        raise ValueError(f"{where}: band fraction must lie between 0 and 1, got {fraction}")
+
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise WaveformError(f"{where}: fewer than 2 points after start {start:.6e} s")
+    time = time[after]
+    deviation = values[after] - baseline
+
+    peak = float(np.max(np.abs(deviation)))
+    if peak == 0.0:
+        raise WaveformError(f"{where}: signal sits at the baseline after start, nothing to settle")
+    band = fraction * peak
+
+    span = time[-1] - start
+    if hold is None:
+        hold = 0.05 * span
+
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    last = int(outside[-1])
+    if last == time.size - 1:
+        raise WaveformError(
+            f"{where}: still outside the {fraction:.0%} band at the record end {time[-1]:.6e} s"
+        )
+
+    # interpolated crossing
+    level = math.copysign(band, deviation[last])
+    share = (deviation[last] - level) / (deviation[last] - deviation[last + 1])
+    crossing = time[last] + share * (time[last + 1] - time[last])
+
+    if time[-1] - crossing < hold:
+        raise WaveformError(
+            f"{where}: left the {fraction:.0%} band at {crossing:.6e} s, within {hold:.3e} s "
+            f"of the record end, so settling is not shown"
+        )
+    return float(crossing - start)
+
+
+def worst(named_values):
+    """The (name, value) pair with the largest value, from a mapping or pairs."""
+    items = list(named_values.items() if hasattr(named_values, "items") else named_values)
+    if not items:
+        raise ValueError("no figures to pick the worst from")
+    for name, value in items:
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"figure {name!r} is {value}, cannot pick the worst")
+    name, value = max(items, key=lambda item: item[1])
+    return name, value

@@ -1,0 +1,50 @@
+* enkdoubler20 top level: blocks, termination, emitter inductors, tank, decoupling
+.subckt enkdoubler20 INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 VCC VEE
+
+* input termination, 2 x 50 ohm to a decoupled centre tap
+xrtp INP TAP VEE rppd w=4u l=0.5u
+xrtn INN TAP VEE rppd w=4u l=0.5u
+xctap TAP VEE cap_cmim w=40u l=40u
+xrtap TAP VEE VEE rppd w=1u l=39u
+
+* blocks
+xbias IREF NBE VBRF IDAC VCC VEE bias
+xrf INP INN XPR XNR EP EN TP TN VBRF IREF VEE rfpair
+xlo INP INN LOP LON NBE VCC VEE loshift
+xdac LOP LON T4 T3 T2 T1 T0 IDAC VCC VEE trimdac
+xquad LOP LON XPQ XNQ TKP TKN VEE quad
+xbuf TKP TKN OUTP OUTN NBE VCC VEE outbuf
+
+* emitter inductors, off core
+xlep EP TP inductor l=1.5n q=10 f=10g
+xlen EN TN inductor l=1.5n q=10 f=10g
+
+* tank, resonant near 21 GHz with the collector node capacitance; the coupled
+* centre-tapped spiral shorts the 2f0 common mode that node X pumps into the quad
+xlt TKP TKN TC inductor_ct l=0.64n k=0.5 q=10 f=21g
+xrlp TKP TC VEE rppd w=2u l=2u
+xrln TKN TC VEE rppd w=2u l=2u
+* centre tap 0.85 V below VCC at 4.4 mA keeps the quad under 1.6 V cold
+xrcm VCC TC VEE rppd w=4u l=2.7u
+xctc TC VEE cap_cmim w=40u l=40u
+
+* supply decoupling
+xcvcc VCC VEE cap_cmim w=60u l=60u
+
+* wire loads, estimated as 0.1 fF/um of Metal2/Metal3 over the planned routes. MOS junction
+* areas come from the kit's own w and ng formula, since the netlists leave as and ad at 0
+* RF collectors to quad emitters, 30 um; 0.5 ohm series so the bench can read the current
+rwxp XPR XPQ 0.5
+rwxn XNR XNQ 0.5
+cwxp XPQ VEE 3f
+cwxn XNQ VEE 3f
+* LO to quad bases and DAC, 60 um
+cwlp LOP VEE 6f
+cwln LON VEE 6f
+* quad collectors to tank and buffer, 80 um
+cwtp TKP VEE 8f
+cwtn TKN VEE 8f
+* emitters to the inductor pads, 100 um
+cwep EP VEE 10f
+cwen EN VEE 10f
+.ends enkdoubler20

@@ -1,0 +1,175 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from enkdoubler20.spectrum import harmonics
+from enkdoubler20.trim import (Decision, TrimError, carry_step_mv, max_step_mv, reach_mv, sar,
+                               steps_mv, trim_axis_component)
+
+STEP = 0.36e-3
+CODES = np.arange(32)
+
+
+def dac(offset, step=STEP):
+    return offset + (CODES - 15.5) * step
+
+
+# DAC transfer
+
+@pytest.mark.parametrize("offset", [0.0, 3.7e-3, -2.2e-3])
+def test_reach_is_taken_about_the_midpoint(offset):
+    volts = dac(offset)
+
+    assert reach_mv(volts) == pytest.approx(15.5 * 0.36)
+    assert np.allclose(steps_mv(volts), 0.36)
+    assert len(steps_mv(volts)) == 31
+    assert max_step_mv(volts) == pytest.approx(0.36)
+    assert carry_step_mv(volts) == pytest.approx(0.36)
+
+
+def test_wrong_carry():
+    volts = dac(1.1e-3)
+    volts[16:] += 0.25e-3
+
+    assert carry_step_mv(volts) == pytest.approx(0.61)
+    assert max_step_mv(volts) == pytest.approx(0.61)
+    assert np.allclose(np.delete(steps_mv(volts), 15), 0.36)
+    assert reach_mv(volts) == pytest.approx(15.5 * 0.36 + 0.125)
+
+
+def test_smaller_side_sets_the_reach():
+    volts = dac(0.0)
+    volts[:16] = volts[15] - (15 - CODES[:16]) * 0.30e-3
+
+    assert reach_mv(volts) == pytest.approx(0.18 + 15 * 0.30)
+    assert reach_mv(volts[::-1]) < 0
+
+
+def test_negative_carry_counts_as_a_large_step():
+    volts = dac(0.0)
+    volts[16:] -= 0.8e-3
+
+    assert carry_step_mv(volts) == pytest.approx(-0.44)
+    assert max_step_mv(volts) == pytest.approx(0.44)
+
+
+def test_bad_transfer_fails():
+    with pytest.raises(ValueError, match="32"):
+        reach_mv(dac(0.0)[:31])
+    volts = dac(0.0)
+    volts[7] = np.nan
+    with pytest.raises(ValueError, match="7"):
+        steps_mv(volts)
+
+
+# trim axis
+
+def test_axis_component():
+    axis = cmath.rect(3.0, math.radians(30.0))
+
+    assert trim_axis_component(cmath.rect(2.0, math.radians(30.0)), axis) == pytest.approx(2.0)
+    assert trim_axis_component(cmath.rect(2.0, math.radians(210.0)), axis) == pytest.approx(-2.0)
+    assert abs(trim_axis_component(cmath.rect(2.0, math.radians(120.0)), axis)) < 1e-12
+    assert trim_axis_component(cmath.rect(2.0, math.radians(90.0)), axis) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        trim_axis_component(1.0, 0j)
+
+
+# SAR on a synthetic leak
+
+AXIS_DIRECTION = cmath.rect(1.0, math.radians(-52.0))
+QUADRATURE_LEAK = 0.4e-3 * AXIS_DIRECTION * 1j
+
+
+def f0_phasor(code, offset):
+    """Output f0 from an LO offset trimmed by the DAC, plus an untrimmable quadrature leak."""
+    residual = offset + (code - 15.5) * STEP
+    return 1.5 * residual / 0.2 * 0.3 * AXIS_DIRECTION + QUADRATURE_LEAK
+
+
+def reading_for(offset):
+    axis = f0_phasor(31, offset) - f0_phasor(0, offset)
+    return lambda code: -trim_axis_component(f0_phasor(code, offset), axis)
+
+
+OFFSETS = [-6.1e-3, -5.51e-3, -3.05e-3, -1.0e-3, -0.17e-3, -0.01e-3,
+           0.02e-3, 0.19e-3, 0.7e-3, 2.2e-3, 4.93e-3, 5.35e-3, 5.53e-3, 7.0e-3]
+
+
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_sar_finds_the_best_code(offset):
+    best = min(range(32), key=lambda code: abs(f0_phasor(code, offset)))
+
+    assert sar(reading_for(offset)) == best
+
+
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_plain_sar_stops_on_the_last_positive_code(offset):
+    decide = reading_for(offset)
+    positive = [code for code in range(32) if decide(code) > 0]
+
+    assert sar(decide, nearest=False) == (max(positive) if positive else 0)
+
+
+def test_sar_on_measured_waveforms():
+    f0 = 10e9
+    time = np.linspace(0.0, 1.5e-9, 3001)
+    offset = -1.37e-3
+
+    def output(code):
+        leak = f0_phasor(code, offset)
+        return (0.3 * np.cos(4 * np.pi * f0 * time + 0.4)
+                + abs(leak) * np.cos(2 * np.pi * f0 * time + cmath.phase(leak)))
+
+    def f0_of(code):
+        return harmonics(time, output(code), f0, 10, orders=(1,))[1]
+
+    axis = f0_of(31) - f0_of(0)
+    best = min(range(32), key=lambda code: abs(f0_of(code)))
+
+    assert sar(lambda code: -trim_axis_component(f0_of(code), axis)) == best
+
+
+def test_sar_records_its_decisions():
+    decisions = []
+
+    # The null lies at code 12.72, so the search ends on 12 and then takes 13.
+    code = sar(reading_for(1.0e-3), decisions=decisions)
+
+    assert [decision.code for decision in decisions] == [16, 8, 12, 14, 13]
+    assert [decision.kept for decision in decisions] == [False, True, True, False, False]
+    assert code == 13
+    assert all(isinstance(decision, Decision) for decision in decisions)
+
+
+def test_sar_reads_code_zero_only_when_it_ends_there():
+    decisions = []
+
+    assert sar(reading_for(7.0e-3), decisions=decisions) == 0
+    assert [decision.code for decision in decisions] == [16, 8, 4, 2, 1, 0]
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), "0.1", True])
+def test_sar_without_a_reading_fails(bad):
+    good = reading_for(0.5e-3)
+    calls = []
+
+    def decide(code):
+        calls.append(code)
+        return bad if len(calls) == 3 else good(code)
+
+    with pytest.raises(TrimError, match="code 12"):
+        sar(decide)
+    assert len(calls) == 3
+
+
+def test_sar_with_a_failed_run_fails():
+    def decide(code):
+        if code == 8:
+            raise RuntimeError("trim_08.txt: waveform file not found")
+        return 1.0 if code < 8 else -1.0
+
+    with pytest.raises(TrimError, match="code 8.*trim_08.txt"):
+        sar(decide)
