@@ -58,8 +58,9 @@ Findings on the plan
      - erodes vce_max and outbuf margin
      - The drive divider puts 45% of the input swing on the RF bases, the
        tails run at 2.2 mA, the buffer sinks 8 mA a side and its collector
-       drop is 0.6 V. The smallest RF collector current is 0.29 mA of 2.23 mA,
-       so the peak excursion is 0.87 of the bias, over the 0.8 aim.
+       drop is 0.6 V. The smallest RF collector current is 0.29 mA of 2.23 mA
+       at tt and 0.14 mA of 1.95 mA at slow_cold, so the peak excursion is
+       0.87 to 0.93 of the bias, over the 0.8 aim. This stays open.
      - top bench (irf_min_ma, tank_swing_v, vce_max_v at 3.465 V and both
        temperature ends)
    * - R6
@@ -79,8 +80,8 @@ Findings on the plan
      - A tank centred at 20 GHz and detuned low breaks the 2 dB flatness at
        slow_cold.
      - erodes p2f0_flatness
-     - The tank is tuned so the power rises from 9.5 to 10.5 GHz input,
-       against the 1/f fall of the RF current.
+     - The tank halves are 0.64 nH, set from the band bench at the three
+       corners, and the flatness reads 0.84 to 1.02 dB.
      - band bench at every corner
    * - R9
      - The LO-offset leak is 1.5 Vos/V_LO, not 0.75.
@@ -116,7 +117,8 @@ Second reading of the plan
        and takes the tank, output and LO common modes into settle_ns. The
        tank nodes are not pins, so the common-mode kick reaches the tank
        through the followers and the quad. A supply kick is printed apart
-       (supply_settle_ns), because its 1.6 ns tail is the bias RC recovery.
+       (supply_settle_ns), because its 1.0 to 1.4 ns tail is the bias RC
+       recovery.
      - kick bench at every corner
    * - C2
      - The three drawn cells are never joined and checked as one core, so a

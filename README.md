@@ -14,18 +14,18 @@ This is the first transistor cut. Every block is hand-written SPICE on kit devic
 
 ## Results
 
-Figures from `signoff run signoff/enkdoubler20.toml` on the schematic, over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from the CI run of `make check` (`signoff run signoff/enkdoubler20.toml`) on the schematic, over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, 2f0 at 10 GHz | -4 dBm min | -1.50 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | -3.58 dBm | fast_hot | met |
+| function, 2f0 at 10 GHz | -4 dBm min | -3.18 dBm | fast_hot | met |
 | p2f0, worst over the band | -4 dBm min | -3.70 dBm | fast_hot, 9.5 GHz | met |
 | p2f0_flatness | 2 dB max | 1.02 dB | tt | met |
 | f3_suppression | 30 dBc min | 64.5 dBc | tt | met |
 | quadrature_error | 10 deg max | 6.7 deg | fast_hot | met |
-| f0_suppression, trimmed and held | 35 dBc min | 43.1 dBc | fast_hot, sample 9 | met |
-| f0 before trim (printed) | | 37.2 dBc | | |
+| f0_suppression, trimmed and held | 35 dBc min | 42.9 dBc | fast_hot, sample 9 | met |
+| f0 before trim (printed) | | 36.9 dBc | | |
 | trim_range | 5 mV min | 5.34 mV | slow_cold, sample 5 | met |
 | trim_step | 0.4 mV max | 0.374 mV | fast_hot, sample 9 | met |
 | supply_current | 35 mA max | 28.0 mA | tt | met |
@@ -33,10 +33,10 @@ Figures from `signoff run signoff/enkdoubler20.toml` on the schematic, over the 
 | pole_q | 0.7 max | 0.26 | fast_hot | met |
 | kick | 1 ns max | 0.49 ns | slow_cold | met |
 | model_agreement | 1 dB max | | | pending, no model yet |
-| f0_suppression_stretch | 40 dBc min | 43.1 dBc | fast_hot, sample 9 | met (stretch) |
+| f0_suppression_stretch | 40 dBc min | 42.9 dBc | fast_hot, sample 9 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -3.70 dBm | fast_hot | missed (stretch) |
 
-The p2f0, p2f0_flatness and quadrature_error figures are from `signoff sim signoff/enkdoubler20.toml band` at the three corners after the tank was retuned to 0.64 nH halves. The whole run before that retune read -4.22 dBm for p2f0 at fast_hot. The other rows are from the whole run, and top at tt was run again after the retune.
+That run took 18 minutes 47 s of wall time on 8 cores (140 minutes of CPU), and ended SIGNOFF OPEN.
 
 Only a run whose last line is SIGNOFF PASS is signed off. While the model, the drawn core and the extracted rows are missing, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met or not built, with its reason.
 
@@ -102,7 +102,7 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 | dcop | operating point of the DC plan | 3 |
 | dacblock | trim DAC alone, 32 codes with LOP and LON held | 6 |
 
-`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. The whole `signoff run` before the tank retune took 20 minutes of wall time for its spec check on 8 cores, and 38 s for the planted fault.
+`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s.
 
 ## Planted fault
 
