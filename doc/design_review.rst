@@ -25,7 +25,7 @@ Findings on the plan
        lags only 82 to 84 deg, so the error at the quad is near 10 deg.
      - blocks quadrature_error
      - The RF pair is a slow device, 60 emitters a side at 37 uA each
-       (w0 Cbe near 1.6 gm/Q_L). The resonance formula gave 2.2 to 3.3 nH, but in
+       (w0 Cbe near 1.4 gm/Q_L). The resonance formula gave 2.2 to 3.3 nH, but in
        large signal at 0 dBm those values left 8 to 9 deg of error, so L_E was
        set to 1.5 nH from the band bench (see the note on the quadrature). In
        small signal the current passes -90 deg at 8.0 GHz, not at 10 GHz.

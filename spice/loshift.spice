@@ -5,7 +5,7 @@
 xclp INP BP cap_cmim w=36.5u l=36.5u
 xcln INN BN cap_cmim w=36.5u l=36.5u
 
-* base bias, 1 kohm keeps the drop near 2 mV
+* base bias, 1 kohm keeps the drop near 3 mV
 xrbp VCC BP VEE rppd w=1u l=3.6u
 xrbn VCC BN VEE rppd w=1u l=3.6u
 
@@ -32,7 +32,7 @@ xqn8 VCC BN EN VEE npn13G2 Nx=1
 xmsp EP NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
 xmsn EN NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
 
-* R_LS carries the trim current; C_LS bypasses it at f0, five times the quad base load
+* R_LS carries the trim current; C_LS bypasses it at f0, over six times the quad base load
 xrlp EP LOP VEE rppd w=2u l=0.68u
 xrln EN LON VEE rppd w=2u l=0.68u
 xclsp EP LOP cap_cmim w=16u l=16u

@@ -10,7 +10,7 @@ xcc CB VEE cap_cmim w=40u l=40u
 xqp1 CB TKP OUTP VEE npn13G2 Nx=8
 xqn1 CB TKN OUTN VEE npn13G2 Nx=8
 
-* sinks at 0.8 V overdrive, narrow to keep drain capacitance off the output
+* sinks at 0.75 V overdrive, narrow to keep drain capacitance off the output
 xmsp OUTP NBE VEE VEE sg13_hv_nmos w=128u l=0.5u ng=16
 xmsn OUTN NBE VEE VEE sg13_hv_nmos w=128u l=0.5u ng=16
 .ends outbuf

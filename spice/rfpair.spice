@@ -12,7 +12,7 @@ xrbp VBRF BP VEE rppd w=1u l=7.5u
 xrbn VBRF BN VEE rppd w=1u l=7.5u
 
 * 60 emitters a side at 37 uA each, Cbe 3.0 fF and fT 44 GHz an emitter (sizing tables):
-* w0 Cbe is about 1.6 gm/Q_L, so the pole pair resonates with L_E
+* w0 Cbe is about 1.4 gm/Q_L, so the pole pair resonates with L_E
 * six instances a side so mismatch averages
 xqp1 XP BP EP VEE npn13G2 Nx=10
 xqp2 XP BP EP VEE npn13G2 Nx=10
@@ -27,8 +27,8 @@ xqn4 XN BN EN VEE npn13G2 Nx=10
 xqn5 XN BN EN VEE npn13G2 Nx=10
 xqn6 XN BN EN VEE npn13G2 Nx=10
 
-* tail sinks, one a side so the RF offset never reaches the quad; 2200 um2 at 0.17 V overdrive
-* holds 2.2 mA from 0.45 V
+* tail sinks, one a side so the RF offset never reaches the quad; 2200 um2 at 0.14 V overdrive
+* (Vdsat 0.16 V), so each holds 2.2 mA from 0.45 V
 xmtp TP NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
 xmtn TN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
 
