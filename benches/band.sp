@@ -7,25 +7,23 @@ enkdoubler20 band: 9.5, 10 and 10.5 GHz at 0 dBm, trim code 16
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+set probes = ( v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
++ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf) )
+save $probes
 
 alterparam fin=9.5g
 reset
 tran 0.5p 5.106n 0 0.5p
-wrdata band_95.dat v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+wrdata band_95.dat $probes
 
 alterparam fin=10g
 reset
 tran 0.5p 5n 0 0.5p
-wrdata band_100.dat v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+wrdata band_100.dat $probes
 
 alterparam fin=10.5g
 reset
 tran 0.5p 4.905n 0 0.5p
-wrdata band_105.dat v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
+wrdata band_105.dat $probes
 .endc
 .end

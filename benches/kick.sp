@@ -14,21 +14,22 @@ ikickcn 0 inn pulse(0 {kickcm} 0.5n 2p 2p 10p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+set probes = ( v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn) )
+save $probes
 
 tran 1p 3.5n 0 1p
-wrdata kick_dm.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+wrdata kick_dm.dat $probes
 
 alterparam kickdm=0
 alterparam kickcm=1m
 reset
 tran 1p 3.5n 0 1p
-wrdata kick_cm.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+wrdata kick_cm.dat $probes
 
 alterparam kickcm=0
 alterparam supkick=0.1
 reset
 tran 1p 3.5n 0 1p
-wrdata kick_supply.dat v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn)
+wrdata kick_supply.dat $probes
 .endc
 .end

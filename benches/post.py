@@ -45,9 +45,8 @@ def vce_pairs(data):
     }
 
 
-def large_signal(path, f0):
+def large_signal(data, f0):
     """Spurs, quadrature error and headroom figures of one transient record."""
-    data = waveform.read(path)
     time = data["time"]
     start = time[-1] - CYCLES / f0
     late = time >= start
@@ -74,9 +73,8 @@ def large_signal(path, f0):
 
 
 def top():
-    path = run_folder() / "top.dat"
-    figures = large_signal(path, 10e9)
-    data = waveform.read(path)
+    data = waveform.read(run_folder() / "top.dat")
+    figures = large_signal(data, 10e9)
     late = data["time"] >= data["time"][-1] - CYCLES / 10e9
     figures["icc_ma"] = -float(np.mean(data["i(vcc)"][late])) * 1e3
     groups = figures.pop("vce_groups")
@@ -86,7 +84,8 @@ def top():
 
 
 def band():
-    runs = {f0: large_signal(run_folder() / f"band_{round(f0 / 1e8)}.dat", f0) for f0 in (9.5e9, 10e9, 10.5e9)}
+    runs = {f0: large_signal(waveform.read(run_folder() / f"band_{round(f0 / 1e8)}.dat"), f0)
+            for f0 in (9.5e9, 10e9, 10.5e9)}
     for figures in runs.values():
         figures.pop("vce_groups")
     for f0, figures in runs.items():
