@@ -10,7 +10,7 @@ itest inn inp dc 0 ac 1m
 
 .control
 ac lin 41 4g 16g
-let vb = v(xdut.xrf.bp) - v(xdut.xrf.bn)
+let vb = v(xdut.bp) - v(xdut.bn)
 let irf = ((v(xdut.xpq) - v(xdut.xpr)) - (v(xdut.xnq) - v(xdut.xnr))) / 0.5
 let ratio = irf / vb
 let ratio_re = real(ratio)

@@ -1,24 +1,45 @@
 * bias: IREF mirrors, sink gate lines, RF base reference, trim DAC reference
-.subckt bias IREF NBE VBRF IDAC VCC VEE
+.subckt bias IREF NBE NBC VBRF IDAC VCC VEE
 
-* reference diode on the pin, also the RF tail gate line; 10 um fingers at 10 uA like the tail sinks
-xmref IREF IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
+* reference, low-voltage cascode: the IREF pin is also the RF tail gate line (NBT), and its
+* 10 um fingers at 10 uA match the tail sinks
+xmrc IREF NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=5
+xmref nr IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
+
+* NBC: a cascode-density diode on 0.25 V of rppd, so every l=1u mirror drain sits near 0.25 V.
+* IREF goes as 1/R_rppd, so that drop holds over process and temperature
+xmnd NBC NBC ns VEE sg13_hv_nmos w=5u l=0.5u ng=1
+xrnd ns VEE VEE rppd w=1u l=96u
+
 * 100 uA copies for the PMOS mirror and the VBRF drop
-xmcp pd IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
-xmca va IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
-
-* PMOS mirror, 2 um long for output resistance at the 23:1 DAC copy
-xmpd pd pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
-xmpe NBE pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
+xmcp pc IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
+xmcpc pd NBC pc VEE sg13_hv_nmos w=50u l=0.5u ng=5
+xmca ac IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
+xmcac va NBC ac VEE sg13_hv_nmos w=50u l=0.5u ng=5
+* PMOS mirror, 2 um long for output resistance at the 23:1 DAC copy, low-voltage cascode
+xmpd pm pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
+xmpdc pd PBC pm VCC sg13_hv_pmos w=25u l=0.5u ng=5
+xmpe pe pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
+xmpec NBE PBC pe VCC sg13_hv_pmos w=25u l=0.5u ng=5
 * 4.4 uA, four DAC units of 1.1 uA
-xmpi IDAC pd VCC VCC sg13_hv_pmos w=4.4u l=2u ng=1
+xmpi pi pd VCC VCC sg13_hv_pmos w=4.4u l=2u ng=1
+xmpic IDAC PBC pi VCC sg13_hv_pmos w=1.1u l=0.5u ng=1
+* cascode lines from plain 10 uA copies, so that neither line waits on the other at power-up
+* and no start-up circuit is needed; 20% on a 10 uA copy moves a line by about 50 mV
+xmnb PBC IREF VEE VEE sg13_hv_nmos w=10u l=1u ng=1
+xmnn pb IREF VEE VEE sg13_hv_nmos w=10u l=1u ng=1
+xmpb pb pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
+xmpn NBC pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
+
+* PBC: the same 0.25 V of rppd below VCC
+xrpd VCC ps VCC rppd w=1u l=96u
+xmpbd PBC PBC ps VCC sg13_hv_pmos w=2.5u l=0.5u ng=1
 
 * sink gate line, about 0.75 V overdrive so the sinks stay narrow
 xmne NBE NBE VEE VEE sg13_hv_nmos w=1.6u l=0.5u ng=1
 
-* VBRF: 0.85 V of rppd drop below VCC (the copy runs 18% high at its 2.4 V drain), then one
-* Vbe, so the RF Vce tracks the quad's 2 Vbe
-xra VCC va VEE rppd w=1u l=27.5u
+* VBRF: 0.85 V of rppd drop below VCC, then one Vbe, so the RF Vce tracks the quad's 2 Vbe
+xra VCC va VEE rppd w=1u l=32.5u
 xqb cb va VBRF VEE npn13G2 Nx=4
 * collector hangs 0.7 V below VCC to keep Vce under 1.6 V
 xrb VCC cb VEE rppd w=2u l=4.6u

@@ -8,11 +8,10 @@ xctap TAP VEE cap_cmim w=40u l=40u
 xrtap TAP VEE VEE rppd w=1u l=39u
 
 * blocks
-xbias IREF NBE VBRF IDAC VCC VEE bias
-xrf INP INN XPR XNR EP EN TP TN VBRF IREF VEE rfpair
+xbias IREF NBE NBC VBRF IDAC VCC VEE bias
+xcore INP INN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
++ T4 T3 T2 T1 T0 VCC VEE core
 xlo INP INN LOP LON NBE VCC VEE loshift
-xdac LOP LON T4 T3 T2 T1 T0 IDAC VCC VEE trimdac
-xquad LOP LON XPQ XNQ TKP TKN VEE quad
 xbuf TKP TKN OUTP OUTN NBE VCC VEE outbuf
 
 * emitter inductors, off core

@@ -1,7 +1,7 @@
 * RF transconductor: slow npn13G2 pair whose Cbe resonates with the emitter inductors at f0
-.subckt rfpair INP INN XP XN EP EN TP TN VBRF NBT VEE
+.subckt rfpair INP INN BP BN XP XN EP EN TP TN VBRF NBT NBC VEE
 
-* drive divider, about 55% of the input swing at the bases, flat in phase
+* drive divider, about 45% of the input swing at the bases, flat in phase
 xcsp INP BP cap_cmim w=12u l=12u
 xcsn INN BN cap_cmim w=12u l=12u
 xcgp BP VEE cap_cmim w=14u l=14u
@@ -11,26 +11,139 @@ xcgn BN VEE cap_cmim w=14u l=14u
 xrbp VBRF BP VEE rppd w=1u l=7.5u
 xrbn VBRF BN VEE rppd w=1u l=7.5u
 
-* 60 emitters a side at 37 uA each, Cbe 3.0 fF and fT 44 GHz an emitter (sizing tables):
-* w0 Cbe is about 1.4 gm/Q_L, so the pole pair resonates with L_E
-* six instances a side so mismatch averages
-xqp1 XP BP EP VEE npn13G2 Nx=10
-xqp2 XP BP EP VEE npn13G2 Nx=10
-xqp3 XP BP EP VEE npn13G2 Nx=10
-xqp4 XP BP EP VEE npn13G2 Nx=10
-xqp5 XP BP EP VEE npn13G2 Nx=10
-xqp6 XP BP EP VEE npn13G2 Nx=10
-xqn1 XN BN EN VEE npn13G2 Nx=10
-xqn2 XN BN EN VEE npn13G2 Nx=10
-xqn3 XN BN EN VEE npn13G2 Nx=10
-xqn4 XN BN EN VEE npn13G2 Nx=10
-xqn5 XN BN EN VEE npn13G2 Nx=10
-xqn6 XN BN EN VEE npn13G2 Nx=10
+* 60 emitters a side at 37 uA each, Cbe 3.2 fF and fT 42 GHz an emitter (sizing tables), so
+* w0 Cbe is about 1.4 gm/Q_L and the pole pair resonates with L_E. The kit's drawn npn13G2
+* is one 0.07 by 0.9 um emitter, and each instance draws its own area mismatch
+* side P
+xqp01 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp02 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp03 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp04 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp05 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp06 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp07 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp08 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp09 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp10 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp11 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp12 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp13 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp14 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp15 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp16 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp17 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp18 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp19 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp20 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp21 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp22 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp23 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp24 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp25 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp26 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp27 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp28 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp29 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp30 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp31 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp32 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp33 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp34 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp35 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp36 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp37 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp38 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp39 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp40 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp41 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp42 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp43 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp44 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp45 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp46 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp47 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp48 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp49 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp50 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp51 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp52 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp53 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp54 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp55 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp56 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp57 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp58 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp59 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqp60 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
+* side N
+xqn01 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn02 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn03 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn04 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn05 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn06 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn07 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn08 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn09 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn10 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn11 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn12 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn13 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn14 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn15 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn16 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn17 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn18 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn19 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn20 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn21 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn22 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn23 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn24 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn25 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn26 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn27 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn28 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn29 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn30 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn31 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn32 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn33 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn34 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn35 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn36 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn37 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn38 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn39 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn40 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn41 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn42 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn43 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn44 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn45 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn46 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn47 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn48 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn49 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn50 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn51 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn52 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn53 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn54 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn55 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn56 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn57 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn58 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn59 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqn60 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 
-* tail sinks, one a side so the RF offset never reaches the quad; 2200 um2 at 0.14 V overdrive
-* (Vdsat 0.16 V), so each holds 2.2 mA from 0.45 V
-xmtp TP NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
-xmtn TN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
+* tail sinks, one a side so the RF offset never reaches the quad. 2200 um2 at 1 uA a square
+* (Vdsat 0.14 V cold) under a 0.5 um cascode, so the pair holds 2.2 mA from the 0.55 V that
+* the tail node keeps at slow_cold
+xmtp TSP NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
+xmtn TSN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=220
+xmcp TP NBC TSP VEE sg13_hv_nmos w=1100u l=0.5u ng=110
+xmcn TN NBC TSN VEE sg13_hv_nmos w=1100u l=0.5u ng=110
 
 * C_T joins the tails at RF only; 3 pF damps the 2 L_E loop near 0.75
 xctp TP TN cap_cmim w=44.7u l=44.7u
