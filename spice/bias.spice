@@ -1,15 +1,15 @@
 * bias: IREF mirrors, sink gate lines, RF base reference, trim DAC reference
-.subckt bias IREF NBE NBC VBRF IDAC VCC VEE
+.subckt bias IREF NBE NBEC NBC VBRF IDAC VCC VEE
 
 * reference, low-voltage cascode: the IREF pin is also the RF tail gate line (NBT), and its
 * 10 um fingers at 10 uA match the tail sinks
 xmrc IREF NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=5
 xmref nr IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
 
-* NBC: a cascode-density diode on 0.25 V of rppd, so every l=1u mirror drain sits near 0.25 V.
+* NBC: a cascode-density diode on 0.2 V of rppd, so every l=1u mirror drain sits near 0.25 V.
 * IREF goes as 1/R_rppd, so that drop holds over process and temperature
 xmnd NBC NBC ns VEE sg13_hv_nmos w=5u l=0.5u ng=1
-xrnd ns VEE VEE rppd w=1u l=96u
+xrnd ns VEE VEE rppd w=1u l=77u
 
 * 100 uA copies for the PMOS mirror and the VBRF drop
 xmcp pc IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=10
@@ -21,6 +21,8 @@ xmpd pm pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
 xmpdc pd PBC pm VCC sg13_hv_pmos w=25u l=0.5u ng=5
 xmpe pe pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
 xmpec NBE PBC pe VCC sg13_hv_pmos w=25u l=0.5u ng=5
+xmpf pf pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
+xmpfc NBEC PBC pf VCC sg13_hv_pmos w=25u l=0.5u ng=5
 * 4.4 uA, four DAC units of 1.1 uA
 xmpi pi pd VCC VCC sg13_hv_pmos w=4.4u l=2u ng=1
 xmpic IDAC PBC pi VCC sg13_hv_pmos w=1.1u l=0.5u ng=1
@@ -32,17 +34,23 @@ xmpb pb pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
 xmpn NBC pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
 
 * PBC: the same 0.25 V of rppd below VCC
-xrpd VCC ps VCC rppd w=1u l=96u
+xrpd VCC ps VEE rppd w=1u l=96u
 xmpbd PBC PBC ps VCC sg13_hv_pmos w=2.5u l=0.5u ng=1
 
-* sink gate line, about 0.75 V overdrive so the sinks stay narrow
-xmne NBE NBE VEE VEE sg13_hv_nmos w=1.6u l=0.5u ng=1
+* follower and buffer sink lines, low-voltage cascode. The sinks run at 10 uA a square
+* (Vdsat 0.3 V) with their drains held 0.4 V up, under cascodes at 31 uA a square that
+* keep the drain capacitance on the outputs as small as a single narrow sink had it
+xmnec NBE NBEC ne VEE sg13_hv_nmos w=1.6u l=0.5u ng=1
+xmne ne NBE VEE VEE sg13_hv_nmos w=5u l=0.5u ng=1
+xmnd2 NBEC NBEC nes VEE sg13_hv_nmos w=1.6u l=0.5u ng=1
+xrnd2 nes VEE VEE rppd w=2u l=30.8u
 
 * VBRF: 0.85 V of rppd drop below VCC, then one Vbe, so the RF Vce tracks the quad's 2 Vbe
 xra VCC va VEE rppd w=1u l=32.5u
 xqb cb va VBRF VEE npn13G2 Nx=4
 * collector hangs 0.7 V below VCC to keep Vce under 1.6 V
 xrb VCC cb VEE rppd w=2u l=4.6u
-xmb VBRF NBE VEE VEE sg13_hv_nmos w=16u l=0.5u ng=2
+xmb bs NBE VEE VEE sg13_hv_nmos w=50u l=0.5u ng=5
+xmbc VBRF NBEC bs VEE sg13_hv_nmos w=16u l=0.5u ng=2
 xcb VBRF VEE cap_cmim w=20u l=20u
 .ends bias

@@ -8,11 +8,11 @@ xctap TAP VEE cap_cmim w=40u l=40u
 xrtap TAP VEE VEE rppd w=1u l=39u
 
 * blocks
-xbias IREF NBE NBC VBRF IDAC VCC VEE bias
+xbias IREF NBE NBEC NBC VBRF IDAC VCC VEE bias
 xcore INP INN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
 + T4 T3 T2 T1 T0 VCC VEE core
-xlo INP INN LOP LON NBE VCC VEE loshift
-xbuf TKP TKN OUTP OUTN NBE VCC VEE outbuf
+xlo INP INN LOP LON NBE NBEC VCC VEE loshift
+xbuf TKP TKN OUTP OUTN NBE NBEC VCC VEE outbuf
 
 * emitter inductors, off core
 xlep EP TP inductor l=1.5n q=10 f=10g
@@ -46,4 +46,19 @@ cwtn TKN VEE 8f
 * emitters to the inductor pads, 100 um
 cwep EP VEE 10f
 cwen EN VEE 10f
+
+* buses inside the core, from its floorplan (120 RF units of 6.7 by 7.1 um, quad and DAC
+* beside), at 0.075 fF/um; the extracted netlist replaces these once the core is drawn
+cfep EP VEE 60f
+cfen EN VEE 60f
+cfxp XPR VEE 60f
+cfxn XNR VEE 60f
+cfbp BP VEE 30f
+cfbn BN VEE 30f
+cfqp XPQ VEE 15f
+cfqn XNQ VEE 15f
+cflp LOP VEE 20f
+cfln LON VEE 20f
+cftp TKP VEE 10f
+cftn TKN VEE 10f
 .ends enkdoubler20

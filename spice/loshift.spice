@@ -1,5 +1,5 @@
 * LO level shifter: emitter followers into the quad bases through the trim resistors
-.subckt loshift INP INN LOP LON NBE VCC VEE
+.subckt loshift INP INN LOP LON NBE NBEC VCC VEE
 
 * coupling, 2 pF is 8 ohm at f0
 xclp INP BP cap_cmim w=36.5u l=36.5u
@@ -28,9 +28,11 @@ xqn6 VCC BN EN VEE npn13G2 Nx=1
 xqn7 VCC BN EN VEE npn13G2 Nx=1
 xqn8 VCC BN EN VEE npn13G2 Nx=1
 
-* 2 mA sinks off NBE
-xmsp EP NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
-xmsn EN NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
+* 2 mA cascoded sinks
+xmsp SP NBE VEE VEE sg13_hv_nmos w=100u l=0.5u ng=10
+xmsn SN NBE VEE VEE sg13_hv_nmos w=100u l=0.5u ng=10
+xmcp EP NBEC SP VEE sg13_hv_nmos w=32u l=0.5u ng=4
+xmcn EN NBEC SN VEE sg13_hv_nmos w=32u l=0.5u ng=4
 
 * R_LS carries the trim current; C_LS bypasses it at f0, over six times the quad base load
 xrlp EP LOP VEE rppd w=2u l=0.68u
