@@ -21,19 +21,6 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
-# kit PCells: name, PCell, parameters, drawn Activ size (x, y)
-KIT = {
-    "unit": ("nmosHV", {"w": "4u", "l": "50u", "ng": 1}, (50.68, 4.0)),
-    "cas": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, (1.68, 1.0)),
-    "nsw": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
-    "psw": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
-    "ptap_west": ("ptap1", {"w": "1u", "l": "141u"}, (1.0, 141.0)),
-    "ptap_east": ("ptap1", {"w": "1u", "l": "116u"}, (1.0, 116.0)),
-    "ptap_row": ("ptap1", {"w": "1u", "l": "114.5u"}, (1.0, 114.5)),
-    "ptap_rail": ("ptap1", {"w": "1u", "l": "56.5u"}, (1.0, 56.5)),
-    "ntap_rail": ("ntap1", {"w": "1u", "l": "25u"}, (1.0, 25.0)),
-}
-
 # source and drain strip centres, in x from the Activ's left edge
 STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "psw": (0.15, 0.98)}
 
@@ -52,36 +39,50 @@ CHANNEL_X0, BUS_PITCH = 55.23, 0.9
 CASCODES = "44444444333322" + "1RR0RR1" + "22333344444444"
 CASCODE_X0, CASCODE_PITCH = 13.8, 2.6
 
-# horizontal Metal3 bus bands, top to bottom, with the first bus's y
+# rows in the south part
+PTAP_Y = -8.5
+CASCODE_Y = -11.0
+SWITCH_Y = -31.5
+RAIL_Y = -38.5
+BOTTOM = -47.0
+WIDTH = 119.0
+IDAC_X = 60.14
+TAP_TOP = ROW * (len(WEST) + 1) + 4.9
+
+# horizontal Metal3 buses, top to bottom, from the first bus's y at 0.9 um pitch
 BANDS = [
     (-2.0, ["drain4", "drain3", "drain2", "drain1", "drain0", "bias"]),
     (-13.0, ["IDAC"] + [f"steer{k}" for k in range(4, -1, -1)]
      + [f"clear{k}" for k in range(4, -1, -1)] + [f"set{k}" for k in range(4, -1, -1)]),
-    (-30.5, ["LOP", "LON"]),
-    (-35.0, ["T4", "T3", "T2", "T1", "T0"]),
+    (SWITCH_Y - 1.75, ["LOP"]),
+    (SWITCH_Y - 4.25, ["LON"]),
+    (-40.0, ["T4", "T3", "T2", "T1", "T0"]),
 ]
 
-# rows in the south part
-PTAP_Y = -8.5
-CASCODE_Y = -11.0
-SWITCH_Y = -29.0
-RAIL_Y = -33.5
-BOTTOM = -42.0
-WIDTH = 119.0
-IDAC_X = 60.14
-
-# switch row: (PCell, x, source, drain, gate, gate side)
+# switch row: PCell, x, source, drain, gate, gate contact side and x offset
 SWITCHES = []
 for position, bit in enumerate(range(4, -1, -1)):
-    x = 4.0 + 5.2 * position
-    SWITCHES += [("nsw", x, f"steer{bit}", "LOP", f"clear{bit}", "up"),
-                 ("nsw", x + 2.6, f"steer{bit}", "LON", f"set{bit}", "up")]
+    x = 2.6 + 4.0 * position
+    SWITCHES += [("nsw", x, f"steer{bit}", "LOP", f"clear{bit}", "up", -0.45),
+                 ("nsw", x + 2.0, f"steer{bit}", "LON", f"set{bit}", "up", -0.45)]
     x = 33.0 + 5.2 * position
-    SWITCHES += [("nsw", x, "VEE", f"clear{bit}", f"T{bit}", "down"),
-                 ("nsw", x + 2.6, "VEE", f"set{bit}", f"clear{bit}", "up")]
+    SWITCHES += [("nsw", x, "VEE", f"clear{bit}", f"T{bit}", "down", 0.98),
+                 ("nsw", x + 2.6, "VEE", f"set{bit}", f"clear{bit}", "up", 0.15)]
     x = 62.0 + 5.2 * position
-    SWITCHES += [("psw", x, "VCC", f"clear{bit}", f"T{bit}", "down"),
-                 ("psw", x + 2.6, "VCC", f"set{bit}", f"clear{bit}", "up")]
+    SWITCHES += [("psw", x, "VCC", f"clear{bit}", f"T{bit}", "down", 0.98),
+                 ("psw", x + 2.6, "VCC", f"set{bit}", f"clear{bit}", "up", 0.15)]
+
+# kit PCells: PCell, parameters, drawn Activ size (x, y); taps are drawn upright
+TAPS = {"ptap_west": TAP_TOP - RAIL_Y, "ptap_east": TAP_TOP - PTAP_Y,
+        "ptap_row": 114.5, "ptap_rail": 56.5, "ntap_rail": 25.0}
+KIT = {
+    "unit": ("nmosHV", {"w": "4u", "l": "50u", "ng": 1}, (50.68, 4.0)),
+    "cas": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, (1.68, 1.0)),
+    "nsw": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
+    "psw": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
+}
+for name, length in TAPS.items():
+    KIT[name] = (name[:4] + "1", {"w": "1u", "l": f"{length:g}u"}, (1.0, length))
 
 
 def stop(message):
@@ -234,20 +235,15 @@ def draw_cascodes(top, cells, ends):
 
 
 def draw_switches(top, cells, ends):
-    for pcell, x, source, drain, gate, side in SWITCHES:
+    for pcell, x, source, drain, gate, side, gate_dx in SWITCHES:
         y = SWITCH_Y
         top.add(gdstk.Reference(cells[pcell], (x, y)))
         left, right = STRIP[pcell]
 
-        # gate contact beyond the Activ, over the strip that leaves the other way
-        if side == "up":
-            gate_x = x + (right if drain == "LOP" or drain == "LON" else left)
-            gate_y = y + 1.435
-            rect(top, POLY, x + 0.34, y + 1.0, x + 0.79, gate_y)
-        else:
-            gate_x = x + right
-            gate_y = y - 0.435
-            rect(top, POLY, x + 0.34, gate_y, x + 0.79, y)
+        # gate contact beyond the Activ, clear of the strips that leave the same way
+        gate_x = x + gate_dx
+        gate_y = y + 1.435 if side == "up" else y - 0.435
+        rect(top, POLY, x + 0.34, y + 0.5, x + 0.79, gate_y)
         rect(top, POLY, min(gate_x - 0.15, x + 0.34), gate_y - 0.15,
              max(gate_x + 0.15, x + 0.79), gate_y + 0.15)
         square(top, CONT, gate_x, gate_y, 0.16)
