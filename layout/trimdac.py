@@ -16,7 +16,7 @@ OUT = ROOT / "build" / "gds" / "trimdac.gds"
 DEVICES = ROOT / "build" / "trimdac"
 
 # layers
-ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+ACTIV, POLY, CONT, NWELL, TGO = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
@@ -24,57 +24,67 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 # source and drain strip centres, in x from the Activ's left edge
 STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "psw": (0.15, 0.98)}
 
-# unit array: west column from the bottom, east column is its point mirror
-# R reference, 0-4 bits, D dummy (the one spare slot beside bit 0)
+# unit array, west column from the bottom; the east column is its point mirror
+# R reference, 0 to 4 bits; bit 0's mirror slot holds a dummy
 WEST = "43424R4310434R4243"
 ROW = 5.4
 XW, XE = 3.5, 64.38
 UNIT_GATE = {"west": 49.8, "east": 0.88}
 
-# channel buses (Metal4), west to east, and the one side each unit uses
+# channel buses on Metal4, west to east
 CHANNEL = ["drain4", "drain3", "drain2", "drain1", "drain0", "bias", "drain1", "drain2", "drain3", "drain4"]
-CHANNEL_X0, BUS_PITCH = 55.23, 0.9
+CHANNEL_X0, PITCH = 55.23, 0.9
 
 # cascode row, west to east, one finger each
 CASCODES = "44444444333322" + "1RR0RR1" + "22333344444444"
 CASCODE_X0, CASCODE_PITCH = 13.8, 2.6
 
-# rows in the south part
+# rows of the south part
 PTAP_Y = -8.5
 CASCODE_Y = -11.0
 SWITCH_Y = -31.5
+LOP_Y, LON_Y = SWITCH_Y - 1.75, SWITCH_Y - 3.75
+MIRROR_Y = LON_Y - 2.75
 RAIL_Y = -38.5
-BOTTOM = -47.0
+BOTTOM = -51.0
 WIDTH = 119.0
 IDAC_X = 60.14
 TAP_TOP = ROW * (len(WEST) + 1) + 4.9
+TAP_BOTTOM = MIRROR_Y - 2.5
 
-# horizontal Metal3 buses, top to bottom, from the first bus's y at 0.9 um pitch
+# horizontal Metal3 buses: first bus's y and nets, top to bottom at PITCH
+BITS = range(4, -1, -1)
 BANDS = [
     (-2.0, ["drain4", "drain3", "drain2", "drain1", "drain0", "bias"]),
-    (-13.0, ["IDAC"] + [f"steer{k}" for k in range(4, -1, -1)]
-     + [f"clear{k}" for k in range(4, -1, -1)] + [f"set{k}" for k in range(4, -1, -1)]),
-    (SWITCH_Y - 1.75, ["LOP"]),
-    (SWITCH_Y - 4.25, ["LON"]),
-    (-40.0, ["T4", "T3", "T2", "T1", "T0"]),
+    (-13.0, ["IDAC"] + [f"steer{k}" for k in BITS] + [f"clear{k}" for k in BITS]
+     + [f"set{k}" for k in BITS]),
+    (LOP_Y, ["LOP"]),
+    (LON_Y, ["LON"]),
+    (MIRROR_Y - 1.5, [f"steer{k}" for k in BITS] + [f"set{k}" for k in BITS]),
+    (-40.0, [f"T{k}" for k in BITS]),
 ]
 
-# switch row: PCell, x, source, drain, gate, gate contact side and x offset
+# the LON row's own buses join the main ones here, on Metal2
+LINKS = {net: 13.0 + PITCH * index for index, net in enumerate(BANDS[4][1])}
+
+# switch row: PCell, x, y, gate contact x offset, then source, drain and gate
+# as (net, side); the LON steering row mirrors the LOP one about the bus pair
 SWITCHES = []
-for position, bit in enumerate(range(4, -1, -1)):
-    x = 2.6 + 4.0 * position
-    SWITCHES += [("nsw", x, f"steer{bit}", "LOP", f"clear{bit}", "up", -0.45),
-                 ("nsw", x + 2.0, f"steer{bit}", "LON", f"set{bit}", "up", -0.45)]
-    x = 33.0 + 5.2 * position
-    SWITCHES += [("nsw", x, "VEE", f"clear{bit}", f"T{bit}", "down", 0.98),
-                 ("nsw", x + 2.6, "VEE", f"set{bit}", f"clear{bit}", "up", 0.15)]
-    x = 62.0 + 5.2 * position
-    SWITCHES += [("psw", x, "VCC", f"clear{bit}", f"T{bit}", "down", 0.98),
-                 ("psw", x + 2.6, "VCC", f"set{bit}", f"clear{bit}", "up", 0.15)]
+for index, bit in enumerate(BITS):
+    x = 2.6 + 2.0 * index
+    SWITCHES += [
+        ("nsw", x, SWITCH_Y, -0.45, (f"steer{bit}", "up"), ("LOP", "down"), (f"clear{bit}", "up")),
+        ("nsw", x, MIRROR_Y, -0.45, (f"steer{bit}", "down"), ("LON", "up"), (f"set{bit}", "down")),
+    ]
+    for pcell, x, rail in (("nsw", 33.0 + 5.2 * index, "VEE"), ("psw", 62.0 + 5.2 * index, "VCC")):
+        SWITCHES += [
+            (pcell, x, SWITCH_Y, 0.98, (rail, "down"), (f"clear{bit}", "up"), (f"T{bit}", "down")),
+            (pcell, x + 2.6, SWITCH_Y, 0.15, (rail, "down"), (f"set{bit}", "up"), (f"clear{bit}", "up")),
+        ]
 
 # kit PCells: PCell, parameters, drawn Activ size (x, y); taps are drawn upright
-TAPS = {"ptap_west": TAP_TOP - RAIL_Y, "ptap_east": TAP_TOP - PTAP_Y,
-        "ptap_row": 114.5, "ptap_rail": 56.5, "ntap_rail": 25.0}
+TAPS = {"ptap_west": TAP_TOP - TAP_BOTTOM, "ptap_east": TAP_TOP - PTAP_Y,
+        "ptap_row": 113.9, "ptap_rail": 28.0, "ntap_rail": 25.0}
 KIT = {
     "unit": ("nmosHV", {"w": "4u", "l": "50u", "ng": 1}, (50.68, 4.0)),
     "cas": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, (1.68, 1.0)),
@@ -120,36 +130,45 @@ def kit_devices():
     cells = {}
     for name, (pcell, params, (width, height)) in KIT.items():
         gds = DEVICES / f"{name}.gds"
+        gds.unlink(missing_ok=True)
         args = [python, str(ROOT / "layout" / "pcell.py"), str(gds), f"trimdac_{name}", pcell]
         args += [f"{key}={value}" for key, value in params.items()]
         run = subprocess.run(args, capture_output=True, text=True)
         if run.returncode != 0 or not gds.exists():
-            stop(f"PCell {pcell} {params} failed: {run.stderr.strip() or run.stdout.strip()}")
+            stop(f"PCell {pcell} {params} failed: {(run.stderr or run.stdout).strip()}")
         cell = gdstk.read_gds(str(gds)).cells[0]
 
-        # The PCells carry their own pin shapes and labels, which would name nets.
+        # Drop the PCells' own pin shapes and labels, which would name nets.
         cell.remove(*cell.labels)
-        cell.remove(*[p for p in cell.polygons if p.datatype == 2])
-        activ = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV]
-        drawn = max(activ, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-        size = (drawn[1][0] - drawn[0][0], drawn[1][1] - drawn[0][1])
-        if abs(size[0] - width) > 0.005 or abs(size[1] - height) > 0.005:
-            stop(f"PCell {pcell} {params} drew Activ {size[0]:.3f} x {size[1]:.3f} um, "
+        cell.remove(*[shape for shape in cell.polygons if shape.datatype == 2])
+        boxes = [shape.bounding_box() for shape in cell.polygons
+                 if (shape.layer, shape.datatype) == ACTIV]
+        if not boxes:
+            stop(f"PCell {pcell} {params} drew no Activ")
+        (x0, y0), (x1, y1) = max(boxes, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        if abs(x1 - x0 - width) > 0.005 or abs(y1 - y0 - height) > 0.005:
+            stop(f"PCell {pcell} {params} drew Activ {x1 - x0:.3f} x {y1 - y0:.3f} um, "
                  f"not {width} x {height}")
         cells[name] = cell
     return cells
 
 
-def bus_y(net):
-    for top, nets in BANDS:
-        if net in nets:
-            return top - 0.9 * nets.index(net)
-    stop(f"net {net} has no bus")
+def bus_y(net, y=None, up=None):
+    """The bus of net nearest to y on the given side (any bus when y is None)."""
+    found = [top - PITCH * nets.index(net) for top, nets in BANDS if net in nets]
+    if y is not None:
+        found = sorted((bus for bus in found if (bus > y) == up), key=lambda bus: abs(bus - y))
+    if not found:
+        stop(f"net {net} has no bus {'above' if up else 'below'} y = {y}")
+    return found[0]
 
 
-def draw_buses(top, ends):
-    for net, xs in ends.items():
-        hwire(top, 3, bus_y(net), min(xs) - 0.2, max(xs) + 0.2, 0.4)
+def connect(top, ends, net, x, y, up):
+    """Metal2 from a Via1 at (x, y) to the net's next bus up or down."""
+    bus = bus_y(net, y, up)
+    vwire(top, 2, x, y, bus, 0.3)
+    stack(top, x, bus, 2, 3)
+    ends.setdefault((net, bus), []).append(x)
 
 
 def array_slots():
@@ -163,7 +182,8 @@ def array_slots():
 
 
 def draw_array(top, cells, ends):
-    channel_x = [CHANNEL_X0 + BUS_PITCH * index for index in range(len(CHANNEL))]
+    channel_x = [CHANNEL_X0 + PITCH * index for index in range(len(CHANNEL))]
+    bias = channel_x[CHANNEL.index("bias")]
     reach = {}
     for side, row, kind in array_slots():
         x0 = XW if side == "west" else XE
@@ -171,15 +191,13 @@ def draw_array(top, cells, ends):
         top.add(gdstk.Reference(cells["unit"], (x0, y0)))
         outer, inner = STRIP["unit"] if side == "west" else STRIP["unit"][::-1]
         gate = x0 + UNIT_GATE[side]
-
-        # source to the outer VEE rail
         rail = 1.0 if side == "west" else 117.5
         rect(top, METAL[1], rail, y0 + 0.2, x0 + outer, y0 + 3.8)
+        rect(top, POLY, gate - 0.15, y0 + 4.0, gate + 0.15, y0 + 4.37)
+        square(top, CONT, gate, y0 + 4.22, 0.16)
 
+        # dummy: gate and both ends on one Metal1 comb, so LVS drops it
         if kind == "D":
-            # every terminal on one Metal1 comb, so LVS drops the dummy
-            rect(top, POLY, gate - 0.15, y0 + 4.0, gate + 0.15, y0 + 4.37)
-            square(top, CONT, gate, y0 + 4.22, 0.16)
             rect(top, METAL[1], gate - 0.2, y0 + 4.02, gate + 0.2, y0 + 4.85)
             for strip in (outer, inner):
                 rect(top, METAL[1], x0 + strip - 0.08, y0 + 3.9, x0 + strip + 0.08, y0 + 4.85)
@@ -189,39 +207,34 @@ def draw_array(top, cells, ends):
         # drain and gate stubs into the channel
         net = "bias" if kind == "R" else f"drain{kind}"
         half = range(0, 6) if side == "west" else range(5, 10)
-        bus = [channel_x[i] for i in half if CHANNEL[i] == net][0]
-        bias = channel_x[CHANNEL.index("bias")]
-        stack(top, x0 + inner, y0 + 2.0, 1, 2)
-        hwire(top, 2, y0 + 2.0, x0 + inner, bus, 0.3)
-        stack(top, bus, y0 + 2.0, 2, 4)
-        rect(top, POLY, gate - 0.15, y0 + 4.0, gate + 0.15, y0 + 4.37)
-        square(top, CONT, gate, y0 + 4.22, 0.16)
-        stack(top, gate, y0 + 4.22, 1, 2)
-        hwire(top, 2, y0 + 4.22, gate, bias, 0.3)
-        stack(top, bias, y0 + 4.22, 2, 4)
-        for x, y in ((bus, y0 + 2.0), (bias, y0 + 4.22)):
-            reach[x] = max(reach.get(x, y), y)
+        bus = next(channel_x[i] for i in half if CHANNEL[i] == net)
+        for x, y, end in ((x0 + inner, y0 + 2.0, bus), (gate, y0 + 4.22, bias)):
+            stack(top, x, y, 1, 2)
+            hwire(top, 2, y, x, end, 0.3)
+            stack(top, end, y, 2, 4)
+            reach[end] = max(reach.get(end, y), y)
 
     # channel buses down to their Metal3 bus
     for x, net in zip(channel_x, CHANNEL):
         if x in reach:
-            vwire(top, 4, x, bus_y(net) - 0.2, reach[x] + 0.2, 0.4)
-            stack(top, x, bus_y(net), 3, 4)
-            ends.setdefault(net, []).append(x)
+            bus = bus_y(net)
+            vwire(top, 4, x, bus - 0.2, reach[x] + 0.2, 0.4)
+            stack(top, x, bus, 3, 4)
+            ends.setdefault((net, bus), []).append(x)
 
 
 def draw_cascodes(top, cells, ends):
     xs = [CASCODE_X0 + CASCODE_PITCH * index for index in range(len(CASCODES))]
     for x, kind in zip(xs, CASCODES):
         top.add(gdstk.Reference(cells["cas"], (x, CASCODE_Y)))
+        rect(top, POLY, x + 0.34, CASCODE_Y - 0.4, x + 1.34, CASCODE_Y)
         source = "bias" if kind == "R" else f"drain{kind}"
         drain = "IDAC" if kind == "R" else f"steer{kind}"
-        rect(top, POLY, x + 0.34, CASCODE_Y - 0.4, x + 1.34, CASCODE_Y)
-        for strip, net, via_y in ((STRIP["cas"][0], source, 0.75), (STRIP["cas"][1], drain, 0.25)):
-            stack(top, x + strip, CASCODE_Y + via_y, 1, 2)
-            vwire(top, 2, x + strip, CASCODE_Y + via_y, bus_y(net), 0.3)
-            stack(top, x + strip, bus_y(net), 2, 3)
-            ends.setdefault(net, []).append(x + strip)
+        left, right = STRIP["cas"]
+        stack(top, x + left, CASCODE_Y + 0.75, 1, 2)
+        connect(top, ends, source, x + left, CASCODE_Y + 0.75, True)
+        stack(top, x + right, CASCODE_Y + 0.25, 1, 2)
+        connect(top, ends, drain, x + right, CASCODE_Y + 0.25, False)
 
     # common gate bar, contacted at both ends
     bar = CASCODE_Y - 0.45
@@ -229,18 +242,16 @@ def draw_cascodes(top, cells, ends):
     for x in (xs[0] - 0.5, xs[-1] + 2.18):
         square(top, CONT, x, bar, 0.16)
         stack(top, x, bar, 1, 2)
-        vwire(top, 2, x, bus_y("IDAC"), bar, 0.3)
-        stack(top, x, bus_y("IDAC"), 2, 3)
-        ends.setdefault("IDAC", []).append(x)
+        connect(top, ends, "IDAC", x, bar, False)
 
 
 def draw_switches(top, cells, ends):
-    for pcell, x, source, drain, gate, side, gate_dx in SWITCHES:
-        y = SWITCH_Y
+    for pcell, x, y, gate_dx, source, drain, gate in SWITCHES:
         top.add(gdstk.Reference(cells[pcell], (x, y)))
         left, right = STRIP[pcell]
 
         # gate contact beyond the Activ, clear of the strips that leave the same way
+        net, side = gate
         gate_x = x + gate_dx
         gate_y = y + 1.435 if side == "up" else y - 0.435
         rect(top, POLY, x + 0.34, y + 0.5, x + 0.79, gate_y)
@@ -248,36 +259,38 @@ def draw_switches(top, cells, ends):
              max(gate_x + 0.15, x + 0.79), gate_y + 0.15)
         square(top, CONT, gate_x, gate_y, 0.16)
         stack(top, gate_x, gate_y, 1, 2)
-        vwire(top, 2, gate_x, gate_y, bus_y(gate), 0.3)
-        stack(top, gate_x, bus_y(gate), 2, 3)
-        ends.setdefault(gate, []).append(gate_x)
+        connect(top, ends, net, gate_x, gate_y, side == "up")
 
-        # drain to its bus, source to its bus or its rail
-        terminals = [(right, drain)]
-        if source in ("VEE", "VCC"):
-            rect(top, METAL[1], x + left - 0.15, RAIL_Y + 0.5, x + left + 0.15, y + 0.3)
-        else:
-            terminals.append((left, source))
-        for strip, net in terminals:
-            via_y = y + (0.75 if bus_y(net) > y else 0.25)
+        # source and drain to their buses, or the source down to its rail
+        for strip, (net, side) in ((left, source), (right, drain)):
+            if net in ("VEE", "VCC"):
+                rect(top, METAL[1], x + strip - 0.15, RAIL_Y + 0.5, x + strip + 0.15, y + 0.3)
+                continue
+            via_y = y + (0.75 if side == "up" else 0.25)
             stack(top, x + strip, via_y, 1, 2)
-            vwire(top, 2, x + strip, via_y, bus_y(net), 0.3)
-            stack(top, x + strip, bus_y(net), 2, 3)
-            ends.setdefault(net, []).append(x + strip)
+            connect(top, ends, net, x + strip, via_y, side == "up")
+
+    # the LON row's buses join the main ones
+    for net, x in LINKS.items():
+        low = bus_y(net, SWITCH_Y, False)
+        stack(top, x, low, 2, 3)
+        connect(top, ends, net, x, low, True)
+        ends[(net, low)].append(x)
 
 
 def draw_supplies(top, cells, height):
     quarter = 1.5707963267948966
 
     # VEE: outer rails, tap rows and the north strap
-    top.add(gdstk.Reference(cells["ptap_west"], (0.5, RAIL_Y)))
+    top.add(gdstk.Reference(cells["ptap_west"], (0.5, TAP_BOTTOM)))
     top.add(gdstk.Reference(cells["ptap_east"], (117.0, PTAP_Y)))
-    top.add(gdstk.Reference(cells["ptap_row"], (116.5, PTAP_Y), rotation=quarter))
+    top.add(gdstk.Reference(cells["ptap_row"], (116.2, PTAP_Y), rotation=quarter))
     top.add(gdstk.Reference(cells["ptap_rail"], (58.5, RAIL_Y), rotation=quarter))
-    rect(top, METAL[1], 0.4, RAIL_Y - 0.1, 1.6, height)
+    rect(top, METAL[1], 0.4, TAP_BOTTOM - 0.1, 1.6, height)
     rect(top, METAL[1], 116.9, PTAP_Y - 0.1, 118.1, height)
     rect(top, METAL[1], 0.4, PTAP_Y - 0.1, 118.1, PTAP_Y + 1.1)
-    rect(top, METAL[1], 0.4, RAIL_Y - 0.1, 58.8, RAIL_Y + 1.1)
+    rect(top, METAL[1], 12.3, RAIL_Y - 0.1, 58.8, RAIL_Y + 1.1)
+    rect(top, METAL[1], 12.3, RAIL_Y, 12.8, PTAP_Y)
     rect(top, METAL[5], 0, height - 2.4, WIDTH, height)
     for x in (1.0, 117.5):
         stack(top, x, height - 1.2, 1, 5)
@@ -294,8 +307,8 @@ def draw_supplies(top, cells, height):
 
 def pin(top, level, name, x0, y0, x1, y1):
     rect(top, PIN[level], x0, y0, x1, y1)
-    top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PIN[level][0],
-                        texttype=PIN[level][1]))
+    top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2),
+                        layer=PIN[level][0], texttype=PIN[level][1]))
 
 
 def build():
@@ -310,30 +323,35 @@ def build():
 
     # code and reference pins reach the south edge on Metal2
     for net in ("T4", "T3", "T2", "T1", "T0"):
-        x = min(ends[net])
+        x = min(ends[(net, bus_y(net))])
         vwire(top, 2, x, BOTTOM, bus_y(net), 0.3)
         pin(top, 2, net, x - 0.15, BOTTOM, x + 0.15, BOTTOM + 0.5)
-    vwire(top, 2, IDAC_X, BOTTOM, bus_y("IDAC"), 0.3)
-    stack(top, IDAC_X, bus_y("IDAC"), 2, 3)
-    ends["IDAC"].append(IDAC_X)
+    connect(top, ends, "IDAC", IDAC_X, BOTTOM, True)
     pin(top, 2, "IDAC", IDAC_X - 0.15, BOTTOM, IDAC_X + 0.15, BOTTOM + 0.5)
 
-    # LOP and LON run west as a pair
-    ends["LOP"].append(0.2)
-    ends["LON"].append(0.2)
-    draw_buses(top, ends)
+    # LOP and LON run west as a pair of equal length
+    for net in ("LOP", "LON"):
+        ends[(net, bus_y(net))].append(0.2)
+    for (net, y), xs in ends.items():
+        hwire(top, 3, y, min(xs) - 0.2, max(xs) + 0.2, 0.4)
     for net in ("LOP", "LON"):
         y = bus_y(net)
-        rect(top, METAL[3], 0, y - 0.2, 0.5, y + 0.2)
         pin(top, 3, net, 0, y - 0.2, 0.5, y + 0.2)
 
     draw_supplies(top, cells, height)
     pin(top, 5, "VEE", 0, height - 2.4, WIDTH, height)
     pin(top, 5, "VCC", 0, BOTTOM, WIDTH, BOTTOM + 2.4)
 
-    # one thick-oxide region over every device
-    rect(top, TGO, 0, BOTTOM + 3.0, WIDTH, height - 3.0)
+    # one thick-oxide region over every device, clear of the outer tap rails
+    rect(top, TGO, 1.8, BOTTOM + 3.0, 116.7, height - 3.0)
     return top
+
+
+def pins(path=OUT):
+    """Each label of the written cell: name to (layer, datatype, x, y)."""
+    cell = gdstk.read_gds(str(path)).cells
+    top = next(c for c in cell if c.name == "trimdac")
+    return {label.text: (label.layer, label.texttype, *label.origin) for label in top.labels}
 
 
 def main(argv):
