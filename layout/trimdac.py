@@ -344,6 +344,12 @@ def build():
 
     # one thick-oxide region over every device, clear of the outer tap rails
     rect(top, TGO, 1.8, BOTTOM + 3.0, 116.7, height - 3.0)
+
+    # lower-left corner to the origin
+    for shape in top.polygons:
+        shape.translate(0, -BOTTOM)
+    for item in top.references + top.labels:
+        item.origin = (item.origin[0], item.origin[1] - BOTTOM)
     return top
 
 
