@@ -24,8 +24,8 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 # source and drain strip centres, in x from the Activ's left edge
 STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "psw": (0.15, 0.98)}
 
-# unit array, west column from the bottom; the east column is its point mirror
-# R reference, 0 to 4 bits; bit 0's mirror slot holds a dummy
+# unit array, west column from the bottom, with the east column its point mirror
+# (R reference, 0 to 4 bits, and a dummy in bit 0's mirror slot)
 WEST = "43424R4310434R4243"
 ROW = 5.4
 XW, XE = 3.5, 64.38
@@ -39,7 +39,7 @@ CHANNEL_X0, PITCH = 55.23, 0.9
 CASCODES = "44444444333322" + "1RR0RR1" + "22333344444444"
 CASCODE_X0, CASCODE_PITCH = 13.8, 2.6
 
-# rows of the south part
+# rows of the south part, in y from the array's bottom row
 PTAP_Y = -8.5
 CASCODE_Y = -11.0
 SWITCH_Y = -31.5
@@ -67,8 +67,8 @@ BANDS = [
 # the LON row's own buses join the main ones here, on Metal2
 LINKS = {net: 13.0 + PITCH * index for index, net in enumerate(BANDS[4][1])}
 
-# switch row: PCell, x, y, gate contact x offset, then source, drain and gate
-# as (net, side); the LON steering row mirrors the LOP one about the bus pair
+# switches: PCell, x, y, gate contact x offset, then source, drain and gate as
+# (net, side), with the LON steering row mirroring the LOP row about the bus pair
 SWITCHES = []
 for index, bit in enumerate(BITS):
     x = 2.6 + 2.0 * index
@@ -82,7 +82,7 @@ for index, bit in enumerate(BITS):
             (pcell, x + 2.6, SWITCH_Y, 0.15, (rail, "down"), (f"set{bit}", "up"), (f"clear{bit}", "up")),
         ]
 
-# kit PCells: PCell, parameters, drawn Activ size (x, y); taps are drawn upright
+# kit PCells: PCell, parameters, drawn Activ size (x, y), with taps upright
 TAPS = {"ptap_west": TAP_TOP - TAP_BOTTOM, "ptap_east": TAP_TOP - PTAP_Y,
         "ptap_row": 113.9, "ptap_rail": 28.0, "ntap_rail": 25.0}
 KIT = {
@@ -196,7 +196,7 @@ def draw_array(top, cells, ends):
         rect(top, POLY, gate - 0.15, y0 + 4.0, gate + 0.15, y0 + 4.37)
         square(top, CONT, gate, y0 + 4.22, 0.16)
 
-        # dummy: gate and both ends on one Metal1 comb, so LVS drops it
+        # dummy with its gate and both ends on one Metal1 comb, so LVS drops it
         if kind == "D":
             rect(top, METAL[1], gate - 0.2, y0 + 4.02, gate + 0.2, y0 + 4.85)
             for strip in (outer, inner):
