@@ -27,7 +27,7 @@ STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "psw":
 # unit array, west column from the bottom, with the east column its point mirror
 # (R reference, 0 to 4 bits, and a dummy in bit 0's mirror slot)
 WEST = "43424R4310434R4243"
-ROW = 5.4
+ROW = 5.0
 XW, XE = 3.5, 64.38
 UNIT_GATE = {"west": 49.8, "east": 0.88}
 
@@ -46,7 +46,7 @@ SWITCH_Y = -31.5
 LOP_Y, LON_Y = SWITCH_Y - 1.75, SWITCH_Y - 3.75
 MIRROR_Y = LON_Y - 2.75
 RAIL_Y = -38.5
-BOTTOM = -51.0
+BOTTOM = -48.5
 WIDTH = 119.0
 IDAC_X = 60.14
 TAP_TOP = ROW * (len(WEST) + 1) + 4.9
@@ -198,10 +198,10 @@ def draw_array(top, cells, ends):
 
         # dummy with its gate and both ends on one Metal1 comb, so LVS drops it
         if kind == "D":
-            rect(top, METAL[1], gate - 0.2, y0 + 4.02, gate + 0.2, y0 + 4.85)
+            rect(top, METAL[1], gate - 0.2, y0 + 4.02, gate + 0.2, y0 + 4.75)
             for strip in (outer, inner):
-                rect(top, METAL[1], x0 + strip - 0.08, y0 + 3.9, x0 + strip + 0.08, y0 + 4.85)
-            rect(top, METAL[1], x0 + 0.07, y0 + 4.55, x0 + 50.61, y0 + 4.85)
+                rect(top, METAL[1], x0 + strip - 0.08, y0 + 3.9, x0 + strip + 0.08, y0 + 4.75)
+            rect(top, METAL[1], x0 + 0.07, y0 + 4.45, x0 + 50.61, y0 + 4.75)
             continue
 
         # drain and gate stubs into the channel
