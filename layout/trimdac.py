@@ -4,6 +4,7 @@
 usage: python3 layout/trimdac.py [OUT.gds]   (default build/gds/trimdac.gds)
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -138,7 +139,8 @@ def kit_devices():
             stop(f"PCell {pcell} {params} failed: {(run.stderr or run.stdout).strip()}")
         cell = gdstk.read_gds(str(gds)).cells[0]
 
-        # Drop the PCells' own pin shapes and labels, which would name nets.
+        # Drop the PCells' own pin shapes and labels (the taps' sub! and well), so that
+        # only the cell's pins name nets.
         cell.remove(*cell.labels)
         cell.remove(*[shape for shape in cell.polygons if shape.datatype == 2])
         boxes = [shape.bounding_box() for shape in cell.polygons
@@ -279,7 +281,7 @@ def draw_switches(top, cells, ends):
 
 
 def draw_supplies(top, cells, height):
-    quarter = 1.5707963267948966
+    quarter = math.pi / 2
 
     # VEE: outer rails, tap rows and the north strap
     top.add(gdstk.Reference(cells["ptap_west"], (0.5, TAP_BOTTOM)))
