@@ -2,7 +2,7 @@
 CONFIG := signoff/enkdoubler20.toml
 PYTHON ?= python3
 
-.PHONY: all check test tables signoff top sizing lock clean
+.PHONY: all check test tables signoff top sizing lock clean crossings
 
 all: check
 
@@ -32,6 +32,10 @@ sizing:
 
 lock:
 	signoff lock
+
+# each block's short bench at the crossings of the ranges, written to doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 4
 
 clean:
 	rm -rf build spec

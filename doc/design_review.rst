@@ -129,3 +129,44 @@ Second reading of the plan
        quad, rfpair and trimdac, with DRC, LVS and extraction on that cell and
        the top rows run on its netlist.
      - pending (layout)
+
+Review of the layout and closure plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Extraction renumbers every quad and RF unit and leaves inner nets of
+       the core unrenamed, so no probe of the RF current or the RF bases
+       survives in the top, band, kick and pole benches.
+     - blocks the extracted rows
+     - ``core`` brings out XPR, XNR, XPQ and XNQ as separate pins, joined at
+       the top level through the 0.5 ohm wire model, and the RF bases BP and
+       BN. Every bench probes pins of ``core`` only.
+     - top, band, kick and pole benches on the extracted core at every corner
+   * - L2
+     - The RF array's buses add 40 to 80 fF on the emitters and on node X,
+       which costs 2f0 power and adds RF lag.
+     - blocks p2f0, function and quadrature_error after extraction
+     - The schematic carries the floorplan's bus loads (60 fF on EP, EN,
+       XPR and XNR) and L_E, the drive divider and the tank were re-tuned on
+       it. L_E fell from 1.5 nH to 0.7 nH, which raised 2f0 by about 3 dB.
+       Quadrature over corners and band stays the tight row (see the note
+       on quadrature over the corners).
+     - band and top benches on the schematic with the floorplan's loads,
+       then on the extracted core
+   * - L3
+     - Splitting the RF pair into 120 Nx=1 units makes every transient about
+       1.6 times slower, which puts CI near 30 minutes before extraction.
+     - erodes CI time
+     - The trim bench runs each sample in one ngspice session, and the top
+       and band benches settle for 2 ns instead of 3 ns, which moves p2f0 by
+       under 0.01 dB.
+     - the CI log's wall time and the bench CPU seconds in the README
