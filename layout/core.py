@@ -1,0 +1,551 @@
+#!/usr/bin/env python3
+"""Draw the enkdoubler20 core (RF pair, quad and trim DAC) into build/gds/core.gds.
+
+usage: python3 layout/core.py [pcells]
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+PCELL_DIR = BUILD / "pcells"
+OUT = BUILD / "gds" / "core.gds"
+DAC_GDS = BUILD / "gds" / "trimdac.gds"
+
+# device sizes, as in spice/rfpair.spice
+TAIL = dict(w=550, l=1.0, ng=55, count=4)        # a side: w=2200u l=1u ng=220
+CASCODE = dict(w=550, l=0.5, ng=55, count=2)     # a side: w=1100u l=0.5u ng=110
+C_DRIVE = 12.0                                   # INP to BP, um square
+C_GROUND = 14.0                                  # BP to VEE
+C_TAIL = 44.7                                    # TP to TN
+R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
+
+PCELLS = {
+    "tail": ("nmosHV", dict(w=f"{TAIL['w']}u", l=f"{TAIL['l']}u", ng=TAIL["ng"])),
+    "cascode": ("nmosHV", dict(w=f"{CASCODE['w']}u", l=f"{CASCODE['l']}u", ng=CASCODE["ng"])),
+    "cdrive": ("cmim", dict(w=f"{C_DRIVE}u", l=f"{C_DRIVE}u")),
+    "cground": ("cmim", dict(w=f"{C_GROUND}u", l=f"{C_GROUND}u")),
+    "ctail": ("cmim", dict(w=f"{C_TAIL}u", l=f"{C_TAIL}u")),
+    "rbase": ("rppd", dict(w=f"{R_BASE['w']}u", l=f"{R_BASE['l']}u", b=0)),
+}
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = 25
+
+# npn13G2 unit: rows spread to 9.8 um so that the six row tracks sit 1.4 um apart. The
+# emitter tracks of P and N are kept two slots apart, because their coupling costs 2f0 power.
+NPN_PX, NPN_PY = 6.7, 9.8
+TRACK_W = 0.3
+TRACK_Y = {("c", "a"): 4.2, ("c", "b"): 2.8, ("e", "a"): 1.4,
+           ("e", "b"): -1.4, ("b", "a"): -2.8, ("b", "b"): -4.2}
+STUB_FROM = {"c": 1.02, "b": -1.01}
+SPINE_W = 1.0
+SPINE_STEP = 1.5
+
+top = None
+
+
+def fail(message):
+    sys.exit(f"core.py: {message}")
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def metal(level, x0, y0, x1, y1):
+    rect(METAL[level], x0, y0, x1, y1)
+
+
+def hline(level, y, x0, x1, width):
+    metal(level, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(level, x, y0, y1, width):
+    metal(level, x - width / 2, y0, x + width / 2, y1)
+
+
+def via(cut, x, y, count=1, along="x"):
+    size, space = (0.42, 0.42) if cut == 5 else (0.19, 0.22)
+    pitch = size + space
+    for k in range(count):
+        offset = (k - (count - 1) / 2) * pitch
+        cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
+        rect(VIA[cut], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def stack(x, y, low, high, count=1, along="x"):
+    """Vias from metal `low` up to metal `high` at one point, with a landing pad on each metal."""
+    for level in range(low, high + 1):
+        half = 0.82 if level == 6 else 0.31 if level == 5 and high == 6 else 0.2
+        pitch = 0.84 if level >= 5 and high == 6 else 0.41
+        long = half + (count - 1) * pitch / 2
+        hx, hy = (long, half) if along == "x" else (half, long)
+        metal(level, x - hx, y - hy, x + hx, y + hy)
+    for cut in range(low, high):
+        via(cut, x, y, count, along)
+
+
+def label(name, level, x, y):
+    layer = METAL[level]
+    top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=TEXT))
+    pin = (layer[0], 2)
+    top.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=pin[0], datatype=pin[1]))
+
+
+def place(cell, x, y, rotation=0, x_reflection=False):
+    top.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=x_reflection))
+
+
+# kit cells and PCells
+
+def kit_cells(library):
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
+    if not path.is_file():
+        fail(f"the kit's cell library {path} is missing (is PDK_ROOT set?)")
+    kit = gdstk.read_gds(str(path))
+    cells = {cell.name: cell for cell in kit.cells}
+    found = {}
+    for name in ("npn13G2", "ptap1"):
+        if name not in cells:
+            fail(f"the kit's {path.name} has no cell {name}")
+        found[name] = cells[name]
+        library.add(cells[name], *cells[name].dependencies(True))
+    return found
+
+
+def pcell(library, name):
+    path = PCELL_DIR / f"{name}.gds"
+    if not path.is_file():
+        fail(f"PCell {name} ({PCELLS[name][0]}) is missing: {path} (run 'python3 layout/core.py pcells')")
+    cells = gdstk.read_gds(str(path)).top_level()
+    if len(cells) != 1 or cells[0].name != name:
+        fail(f"{path} should hold one top cell {name}")
+    cell = cells[0]
+    library.add(cell)
+    return cell
+
+
+def make_pcells():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        fail("PYTHON_EXE (a python with the klayout module) is not set")
+    for name, (kind, params) in PCELLS.items():
+        args = [python, str(ROOT / "layout" / "pcell.py"), str(PCELL_DIR / f"{name}.gds"), name, kind]
+        args += [f"{key}={value}" for key, value in params.items()]
+        if subprocess.run(args).returncode:
+            fail(f"PCell {name} ({kind} {params}) was not written")
+
+
+def polygons_on(cell, layer):
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+# npn13G2 arrays
+
+def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
+    """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
+
+    nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
+    Returns the x of each spine and the y span of the array."""
+    rows, columns = len(grid), len(grid[0])
+    x_left = x_centre - columns * NPN_PX / 2
+    x_right = x_centre + columns * NPN_PX / 2
+    spine_x = {}
+    for k, terminal in enumerate("ecb"):
+        spine_x[(terminal, "a")] = x_left - SPINE_STEP * (k + 1)
+        spine_x[(terminal, "b")] = x_right + SPINE_STEP * (k + 1)
+    spine_span = {key: [None, None] for key in spine_x}
+    ptap = cells["ptap1"]
+
+    for row in range(rows):
+        y = y_bottom + row * NPN_PY
+        used = {}
+        for column in range(columns):
+            x = x_left + (column + 0.5) * NPN_PX
+            place(cells["npn13G2"], x, y)
+            choice = grid[row][column]
+            if choice is None:
+                metal(1, x - 0.35, y - 1.25, x + 0.35, y + 1.26)
+                continue
+            for terminal, side in zip("cbe", choice):
+                ty = y + TRACK_Y[(terminal, side)]
+                used.setdefault((terminal, side), []).append(x)
+                if terminal == "e":
+                    via(2, x, y)
+                    metal(3, x - 0.2, min(ty, y - 0.2), x + 0.2, max(ty, y + 0.2))
+                    continue
+                stub_from = y + STUB_FROM[terminal]
+                metal(1, x - 0.15, stub_from, x + 0.15, ty)
+                stack(x, ty, 1, 3)
+
+        # dummies tied to VEE through a ptap beyond each row end
+        if any(choice is None for choice in grid[row]):
+            full = all(choice is None for choice in grid[row])
+            for end, column in (("a", 0), ("b", columns - 1)):
+                if grid[row][column] is not None:
+                    continue
+                x = x_left + (column + 0.5) * NPN_PX
+                tap_x = x_left - 1.2 if end == "a" else x_right + 0.42
+                hline(1, y, tap_x + 0.39 if end == "a" else x, x if end == "a" else tap_x + 0.39, 0.3)
+                place(ptap, tap_x, y - 0.39)
+            if full:
+                hline(1, y, x_left, x_right, 0.3)
+
+        # row tracks out to the spines
+        for (terminal, side), xs in used.items():
+            ty = y + TRACK_Y[(terminal, side)]
+            sx = spine_x[(terminal, side)]
+            if side == "a":
+                hline(3, ty, sx - SPINE_W / 2, max(xs) + 0.3, TRACK_W)
+            else:
+                hline(3, ty, min(xs) - 0.3, sx + SPINE_W / 2, TRACK_W)
+            via(3, sx, ty, 2)
+            span = spine_span[(terminal, side)]
+            span[0] = ty if span[0] is None else min(span[0], ty)
+            span[1] = ty if span[1] is None else max(span[1], ty)
+
+    spines = {}
+    for key, (low, high) in spine_span.items():
+        if low is None:
+            continue
+        net = nets[key]
+        reach = spine_pins.get(net, ())
+        y0, y1 = min([low, *reach]) - 0.5, max([high, *reach]) + 0.5
+        vline(4, spine_x[key], y0, y1, SPINE_W)
+        spines[net] = (spine_x[key], y0, y1)
+    y_top = y_bottom + (rows - 1) * NPN_PY + 4.5
+    return spines, x_left, x_right, y_bottom - 4.5, y_top
+
+
+# MOS rows
+
+def mos_geometry(cell):
+    strips = sorted(polygons_on(cell, METAL[1]), key=lambda box: box[0][0])
+    polys = sorted(polygons_on(cell, GATPOLY), key=lambda box: box[0][0])
+    actives = polygons_on(cell, ACTIV)
+    height = max(box[1][1] for box in actives)
+    width = max(box[1][0] for box in actives)
+    return strips, polys, width, height
+
+
+def mos_instance(cell, x0, y0, source_bar=True):
+    """Place one multi-finger nmosHV with its gate bar (M1), drain bar (M2) and source bar (M1)."""
+    strips, polys, width, height = mos_geometry(cell)
+    place(cell, x0, y0)
+    top_y = y0 + height
+
+    # gate
+    rect(GATPOLY, x0 + polys[0][0][0], top_y + 0.18, x0 + polys[-1][1][0], top_y + 0.58)
+    for box in polys:
+        cx = x0 + (box[0][0] + box[1][0]) / 2
+        rect(CONT, cx - 0.08, top_y + 0.3, cx + 0.08, top_y + 0.46)
+    rect(TGO, x0 - 0.27, y0 - 0.52, x0 + width + 0.27, top_y + 0.92)
+    metal(1, x0 + polys[0][0][0], top_y + 0.24, x0 + polys[-1][1][0], top_y + 0.52)
+
+    # drains on odd strips, sources on even ones
+    for k, box in enumerate(strips):
+        cx = x0 + (box[0][0] + box[1][0]) / 2
+        if k % 2:
+            metal(1, cx - 0.13, y0, cx + 0.13, top_y)
+            metal(2, cx - 0.13, y0 + 1.0, cx + 0.13, top_y + 1.4)
+            for fraction in (0.2, 0.4, 0.6, 0.8):
+                via(1, cx, y0 + height * fraction)
+        else:
+            metal(1, box[0][0] + x0, y0 - 1.1, box[1][0] + x0, y0)
+    drains = [x0 + (box[0][0] + box[1][0]) / 2 for k, box in enumerate(strips) if k % 2]
+    metal(2, drains[0] - 0.13, top_y + 0.9, drains[-1] + 0.13, top_y + 1.4)
+    if source_bar:
+        metal(1, x0 + strips[0][0][0], y0 - 1.1, x0 + strips[-1][1][0], y0 - 0.6)
+    return width, height
+
+
+def build(with_dac=True):
+    global top
+    library = gdstk.Library("enkdoubler20", unit=1e-6, precision=1e-9)
+    top = library.new_cell("core")
+    cells = kit_cells(library)
+    devices = {name: pcell(library, name) for name in PCELLS}
+    ptap = cells["ptap1"]
+
+    # RF pair: ABBA along rows, mirrored between rows, a dummy at each row end
+    rf_rows, rf_active = 10, 12
+    rf_grid = []
+    for row in range(rf_rows):
+        pattern = "ABBA" if row % 2 == 0 else "BAAB"
+        units = [("a",) * 3 if pattern[k % 4] == "A" else ("b",) * 3 for k in range(rf_active)]
+        rf_grid.append([None] + units + [None])
+    rf_nets = {("c", "a"): "XPR", ("c", "b"): "XNR", ("b", "a"): "BP", ("b", "b"): "BN",
+               ("e", "a"): "EP", ("e", "b"): "EN"}
+    rf_bottom = 0.0
+    join_y = rf_bottom + rf_rows * NPN_PY + 3.0
+    rf_spines, rf_left, rf_right, rf_y0, rf_y1 = npn_array(
+        cells, 0.0, rf_bottom, rf_grid, rf_nets,
+        {"XPR": (join_y,), "XNR": (join_y,), "EP": (rf_bottom - 6.0,), "EN": (rf_bottom - 6.0,)})
+
+    # quad: each device's four units on the diagonals of a 4 x 4 array, a dummy ring
+    order = ["1234", "2143", "3412", "4321"]
+    tracks = {"1": ("a", "a", "a"), "2": ("b", "b", "a"), "3": ("a", "b", "b"), "4": ("b", "a", "b")}
+    quad_grid = [[None] * 6]
+    for line in order:
+        quad_grid.append([None] + [tracks[d] for d in line] + [None])
+    quad_grid.append([None] * 6)
+    quad_nets = {("c", "a"): "TKP", ("c", "b"): "TKN", ("b", "a"): "LOP", ("b", "b"): "LON",
+                 ("e", "a"): "XPQ", ("e", "b"): "XNQ"}
+    quad_bottom = rf_y1 + 10.0 + 3.33
+    quad_spines, quad_left, quad_right, quad_y0, quad_y1 = npn_array(
+        cells, 0.0, quad_bottom, quad_grid, quad_nets,
+        {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)})
+
+    # collector to quad emitter links meet beside each other
+    for rf_net, quad_net in (("XPR", "XPQ"), ("XNR", "XNQ")):
+        rx = rf_spines[rf_net][0]
+        qx = quad_spines[quad_net][0]
+        end = qx - 4.0 if qx < 0 else qx + 4.0
+        hline(4, join_y, rx, end + (0.5 if qx < 0 else -0.5), SPINE_W)
+        label(rf_net, 4, end, join_y)
+        label(quad_net, 4, qx, join_y)
+
+    for net in ("EP", "EN", "BP", "BN"):
+        x, y0, _ = rf_spines[net]
+        label(net, 4, x, y0 + 0.5)
+    for net in ("TKP", "TKN"):
+        x, y0, _ = quad_spines[net]
+        label(net, 4, x, y0 + 0.5)
+
+    # tail sinks and cascodes, P and N interleaved in rows
+    tail_w, tail_h = mos_geometry(devices["tail"])[2:]
+    cas_w, cas_h = mos_geometry(devices["cascode"])[2:]
+    gap = 4.0
+    row_pitch = 16.0
+    mos_top = rf_y0 - 8.0
+    side_x = {"a": -(gap / 2 + tail_w), "b": gap / 2}
+    tsp_x, tp_x = -(gap / 2 + tail_w) - 2.0, -(gap / 2 + tail_w) - 3.5
+    tsn_x, tn_x = -tsp_x, -tp_x
+    bus = {"TSP": tsp_x, "TSN": tsn_x, "TP": tp_x, "TN": tn_x}
+    bus_span = {net: [] for net in bus}
+
+    cascode_rows = [("a", "b"), ("b", "a")]
+    tail_rows = [("a", "b"), ("b", "a"), ("a", "b"), ("b", "a")]
+    y = mos_top
+    ncb_span, nbt_span, vee_span = [], [], []
+    for row, sides in enumerate(cascode_rows):
+        y -= row_pitch
+        xs = []
+        for slot, side in enumerate(sides):
+            x0 = -(gap / 2 + cas_w) if slot == 0 else gap / 2
+            mos_instance(devices["cascode"], x0, y, source_bar=True)
+            xs.append((side, x0))
+            # source to its bus below, drain bar up to its bus above
+            source_y = y - 1.7 if side == "a" else y - 2.4
+            drain_y = y + cas_h + 2.1 if side == "a" else y + cas_h + 2.8
+            for fraction in (0.1, 0.5, 0.9):
+                sx = x0 + cas_w * fraction
+                metal(1, sx - 0.2, source_y, sx + 0.2, y - 0.6)
+                stack(sx, source_y, 1, 3)
+                metal(2, sx - 0.2, y + cas_h + 0.9, sx + 0.2, drain_y + 0.2)
+                stack(sx, drain_y, 2, 3)
+            for k in range(int(cas_w // 8)):
+                place(ptap, x0 + 4.0 + 8.0 * k, y + cas_h + 1.3)
+        for side, x0 in xs:
+            source_net = "TSP" if side == "a" else "TSN"
+            drain_net = "TP" if side == "a" else "TN"
+            for net, ny in ((source_net, y - 1.7 if side == "a" else y - 2.4),
+                            (drain_net, y + cas_h + 2.1 if side == "a" else y + cas_h + 2.8)):
+                lo, hi = (bus[net], x0 + cas_w) if side == "a" else (x0, bus[net])
+                hline(3, ny, lo - (0.5 if side == "a" else 0), hi + (0.5 if side == "b" else 0), TRACK_W)
+                via(3, bus[net], ny, 2)
+                bus_span[net].append(ny)
+        metal(1, -(gap / 2) - 0.5, y + cas_h + 0.24, gap / 2 + 0.5, y + cas_h + 0.52)
+        stack(-1.0, y + cas_h + 0.38, 1, 4)
+        ncb_span.append(y + cas_h + 0.38)
+
+    for row, sides in enumerate(tail_rows):
+        y -= row_pitch
+        for slot, side in enumerate(sides):
+            x0 = -(gap / 2 + tail_w) if slot == 0 else gap / 2
+            mos_instance(devices["tail"], x0, y, source_bar=True)
+            drain_y = y + tail_h + 2.1 if side == "a" else y + tail_h + 2.8
+            for fraction in (0.1, 0.5, 0.9):
+                sx = x0 + tail_w * fraction
+                metal(2, sx - 0.2, y + tail_h + 0.9, sx + 0.2, drain_y + 0.2)
+                stack(sx, drain_y, 2, 3)
+            net = "TSP" if side == "a" else "TSN"
+            lo, hi = (bus[net] - 0.5, x0 + tail_w) if side == "a" else (x0, bus[net] + 0.5)
+            hline(3, drain_y, lo, hi, TRACK_W)
+            via(3, bus[net], drain_y, 2)
+            bus_span[net].append(drain_y)
+            for k in range(int(tail_w // 10) + 1):
+                place(ptap, x0 + 1.0 + 10.0 * k, y - 1.75)
+        metal(1, -(gap / 2) - 0.5, y + tail_h + 0.24, gap / 2 + 0.5, y + tail_h + 0.52)
+        metal(1, -(gap / 2) - 0.5, y - 1.1, gap / 2 + 0.5, y - 0.6)
+        stack(1.0, y + tail_h + 0.38, 1, 4)
+        stack(-1.0, y - 0.85, 1, 4)
+        nbt_span.append(y + tail_h + 0.38)
+        vee_span.append(y - 0.85)
+
+    vline(4, -1.0, min(ncb_span) - 0.5, max(ncb_span) + 0.5, SPINE_W)
+    vline(4, 1.0, min(nbt_span) - 0.5, max(nbt_span) + 0.5, SPINE_W)
+    vline(4, -1.0, min(vee_span) - 0.5, max(vee_span) + 0.5, SPINE_W)
+    label("NBC", 4, -1.0, max(ncb_span))
+    label("NBT", 4, 1.0, max(nbt_span))
+    label("VEE", 4, -1.0, min(vee_span))
+    mos_bottom = y - 3.0
+
+    # C_T below the sinks: top plate TP from the left, bottom plate TN from the right
+    ctail = devices["ctail"]
+    ct_size = C_TAIL
+    ct_y = mos_bottom - 4.0 - ct_size
+    place(ctail, -ct_size / 2, ct_y)
+    ct_mid = ct_y + ct_size / 2
+    metal(6, tp_x - 1.0, ct_mid - 1.5, -ct_size / 2 + 2.0, ct_mid + 1.5)
+    stack(tp_x, ct_mid, 4, 6)
+    metal(5, ct_size / 2, ct_mid - 1.5, tn_x + 0.5, ct_mid + 1.5)
+    via(4, tn_x, ct_mid, 2, along="y")
+    bus_span["TP"].append(ct_mid)
+    bus_span["TN"].append(ct_mid)
+    for net, x in bus.items():
+        vline(4, x, min(bus_span[net]) - 0.5, max(bus_span[net]) + 0.5, SPINE_W)
+    label("TP", 4, tp_x, ct_mid)
+    label("TN", 4, tn_x, ct_mid)
+
+    # drive divider and base resistors beside the RF array, mirrored
+    vbrf_y = rf_y0 - 3.0
+    straps = []
+    for sign, base_net, in_net in ((-1, "BP", "INP"), (1, "BN", "INN")):
+        spine = rf_spines[base_net][0]
+        strap = spine + sign * 3.0
+        edge = strap + sign * 1.1
+
+        def origin(size):
+            return edge + 0.6 if sign > 0 else edge - 0.6 - size
+
+        # drive cap: bottom plate (BP) onto the strap, top plate out to the input pin
+        cd_x, cd_y = origin(C_DRIVE), rf_y1 - C_DRIVE - 6.0
+        cd_mid = cd_y + C_DRIVE / 2
+        place(devices["cdrive"], cd_x, cd_y)
+        metal(5, strap, cd_mid - 1.0, edge + sign * 0.5, cd_mid + 1.0)
+        hline(5, cd_mid, min(strap, spine) - 0.6, max(strap, spine) + 0.6, 2.0)
+        via(4, spine, cd_mid, 2, along="y")
+        pin_x = cd_x + C_DRIVE / 2 + sign * (C_DRIVE / 2 + 4.0)
+        metal(6, cd_x + C_DRIVE / 2, cd_mid - 1.0, pin_x, cd_mid + 1.0)
+        label(in_net, 6, pin_x - sign * 1.0, cd_mid)
+
+        # ground cap: top plate (BP) onto the strap, bottom plate to VEE taps
+        cg_x, cg_y = origin(C_GROUND), cd_y - C_GROUND - 8.0
+        cg_mid = cg_y + C_GROUND / 2
+        place(devices["cground"], cg_x, cg_y)
+        metal(6, strap - sign * 0.82, cg_mid - 1.0, cg_x + C_GROUND / 2, cg_mid + 1.0)
+        via(5, strap, cg_mid)
+        vee_x = cg_x + C_GROUND / 2 + sign * (C_GROUND / 2 + 3.0)
+        metal(5, cg_x + C_GROUND / 2, cg_y + 2.0, vee_x + sign * 0.2, cg_y + 4.0)
+        stack(vee_x, cg_y + 3.0, 1, 5)
+        metal(1, vee_x - 0.35, cg_y + 1.0, vee_x + 0.35, cg_y + 5.0)
+        for k in range(3):
+            place(ptap, vee_x - 0.39, cg_y + 1.4 + 1.2 * k)
+
+        # base resistor below, from the strap to the VBRF line
+        r_y = cg_y - R_BASE["l"] - 6.0
+        place(devices["rbase"], strap - R_BASE["w"] / 2, r_y)
+        head = r_y + R_BASE["l"] + 0.28
+        stack(strap, head, 1, 5)
+        vline(5, strap, head, cd_mid + 1.0, 1.0)
+        stack(strap, r_y - 0.28, 1, 3)
+        vline(3, strap, vbrf_y - TRACK_W / 2, r_y - 0.28, TRACK_W)
+        straps.append(strap)
+    hline(3, vbrf_y, straps[0] - TRACK_W / 2, straps[1] + TRACK_W / 2, TRACK_W)
+    label("VBRF", 3, 0.0, vbrf_y)
+
+    # trim DAC above the quad, its LOP and LON edge facing down
+    if with_dac:
+        place_dac(library, quad_spines, quad_y1)
+    else:
+        for net in ("LOP", "LON"):
+            x, _, y1 = quad_spines[net]
+            label(net, 4, x, y1 - 1.0)
+
+    write(library)
+
+
+def place_dac(library, quad_spines, quad_y1):
+    if not DAC_GDS.is_file():
+        fail(f"the trim DAC's layout {DAC_GDS} is missing (run python3 layout/trimdac.py)")
+    dac_lib = gdstk.read_gds(str(DAC_GDS))
+    tops = [cell for cell in dac_lib.top_level() if cell.name == "trimdac"]
+    if not tops:
+        fail(f"{DAC_GDS} has no top cell trimdac")
+    dac = tops[0]
+    names = {cell.name for cell in library.cells}
+    for cell in [dac] + dac.dependencies(True):
+        if cell.name in names:
+            fail(f"cell {cell.name} of the trim DAC clashes with a core cell")
+        library.add(cell)
+    pins = {}
+    for text in dac.labels:
+        pins.setdefault(text.text, (text.origin, text.layer))
+    missing = [name for name in ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
+               if name not in pins]
+    if missing:
+        fail(f"the trim DAC's layout has no label for {', '.join(missing)}")
+    level_of = {layer[0]: level for level, layer in METAL.items()}
+
+    # rotated a quarter turn, its west edge comes to the bottom; centre LOP and LON on the quad
+    (lx, ly), _ = pins["LOP"]
+    (nx, ny), _ = pins["LON"]
+    bbox = dac.bounding_box()
+
+    def turned(point):
+        return (-point[1], point[0])
+
+    lop, lon = turned((lx, ly)), turned((nx, ny))
+    low = turned((bbox[0][0], bbox[0][1]))[1]
+    dx = -(lop[0] + lon[0]) / 2
+    dy = quad_y1 + 12.0 - low
+    place(dac, dx, dy, rotation=1.5707963267948966)
+    for name, (origin, layer) in pins.items():
+        if name not in level_of.get(layer, {}) and layer not in level_of:
+            continue
+        px, py = turned(origin)
+        level = level_of[layer]
+        top.add(gdstk.Label(name, (px + dx, py + dy), layer=layer, texttype=TEXT))
+
+    # LOP and LON: mirrored spines up to the DAC pins
+    for net in ("LOP", "LON"):
+        px, py = turned(pins[net][0])
+        px, py = px + dx, py + dy
+        level = level_of[pins[net][1]]
+        x, y0, y1 = quad_spines[net]
+        join = quad_y1 + 6.0
+        vline(4, x, y1 - 0.5, join, SPINE_W)
+        hline(4, join, min(x, px), max(x, px), SPINE_W)
+        if level != 4:
+            vline(4, px, join, py, SPINE_W)
+            stack(px, py, min(level, 4), max(level, 4))
+        label(net, 4, x, join)
+
+
+def write(library):
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    partial = OUT.with_name("core.part.gds")
+    library.write_gds(str(partial))
+    partial.replace(OUT)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["pcells"]:
+        make_pcells()
+    elif sys.argv[1:] == ["--without-dac"]:
+        build(with_dac=False)
+    elif not sys.argv[1:]:
+        build()
+    else:
+        fail(__doc__.strip())
