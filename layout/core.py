@@ -4,6 +4,7 @@
 usage: python3 layout/core.py [pcells]
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -16,6 +17,7 @@ BUILD = ROOT / "build"
 PCELL_DIR = BUILD / "pcells"
 OUT = BUILD / "gds" / "core.gds"
 DAC_GDS = BUILD / "gds" / "trimdac.gds"
+DAC_PINS = ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
 
 # device sizes, as in spice/rfpair.spice
 TAIL = dict(w=550, l=1.0, ng=55, count=4)        # a side: w=2200u l=1u ng=220
@@ -479,8 +481,7 @@ def build(with_dac=True):
 def place_dac(library, quad_spines, quad_y1):
     if not DAC_GDS.is_file():
         fail(f"the trim DAC's layout {DAC_GDS} is missing (run python3 layout/trimdac.py)")
-    dac_lib = gdstk.read_gds(str(DAC_GDS))
-    tops = [cell for cell in dac_lib.top_level() if cell.name == "trimdac"]
+    tops = [cell for cell in gdstk.read_gds(str(DAC_GDS)).top_level() if cell.name == "trimdac"]
     if not tops:
         fail(f"{DAC_GDS} has no top cell trimdac")
     dac = tops[0]
@@ -489,47 +490,42 @@ def place_dac(library, quad_spines, quad_y1):
         if cell.name in names:
             fail(f"cell {cell.name} of the trim DAC clashes with a core cell")
         library.add(cell)
+
+    level_of = {layer[0]: level for level, layer in METAL.items()}
     pins = {}
     for text in dac.labels:
-        pins.setdefault(text.text, (text.origin, text.layer))
-    missing = [name for name in ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
-               if name not in pins]
+        if text.layer in level_of:
+            pins.setdefault(text.text, (text.origin, level_of[text.layer]))
+    missing = [name for name in DAC_PINS if name not in pins]
     if missing:
-        fail(f"the trim DAC's layout has no label for {', '.join(missing)}")
-    level_of = {layer[0]: level for level, layer in METAL.items()}
+        fail(f"the trim DAC's layout has no label on metal for {', '.join(missing)}")
 
-    # rotated a quarter turn, its west edge comes to the bottom; centre LOP and LON on the quad
-    (lx, ly), _ = pins["LOP"]
-    (nx, ny), _ = pins["LON"]
-    bbox = dac.bounding_box()
-
+    # a quarter turn brings its west edge (LOP, LON) to the bottom, centred over the quad
     def turned(point):
-        return (-point[1], point[0])
+        return -point[1], point[0]
 
-    lop, lon = turned((lx, ly)), turned((nx, ny))
-    low = turned((bbox[0][0], bbox[0][1]))[1]
+    (box_low, _) = dac.bounding_box()
+    lop, lon = turned(pins["LOP"][0]), turned(pins["LON"][0])
     dx = -(lop[0] + lon[0]) / 2
-    dy = quad_y1 + 12.0 - low
-    place(dac, dx, dy, rotation=1.5707963267948966)
-    for name, (origin, layer) in pins.items():
-        if name not in level_of.get(layer, {}) and layer not in level_of:
-            continue
-        px, py = turned(origin)
-        level = level_of[layer]
-        top.add(gdstk.Label(name, (px + dx, py + dy), layer=layer, texttype=TEXT))
+    dy = quad_y1 + 12.0 - turned((box_low[0], box_low[1]))[1]
+    place(dac, dx, dy, rotation=math.pi / 2)
+    at = {name: (turned(origin)[0] + dx, turned(origin)[1] + dy, level)
+          for name, (origin, level) in pins.items()}
+    for name in DAC_PINS:
+        x, y, level = at[name]
+        top.add(gdstk.Label(name, (x, y), layer=METAL[level][0], texttype=TEXT))
 
-    # LOP and LON: mirrored spines up to the DAC pins
+    # LOP and LON: mirrored spines, then a short drop onto each pin
+    join = quad_y1 + 6.0
     for net in ("LOP", "LON"):
-        px, py = turned(pins[net][0])
-        px, py = px + dx, py + dy
-        level = level_of[pins[net][1]]
-        x, y0, y1 = quad_spines[net]
-        join = quad_y1 + 6.0
-        vline(4, x, y1 - 0.5, join, SPINE_W)
-        hline(4, join, min(x, px), max(x, px), SPINE_W)
-        if level != 4:
-            vline(4, px, join, py, SPINE_W)
-            stack(px, py, min(level, 4), max(level, 4))
+        x, _, y1 = quad_spines[net]
+        px, py, level = at[net]
+        vline(4, x, y1 - 0.5, join + SPINE_W / 2, SPINE_W)
+        hline(4, join, min(x, px) - 0.2, max(x, px) + 0.2, 0.4)
+        stack(px, join, 3, 4)
+        vline(3, px, join, py + 0.2, 0.3)
+        if level != 3:
+            fail(f"the trim DAC's {net} pin is on metal {level}, not Metal3")
         label(net, 4, x, join)
 
 
