@@ -2,12 +2,12 @@
 CONFIG := signoff/enkdoubler20.toml
 PYTHON ?= python3
 
-.PHONY: all check test tables signoff top sizing lock clean
+.PHONY: all check test tables layout layout-png signoff top sizing lock clean
 
 all: check
 
 # the test command: unit tests, then sign-off on every configuration
-check: test tables
+check: test tables layout
 	set -e; for config in signoff/*.toml; do case "$$config" in *.limits.toml) continue;; esac; signoff run "$$config"; done
 
 # unit tests of the measurement code
@@ -21,6 +21,16 @@ signoff:
 # main job: the top bench at the typical corner, with the spur table
 top:
 	signoff sim $(CONFIG) top --corner tt
+
+# drawn core: the trim DAC cell, the kit PCells one at a time, then the core cell
+layout:
+	$(PYTHON) layout/trimdac.py
+	$(PYTHON) layout/core.py pcells
+	$(PYTHON) layout/core.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/img/core_layout.png
 
 # device tables (npn13G2 and sg13_hv) from ngspice sweeps: tables rebuilds them into
 # build/sizing for sign-off to compare, sizing rewrites the committed ones
