@@ -42,12 +42,16 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = 25
 
-# npn13G2 unit: rows spread to 9.8 um so that the six row tracks sit 1.4 um apart. The
-# emitter tracks of P and N are kept two slots apart, because their coupling costs 2f0 power.
-NPN_PX, NPN_PY = 6.7, 9.8
-TRACK_W = 0.3
-TRACK_Y = {("c", "a"): 4.2, ("c", "b"): 2.8, ("e", "a"): 1.4,
-           ("e", "b"): -1.4, ("b", "a"): -2.8, ("b", "b"): -4.2}
+# npn13G2 units: odd rows are flipped, so that two rows share each collector channel and each
+# base channel and those tracks are half as many. Every row keeps its own two emitter tracks,
+# 2.8 um apart and 3 um from any channel, because emitter capacitance costs 2f0 power.
+NPN_PX = 6.7
+C_GAP, B_GAP = 10.2, 9.4                         # row centres across a collector, base channel
+CHANNEL_LOW = {("c", 1): 4.4, ("c", -1): -5.8, ("b", 1): -5.4, ("b", -1): 4.0}
+SLOT = {"a": 0.0, "b": 1.4}
+E_TRACK = {"a": 1.4, "b": -1.4}
+TRACK_W = 0.2
+TRACK_LEVEL = {"c": 3, "b": 3, "e": 3}
 STUB_FROM = {"c": 1.02, "b": -1.01}
 SPINE_W = 1.0
 SPINE_STEP = 1.5
@@ -158,7 +162,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
-    Returns the x of each spine and the y span of the array."""
+    Returns the spines and the array's extent."""
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
@@ -166,33 +170,38 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
     for k, terminal in enumerate("ecb"):
         spine_x[(terminal, "a")] = x_left - SPINE_STEP * (k + 1)
         spine_x[(terminal, "b")] = x_right + SPINE_STEP * (k + 1)
-    spine_span = {key: [None, None] for key in spine_x}
     ptap = cells["ptap1"]
 
-    for row in range(rows):
-        y = y_bottom + row * NPN_PY
-        used = {}
+    row_y = [y_bottom]
+    for row in range(1, rows):
+        row_y.append(row_y[-1] + (C_GAP if row % 2 else B_GAP))
+
+    tracks = {}
+    for row, y in enumerate(row_y):
+        flip = -1 if row % 2 else 1
         for column in range(columns):
             x = x_left + (column + 0.5) * NPN_PX
-            place(cells["npn13G2"], x, y)
+            top.add(gdstk.Reference(cells["npn13G2"], (x, y), x_reflection=flip < 0))
             choice = grid[row][column]
             if choice is None:
-                metal(1, x - 0.35, y - 1.25, x + 0.35, y + 1.26)
+                metal(1, x - 0.35, y - 1.26, x + 0.35, y + 1.26)
                 continue
             for terminal, side in zip("cbe", choice):
-                ty = y + TRACK_Y[(terminal, side)]
-                used.setdefault((terminal, side), []).append(x)
+                level = TRACK_LEVEL[terminal]
                 if terminal == "e":
-                    via(2, x, y)
-                    metal(3, x - 0.2, min(ty, y - 0.2), x + 0.2, max(ty, y + 0.2))
-                    continue
-                stub_from = y + STUB_FROM[terminal]
-                metal(1, x - 0.15, stub_from, x + 0.15, ty)
-                stack(x, ty, 1, 3)
+                    ty = y + E_TRACK[side]
+                    stack(x, y, 2, level)
+                    metal(level, x - 0.2, min(ty, y - 0.2), x + 0.2, max(ty, y + 0.2))
+                else:
+                    # stubs of facing rows stand 1 um apart where they pass each other
+                    ty = y + CHANNEL_LOW[(terminal, flip)] + SLOT[side]
+                    sx = x - 0.5 * flip
+                    metal(1, sx - 0.15, y + flip * STUB_FROM[terminal], sx + 0.15, ty)
+                    stack(sx, ty, 1, level)
+                tracks.setdefault((terminal, side, round(ty, 3)), []).append(x)
 
         # dummies tied to VEE through a ptap beyond each row end
         if any(choice is None for choice in grid[row]):
-            full = all(choice is None for choice in grid[row])
             for end, column in (("a", 0), ("b", columns - 1)):
                 if grid[row][column] is not None:
                     continue
@@ -200,33 +209,30 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
                 tap_x = x_left - 1.2 if end == "a" else x_right + 0.42
                 hline(1, y, tap_x + 0.39 if end == "a" else x, x if end == "a" else tap_x + 0.39, 0.3)
                 place(ptap, tap_x, y - 0.39)
-            if full:
+            if all(choice is None for choice in grid[row]):
                 hline(1, y, x_left, x_right, 0.3)
 
-        # row tracks out to the spines
-        for (terminal, side), xs in used.items():
-            ty = y + TRACK_Y[(terminal, side)]
-            sx = spine_x[(terminal, side)]
-            if side == "a":
-                hline(3, ty, sx - SPINE_W / 2, max(xs) + 0.3, TRACK_W)
-            else:
-                hline(3, ty, min(xs) - 0.3, sx + SPINE_W / 2, TRACK_W)
-            via(3, sx, ty, 2)
-            span = spine_span[(terminal, side)]
-            span[0] = ty if span[0] is None else min(span[0], ty)
-            span[1] = ty if span[1] is None else max(span[1], ty)
+    # tracks out to the spines
+    spine_span = {}
+    for (terminal, side, ty), xs in tracks.items():
+        sx = spine_x[(terminal, side)]
+        level = TRACK_LEVEL[terminal]
+        if side == "a":
+            hline(level, ty, sx - SPINE_W / 2, max(xs) + 0.3, TRACK_W)
+        else:
+            hline(level, ty, min(xs) - 0.3, sx + SPINE_W / 2, TRACK_W)
+        via(min(level, 4), sx, ty, 2)
+        spine_span.setdefault((terminal, side), []).append(ty)
 
     spines = {}
-    for key, (low, high) in spine_span.items():
-        if low is None:
-            continue
+    for key, span in spine_span.items():
         net = nets[key]
         reach = spine_pins.get(net, ())
-        y0, y1 = min([low, *reach]) - 0.5, max([high, *reach]) + 0.5
+        y0, y1 = min([*span, *reach]) - 0.5, max([*span, *reach]) + 0.5
         vline(4, spine_x[key], y0, y1, SPINE_W)
         spines[net] = (spine_x[key], y0, y1)
-    y_top = y_bottom + (rows - 1) * NPN_PY + 4.5
-    return spines, x_left, x_right, y_bottom - 4.5, y_top
+    lows = [y + CHANNEL_LOW[("b", 1)] - 0.5 for y in row_y[:1]]
+    return spines, x_left, x_right, min(lows + [row_y[0] - 3.8]), row_y[-1] + 6.2
 
 
 # MOS rows
@@ -289,7 +295,7 @@ def build(with_dac=True):
     rf_nets = {("c", "a"): "XPR", ("c", "b"): "XNR", ("b", "a"): "BP", ("b", "b"): "BN",
                ("e", "a"): "EP", ("e", "b"): "EN"}
     rf_bottom = 0.0
-    join_y = rf_bottom + rf_rows * NPN_PY + 3.0
+    join_y = rf_bottom + (rf_rows - 1) / 2 * (C_GAP + B_GAP) + 9.0
     rf_spines, rf_left, rf_right, rf_y0, rf_y1 = npn_array(
         cells, 0.0, rf_bottom, rf_grid, rf_nets,
         {"XPR": (join_y,), "XNR": (join_y,), "EP": (rf_bottom - 6.0,), "EN": (rf_bottom - 6.0,)})
