@@ -30,7 +30,7 @@ layout:
 
 # picture of the drawn core for the documents
 layout-png: layout
-	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/img/core_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/img/core_layout.png -rd size=600
 
 # device tables (npn13G2 and sg13_hv) from ngspice sweeps: tables rebuilds them into
 # build/sizing for sign-off to compare, sizing rewrites the committed ones
