@@ -37,7 +37,7 @@ PCELLS = {
 }
 
 # layers
-ACTIV, GATPOLY, CONT, PSD, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+ACTIV, GATPOLY, CONT, TGO, MIM, POLYRES = (1, 0), (5, 0), (6, 0), (44, 0), (36, 0), (128, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = 25
@@ -137,8 +137,36 @@ def pcell(library, name):
     if len(cells) != 1 or cells[0].name != name:
         fail(f"{path} should hold one top cell {name}")
     cell = cells[0]
+    drawn, wanted = drawn_size(cell, PCELLS[name][0]), wanted_size(name)
+    if any(abs(a - b) > 0.001 for a, b in zip(drawn, wanted)):
+        fail(f"PCell {name} in {path} is drawn at {drawn}, not {wanted} (run 'python3 layout/core.py pcells')")
     library.add(cell)
     return cell
+
+
+def wanted_size(name):
+    """(width, length, fingers) of a device as the constants above give it."""
+    kind, params = PCELLS[name]
+    w, l = (float(params[key].rstrip("u")) for key in ("w", "l"))
+    fingers = int(params.get("ng", 1))
+    return (w / fingers, l, fingers) if kind == "nmosHV" else (w, l, fingers)
+
+
+def drawn_size(cell, kind):
+    """The same three figures read back from the drawn device."""
+    def extent(layer):
+        boxes = polygons_on(cell, layer)
+        if not boxes:
+            fail(f"PCell {cell.name} has nothing on layer {layer[0]}/{layer[1]}")
+        return boxes
+
+    if kind == "nmosHV":
+        gates = extent(GATPOLY)
+        height = max(box[1][1] for box in extent(ACTIV)) - min(box[0][1] for box in extent(ACTIV))
+        return (round(height, 3), round(gates[0][1][0] - gates[0][0][0], 3), len(gates))
+    body = extent(MIM if kind == "cmim" else POLYRES)[0]
+    width, length = body[1][0] - body[0][0], body[1][1] - body[0][1]
+    return (round(width, 3), round(length, 3), 1)
 
 
 def make_pcells():
@@ -162,7 +190,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
-    Returns the spines and the array's extent."""
+    Returns the spines (net: x, y0, y1) and the array's bottom and top."""
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
@@ -231,8 +259,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
         y0, y1 = min([*span, *reach]) - 0.5, max([*span, *reach]) + 0.5
         vline(4, spine_x[key], y0, y1, SPINE_W)
         spines[net] = (spine_x[key], y0, y1)
-    lows = [y + CHANNEL_LOW[("b", 1)] - 0.5 for y in row_y[:1]]
-    return spines, x_left, x_right, min(lows + [row_y[0] - 3.8]), row_y[-1] + 6.2
+    return spines, row_y[0] + CHANNEL_LOW[("b", 1)] - 0.5, row_y[-1] + 6.2
 
 
 # MOS rows
@@ -246,7 +273,7 @@ def mos_geometry(cell):
     return strips, polys, width, height
 
 
-def mos_instance(cell, x0, y0, source_bar=True):
+def mos_instance(cell, x0, y0):
     """Place one multi-finger nmosHV with its gate bar (M1), drain bar (M2) and source bar (M1)."""
     strips, polys, width, height = mos_geometry(cell)
     place(cell, x0, y0)
@@ -272,12 +299,86 @@ def mos_instance(cell, x0, y0, source_bar=True):
             metal(1, box[0][0] + x0, y0 - 1.1, box[1][0] + x0, y0)
     drains = [x0 + (box[0][0] + box[1][0]) / 2 for k, box in enumerate(strips) if k % 2]
     metal(2, drains[0] - 0.13, top_y + 0.9, drains[-1] + 0.13, top_y + 1.4)
-    if source_bar:
-        metal(1, x0 + strips[0][0][0], y0 - 1.1, x0 + strips[-1][1][0], y0 - 0.6)
-    return width, height
+    metal(1, x0 + strips[0][0][0], y0 - 1.1, x0 + strips[-1][1][0], y0 - 0.6)
 
 
-def build(with_dac=True):
+def mos_block(devices, ptap, y_top):
+    """Cascode rows over tail rows, one P and one N device a row, swapped from row to row.
+
+    Returns each side bus as [x, ys] and the block's bottom."""
+    gap, pitch = 4.0, 16.0
+    tail_w = mos_geometry(devices["tail"])[2]
+    edge = gap / 2 + tail_w
+    buses = {"TSP": [-edge - 2.0, []], "TSN": [edge + 2.0, []],
+             "TP": [-edge - 3.5, []], "TN": [edge + 3.5, []]}
+    drain_net = {"tail": {"a": "TSP", "b": "TSN"}, "cascode": {"a": "TP", "b": "TN"}}
+    gate_x = {"tail": 1.0, "cascode": -1.0}
+    rows = [("cascode", "ab"[::1 - 2 * (k % 2)]) for k in range(CASCODE["count"])]
+    rows += [("tail", "ab"[::1 - 2 * (k % 2)]) for k in range(TAIL["count"])]
+    gates = {"NBT": [], "NBC": []}
+    vee = []
+
+    y = y_top
+    for kind, sides in rows:
+        y -= pitch
+        width, height = mos_geometry(devices[kind])[2:]
+        for slot, side in enumerate(sides):
+            x0 = -gap / 2 - width if slot == 0 else gap / 2
+            mos_instance(devices[kind], x0, y)
+
+            # drain bar up to its side's bus, a over b
+            drain_y = y + height + (2.1 if side == "a" else 2.8)
+            for fraction in (0.1, 0.5, 0.9):
+                sx = x0 + width * fraction
+                metal(2, sx - 0.2, y + height + 0.9, sx + 0.2, drain_y + 0.2)
+                stack(sx, drain_y, 2, 3)
+            row_bus(buses[drain_net[kind][side]], side, drain_y, x0, width)
+
+            # cascode sources down to their tail's bus, tail sources to VEE taps
+            if kind == "cascode":
+                source_y = y - (1.7 if side == "a" else 2.4)
+                for fraction in (0.1, 0.5, 0.9):
+                    sx = x0 + width * fraction
+                    metal(1, sx - 0.2, source_y, sx + 0.2, y - 0.6)
+                    stack(sx, source_y, 1, 3)
+                row_bus(buses[drain_net["tail"][side]], side, source_y, x0, width)
+                for k in range(int(width // 8)):
+                    place(ptap, x0 + 4.0 + 8.0 * k, y + height + 1.3)
+            else:
+                for k in range(int(width // 10) + 1):
+                    place(ptap, x0 + 1.0 + 10.0 * k, y - 1.75)
+
+        # gate bar across the gap, to the gate line; tail sources across the gap, to VEE
+        gate = "NBT" if kind == "tail" else "NBC"
+        metal(1, -gap / 2 - 0.5, y + height + 0.24, gap / 2 + 0.5, y + height + 0.52)
+        stack(gate_x[kind], y + height + 0.38, 1, 4)
+        gates[gate].append(y + height + 0.38)
+        if kind == "tail":
+            metal(1, -gap / 2 - 0.5, y - 1.1, gap / 2 + 0.5, y - 0.6)
+            stack(-1.0, y - 0.85, 1, 4)
+            vee.append(y - 0.85)
+
+    for gate, ys in gates.items():
+        x = gate_x["tail" if gate == "NBT" else "cascode"]
+        vline(4, x, min(ys) - 0.5, max(ys) + 0.5, SPINE_W)
+        label(gate, 4, x, max(ys))
+    vline(4, -1.0, min(vee) - 0.5, max(vee) + 0.5, SPINE_W)
+    label("VEE", 4, -1.0, min(vee))
+    return buses, y - 3.0
+
+
+def row_bus(bus, side, y, x0, width):
+    """Metal3 from one device's contacts out to its side's bus (side a to the left)."""
+    x, ys = bus
+    if side == "a":
+        hline(3, y, x - 0.5, x0 + width, TRACK_W)
+    else:
+        hline(3, y, x0, x + 0.5, TRACK_W)
+    via(3, x, y, 2)
+    ys.append(y)
+
+
+def build():
     global top
     library = gdstk.Library("enkdoubler20", unit=1e-6, precision=1e-9)
     top = library.new_cell("core")
@@ -296,7 +397,7 @@ def build(with_dac=True):
                ("e", "a"): "EP", ("e", "b"): "EN"}
     rf_bottom = 0.0
     join_y = rf_bottom + (rf_rows - 1) / 2 * (C_GAP + B_GAP) + 9.0
-    rf_spines, rf_left, rf_right, rf_y0, rf_y1 = npn_array(
+    rf_spines, rf_y0, rf_y1 = npn_array(
         cells, 0.0, rf_bottom, rf_grid, rf_nets,
         {"XPR": (join_y,), "XNR": (join_y,), "EP": (rf_bottom - 6.0,), "EN": (rf_bottom - 6.0,)})
 
@@ -310,7 +411,7 @@ def build(with_dac=True):
     quad_nets = {("c", "a"): "TKP", ("c", "b"): "TKN", ("b", "a"): "LOP", ("b", "b"): "LON",
                  ("e", "a"): "XPQ", ("e", "b"): "XNQ"}
     quad_bottom = rf_y1 + 10.0 + 3.33
-    quad_spines, quad_left, quad_right, quad_y0, quad_y1 = npn_array(
+    quad_spines, _, quad_y1 = npn_array(
         cells, 0.0, quad_bottom, quad_grid, quad_nets,
         {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)})
 
@@ -331,98 +432,21 @@ def build(with_dac=True):
         label(net, 4, x, y0 + 0.5)
 
     # tail sinks and cascodes, P and N interleaved in rows
-    tail_w, tail_h = mos_geometry(devices["tail"])[2:]
-    cas_w, cas_h = mos_geometry(devices["cascode"])[2:]
-    gap = 4.0
-    row_pitch = 16.0
-    mos_top = rf_y0 - 8.0
-    side_x = {"a": -(gap / 2 + tail_w), "b": gap / 2}
-    tsp_x, tp_x = -(gap / 2 + tail_w) - 2.0, -(gap / 2 + tail_w) - 3.5
-    tsn_x, tn_x = -tsp_x, -tp_x
-    bus = {"TSP": tsp_x, "TSN": tsn_x, "TP": tp_x, "TN": tn_x}
-    bus_span = {net: [] for net in bus}
-
-    cascode_rows = [("a", "b"), ("b", "a")]
-    tail_rows = [("a", "b"), ("b", "a"), ("a", "b"), ("b", "a")]
-    y = mos_top
-    ncb_span, nbt_span, vee_span = [], [], []
-    for row, sides in enumerate(cascode_rows):
-        y -= row_pitch
-        xs = []
-        for slot, side in enumerate(sides):
-            x0 = -(gap / 2 + cas_w) if slot == 0 else gap / 2
-            mos_instance(devices["cascode"], x0, y, source_bar=True)
-            xs.append((side, x0))
-            # source to its bus below, drain bar up to its bus above
-            source_y = y - 1.7 if side == "a" else y - 2.4
-            drain_y = y + cas_h + 2.1 if side == "a" else y + cas_h + 2.8
-            for fraction in (0.1, 0.5, 0.9):
-                sx = x0 + cas_w * fraction
-                metal(1, sx - 0.2, source_y, sx + 0.2, y - 0.6)
-                stack(sx, source_y, 1, 3)
-                metal(2, sx - 0.2, y + cas_h + 0.9, sx + 0.2, drain_y + 0.2)
-                stack(sx, drain_y, 2, 3)
-            for k in range(int(cas_w // 8)):
-                place(ptap, x0 + 4.0 + 8.0 * k, y + cas_h + 1.3)
-        for side, x0 in xs:
-            source_net = "TSP" if side == "a" else "TSN"
-            drain_net = "TP" if side == "a" else "TN"
-            for net, ny in ((source_net, y - 1.7 if side == "a" else y - 2.4),
-                            (drain_net, y + cas_h + 2.1 if side == "a" else y + cas_h + 2.8)):
-                lo, hi = (bus[net], x0 + cas_w) if side == "a" else (x0, bus[net])
-                hline(3, ny, lo - (0.5 if side == "a" else 0), hi + (0.5 if side == "b" else 0), TRACK_W)
-                via(3, bus[net], ny, 2)
-                bus_span[net].append(ny)
-        metal(1, -(gap / 2) - 0.5, y + cas_h + 0.24, gap / 2 + 0.5, y + cas_h + 0.52)
-        stack(-1.0, y + cas_h + 0.38, 1, 4)
-        ncb_span.append(y + cas_h + 0.38)
-
-    for row, sides in enumerate(tail_rows):
-        y -= row_pitch
-        for slot, side in enumerate(sides):
-            x0 = -(gap / 2 + tail_w) if slot == 0 else gap / 2
-            mos_instance(devices["tail"], x0, y, source_bar=True)
-            drain_y = y + tail_h + 2.1 if side == "a" else y + tail_h + 2.8
-            for fraction in (0.1, 0.5, 0.9):
-                sx = x0 + tail_w * fraction
-                metal(2, sx - 0.2, y + tail_h + 0.9, sx + 0.2, drain_y + 0.2)
-                stack(sx, drain_y, 2, 3)
-            net = "TSP" if side == "a" else "TSN"
-            lo, hi = (bus[net] - 0.5, x0 + tail_w) if side == "a" else (x0, bus[net] + 0.5)
-            hline(3, drain_y, lo, hi, TRACK_W)
-            via(3, bus[net], drain_y, 2)
-            bus_span[net].append(drain_y)
-            for k in range(int(tail_w // 10) + 1):
-                place(ptap, x0 + 1.0 + 10.0 * k, y - 1.75)
-        metal(1, -(gap / 2) - 0.5, y + tail_h + 0.24, gap / 2 + 0.5, y + tail_h + 0.52)
-        metal(1, -(gap / 2) - 0.5, y - 1.1, gap / 2 + 0.5, y - 0.6)
-        stack(1.0, y + tail_h + 0.38, 1, 4)
-        stack(-1.0, y - 0.85, 1, 4)
-        nbt_span.append(y + tail_h + 0.38)
-        vee_span.append(y - 0.85)
-
-    vline(4, -1.0, min(ncb_span) - 0.5, max(ncb_span) + 0.5, SPINE_W)
-    vline(4, 1.0, min(nbt_span) - 0.5, max(nbt_span) + 0.5, SPINE_W)
-    vline(4, -1.0, min(vee_span) - 0.5, max(vee_span) + 0.5, SPINE_W)
-    label("NBC", 4, -1.0, max(ncb_span))
-    label("NBT", 4, 1.0, max(nbt_span))
-    label("VEE", 4, -1.0, min(vee_span))
-    mos_bottom = y - 3.0
+    buses, mos_bottom = mos_block(devices, ptap, rf_y0 - 8.0)
+    tp_x, tn_x = buses["TP"][0], buses["TN"][0]
 
     # C_T below the sinks: top plate TP from the left, bottom plate TN from the right
-    ctail = devices["ctail"]
-    ct_size = C_TAIL
-    ct_y = mos_bottom - 4.0 - ct_size
-    place(ctail, -ct_size / 2, ct_y)
-    ct_mid = ct_y + ct_size / 2
-    metal(6, tp_x - 1.0, ct_mid - 1.5, -ct_size / 2 + 2.0, ct_mid + 1.5)
+    ct_y = mos_bottom - 4.0 - C_TAIL
+    place(devices["ctail"], -C_TAIL / 2, ct_y)
+    ct_mid = ct_y + C_TAIL / 2
+    metal(6, tp_x - 1.0, ct_mid - 1.5, -C_TAIL / 2 + 2.0, ct_mid + 1.5)
     stack(tp_x, ct_mid, 4, 6)
-    metal(5, ct_size / 2, ct_mid - 1.5, tn_x + 0.5, ct_mid + 1.5)
+    metal(5, C_TAIL / 2, ct_mid - 1.5, tn_x + 0.5, ct_mid + 1.5)
     via(4, tn_x, ct_mid, 2, along="y")
-    bus_span["TP"].append(ct_mid)
-    bus_span["TN"].append(ct_mid)
-    for net, x in bus.items():
-        vline(4, x, min(bus_span[net]) - 0.5, max(bus_span[net]) + 0.5, SPINE_W)
+    buses["TP"][1].append(ct_mid)
+    buses["TN"][1].append(ct_mid)
+    for x, span in buses.values():
+        vline(4, x, min(span) - 0.5, max(span) + 0.5, SPINE_W)
     label("TP", 4, tp_x, ct_mid)
     label("TN", 4, tn_x, ct_mid)
 
@@ -474,12 +498,7 @@ def build(with_dac=True):
     label("VBRF", 3, 0.0, vbrf_y)
 
     # trim DAC above the quad, its LOP and LON edge facing down
-    if with_dac:
-        place_dac(library, quad_spines, quad_y1)
-    else:
-        for net in ("LOP", "LON"):
-            x, _, y1 = quad_spines[net]
-            label(net, 4, x, y1 - 1.0)
+    place_dac(library, quad_spines, quad_y1)
 
     write(library)
 
@@ -545,8 +564,6 @@ def write(library):
 if __name__ == "__main__":
     if sys.argv[1:] == ["pcells"]:
         make_pcells()
-    elif sys.argv[1:] == ["--without-dac"]:
-        build(with_dac=False)
     elif not sys.argv[1:]:
         build()
     else:
