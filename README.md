@@ -104,9 +104,36 @@ The DC plan below is the schematic's operating point from `signoff sim signoff/e
 
 `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s.
 
-## Planted fault
+## Drawn core
 
-`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling, a slip that leaves every device biased but cancels the 2f0 product. Sign-off applies it to a copy of the project and requires the function row to fail there.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it. The top level simulates the extracted netlist.
+
+![core layout](doc/img/core_layout.png)
+
+| Array | Placement |
+|---|---|
+| RF pair | 10 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end; odd rows are flipped so that facing rows share their collector and base tracks |
+| tail sinks, cascodes | four rows of sinks and two of cascodes below the array, each row one P and one N device of 55 fingers, swapped from row to row |
+| quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies |
+| C_T, divider, R_B | C_T below the sinks, the divider caps and base resistors beside the array, mirrored |
+| trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis |
+
+Extracted wiring capacitance (each net's total from `signoff extract signoff/core.toml core`):
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| EP | 105 | EN | 104 |
+| XPR | 95 | XNR | 95 |
+| BP | 101 | BN | 101 |
+| XPQ | 19 | XNQ | 18 |
+| LOP | 23 | LON | 24 |
+| TKP | 21 | TKN | 21 |
+
+On this netlist the top bench gives 2f0 of -4.60 dBm at tt (function_tt needs -4 dBm) and a quadrature error of 14.6 deg, against -1.50 dBm on the schematic, so L_E, the divider and the tank must be re-tuned against these loads. The core's own row is the trim reach with the LO nodes fed through 123 ohm rppd (R_LS) alone, 4.22 mV at worst over the three corners against 3.8 mV.
+
+## Planted faults
+
+`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling, a slip that leaves every device biased but cancels the 2f0 product. Sign-off applies it to a copy of the project and requires the function row to fail there. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail on the GDS that `make layout` then builds.
 
 ## Layout of the repository
 
@@ -116,6 +143,7 @@ The DC plan below is the schematic's operating point from `signoff sim signoff/e
 | `benches/` | ngspice decks, the trim search and the post-processor |
 | `enkdoubler20/` | measurement code: waveform reading, spurs, quadrature, settling, trim reach and SAR |
 | `sizing/` | npn13G2 and sg13_hv tables, with the sweep that generates them |
+| `layout/` | the core and trim DAC layout scripts, the PCell writer and the layout plot |
 | `signoff/` | sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `tests/` | unit tests, their input files in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | the design review, design notes and plots |
