@@ -4,7 +4,7 @@ The first RF array abutted the npn13G2 cells at their 7.11 um height and ran six
 
 Spreading the rows to 9.8 um and the tracks to a 1.4 um pitch, with EP and EN two slots apart, brought each net to about 120 fF. The top bench on that core gave 2f0 of -8.2 dBm and a quadrature error of 18.8 deg at tt, against -1.5 dBm and about 6 deg on the schematic.
 
-Every other row is now flipped, so that two facing rows share one collector channel (XP, XN) or one base channel (BP, BN), and those tracks are half as many. Each row keeps its own emitter tracks, 2.8 um apart. The collector and base stubs of facing rows are offset by 1 um, because in the ABBA pattern a P stub from one row passes an N stub from the other. This gives the figures below. Moving the emitter tracks to Metal5 or 0.6 um further out changed them by no more than 3 fF.
+Every other row is now flipped, so that two facing rows share one collector channel (XP, XN) or one base channel (BP, BN), and those tracks are half as many. Each row keeps its own emitter tracks, 2.8 um apart. The collector and base stubs of facing rows are offset by 1 um, because in the ABBA pattern a P stub from one row passes an N stub from the other. This gives the figures below. Moving the emitter tracks to Metal5 or 0.6 um further out changed them by no more than 3 fF, and putting both emitter tracks on the base side of each row (the N one on Metal4, to cross the P one) raised them by 4 fF, so most of what couples the emitter to its collector lies in the unit itself.
 
 | Net | Extracted wiring capacitance |
 |---|---|
