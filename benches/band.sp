@@ -13,17 +13,17 @@ save $probes
 
 alterparam fin=9.5g
 reset
-tran 0.5p 4.106n 0 0.5p
+tran 1p 4.106n 0 1p
 wrdata band_95.dat $probes
 
 alterparam fin=10g
 reset
-tran 0.5p 4n 0 0.5p
+tran 1p 4n 0 1p
 wrdata band_100.dat $probes
 
 alterparam fin=10.5g
 reset
-tran 0.5p 3.905n 0 0.5p
+tran 1p 3.905n 0 1p
 wrdata band_105.dat $probes
 .endc
 .end

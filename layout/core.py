@@ -20,11 +20,11 @@ DAC_GDS = BUILD / "gds" / "trimdac.gds"
 DAC_PINS = ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
 
 # device sizes, as in spice/rfpair.spice
-TAIL = dict(w=550, l=1.0, ng=55, count=4)        # a side: w=2200u l=1u ng=220
-CASCODE = dict(w=550, l=0.5, ng=55, count=2)     # a side: w=1100u l=0.5u ng=110
-C_DRIVE = 12.0                                   # INP to BP, um square
+TAIL = dict(w=550, l=1.0, ng=11, count=4)        # a side: w=2200u l=1u ng=44
+CASCODE = dict(w=550, l=0.5, ng=11, count=2)     # a side: w=1100u l=0.5u ng=22
+C_DRIVE = 10.5                                   # INP to BP, um square
 C_GROUND = 14.0                                  # BP to VEE
-C_TAIL = 44.7                                    # TP to TN
+C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
 R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
 
 PCELLS = {
@@ -55,6 +55,8 @@ TRACK_LEVEL = {"c": 3, "b": 3, "e": 3}
 STUB_FROM = {"c": 1.02, "b": -1.01}
 SPINE_W = 1.0
 SPINE_STEP = 1.5
+SPINE_GAP = 3.0
+SWAPPED = (("c", 0), ("c", 1), ("c", 2))
 
 top = None
 
@@ -186,7 +188,8 @@ def polygons_on(cell, layer):
 
 # npn13G2 arrays
 
-def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
+def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", gap_after=None,
+              swapped=(), full_span=False):
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
@@ -195,9 +198,13 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
     spine_x = {}
-    for k, terminal in enumerate("ecb"):
-        spine_x[(terminal, "a")] = x_left - SPINE_STEP * (k + 1)
-        spine_x[(terminal, "b")] = x_right + SPINE_STEP * (k + 1)
+    offset = 0.0
+    for terminal in order:
+        offset += SPINE_STEP
+        spine_x[(terminal, "a")] = x_left - offset
+        spine_x[(terminal, "b")] = x_right + offset
+        if terminal == gap_after:
+            offset += SPINE_GAP
     ptap = cells["ptap1"]
 
     row_y = [y_bottom]
@@ -222,7 +229,9 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
                     metal(level, x - 0.2, min(ty, y - 0.2), x + 0.2, max(ty, y + 0.2))
                 else:
                     # stubs of facing rows stand 1 um apart where they pass each other
-                    ty = y + CHANNEL_LOW[(terminal, flip)] + SLOT[side]
+                    channel = (terminal, row // 2 if terminal == "c" else (row + 1) // 2)
+                    slot = SLOT[{"a": "b", "b": "a"}[side]] if channel in swapped else SLOT[side]
+                    ty = y + CHANNEL_LOW[(terminal, flip)] + slot
                     sx = x - 0.5 * flip
                     metal(1, sx - 0.15, y + flip * STUB_FROM[terminal], sx + 0.15, ty)
                     stack(sx, ty, 1, level)
@@ -245,6 +254,11 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
     for (terminal, side, ty), xs in tracks.items():
         sx = spine_x[(terminal, side)]
         level = TRACK_LEVEL[terminal]
+        if full_span:
+            # every track spans the row, and the base tracks also cross the far collector
+            # spine, so that TKP and TKN see the same LO tracks
+            reach = SPINE_STEP + 1.0 if terminal == "b" else -0.5 * NPN_PX
+            xs = [x_left - reach, x_right + reach]
         if side == "a":
             hline(level, ty, sx - SPINE_W / 2, max(xs) + 0.3, TRACK_W)
         else:
@@ -263,6 +277,10 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins):
 
 
 # MOS rows
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
 
 def mos_geometry(cell):
     strips = sorted(polygons_on(cell, METAL[1]), key=lambda box: box[0][0])
@@ -306,9 +324,10 @@ def mos_block(devices, ptap, y_top):
     """Cascode rows over tail rows, one P and one N device a row, swapped from row to row.
 
     Returns each side bus as [x, ys] and the block's bottom."""
-    gap, pitch = 4.0, 16.0
+    gap, spacing = 4.0, 6.0
     tail_w = mos_geometry(devices["tail"])[2]
-    edge = gap / 2 + tail_w
+    # buses clear of C_T's bottom plate below the rows
+    edge = snap(max(gap / 2 + tail_w, C_TAIL / 2 + 1.0))
     buses = {"TSP": [-edge - 2.0, []], "TSN": [edge + 2.0, []],
              "TP": [-edge - 3.5, []], "TN": [edge + 3.5, []]}
     drain_net = {"tail": {"a": "TSP", "b": "TSN"}, "cascode": {"a": "TP", "b": "TN"}}
@@ -320,16 +339,16 @@ def mos_block(devices, ptap, y_top):
 
     y = y_top
     for kind, sides in rows:
-        y -= pitch
         width, height = mos_geometry(devices[kind])[2:]
+        y -= height + spacing
         for slot, side in enumerate(sides):
-            x0 = -gap / 2 - width if slot == 0 else gap / 2
+            x0 = snap(-gap / 2 - width if slot == 0 else gap / 2)
             mos_instance(devices[kind], x0, y)
 
             # drain bar up to its side's bus, a over b
             drain_y = y + height + (2.1 if side == "a" else 2.8)
             for fraction in (0.1, 0.5, 0.9):
-                sx = x0 + width * fraction
+                sx = snap(x0 + width * fraction)
                 metal(2, sx - 0.2, y + height + 0.9, sx + 0.2, drain_y + 0.2)
                 stack(sx, drain_y, 2, 3)
             row_bus(buses[drain_net[kind][side]], side, drain_y, x0, width)
@@ -338,7 +357,7 @@ def mos_block(devices, ptap, y_top):
             if kind == "cascode":
                 source_y = y - (1.7 if side == "a" else 2.4)
                 for fraction in (0.1, 0.5, 0.9):
-                    sx = x0 + width * fraction
+                    sx = snap(x0 + width * fraction)
                     metal(1, sx - 0.2, source_y, sx + 0.2, y - 0.6)
                     stack(sx, source_y, 1, 3)
                 row_bus(buses[drain_net["tail"][side]], side, source_y, x0, width)
@@ -411,9 +430,12 @@ def build():
     quad_nets = {("c", "a"): "TKP", ("c", "b"): "TKN", ("b", "a"): "LOP", ("b", "b"): "LON",
                  ("e", "a"): "XPQ", ("e", "b"): "XNQ"}
     quad_bottom = rf_y1 + 10.0 + 3.33
+    # collector spines innermost and set apart, so that no LO or emitter spine runs beside
+    # only one of TKP and TKN; a one-sided coupling there leaks f0 into the tank
     quad_spines, _, quad_y1 = npn_array(
         cells, 0.0, quad_bottom, quad_grid, quad_nets,
-        {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)})
+        {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
+        order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
 
     # collector to quad emitter links meet beside each other
     for rf_net, quad_net in (("XPR", "XPQ"), ("XNR", "XNQ")):
@@ -435,16 +457,26 @@ def build():
     buses, mos_bottom = mos_block(devices, ptap, rf_y0 - 8.0)
     tp_x, tn_x = buses["TP"][0], buses["TN"][0]
 
-    # C_T below the sinks: top plate TP from the left, bottom plate TN from the right
-    ct_y = mos_bottom - 4.0 - C_TAIL
-    place(devices["ctail"], -C_TAIL / 2, ct_y)
-    ct_mid = ct_y + C_TAIL / 2
-    metal(6, tp_x - 1.0, ct_mid - 1.5, -C_TAIL / 2 + 2.0, ct_mid + 1.5)
-    stack(tp_x, ct_mid, 4, 6)
-    metal(5, C_TAIL / 2, ct_mid - 1.5, tn_x + 0.5, ct_mid + 1.5)
-    via(4, tn_x, ct_mid, 2, along="y")
-    buses["TP"][1].append(ct_mid)
-    buses["TN"][1].append(ct_mid)
+    # C_T below the sinks as two halves in antiparallel, so that each tail carries one top
+    # plate and one bottom plate and the two see the same capacitance to the substrate
+    mids = []
+    for k, (top_net, bottom_net) in enumerate((("TP", "TN"), ("TN", "TP"))):
+        ct_y = mos_bottom - 4.0 - (k + 1) * C_TAIL - 4.0 * k
+        place(devices["ctail"], -C_TAIL / 2, ct_y)
+        mid = ct_y + C_TAIL / 2
+        top_x, bottom_x = buses[top_net][0], buses[bottom_net][0]
+        if top_x < 0:
+            metal(6, top_x - 1.0, mid - 1.5, -C_TAIL / 2 + 2.0, mid + 1.5)
+            metal(5, C_TAIL / 2, mid - 1.5, bottom_x + 0.5, mid + 1.5)
+        else:
+            metal(6, C_TAIL / 2 - 2.0, mid - 1.5, top_x + 1.0, mid + 1.5)
+            metal(5, bottom_x - 0.5, mid - 1.5, -C_TAIL / 2, mid + 1.5)
+        stack(top_x, mid, 4, 6)
+        via(4, bottom_x, mid, 2, along="y")
+        buses["TP"][1].append(mid)
+        buses["TN"][1].append(mid)
+        mids.append(mid)
+    ct_mid = mids[0]
     for x, span in buses.values():
         vline(4, x, min(span) - 0.5, max(span) + 0.5, SPINE_W)
     label("TP", 4, tp_x, ct_mid)

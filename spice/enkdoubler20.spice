@@ -32,14 +32,15 @@ xcvcc VCC VEE cap_cmim w=60u l=60u
 
 * wire loads, estimated as 0.1 fF/um of Metal2/Metal3 over the planned routes. MOS junction
 * areas come from the kit's own w and ng formula, since the netlists leave as and ad at 0
-* RF collectors to quad emitters, 30 um; 0.5 ohm series so the bench can read the current
+* RF collector pins to quad emitter pins, 5 um beside the core; 0.5 ohm series so the bench
+* can read the current
 rwxp XPR XPQ 0.5
 rwxn XNR XNQ 0.5
-cwxp XPQ VEE 3f
-cwxn XNQ VEE 3f
-* LO to quad bases and DAC, 60 um
-cwlp LOP VEE 6f
-cwln LON VEE 6f
+cwxp XPQ VEE 0.5f
+cwxn XNQ VEE 0.5f
+* level shifter to the core's LO pins, 30 um
+cwlp LOP VEE 3f
+cwln LON VEE 3f
 * quad collectors to tank and buffer, 80 um
 cwtp TKP VEE 8f
 cwtn TKN VEE 8f
@@ -47,18 +48,4 @@ cwtn TKN VEE 8f
 cwep EP VEE 10f
 cwen EN VEE 10f
 
-* buses inside the core, from its floorplan (120 RF units of 6.7 by 7.1 um, quad and DAC
-* beside), at 0.075 fF/um; the extracted netlist replaces these once the core is drawn
-cfep EP VEE 60f
-cfen EN VEE 60f
-cfxp XPR VEE 60f
-cfxn XNR VEE 60f
-cfbp BP VEE 30f
-cfbn BN VEE 30f
-cfqp XPQ VEE 15f
-cfqn XNQ VEE 15f
-cflp LOP VEE 20f
-cfln LON VEE 20f
-cftp TKP VEE 10f
-cftn TKN VEE 10f
 .ends enkdoubler20

@@ -146,6 +146,9 @@ xmtn TSN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=44
 xmcp TP NBC TSP VEE sg13_hv_nmos w=1100u l=0.5u ng=22
 xmcn TN NBC TSN VEE sg13_hv_nmos w=1100u l=0.5u ng=22
 
-* C_T joins the tails at RF only; 3 pF damps the 2 L_E loop near 0.75
-xctp TP TN cap_cmim w=44.7u l=44.7u
+* C_T joins the tails at RF only; 3 pF damps the 2 L_E loop near 0.75. Two halves in
+* antiparallel, because a bottom plate's substrate capacitance on one tail alone turns the
+* pair's 2f0 common-mode current into a differential one, which the quad mixes to f0 and 3f0
+xctp TP TN cap_cmim w=31.6u l=31.6u
+xctn TN TP cap_cmim w=31.6u l=31.6u
 .ends rfpair
