@@ -1,26 +1,27 @@
 #!/usr/bin/env python3
-"""Production trim of one die: SAR at 27 C and 3.3 V on short runs, then the code held at the corner."""
+"""Production trim of one die: SAR at 27 C and 3.3 V, then the code held at the corner."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from enkdoubler20 import spectrum, trim, waveform
+from enkdoubler20 import session, spectrum, trim, waveform
 
 F0 = 10e9
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
+UNTRIMMED = 16
 
-# decision runs: 1 ns of settling, then 10 cycles; held and untrimmed runs: 3 ns and 20 cycles
-SHORT = {"stop": 2e-9, "cycles": 10}
-FULL = {"stop": 5e-9, "cycles": 20}
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op", re.I | re.M)
+# One transient a session, with the code changed between segments while the run is paused.
+# The LO settles 1.5 ns after the start (0.5 ns soft start), a code step within 0.2 ns.
+STEP = 0.5e-12
+START_SETTLE = 1.5e-9
+CODE_SETTLE = 0.2e-9
+DECISION_CYCLES = 5
+HELD_CYCLES = 10
 
 
 def environment(name):
@@ -30,65 +31,108 @@ def environment(name):
     return value
 
 
-def deck(name, code, temp, vdd, run):
-    bits = {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
-    params = " ".join(f"{key}={value}" for key, value in bits.items())
-    return f"""enkdoubler20 trim run {name}: code {code} at {temp} C and {vdd} V
+def deck(name, temp, vdd, code):
+    bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(5))
+    return f"""enkdoubler20 trim session {name}: {temp} C and {vdd} V
 .include {environment("SIGNOFF_HEADER")}
 .temp {temp}
 .param vdd={vdd}
 .include {environment("SIGNOFF_NETLIST")}
 .include {ROOT}/spice/enkdoubler20.spice
 .include {ROOT}/spice/inductor.spice
-.param fin={F0:g} ain=0.4472 supkick=0 {params}
+.param fin={F0:g} ain=0.4472 supkick=0 {bits}
 .include {ROOT}/benches/source.inc
 .include {ROOT}/benches/code.inc
-.control
-save v(outp) v(outn)
-tran 0.5p {run["stop"]:g} 0 0.5p
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat v(outp) v(outn)
-.endc
 .end
 """
 
 
-def simulate(name, code, temp, vdd, run):
-    """f0 and 2f0 phasors of v(outp,outn) at one code."""
-    folder = Path(environment("SIGNOFF_DIR"))
-    (folder / f"{name}.sp").write_text(deck(name, code, temp, vdd, run))
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or ERRORS.search(text):
-        raise RuntimeError(f"ngspice run {name} failed, see {folder / name}.log")
-    data = waveform.read(folder / f"{name}.dat")
-    phasors = spectrum.harmonics(data["time"], data["v(outp)"] - data["v(outn)"], F0, run["cycles"],
-                                 orders=(1, 2), source=data.source("v(outp)-v(outn)"))
-    print(f"* {name}: code {code:2d}, {temp} C, {vdd} V: f0 {abs(phasors[1]) * 1e3:.4f} mV, "
-          f"2f0 {abs(phasors[2]) * 1e3:.1f} mV", flush=True)
-    return phasors
+class Transient:
+    """One transient run in segments, each at its own trim code, with the f0 and 2f0 of each."""
+
+    def __init__(self, name, temp, vdd, code):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.name = name
+        self.temp = temp
+        self.vdd = vdd
+        self.code = code
+        self.time = 0.0
+        (self.folder / f"{name}.sp").write_text(deck(name, temp, vdd, code))
+        self.ngspice = session.Session(f"{name}.sp", self.folder, f"{name}.log")
+        self.ngspice.run(["save v(outp) v(outn)"])
+
+    def segment(self, label, code, settle, cycles):
+        """Hold the code for settle, then measure the last cycles; phasors of v(outp,outn)."""
+        commands = []
+        if code != self.code:
+            commands += [f"alter vt{bit} dc={self.vdd * ((code >> bit) & 1):g}" for bit in range(5)]
+        end = self.time + settle + cycles / F0
+        commands += ["delete all", f"stop when time > {end:.9g}"]
+        # the tran is given room for a full search; the session ends at the last pause
+        commands.append(f"tran {STEP:g} 40n 0 {STEP:g}" if self.time == 0 else "resume")
+        commands += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.dat v(outp) v(outn)"]
+        self.ngspice.run(commands)
+        self.code = code
+        self.time = end
+
+        data = waveform.read(self.folder / f"{self.name}.dat")
+        phasors = spectrum.harmonics(data["time"], data["v(outp)"] - data["v(outn)"], F0, cycles, orders=(1, 2),
+                                     end=end, source=data.source(f"v(outp)-v(outn) of {label}"))
+        print(f"* {label}: code {code:2d}, {self.temp} C, {self.vdd} V, {cycles} cycles to {end * 1e9:.2f} ns: "
+              f"f0 {phasors[1].real * 1e3:+.4f}{phasors[1].imag * 1e3:+.4f}j mV, 2f0 {abs(phasors[2]) * 1e3:.1f} mV",
+              flush=True)
+        return phasors
+
+    def close(self):
+        self.ngspice.close()
+
+    def kill(self):
+        self.ngspice.kill()
 
 
-def main():
-    # trim axis: the f0 that the full DAC span moves, at the trim conditions
-    low = simulate("axis_0", 0, TRIM_TEMP, TRIM_VDD, SHORT)[1]
-    high = simulate("axis_31", 31, TRIM_TEMP, TRIM_VDD, SHORT)[1]
+def search(run):
+    """SAR along the trim axis, which this die's own codes 0 and 31 give."""
+    low = run.segment("axis_0", 0, START_SETTLE, DECISION_CYCLES)[1]
+    high = run.segment("axis_31", 31, CODE_SETTLE, DECISION_CYCLES)[1]
     axis = high - low
+    readings = {0: low, 31: high}
 
-    # SAR; a positive projection on the axis means the code is already too high
+    # a positive projection on the axis means the code is already too high
     def decide(code):
-        return -trim.trim_axis_component(simulate(f"sar_{code}", code, TRIM_TEMP, TRIM_VDD, SHORT)[1], axis)
+        if code not in readings:
+            readings[code] = run.segment(f"sar_{code}", code, CODE_SETTLE, DECISION_CYCLES)[1]
+        return -trim.trim_axis_component(readings[code], axis)
 
     decisions = []
     code = trim.sar(decide, bits=5, decisions=decisions)
     print("* decisions: " + ", ".join(f"{step.code}:{'up' if step.kept else 'down'}" for step in decisions))
+    print(f"* along the axis, mV: " + ", ".join(f"{step.code}:{-step.reading * 1e3:+.4f}" for step in decisions))
+    return code
 
-    # held at the corner, and the untrimmed die for comparison
+
+def main():
     temp, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
-    held = simulate("held", code, temp, vdd, FULL)
-    untrimmed = simulate("untrimmed", 16, temp, vdd, FULL)
+    runs = []
+    try:
+        trimming = Transient("trim", TRIM_TEMP, TRIM_VDD, 0)
+        runs.append(trimming)
+        code = search(trimming)
+
+        # held at the corner, and the untrimmed die for comparison
+        if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+            corner, settle = trimming, CODE_SETTLE
+        else:
+            corner, settle = Transient("corner", temp, vdd, UNTRIMMED), START_SETTLE
+            runs.append(corner)
+        untrimmed = corner.segment("untrimmed", UNTRIMMED, settle, HELD_CYCLES)
+        held = corner.segment("held", code, CODE_SETTLE, HELD_CYCLES)
+        for run in runs:
+            run.close()
+    except BaseException:
+        for run in runs:
+            run.kill()
+        raise
+
     print(f"code = {code}")
     print(f"f1_dbc = {spectrum.suppression_db(held[1], held[2]):.6g}")
     print(f"f1_untrimmed_dbc = {spectrum.suppression_db(untrimmed[1], untrimmed[2]):.6g}")
@@ -98,5 +142,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, waveform.WaveformError, trim.TrimError, ValueError) as error:
+    except (session.SessionError, waveform.WaveformError, trim.TrimError, ValueError) as error:
         sys.exit(f"trim.py: {error}")

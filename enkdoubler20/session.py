@@ -1,0 +1,102 @@
+"""One ngspice process driven through its pipe, so a trim search keeps one mismatch draw and one parse."""
+
+import itertools
+import re
+import subprocess
+from pathlib import Path
+
+# Lines that void whatever the batch was doing. The pause of a "stop when" is expected.
+ERRORS = re.compile(
+    r"^\s*(error|fatal)\b|error:|error on line|timestep too small|simulation\(s\) aborted|transient op|"
+    r"no such command|not available|undefined parameter|unable to (open|find)|cannot compute|"
+    r"is not a valid|interrupted due to error|incomplete or empty netlist",
+    re.I,
+)
+
+
+class SessionError(Exception):
+    pass
+
+
+class Session:
+    """ngspice in pipe mode on one deck.
+
+    Each batch of commands ends with an echo of a fresh mark, and we read until
+    that mark comes back, so the output of every batch is known and checked.
+    ngspice writes its errors to stderr, which is joined to stdout here.
+    """
+
+    def __init__(self, deck, folder, log_name, command=("ngspice", "-p")):
+        self.folder = Path(folder)
+        self.name = log_name
+        self.marks = itertools.count(1)
+        self.log = open(self.folder / log_name, "w")
+        try:
+            self.process = subprocess.Popen(
+                [*command, str(deck)], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace")
+        except OSError as error:
+            self.log.close()
+            raise SessionError(f"cannot start {command[0]} ({error})") from error
+        self.run([])
+
+    def run(self, commands):
+        """Send the commands, wait for them to finish and return what ngspice printed."""
+        mark = f"trim-session-mark-{next(self.marks)}"
+        text = "".join(f"{command}\n" for command in commands) + f"echo {mark}\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError, ValueError) as error:
+            raise SessionError(f"ngspice has stopped taking commands, see {self.folder / self.name}") from error
+
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise SessionError(f"ngspice ended before it finished {commands[:1] or ['loading the deck']}, "
+                               f"see {self.folder / self.name}")
+        self.log.flush()
+
+        bad = [line.strip() for line in lines if ERRORS.search(line)]
+        if bad:
+            raise SessionError(f"ngspice reported {bad[0]!r}, see {self.folder / self.name}")
+        return "".join(lines)
+
+    def close(self):
+        """Quit ngspice and require a clean exit."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError, ValueError):
+                pass
+            rest = self.process.stdout.read()
+            self.log.write(rest)
+            code = self.process.wait()
+        else:
+            code = self.process.returncode
+        self.log.close()
+        if code != 0:
+            raise SessionError(f"ngspice exited with status {code}, see {self.folder / self.name}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+        return False
