@@ -15,11 +15,14 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 UNTRIMMED = 16
 
-# One transient a session, with the code changed between segments while the run is paused.
-# The LO settles 1.5 ns after the start (0.5 ns soft start), a code step within 0.2 ns.
+# One transient a session, with the code changed while the run is paused. The LO settles
+# 1.5 ns after the start (0.5 ns soft start). After a code step V(LOP,LON) settles within
+# 0.3 ns, but f0 keeps a tail of about 0.005 mV a code for some ns, so the held figure
+# comes from a session that starts at the held code.
 STEP = 0.5e-12
 START_SETTLE = 1.5e-9
 CODE_SETTLE = 0.2e-9
+UNTRIMMED_SETTLE = 0.5e-9
 DECISION_CYCLES = 5
 HELD_CYCLES = 10
 
@@ -117,17 +120,14 @@ def main():
         trimming = Transient("trim", TRIM_TEMP, TRIM_VDD, 0)
         runs.append(trimming)
         code = search(trimming)
+        trimming.close()
 
-        # held at the corner, and the untrimmed die for comparison
-        if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-            corner, settle = trimming, CODE_SETTLE
-        else:
-            corner, settle = Transient("corner", temp, vdd, UNTRIMMED), START_SETTLE
-            runs.append(corner)
-        untrimmed = corner.segment("untrimmed", UNTRIMMED, settle, HELD_CYCLES)
-        held = corner.segment("held", code, CODE_SETTLE, HELD_CYCLES)
-        for run in runs:
-            run.close()
+        # held at the corner from power-up, then the untrimmed die for comparison
+        corner = Transient("corner", temp, vdd, code)
+        runs.append(corner)
+        held = corner.segment("held", code, START_SETTLE, HELD_CYCLES)
+        untrimmed = corner.segment("untrimmed", UNTRIMMED, UNTRIMMED_SETTLE, HELD_CYCLES)
+        corner.close()
     except BaseException:
         for run in runs:
             run.kill()

@@ -26,7 +26,7 @@ class Session:
     ngspice writes its errors to stderr, which is joined to stdout here.
     """
 
-    def __init__(self, deck, folder, log_name, command=("ngspice", "-p")):
+    def __init__(self, deck, folder, log_name, command=("ngspice", "-p"), environment=None):
         self.folder = Path(folder)
         self.name = log_name
         self.marks = itertools.count(1)
@@ -34,7 +34,7 @@ class Session:
         try:
             self.process = subprocess.Popen(
                 [*command, str(deck)], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace")
+                stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace", env=environment)
         except OSError as error:
             self.log.close()
             raise SessionError(f"cannot start {command[0]} ({error})") from error

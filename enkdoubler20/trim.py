@@ -122,3 +122,24 @@ def sar(decide, bits=5, decisions=None, nearest=True):
         if abs(above) < abs(below):
             code += 1
     return code
+
+
+def best_code(f0_by_code):
+    """Code of the smallest f0 over a full sweep of all codes, as (code, magnitude).
+
+    Takes a mapping of code to f0 phasor. A tie goes to the code nearer the
+    midpoint, then to the lower code.
+    """
+    codes = sorted(f0_by_code)
+    if codes != list(range(CODES)):
+        missing = sorted(set(range(CODES)) - set(codes))
+        extra = sorted(set(codes) - set(range(CODES)))
+        raise ValueError(f"a trim sweep needs codes 0 to {CODES - 1} once each (missing {missing}, extra {extra})")
+    sizes = {}
+    for code in codes:
+        phasor = f0_by_code[code]
+        if isinstance(phasor, bool) or not isinstance(phasor, numbers.Complex) or not cmath.isfinite(phasor):
+            raise ValueError(f"trim sweep has no usable f0 at code {code} ({phasor!r})")
+        sizes[code] = abs(phasor)
+    code = min(codes, key=lambda code: (sizes[code], abs(code - 15.5), code))
+    return code, sizes[code]

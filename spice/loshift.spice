@@ -33,8 +33,8 @@ xmsp EP NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
 xmsn EN NBE VEE VEE sg13_hv_nmos w=32u l=0.5u ng=4
 
 * R_LS carries the trim current; C_LS bypasses it at f0, over six times the quad base load
-xrlp EP LOP VEE rppd w=2u l=0.68u
-xrln EN LON VEE rppd w=2u l=0.68u
+xrlp EP LOP VEE rppd w=2u l=0.82u
+xrln EN LON VEE rppd w=2u l=0.82u
 xclsp EP LOP cap_cmim w=16u l=16u
 xclsn EN LON cap_cmim w=16u l=16u
 .ends loshift

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from enkdoubler20.spectrum import harmonics
-from enkdoubler20.trim import (Decision, TrimError, carry_step_mv, max_step_mv, reach_mv, sar,
+from enkdoubler20.trim import (Decision, TrimError, best_code, carry_step_mv, max_step_mv, reach_mv, sar,
                                steps_mv, trim_axis_component)
 
 STEP = 0.36e-3
@@ -173,3 +173,53 @@ def test_sar_with_a_failed_run_fails():
 
     with pytest.raises(TrimError, match="code 8.*trim_08.txt"):
         sar(decide)
+
+
+# best code of a full sweep
+
+def sweep(null, axis=cmath.rect(0.135e-3, 0.9), across=0.4e-3j):
+    return {code: (code - null) * axis + across * axis / abs(axis) for code in range(32)}
+
+
+@pytest.mark.parametrize("null, expected", [(6.2, 6), (6.7, 7), (-3.0, 0), (40.0, 31), (15.5 + 1e-9, 16)])
+def test_best_code_of_a_linear_sweep(null, expected):
+    code, size = best_code(sweep(null))
+
+    assert code == expected
+    assert size == pytest.approx(abs(sweep(null)[expected]))
+
+
+def test_best_code_in_both_orders():
+    low = {code: 1.0 + code for code in range(32)}
+    low[3] = 0.2
+    low[20] = 0.3
+    high = dict(low)
+    high[3], high[20] = 0.3, 0.2
+
+    assert best_code(low) == (3, 0.2)
+    assert best_code(high) == (20, 0.2)
+    assert best_code(dict(reversed(list(low.items())))) == (3, 0.2)
+
+
+def test_best_code_tie_goes_to_the_middle():
+    values = {code: 1.0 for code in range(32)}
+    values[3] = values[20] = 0.5
+    assert best_code(values) == (20, 0.5)
+
+    values = {code: 1.0 for code in range(32)}
+    values[12] = values[19] = 0.5
+    assert best_code(values) == (12, 0.5)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda values: values.pop(9), "missing \\[9\\]"),
+    (lambda values: values.update({32: 0j}), "extra \\[32\\]"),
+    (lambda values: values.update({5: complex("nan")}), "code 5"),
+    (lambda values: values.update({5: None}), "code 5"),
+    (lambda values: values.update({5: "0.1"}), "code 5"),
+])
+def test_best_code_of_a_broken_sweep_fails(damage, reason):
+    values = sweep(10.0)
+    damage(values)
+    with pytest.raises(ValueError, match=reason):
+        best_code(values)
