@@ -43,7 +43,8 @@ Findings on the plan
      - The trim step left out re and R_BE/(beta+1) of the follower and the
        mismatch of the binary carry.
      - blocks trim_step
-     - Every term is counted, so R_LS is 123 ohm, not 140 ohm. The DAC units
+     - Every term is counted. Since the DAC reference copy was cascoded,
+       R_LS is 141 ohm for steps of 0.35 to 0.37 mV at tt. The DAC units
        are 200 um2 at 0.5 V overdrive (0.2% sigma), so the carry error stays
        near 1% sigma.
      - dac bench at three corners with 10 samples, printing carry_step_mv
@@ -73,8 +74,10 @@ Findings on the plan
    * - R7
      - The trim search at full length fills the CI time.
      - erodes CI time
-     - SAR decisions use 2 ns runs (1 ns settling, 10 cycles); only the held
-       and untrimmed runs are full length.
+     - Each die runs in two ngspice sessions. The SAR runs on one transient
+       at 27 C and 3.3 V whose code is changed while it is paused (1.5 ns
+       of settling, then 0.2 ns and 5 cycles a decision). The second holds
+       the chosen code from power-up at the corner, then reads code 16.
      - trim bench; CPU seconds in the README
    * - R8
      - A tank centred at 20 GHz and detuned low breaks the 2 dB flatness at

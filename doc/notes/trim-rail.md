@@ -1,0 +1,41 @@
+# Trim search on a rail
+
+The SAR nulls the f0 output component along the trim axis, whatever makes it. The reach of the DAC was budgeted against the static LO offset of the followers and the quad (2.2 mV at 1 sigma), but the f0 null sits much further out than that. In the sign-off run before this change the search ended on code 0 or 31 in 5 of 30 samples.
+
+## What we measured
+
+We ran samples 1, 3 and 9 at tt (27 C, 3.3 V) on 2 ns runs at codes 0 and 31, and took the f0 null as the code where the component along the trim axis crosses zero (the f0 output is linear in the code). To see which block puts the null where it is, we removed the npn13G2 area mismatch of one block at a time (`mm_ok=0` on its units). Such a unit draws no random number, so a shorted dummy unit was placed after each one to take its draw, and the other blocks kept their own mismatch (the LO DC offset of the quad-less and RF-less runs agrees with the full run within 0.2 mV).
+
+| Sample | Null, all mismatch | Quad without mismatch | Followers without | RF pair without | LO DC null (LO on) |
+|---|---|---|---|---|---|
+| 1 | 0.6 | 12.5 | -0.1 | 3.2 | 15.5 |
+| 3 | 26.8 | 17.6 | 23.4 | 26.7 | 17.8 |
+| 9 | 6.2 | 19.8 | -0.3 | 7.0 | 20.6 |
+
+One code is 0.313 mV LO-referred (R_LS 123 ohm). The quad moves the null by 12 to 14 codes in these samples, so it acts as an LO offset of +3.7, -2.9 and +4.3 mV. Its static offset, taken from each unit's drawn area as the mean of Vt ln(A_LOP/A_LON) over the two pairs, is only +1.71, -1.27 and +1.65 mV. At 10 GHz, with the RF current swinging each quad emitter from 0.14 mA to twice its bias, the quad behaves as 2.2 to 2.6 times its static offset. The followers act as about 1.3 times their static offset, and the RF pair moves the null by less than 3 codes. With the RF drive removed (tails still on) the f0 output falls to 0.2 to 0.5 mV, so the leak through the quad's collector-base capacitance is small.
+
+Over the 10 tt samples the null lies 2.5 mV (rms) from the DAC midpoint, against 1.2 mV for the LO DC offset that the dac bench reads with the LO off. The dac bench figure does not predict the code either. Sample 9 reads -1.70 mV there (null expected near code 21), but its f0 null is at code 6.
+
+The trim itself is as strong as planned. The full DAC span (9.7 mV) moves the f0 output by 4.15 mV, with 389 mV of 2f0. 1.5 Vos/V_LO with V_LO = 0.37 V gives 15.3 mV at the quad, and the 11.4 dB between the two is the tank's rejection of f0 from the budget (-12 dB).
+
+On the same netlist the reach itself had dropped. Since the DAC reference copy was cascoded it no longer runs high, so the step fell from 0.36 to 0.31 to 0.33 mV and the reach to 4.74 to 5.08 mV over 10 samples at each corner, which misses trim_range.
+
+## Is the SAR code the best code
+
+Yes, within the reach. `make trim-compare` runs the bench on samples 1, 3 and 9 and then every code on its own full-length run (doc/trim-compare.md holds the result). The search never stops short of the null. It ends on a rail only when the null lies beyond it, and the rail code is then also the best full-length code.
+
+## Fix
+
+R_LS goes from 123 to 141 ohm (rppd 2 by 0.82 um) in the level shifter. At tt the step is 0.35 to 0.37 mV and the reach 5.42 to 5.64 mV over 10 samples, which puts trim_range back above 5 mV.
+
+That does not cover a 2.5 mV rms null. The cause lies in the quad and the DAC, which are being drawn, so these changes are proposed there rather than made:
+
+| Change | Effect |
+|---|---|
+| quad: 16 Nx=1 units a device instead of 4 | halves the quad's part, to about 1.5 mV at 1 sigma, but four times the quad's capacitance on LOP, LON, X and the tank, so L_E, C_LS and the tank need retuning |
+| quad: 8 units a device | quad's part about 2.1 mV at 1 sigma |
+| trimdac: a sixth bit at the same step | reach about 11 mV, for 32 more units in the array |
+
+The offset budget of the architecture should also count the quad at about 2.3 times its static offset.
+
+Runs: trim bench and 2 ns runs at codes 0 and 31 on the decks that signoff wrote for samples 1, 3 and 9 at tt; dac bench at the three corners with 10 samples, before and after the R_LS change; schematic.
