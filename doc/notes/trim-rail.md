@@ -16,6 +16,8 @@ One code is 0.313 mV LO-referred (R_LS 123 ohm). The quad moves the null by 12 t
 
 Over the 10 tt samples the null lies 2.5 mV (rms) from the DAC midpoint, against 1.2 mV for the LO DC offset that the dac bench reads with the LO off. The dac bench figure does not predict the code either. Sample 9 reads -1.70 mV there (null expected near code 21), but its f0 null is at code 6.
 
+Across the axis (in phase with the LO) the untrimmed f0 reads 0.06 to 1.52 mV over the same samples, and the trim leaves it as it is. Where it is large the trim gains little. Sample 7 reads 48.4 dBc untrimmed and 48.7 dBc trimmed, because its part along the axis is already near zero at code 16. This is the leak that the specification leaves untrimmed.
+
 The trim itself is as strong as planned. The full DAC span (9.7 mV) moves the f0 output by 4.15 mV, with 389 mV of 2f0. 1.5 Vos/V_LO with V_LO = 0.37 V gives 15.3 mV at the quad, and the 11.4 dB between the two is the tank's rejection of f0 from the budget (-12 dB).
 
 On the same netlist the reach itself had dropped. Since the DAC reference copy was cascoded it no longer runs high, so the step fell from 0.36 to 0.31 to 0.33 mV and the reach to 4.74 to 5.08 mV over 10 samples at each corner, which misses trim_range.
