@@ -56,6 +56,12 @@ The test command, which `.ci/run` calls, runs the unit tests of the measurement 
 make check
 ```
 
+Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 40 minutes on three jobs and fails when the search ends more than one code from the best code.
+
+```
+make trim-compare
+```
+
 ## Ports
 
 | Port | Direction | Description |
@@ -95,14 +101,14 @@ The DC plan below is the schematic's operating point from `signoff sim signoff/e
 |---|---|---|
 | top | 10 GHz at 0 dBm, code 16, 5 ns at 0.5 ps steps | 38 |
 | band | 9.5, 10 and 10.5 GHz in one deck | 137 |
-| trim | SAR at 27 C and 3.3 V on seven 2 ns runs, then the held and untrimmed codes for 5 ns each | 215 a sample |
+| trim | SAR at 27 C and 3.3 V on one transient whose code changes while it is paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions | 133 a sample (135 at slow_cold) |
 | dac | DC sweep of the 32 codes, LO off | 12 |
 | pole | AC of i_RF against the RF base drive, LO off | 3 |
 | kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick | 42 |
 | dcop | operating point of the DC plan | 3 |
 | dacblock | trim DAC alone, 32 codes with LOP and LON held | 6 |
 
-`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s.
+`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s. The trim figures are half the user seconds of one `signoff sim` run of two samples with `-j 1`, on a machine shared with other jobs.
 
 ## Planted fault
 
