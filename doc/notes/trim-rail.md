@@ -36,7 +36,15 @@ The search never stops short of the null, and ends on a rail only when the null 
 
 ## Fix
 
-R_LS goes from 123 to 141 ohm (rppd 2 by 0.82 um) in the level shifter. At tt the step is 0.35 to 0.37 mV and the reach 5.42 to 5.64 mV over 10 samples, which puts trim_range back above 5 mV.
+R_LS goes from 123 to 141 ohm (rppd 2 by 0.82 um) in the level shifter. The dac bench then reads, over 10 samples at each corner:
+
+| Corner | Largest step (mV) | Reach (mV) |
+|---|---|---|
+| tt | 0.351 to 0.367 | 5.42 to 5.64 |
+| slow_cold | 0.346 to 0.364 | 5.34 to 5.59 |
+| fast_hot | 0.359 to 0.372 | 5.54 to 5.72 |
+
+The reach is back above the 5 mV of trim_range, with the step still under 0.4 mV. Slow_cold sample 2 gives no figure, because its DC sweep fails to converge at code 20 with either R_LS (see the note on the dac sweep). With the new R_LS the trim bench ended on codes 2 to 26 over 10 samples at tt and 4 to 26 at slow_cold, none on a rail.
 
 That does not cover a 2.5 mV rms null. The cause lies in the quad and the DAC, which are being drawn, so these changes are proposed there rather than made:
 
