@@ -5,6 +5,9 @@ enkdoubler20 dac: LO off, DC across the quad bases at all 32 trim codes
 .include source.inc
 .csparam vddc={vdd}
 
+* 1 Tohm from every node to ground, so the HBT thermal nodes find an operating point at -40 C
+.options rshunt=1e12
+
 * code swept as a number, split into 3.3 V CMOS bits through 2 kohm
 vcode code 0 0
 bt4 t4s 0 v={vdd}*floor(v(code)/16+1e-3)

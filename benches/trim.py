@@ -17,13 +17,14 @@ UNTRIMMED = 16
 
 # One transient a session, with the code changed while the run is paused. The LO settles
 # 1.5 ns after the start (0.5 ns soft start). After a code step V(LOP,LON) settles within
-# 0.3 ns, but f0 keeps a tail of about 0.005 mV a code for some ns, so the held figure
-# comes from a session that starts at the held code.
+# 0.3 ns, but f0 keeps a tail for some ns that grows with the step (about 0.44 mV after the
+# 0 to 31 to 16 swing, ss at 27 C). So the search restarts from power-up at code 16 after
+# the axis, and the held figure comes from a session that starts at the held code.
 STEP = 0.5e-12
 START_SETTLE = 1.5e-9
 CODE_SETTLE = 0.2e-9
 UNTRIMMED_SETTLE = 0.5e-9
-DECISION_CYCLES = 5
+DECISION_CYCLES = 4
 HELD_CYCLES = 10
 
 
@@ -46,6 +47,7 @@ def deck(name, temp, vdd, code):
 .param fin={F0:g} ain=0.4472 supkick=0 {bits}
 .include {ROOT}/benches/source.inc
 .include {ROOT}/benches/code.inc
+.options rshunt=1e12
 .end
 """
 
@@ -64,11 +66,16 @@ class Transient:
         self.ngspice = session.Session(f"{name}.sp", self.folder, f"{name}.log")
         self.ngspice.run(["save v(outp) v(outn)"])
 
-    def segment(self, label, code, settle, cycles):
-        """Hold the code for settle, then measure the last cycles; phasors of v(outp,outn)."""
+    def segment(self, label, code, settle, cycles, fresh=False):
+        """Hold the code for settle, then measure the last cycles; phasors of v(outp,outn).
+
+        With fresh set, a new transient starts from the operating point at this code.
+        """
         commands = []
         if code != self.code:
             commands += [f"alter vt{bit} dc={self.vdd * ((code >> bit) & 1):g}" for bit in range(5)]
+        if fresh:
+            self.time = 0.0
         end = self.time + settle + cycles / F0
         commands += ["delete all", f"stop when time > {end:.9g}"]
         # the tran is given room for a full search; the session ends at the last pause
@@ -99,6 +106,7 @@ def search(run):
     high = run.segment("axis_31", 31, CODE_SETTLE, DECISION_CYCLES)[1]
     axis = high - low
     readings = {0: low, 31: high}
+    readings[16] = run.segment("sar_16", 16, START_SETTLE, DECISION_CYCLES, fresh=True)[1]
 
     # a positive projection on the axis means the code is already too high
     def decide(code):

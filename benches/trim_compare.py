@@ -69,6 +69,7 @@ def deck(source):
 .param fin={F0:g} ain=0.4472 supkick=0 code0=0 code1=0 code2=0 code3=0 code4=0
 .include {ROOT}/benches/source.inc
 .include {ROOT}/benches/code.inc
+.options rshunt=1e12
 .end
 """
 
