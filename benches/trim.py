@@ -17,7 +17,7 @@ UNTRIMMED = 16
 
 # One transient a session, with the code changed while the run is paused. The LO settles
 # 1.5 ns after the start (0.5 ns soft start). After a code step V(LOP,LON) settles within
-# 0.3 ns, but f0 keeps a tail for some ns that grows with the step (about 0.44 mV after the
+# 0.3 ns, but f0 keeps a tail for some ns that grows with the step (0.3 mV after the
 # 0 to 31 to 16 swing, ss at 27 C). So the search restarts from power-up at code 16 after
 # the axis, and the held figure comes from a session that starts at the held code.
 STEP = 0.5e-12

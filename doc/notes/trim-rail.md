@@ -34,6 +34,10 @@ Within one code. `make trim-compare` runs the bench on 10 samples at tt and then
 
 The search never stops short of the null, and ends on a rail only when the null lies beyond it, where the rail code is also the best one. In all three samples, though, its readings near the null sit 0.07 to 0.13 mV lower along the axis than those of the full-length runs, which puts its null 0.6 to 0.7 codes high. Sample 9 ends one code high for that reason. We have not found the cause. One suspect is self-heating, because an Nx=1 npn13G2 has a thermal time constant of about 5 ns (rth times cth of the kit's card), and after a code step f0 keeps a tail of about 0.005 mV a code for some ns.
 
+## Settling of the search
+
+The search runs on one transient and changes the code while it is paused. After a code step V(LOP,LON) settles within 0.3 ns, but f0 keeps a tail for some ns. At tt the 0 to 31 step of the axis left 0.09 mV along the axis 0.7 ns later, and 0.15 mV 1.8 ns later. In slow_cold sample 4 (ss models at 27 C) the reading at code 16 that followed the swing from 0 to 31 and back gave +0.15 mV along the axis, where a fresh start at code 16 gives -0.15 mV. It decided the first bit the wrong way, so the search ended on 15 and the half-LSB choice took it to 16. The search now starts again from power-up at code 16 once the axis is read, so the later steps are 8 codes or less, and the same sample ends on 17 (null near 16.8).
+
 ## Fix
 
 R_LS goes from 123 to 141 ohm (rppd 2 by 0.82 um) in the level shifter. The dac bench then reads, over 10 samples at each corner:
@@ -44,7 +48,7 @@ R_LS goes from 123 to 141 ohm (rppd 2 by 0.82 um) in the level shifter. The dac 
 | slow_cold | 0.346 to 0.364 | 5.34 to 5.59 |
 | fast_hot | 0.359 to 0.372 | 5.54 to 5.72 |
 
-The reach is back above the 5 mV of trim_range, with the step still under 0.4 mV. Slow_cold sample 2 gives no figure, because its DC sweep fails to converge at code 20 with either R_LS (see the note on the dac sweep). With the new R_LS the trim bench ended on codes 2 to 26 over 10 samples at tt and 4 to 26 at slow_cold, none on a rail.
+The reach is back above the 5 mV of trim_range, with the step still under 0.4 mV. Slow_cold sample 2 needed the rshunt option to converge (note *Operating point at -40 C*), and then reads 5.43 mV and 0.355 mV. With the new R_LS the trim bench ended on codes 2 to 26 over 10 samples at tt, 4 to 26 at slow_cold (9 samples) and 1 to 26 at fast_hot, none on a rail.
 
 That does not cover a 2.5 mV rms null. The cause lies in the quad and the DAC, which are being drawn, so these changes are proposed there rather than made:
 
