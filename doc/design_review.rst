@@ -74,10 +74,12 @@ Findings on the plan
    * - R7
      - The trim search at full length fills the CI time.
      - erodes CI time
-     - Each die runs in two ngspice sessions. The SAR runs on one transient
-       at 27 C and 3.3 V whose code is changed while it is paused (1.5 ns
-       of settling, then 0.2 ns and 5 cycles a decision). The second holds
-       the chosen code from power-up at the corner, then reads code 16.
+     - Each die runs in two ngspice sessions. In the first the SAR runs at
+       27 C and 3.3 V, with the code changed while the transient is paused
+       (1.5 ns of settling from power-up, then 0.2 ns and 4 cycles a
+       decision), and starts again from power-up at code 16 once the axis
+       is read. The second holds the chosen code from power-up at the
+       corner, then reads code 16.
      - trim bench; CPU seconds in the README
    * - R8
      - A tank centred at 20 GHz and detuned low breaks the 2 dB flatness at

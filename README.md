@@ -101,7 +101,7 @@ The DC plan below is the schematic's operating point from `signoff sim signoff/e
 |---|---|---|
 | top | 10 GHz at 0 dBm, code 16, 5 ns at 0.5 ps steps | 38 |
 | band | 9.5, 10 and 10.5 GHz in one deck | 137 |
-| trim | SAR at 27 C and 3.3 V on one transient whose code changes while it is paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions | 133 a sample (135 at slow_cold) |
+| trim | SAR at 27 C and 3.3 V on transients whose code changes while they are paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions | 118 a sample (113 at slow_cold) |
 | dac | DC sweep of the 32 codes, LO off | 12 |
 | pole | AC of i_RF against the RF base drive, LO off | 3 |
 | kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick | 42 |
