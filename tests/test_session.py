@@ -30,6 +30,18 @@ def test_paused_run_keeps_state_across_a_step(tmp_path):
     assert "tran" in (tmp_path / "rc.log").read_text()
 
 
+def test_a_new_run_while_paused_starts_from_the_operating_point(tmp_path):
+    with rc_session(tmp_path) as ngspice:
+        ngspice.run(["save v(b)", "stop when time > 5n", "tran 10p 20n 0 10p"])
+        ngspice.run(["alter v1 dc=1", "delete all", "stop when time > 3n", "tran 10p 20n 0 10p",
+                     "set wr_singlescale", "set wr_vecnames", "wrdata rc.dat v(b)"])
+    data = read(tmp_path / "rc.dat")
+
+    assert data["time"][0] == 0
+    assert data["time"][-1] == pytest.approx(3e-9, abs=20e-12)
+    assert min(data["v(b)"]) == pytest.approx(1.0)
+
+
 @pytest.mark.parametrize("command, reason", [
     ("frobnicate", "no such command"),
     ("print v(nowhere)", "not available"),
