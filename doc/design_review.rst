@@ -43,8 +43,9 @@ Findings on the plan
      - The trim step left out re and R_BE/(beta+1) of the follower and the
        mismatch of the binary carry.
      - blocks trim_step
-     - Every term is counted. Since the DAC reference copy was cascoded,
-       R_LS is 141 ohm for steps of 0.35 to 0.37 mV at tt. The DAC units
+     - Every term is counted. With the cascoded reference mirrors the step
+       read 0.31 to 0.33 mV, so R_LS is now 141 ohm, for steps of 0.35 to
+       0.37 mV at the three corners. The DAC units
        are 200 um2 at 0.5 V overdrive (0.2% sigma), so the carry error stays
        near 1% sigma.
      - dac bench at three corners with 10 samples, printing carry_step_mv
