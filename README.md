@@ -77,7 +77,7 @@ make trim-compare
 
 The RF pair runs 60 emitters a side (six Nx=10 instances) at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (1.5 nH, Q = 10, off core) can bring its collector current near quadrature. A cap_cmim divider puts 45% of the input swing on its bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF) joins the tails at RF only.
 
-The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.37 mV (dac bench at tt, 10 samples, schematic). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature.
+The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.37 mV (dac bench at tt, 10 samples, schematic). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*).
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads, tuned for the flattest 2f0 power over the band. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
 
