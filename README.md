@@ -56,6 +56,12 @@ The test command, which `.ci/run` calls, runs the unit tests of the measurement 
 make check
 ```
 
+Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 40 minutes on three jobs and fails when the search ends more than one code from the best code.
+
+```
+make trim-compare
+```
+
 ## Ports
 
 | Port | Direction | Description |
@@ -71,7 +77,7 @@ make check
 
 The RF pair runs 60 emitters a side (six Nx=10 instances) at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (1.5 nH, Q = 10, off core) can bring its collector current near quadrature. A cap_cmim divider puts 45% of the input swing on its bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF) joins the tails at RF only.
 
-The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 123 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.36 mV (dac bench at tt, schematic). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature.
+The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.37 mV (dac bench at tt, 10 samples, schematic). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*).
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads, tuned for the flattest 2f0 power over the band. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
 
@@ -95,14 +101,14 @@ The DC plan below is the schematic's operating point from `signoff sim signoff/e
 |---|---|---|
 | top | 10 GHz at 0 dBm, code 16, 5 ns at 0.5 ps steps | 38 |
 | band | 9.5, 10 and 10.5 GHz in one deck | 137 |
-| trim | SAR at 27 C and 3.3 V on seven 2 ns runs, then the held and untrimmed codes for 5 ns each | 215 a sample |
+| trim | SAR at 27 C and 3.3 V on transients whose code changes while they are paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions | 118 a sample (113 at slow_cold) |
 | dac | DC sweep of the 32 codes, LO off | 12 |
 | pole | AC of i_RF against the RF base drive, LO off | 3 |
 | kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick | 42 |
 | dcop | operating point of the DC plan | 3 |
 | dacblock | trim DAC alone, 32 codes with LOP and LON held | 6 |
 
-`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s.
+`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s. The trim figures are half the user seconds of one `signoff sim` run of two samples with `-j 1`, on a machine shared with other jobs.
 
 ## Drawn core
 
