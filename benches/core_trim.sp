@@ -12,12 +12,12 @@ xrref rp ra 0 rppd w=1u l=46.2u
 vamref ra 0 0
 fref 0 NBT vamref 1
 vvcc VCC 0 dc {vdd}
-xbias NBT NBE NBC VBRF IDAC VCC 0 bias
+xbias NBT NBE NBEC NBC VBRF IDAC VCC 0 bias
 
 * LO nodes from the level shifter's DC level through resistors the size of R_LS
 vlo lo 0 dc {vlo}
-xrlp lo LOP 0 rppd w=2u l=0.68u
-xrln lo LON 0 rppd w=2u l=0.68u
+xrlp lo LOP 0 rppd w=2u l=0.82u
+xrln lo LON 0 rppd w=2u l=0.82u
 
 * RF pair biased with its input at rest, collectors joined to the quad emitters as at the
 * top level, emitters to the tails through the L_E series resistance, quad into resistive loads
