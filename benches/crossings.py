@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 BENCHES = ["dcop", "pole", "dac", "top", "kick", "band"]
-ROW = re.compile(r"^row (\w+), (.+?): (\S+) (\S*) \((.+?)\) at (.+)$")
+ROW = re.compile(r"^row (\w+), (.+?): (\S+) ?([^\s(]*) \((.+?)\) at (.+)$")
 
 
 def corners():
