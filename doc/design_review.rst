@@ -26,9 +26,11 @@ Findings on the plan
      - blocks quadrature_error
      - The RF pair is a slow device, 60 emitters a side at 37 uA each
        (w0 Cbe near 1.4 gm/Q_L). The resonance formula gave 2.2 to 3.3 nH, but in
-       large signal at 0 dBm those values left 8 to 9 deg of error, so L_E was
-       set to 1.5 nH from the band bench (see the note on the quadrature). In
-       small signal the current passes -90 deg at 8.0 GHz, not at 10 GHz.
+       large signal at 0 dBm those values left 8 to 9 deg of error, so L_E is
+       set from the band bench on the large-signal error itself, 0.58 nH on
+       the drawn core. In small signal the current passes -90 deg at 8.5 to
+       9.3 GHz. Over the corners the row is still missed by about 2 deg on the
+       extracted core (note on quadrature over the corners).
      - pole bench (q, f90_ghz), band bench (quad_err_max_deg) at every corner
    * - R2
      - The error read as |arg(i_RF) - arg(v_LO) - 90| is about 180 deg on a
@@ -58,11 +60,13 @@ Findings on the plan
      - The RF current leaves out the Cbc feedthrough, so the tank swing, the
        quad Vce and the buffer current were all larger than planned.
      - erodes vce_max and outbuf margin
-     - The drive divider puts 45% of the input swing on the RF bases, the
-       tails run at 2.2 mA, the buffer sinks 8 mA a side and its collector
-       drop is 0.6 V. The smallest RF collector current is 0.29 mA of 2.23 mA
-       at tt and 0.14 mA of 1.95 mA at slow_cold, so the peak excursion is
-       0.87 to 0.93 of the bias, over the 0.8 aim. This stays open.
+     - The drive divider's series caps are 10.5 um (about 40% of the input
+       swing on the RF bases), the tails run at 2.2 mA, the buffer sinks 8 mA
+       a side and its collector drop is 0.6 V. On the extracted core the
+       smallest RF collector current is 0.20 mA of 2.21 mA at tt and 0.08 mA
+       of 2.02 mA at slow_cold, an excursion of 0.91 to 0.96 of the bias, over
+       the plan's 0.8 aim, which no row bounds (note on the RF current
+       excursion).
      - top bench (irf_min_ma, tank_swing_v, vce_max_v at 3.465 V and both
        temperature ends)
    * - R6
@@ -131,10 +135,11 @@ Second reading of the plan
        swap or short between them, or the XP/XN wire capacitance, is never
        seen.
      - blocks the extracted rows
-     - Not built yet. The layout is to be one core cell placing and routing
-       quad, rfpair and trimdac, with DRC, LVS and extraction on that cell and
-       the top rows run on its netlist.
-     - pending (layout)
+     - The core is one drawn cell, ``core``, that places and wires the quad,
+       the RF pair and the trim DAC, with DRC, LVS and extraction on that cell
+       and every row of the top level run on its extracted netlist.
+     - ``signoff/core.toml`` (drc, lvs, pex, the core's trim reach row and the
+       open quad emitter fault); every locked row on the extracted core
 
 Review of the layout and closure plan
 -------------------------------------
@@ -161,18 +166,20 @@ Review of the layout and closure plan
      - The RF array's buses add 40 to 80 fF on the emitters and on node X,
        which costs 2f0 power and adds RF lag.
      - blocks p2f0, function and quadrature_error after extraction
-     - The schematic carries the floorplan's bus loads (60 fF on EP, EN,
-       XPR and XNR) and L_E, the drive divider and the tank were re-tuned on
-       it. L_E fell from 1.5 nH to 0.7 nH, which raised 2f0 by about 3 dB.
-       Quadrature over corners and band stays the tight row (see the note
-       on quadrature over the corners).
+     - The schematic carried the floorplan's bus loads (60 fF on EP, EN,
+       XPR and XNR) while L_E and the drive divider were re-tuned. L_E fell
+       from 1.5 nH to 0.7 nH, which raised 2f0 by about 3 dB, and to 0.58 nH
+       on the extracted core, whose buses came out at 95 to 105 fF. The
+       quadrature row is missed by about 2 deg after extraction (note on
+       quadrature over the corners).
      - band and top benches on the schematic with the floorplan's loads,
        then on the extracted core
    * - L3
      - Splitting the RF pair into 120 Nx=1 units makes every transient about
        1.6 times slower, which puts CI near 30 minutes before extraction.
      - erodes CI time
-     - The trim bench runs each sample in one ngspice session, and the top
-       and band benches settle for 2 ns instead of 3 ns, which moves p2f0 by
-       under 0.01 dB.
+     - The trim bench runs each sample in one ngspice session, the top and
+       band benches settle for 2 ns instead of 3 ns (p2f0 moves under 0.01 dB)
+       and step at 1 ps (0.04 dB), and the tail fingers are drawn 50 um wide
+       so that the extracted core has 227 MOS devices, not 765.
      - the CI log's wall time and the bench CPU seconds in the README
