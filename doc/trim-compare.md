@@ -1,18 +1,18 @@
 # Trim search against a full sweep
 
-Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit 5bfbe19-dirty, schematic. It runs `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 10 -j 3 --out build/trim-compare/signoff`, then runs every trim code of samples 1, 3, 9 on its own fresh transient of 5 ns (f0 over the last 20 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The SAR passes when its code lies within one code of the code with the smallest f0.
+Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit 96287db, schematic. It runs `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 10 -j 3 --out build/trim-compare/signoff`, then runs every trim code of samples 1, 3, 9 on its own fresh transient of 5 ns (f0 over the last 20 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The SAR passes when its code lies within one code of the code with the smallest f0.
 
 | Sample | SAR code | Best code | Apart | f0 at SAR code (dBc) | f0 at best code (dBc) | f0 at code 16 (dBc) | Bench, held (dBc) | Result |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 2 | 2 | 0 | 74.9 | 74.9 | 45.1 | 71.9 | pass |
+| 1 | 1 | 2 | 1 | 72.2 | 74.9 | 45.1 | 64.7 | pass |
 | 3 | 26 | 26 | 0 | 58.1 | 58.1 | 48.4 | 57.8 | pass |
-| 9 | 8 | 7 | 1 | 63.2 | 66.7 | 49.1 | 65.6 | pass |
+| 9 | 7 | 7 | 0 | 66.7 | 66.7 | 49.1 | 67.6 | pass |
 
 f0 by code on the full-length runs, as its magnitude and its part along the trim axis (f0 at code 31 less f0 at code 0), in mV:
 
 | Code | Sample 1 | along | Sample 3 | along | Sample 9 | along |
 |---|---|---|---|---|---|---|
-| 0 | 0.335 | -0.334 | 3.903 | -3.871 | 1.088 | -1.074 |
+| 0 | 0.335 | -0.334 | 3.903 | -3.871 | 1.087 | -1.074 |
 | 1 | 0.092 | -0.086 | 3.662 | -3.629 | 0.852 | -0.830 |
 | 2 | 0.067 | +0.059 | 3.516 | -3.481 | 0.709 | -0.683 |
 | 3 | 0.199 | +0.195 | 3.381 | -3.344 | 0.578 | -0.547 |
@@ -40,7 +40,7 @@ f0 by code on the full-length runs, as its magnitude and its part along the trim
 | 25 | 3.374 | +3.374 | 0.500 | -0.105 | 2.662 | +2.656 |
 | 26 | 3.519 | +3.519 | 0.490 | +0.042 | 2.810 | +2.804 |
 | 27 | 3.655 | +3.655 | 0.525 | +0.180 | 2.944 | +2.939 |
-| 28 | 3.809 | +3.809 | 0.592 | +0.336 | 3.099 | +3.094 |
+| 28 | 3.809 | +3.808 | 0.592 | +0.336 | 3.099 | +3.093 |
 | 29 | 3.944 | +3.944 | 0.683 | +0.474 | 3.233 | +3.229 |
 | 30 | 4.090 | +4.090 | 0.793 | +0.621 | 3.381 | +3.376 |
 | 31 | 4.226 | +4.226 | 0.907 | +0.759 | 3.515 | +3.511 |

@@ -28,11 +28,11 @@ Within one code. `make trim-compare` runs the bench on 10 samples at tt and then
 
 | Sample | SAR code | Best code, full length | f0 at SAR code (dBc) | f0 at best code (dBc) | f0 at code 16 (dBc) |
 |---|---|---|---|---|---|
-| 1 | 2 | 2 | 74.9 | 74.9 | 45.1 |
+| 1 | 1 | 2 | 72.2 | 74.9 | 45.1 |
 | 3 | 26 | 26 | 58.1 | 58.1 | 48.4 |
-| 9 | 8 | 7 | 63.2 | 66.7 | 49.1 |
+| 9 | 7 | 7 | 66.7 | 66.7 | 49.1 |
 
-The search never stops short of the null, and ends on a rail only when the null lies beyond it, where the rail code is also the best one. In all three samples, though, its readings near the null sit 0.07 to 0.13 mV lower along the axis than those of the full-length runs, which puts its null 0.6 to 0.7 codes high. Sample 9 ends one code high for that reason. We have not found the cause. One suspect is self-heating, because an Nx=1 npn13G2 has a thermal time constant of about 5 ns (rth times cth of the kit's card), and after a code step f0 keeps a tail of about 0.005 mV a code for some ns.
+The search ends on a rail only when the null lies beyond it, and the rail code is then also the best one. In sample 1 the null lies at 1.6 on the full-length runs and 1.5 in the search, so the half-LSB choice takes code 1, while the part across the axis makes code 2 slightly smaller in magnitude. Before the restart at code 16 (next section) the search read 0.07 to 0.13 mV lower along the axis than the full-length runs, which put its null 0.6 to 0.7 codes high, and sample 9 ended on 8.
 
 ## Settling of the search
 
