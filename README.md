@@ -10,39 +10,50 @@ INP, INN -> term                     |  L_E, off core        ^ LOP, LON
 IREF -> bias -> tail sinks, follower sinks, VBRF, trim DAC reference
 ```
 
-This is the first transistor cut. Every block is hand-written SPICE on kit devices, and every row of the specification has its bench. The core is not drawn yet, so every figure below comes from the schematic.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every row below runs on its extracted netlist. The bias block, the level shifter and the output buffer are schematic SPICE on kit devices, and the inductors are lumped models outside the core.
 
 ## Results
 
-Figures from the CI run of `make check` (`signoff run signoff/enkdoubler20.toml`) on the schematic, over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from one run of `.ci/run` (`make check`) in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, 2f0 at 10 GHz | -4 dBm min | -1.50 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | -3.18 dBm | fast_hot | met |
-| p2f0, worst over the band | -4 dBm min | -3.70 dBm | fast_hot, 9.5 GHz | met |
-| p2f0_flatness | 2 dB max | 1.02 dB | tt | met |
-| f3_suppression | 30 dBc min | 64.5 dBc | tt | met |
-| quadrature_error | 10 deg max | 6.7 deg | fast_hot | met |
-| f0_suppression, trimmed and held | 35 dBc min | 42.9 dBc | fast_hot, sample 9 | met |
-| f0 before trim (printed) | | 36.9 dBc | | |
-| trim_range | 5 mV min | 5.34 mV | slow_cold, sample 5 | met |
-| trim_step | 0.4 mV max | 0.374 mV | fast_hot, sample 9 | met |
-| supply_current | 35 mA max | 28.0 mA | tt | met |
-| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.52 V | tt, -40 C | met |
-| pole_q | 0.7 max | 0.26 | fast_hot | met |
-| kick | 1 ns max | 0.49 ns | slow_cold | met |
+| function_tt, 2f0 at 10 GHz | -4 dBm min | +0.70 dBm | tt | met |
+| function, 2f0 at 10 GHz | -4 dBm min | -1.55 dBm | fast_hot | met |
+| p2f0, worst over the band | -4 dBm min | -2.13 dBm | fast_hot, 10.5 GHz | met |
+| p2f0_flatness | 2 dB max | 1.30 dB | slow_cold | met |
+| f3_suppression | 30 dBc min | 54.5 dBc | fast_hot, 9.5 GHz | met |
+| quadrature_error | 10 deg max | 12.3 deg | slow_cold, 10.5 GHz | missed, pending |
+| f0_suppression, trimmed and held | 35 dBc min | 46.1 dBc | fast_hot, sample 10 | met |
+| f0 before trim (printed) | | 36.4 dBc | fast_hot | |
+| trim_range | 5 mV min | 5.39 mV | slow_cold, sample 2 | met |
+| trim_step | 0.4 mV max | 0.386 mV | fast_hot, sample 5 | met |
+| supply_current | 35 mA max | 25.1 mA | tt | met |
+| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.578 V | fast_hot process, -40 C | met |
+| pole_q | 0.7 max | 0.51 | fast_hot | met |
+| kick | 1 ns max | 0.43 ns | slow_cold | met |
 | model_agreement | 1 dB max | | | pending, no model yet |
-| f0_suppression_stretch | 40 dBc min | 42.9 dBc | fast_hot, sample 9 | met (stretch) |
-| p2f0_stretch | -1 dBm min | -3.70 dBm | fast_hot | missed (stretch) |
+| f0_suppression_stretch | 40 dBc min | 46.1 dBc | fast_hot, sample 10 | met (stretch) |
+| p2f0_stretch | -1 dBm min | -2.13 dBm | fast_hot | missed (stretch) |
 
-That run took 18 minutes 47 s of wall time on 8 cores (140 minutes of CPU), and ended SIGNOFF OPEN.
+The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The whole run took 28 min 26 s of wall time (205 minutes of CPU) and ended SIGNOFF OPEN.
 
-Only a run whose last line is SIGNOFF PASS is signed off. While the model, the drawn core and the extracted rows are missing, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met or not built, with its reason.
+The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.3 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
+
+We hold these design aims on top of the rows, and miss the quadrature one:
+
+| Aim | Figure | Run |
+|---|---|---|
+| 1 dB over the -4 dBm power rows | 1.87 dB (p2f0 at fast_hot) | the CI run above |
+| 2 deg under the 10 deg quadrature row | missed by 4.3 deg | the CI run above |
+| top transient under 60 s on one thread | 46 s of CPU, ngspice alone on the top bench's run deck at tt | a single `signoff sim ... top --corner tt -j 1`, then ngspice on its deck with `/usr/bin/time` |
+| CI under 30 minutes on 8 cores | 28 min 26 s | the CI run above |
+
+Only a run whose last line is SIGNOFF PASS is signed off. While the model and its row are missing and the quadrature row is missed, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met or not built, with its reason.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's judge. It runs the benches at every corner and holds each figure to its row.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, pytest, matplotlib and gdstk, a Python with KLayout's `klayout` module for the kit's PCells (`$PYTHON_EXE`, `/opt/eda/bin/python3` here), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's judge. It runs the benches at every corner and holds each figure to its row.
 
 The main job runs the top bench at the typical corner and prints its spur table (p1_dbm, p2f0_dbm, p3_dbm, f1_dbc, f3_dbc):
 
@@ -50,10 +61,18 @@ The main job runs the top bench at the typical corner and prints its spur table 
 make top
 ```
 
-The test command, which `.ci/run` calls, runs the unit tests of the measurement code, rebuilds the sizing tables into `build/sizing`, and then runs `signoff run` on every configuration in `signoff/`:
+The test command, which `.ci/run` calls, runs the unit tests of the measurement code, rebuilds the sizing tables into `build/sizing`, builds the drawn core into `build/gds/core.gds`, and then runs `signoff run` on every configuration in `signoff/`:
 
 ```
 make check
+```
+
+The core alone is built with `make layout`, and `make layout-png` redraws `doc/img/core_layout.png` from it through KLayout.
+
+Each block's short bench (dcop, pole, dac, top, kick and band) also runs at the crossings of the ranges: ss at 125 C and 3.135 V, ff at -40 C and 3.465 V, ff at 125 C and 3.135 V, and the passives and HBT at the opposite corner to the MOS in both directions. The target writes every row's figure and verdict at each crossing to `doc/crossings.md`, failures too, and takes about 15 minutes on five jobs.
+
+```
+make crossings
 ```
 
 Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 40 minutes on three jobs and fails when the search ends more than one code from the best code.
@@ -75,78 +94,88 @@ make trim-compare
 
 ## Design
 
-The RF pair runs 60 emitters a side (six Nx=10 instances) at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (1.5 nH, Q = 10, off core) can bring its collector current near quadrature. A cap_cmim divider puts 45% of the input swing on its bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF) joins the tails at RF only.
+The RF pair runs 60 emitters a side at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (0.58 nH, Q = 10, off core) bring its collector current near quadrature with the LO at the quad. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 120 units in one common-centroid array. A cap_cmim divider (10.5 um series caps against 14 um to VEE) puts about 40% of the input swing on the bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
 
-The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.37 mV (dac bench at tt, 10 samples, schematic). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*).
+L_E was chosen on the large-signal error at the quad, not from the small-signal resonance. With the LO switching, node X presents about 20 ohm a side, and its 230 fF or so of collector-substrate, collector-base and bus capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. The pole bench puts the small-signal -90 deg crossing of i_RF at 8.5 to 9.3 GHz. How much this lag moves with the corner sets the quadrature row (design note *Quadrature over corners on the drawn core*).
 
-The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads, tuned for the flattest 2f0 power over the band. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
+The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.39 mV (dac bench, CI run above). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). Sample 7 ends on code 0 at every corner in the CI run, and its f0 still reads 48 dBc or better after trim. The search's code lies within one code of the best code on full-length runs in samples 1, 3 and 9 (`doc/trim-compare.md`).
 
-The DC plan below is the schematic's operating point from `signoff sim signoff/enkdoubler20.toml dcop` at each corner, input off and code 16. Vbe is read from the sizing tables at each device's own density (RF pair 37 uA an emitter, quad 0.22 mA, followers 0.25 mA), and the op agrees with the tables within 10 mV at 27 C.
+The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
+
+Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V and IREF times an rppd holds that over process and temperature. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. The follower and buffer sinks run at 10 uA a square with their drains held about 0.38 V up, under narrow cascodes that keep the output's drain capacitance as small as the single sinks had it. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. The RF tail cascodes fit at slow_cold: the tail node sits at 0.547 V and the sink drain at 0.254 V, so the cascode has 0.29 V across it against a Vdsat of about 0.16 V.
+
+The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.toml dcop` at each corner, input off and code 16 (the core's DC levels do not depend on its extracted capacitance).
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
-| follower base | 3.133 | 3.297 | 3.462 |
-| quad base (LOP) | 2.247 | 2.470 | 2.729 |
-| quad emitters (X) | 1.363 | 1.647 | 2.002 |
-| RF base | 1.405 | 1.625 | 1.889 |
-| RF emitter | 0.570 | 0.862 | 1.241 |
-| tail node | 0.552 | 0.841 | 1.217 |
-| tank centre | 2.315 | 2.436 | 2.566 |
-| output (OUTP) | 1.363 | 1.533 | 1.744 |
-| idle supply current (mA) | 22.6 | 27.9 | 32.8 |
+| follower base | 3.133 | 3.298 | 3.463 |
+| quad base (LOP) | 2.250 | 2.477 | 2.737 |
+| quad emitters (X) | 1.365 | 1.654 | 2.011 |
+| RF base | 1.390 | 1.614 | 1.873 |
+| RF emitter | 0.554 | 0.852 | 1.226 |
+| tail node | 0.547 | 0.844 | 1.218 |
+| RF tail sink drain | 0.254 | 0.260 | 0.265 |
+| tank centre | 2.285 | 2.446 | 2.608 |
+| output (OUTP) | 1.333 | 1.548 | 1.794 |
+| idle supply current (mA) | 21.8 | 25.1 | 29.1 |
 
 ## Benches
 
-| Bench | What it runs | CPU seconds at tt, one thread |
-|---|---|---|
-| top | 10 GHz at 0 dBm, code 16, 5 ns at 0.5 ps steps | 38 |
-| band | 9.5, 10 and 10.5 GHz in one deck | 137 |
-| trim | SAR at 27 C and 3.3 V on transients whose code changes while they are paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions | 118 a sample (113 at slow_cold) |
-| dac | DC sweep of the 32 codes, LO off | 12 |
-| pole | AC of i_RF against the RF base drive, LO off | 3 |
-| kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick | 42 |
-| dcop | operating point of the DC plan | 3 |
-| dacblock | trim DAC alone, 32 codes with LOP and LON held | 6 |
+| Bench | What it runs |
+|---|---|
+| top | 10 GHz at 0 dBm, code 16, 4 ns at 1 ps steps (2 ns of settling, 20 cycles) |
+| band | 9.5, 10 and 10.5 GHz in one deck, each as top |
+| trim | SAR at 27 C and 3.3 V on transients whose code changes while they are paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions a sample |
+| dac | DC sweep of the 32 codes, LO off |
+| pole | AC of i_RF against the RF base drive, LO off |
+| kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick |
+| dcop | operating point of the DC plan |
+| dacblock | trim DAC alone, 32 codes with LOP and LON held |
+| core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 
-`signoff`'s report gives wall seconds for each check, not CPU seconds for each bench, so these figures are user seconds of single `signoff sim` runs at tt on an otherwise idle 8-core machine, timed with `/usr/bin/time`. The top figure is ngspice alone on the top bench's run deck, which is the figure held under 60 s. In the CI run the spec check took 1063 s of wall time on 8 cores and the planted fault 48 s. The trim figures are half the user seconds of one `signoff sim` run of two samples with `-j 1`, on a machine shared with other jobs.
+On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 75 to 85 s on one thread at tt, because every code point of the sweep goes through gmin stepping on the extracted netlist. The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1586 s of wall time on 8 cores and the planted circuit fault 60 s.
 
 ## Drawn core
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it. The top level simulates the extracted netlist.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`, and the top level simulates its extracted netlist. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases (4.84 mV at worst against 4.4 mV, the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 
 | Array | Placement |
 |---|---|
 | RF pair | 10 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end; odd rows are flipped so that facing rows share their collector and base tracks |
-| tail sinks, cascodes | four rows of sinks and two of cascodes below the array, each row one P and one N device of 55 fingers, swapped from row to row |
-| quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies |
-| C_T, divider, R_B | C_T below the sinks, the divider caps and base resistors beside the array, mirrored |
+| tail sinks, cascodes | four rows of sinks and two of cascodes below the array, each row one P and one N device of 11 fingers of 50 um, swapped from row to row |
+| C_T | two antiparallel halves below the sinks, so that each tail carries one bottom plate |
+| quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies; collector spines innermost and set apart, every track across the whole row, TKP and TKN changing slots from one collector channel to the next |
+| divider, R_B | beside the RF array, mirrored |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis |
 
-Extracted wiring capacitance (each net's total from `signoff extract signoff/core.toml core`):
+The cell is 211 by 719 um (1.52e5 um2 in signoff's figure), because the sinks and the DAC are stacked in one column. The floorplan is not compacted.
+
+Extracted capacitance of each net, summed from `signoff extract signoff/core.toml core`:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
 | EP | 105 | EN | 104 |
-| XPR | 95 | XNR | 95 |
-| BP | 101 | BN | 101 |
-| XPQ | 19 | XNQ | 18 |
-| LOP | 23 | LON | 24 |
-| TKP | 21 | TKN | 21 |
+| XPR | 95 | XNR | 94 |
+| BP | 100 | BN | 101 |
+| XPQ | 22 | XNQ | 21 |
+| LOP | 23 | LON | 22 |
+| TKP | 18 | TKN | 18 |
+| TP | 178 | TN | 179 |
 
-On this netlist the top bench gives 2f0 of -4.60 dBm at tt (function_tt needs -4 dBm) and a quadrature error of 14.6 deg, against -1.50 dBm on the schematic, so L_E, the divider and the tank must be re-tuned against these loads. The core's own row is the trim reach with the LO nodes fed through 123 ohm rppd (R_LS) alone, 4.22 mV at worst over the three corners against 3.8 mV.
+What the quad's collectors couple to matters more than how much. A first draw read f0 at 27 dBc on the extracted core, because TKP ran beside LOP and XPQ only (design note *f0 and 3f0 from one-sided coupling in the quad*).
 
 ## Planted faults
 
-`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling, a slip that leaves every device biased but cancels the 2f0 product. Sign-off applies it to a copy of the project and requires the function row to fail there. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail on the GDS that `make layout` then builds.
+`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there (`make layout`) and requires the function row to fail. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail on the GDS that `make layout` then builds. Both were caught in the CI run above.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, the top-level subcircuit and the lumped inductor models |
-| `benches/` | ngspice decks, the trim search and the post-processor |
+| `benches/` | ngspice decks, the trim search, the post-processor, the crossings sweep and the trim comparison |
 | `enkdoubler20/` | measurement code: waveform reading, spurs, quadrature, settling, trim reach and SAR |
 | `sizing/` | npn13G2 and sg13_hv tables, with the sweep that generates them |
 | `layout/` | the core and trim DAC layout scripts, the PCell writer and the layout plot |
