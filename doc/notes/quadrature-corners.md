@@ -15,7 +15,7 @@ The RF current lags the base drive far more with the LO switching than in small 
 | Node X and tank: floorplan load on X removed, tank load at 220 ohm | top bench at slow_cold and fast_hot, schematic | without the X load the whole band leads by 8 to 9 deg but the spread stays 12.5 deg; the tank load changes nothing |
 | Collector buses of the RF array on shared channels | extraction of the drawn core | 200 fF a net down to 95 fF on XPR and XNR |
 
-With L_E at 0.55 nH the extracted band bench reads 5.4 deg at tt, 10.6 deg at slow_cold (10.5 GHz) and 12.7 deg at fast_hot (9.5 GHz). At 0.6 nH it reads 5.9, 13.1 and 9.7 deg. L_E is set to 0.58 nH, between the two, and the row stays on the pending list with its best figure.
+With L_E at 0.55 nH the extracted band bench reads 5.4 deg at tt, 10.6 deg at slow_cold (10.5 GHz) and 12.7 deg at fast_hot (9.5 GHz). At 0.6 nH it reads 5.9, 13.1 and 9.7 deg. L_E is set to 0.58 nH, between the two. The CI run at that value reads 5.1 deg at tt, 12.3 deg at slow_cold (10.5 GHz) and 10.5 deg at fast_hot (9.5 GHz), and the row stays on the pending list with that figure. Interpolating the three runs, the two ends would meet near 0.565 nH at about 11.5 deg, still over the limit.
 
 What would close it is less capacitance on node X or less spread in the RF stage's large-signal phase, for example fewer RF units at a higher density, which the plan's resonance condition (design review R1) rules out at today's tail current. That is a change of the RF pair and its drawn array, not of a tuning value.
 
