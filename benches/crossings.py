@@ -54,7 +54,8 @@ def main():
         found = rows(text)
         if code != 0 or not found:
             failed += 1
-            lines += ["The run failed. Its last lines:", "", "```"] + text.strip().splitlines()[-8:] + ["```", ""]
+            lines += [f"signoff sim exited {code} with {len(found)} rows read. Its last lines:", "", "```"]
+            lines += text.strip().splitlines()[-8:] + ["```", ""]
         lines += ["| Row | Value | Bound | Verdict |", "|---|---|---|---|"]
         for row, verdict, value, unit, bound, _ in found:
             lines.append(f"| {row} | {value} {unit} | {bound} | {verdict} |")
@@ -68,7 +69,8 @@ def main():
     header = ["# Crossings", "",
               "Each block's short bench at the crossings of the supply, temperature and process ranges, "
               "with every row judged by signoff sim at that corner. The runs use whatever netlist the "
-              "models configuration names for each cell (the extracted core once it is drawn). "
+              "models configuration names for each cell (the extracted core once it is drawn), so signoff's "
+              "'on the schematic' speaks of the bias, level shifter and buffer, which stay schematic. "
               "Made by `make crossings` (benches/crossings.py), which writes this file; "
               "a failed run or a missed row is listed as it came out.", ""]
     (ROOT / args.doc).write_text("\n".join(header + sections))

@@ -40,6 +40,8 @@ The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, 
 
 The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.3 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
 
+At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.579 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot).
+
 We hold these design aims on top of the rows, and miss the quadrature one:
 
 | Aim | Figure | Run |
