@@ -29,7 +29,7 @@ Figures from one run of `.ci/run` (`make check`) in a fresh clone beside a read-
 | trim_range | 5 mV min | 5.39 mV | slow_cold, sample 2 | met |
 | trim_step | 0.4 mV max | 0.386 mV | fast_hot, sample 5 | met |
 | supply_current | 35 mA max | 25.1 mA | tt | met |
-| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.578 V | fast_hot process, -40 C | met |
+| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.578 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.51 | fast_hot | met |
 | kick | 1 ns max | 0.43 ns | slow_cold | met |
 | model_agreement | 1 dB max | | | pending, no model yet |
