@@ -62,7 +62,8 @@ Findings on the plan
      - erodes vce_max and outbuf margin
      - The drive divider's series caps are 10.5 um (about 40% of the input
        swing on the RF bases), the tails run at 2.2 mA, the buffer sinks 8 mA
-       a side and its collector drop is 0.6 V. On the extracted core the
+       a side and its collector drop is 0.6 V. On the extracted core (top
+       bench at tt and slow_cold, L_E 0.58 nH) the
        smallest RF collector current is 0.20 mA of 2.21 mA at tt and 0.08 mA
        of 2.02 mA at slow_cold, an excursion of 0.91 to 0.96 of the bias, over
        the plan's 0.8 aim, which no row bounds (note on the RF current

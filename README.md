@@ -139,7 +139,7 @@ On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run d
 
 ## Drawn core
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`, and the top level simulates its extracted netlist. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases (4.84 mV at worst against 4.4 mV, the 5 mV trim range scaled by R_LS's share of the step).
+The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`, and the top level simulates its extracted netlist. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases (4.84 mV at worst over the three corners in the CI run, extracted core, against 4.4 mV, the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 
