@@ -28,6 +28,13 @@ layout:
 	$(PYTHON) layout/core.py pcells
 	$(PYTHON) layout/core.py
 
+# datasheet curves from the folders of a whole sign-off run, into doc/img
+RUN ?= build/signoff/enkdoubler20
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN)
+
 # picture of the drawn core for the documents
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/img/core_layout.png -rd size=600
