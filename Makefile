@@ -33,7 +33,13 @@ RUN ?= build/signoff/enkdoubler20
 
 .PHONY: datasheet-plots
 datasheet-plots:
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) --model build/records/model_band.csv
+
+# model records too long for CI: 2f0 and quadrature over 9 to 11 GHz and the trim yield of
+# 10,000 dies, into doc/model-band.md and doc/trim-yield.md (model bench at five corners on 3 jobs)
+.PHONY: model-records
+model-records:
+	$(PYTHON) benches/records.py --run $(RUN)
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -9,7 +9,7 @@ enkdoubler20 pole: small-signal RF current against the RF base drive, LO off
 itest inn inp dc 0 ac 1m
 
 .control
-ac lin 41 4g 16g
+ac lin 81 4g 28g
 let vb = v(xdut.bp) - v(xdut.bn)
 let irf = ((v(xdut.xpq) - v(xdut.xpr)) - (v(xdut.xnq) - v(xdut.xnr))) / 0.5
 let ratio = irf / vb

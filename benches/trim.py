@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from enkdoubler20 import session, spectrum, trim, waveform
+from enkdoubler20 import session, spectrum, transient, trim, waveform
 
 F0 = 10e9
 TRIM_TEMP = 27
@@ -52,40 +52,19 @@ def deck(name, temp, vdd, code):
 """
 
 
-class Transient:
-    """One transient run in segments, each at its own trim code, with the f0 and 2f0 of each."""
+class Run:
+    """The trim deck run in segments, with the f0 and 2f0 of each segment."""
 
     def __init__(self, name, temp, vdd, code):
-        self.folder = Path(environment("SIGNOFF_DIR"))
         self.name = name
         self.temp = temp
         self.vdd = vdd
-        self.code = code
-        self.time = 0.0
-        (self.folder / f"{name}.sp").write_text(deck(name, temp, vdd, code))
-        self.ngspice = session.Session(f"{name}.sp", self.folder, f"{name}.log")
-        self.ngspice.run(["save v(outp) v(outn)"])
+        self.transient = transient.Transient(environment("SIGNOFF_DIR"), name, deck(name, temp, vdd, code), code, vdd,
+                                             ["v(outp)", "v(outn)"], step=STEP)
 
     def segment(self, label, code, settle, cycles, fresh=False):
-        """Hold the code for settle, then measure the last cycles; phasors of v(outp,outn).
-
-        With fresh set, a new transient starts from the operating point at this code.
-        """
-        commands = []
-        if code != self.code:
-            commands += [f"alter vt{bit} dc={self.vdd * ((code >> bit) & 1):g}" for bit in range(5)]
-        if fresh:
-            self.time = 0.0
-        end = self.time + settle + cycles / F0
-        commands += ["delete all", f"stop when time > {end:.9g}"]
-        # the tran is given room for a full search; the session ends at the last pause
-        commands.append(f"tran {STEP:g} 40n 0 {STEP:g}" if self.time == 0 else "resume")
-        commands += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.dat v(outp) v(outn)"]
-        self.ngspice.run(commands)
-        self.code = code
-        self.time = end
-
-        data = waveform.read(self.folder / f"{self.name}.dat")
+        """Hold the code for settle, then measure the last cycles; phasors of v(outp,outn)."""
+        data, end = self.transient.segment(code, settle, cycles / F0, fresh=fresh)
         phasors = spectrum.harmonics(data["time"], data["v(outp)"] - data["v(outn)"], F0, cycles, orders=(1, 2),
                                      end=end, source=data.source(f"v(outp)-v(outn) of {label}"))
         print(f"* {label}: code {code:2d}, {self.temp} C, {self.vdd} V, {cycles} cycles to {end * 1e9:.2f} ns: "
@@ -94,10 +73,10 @@ class Transient:
         return phasors
 
     def close(self):
-        self.ngspice.close()
+        self.transient.close()
 
     def kill(self):
-        self.ngspice.kill()
+        self.transient.kill()
 
 
 def search(run):
@@ -125,13 +104,13 @@ def main():
     temp, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
     runs = []
     try:
-        trimming = Transient("trim", TRIM_TEMP, TRIM_VDD, 0)
+        trimming = Run("trim", TRIM_TEMP, TRIM_VDD, 0)
         runs.append(trimming)
         code = search(trimming)
         trimming.close()
 
         # held at the corner from power-up, then the untrimmed die for comparison
-        corner = Transient("corner", temp, vdd, code)
+        corner = Run("corner", temp, vdd, code)
         runs.append(corner)
         held = corner.segment("held", code, START_SETTLE, HELD_CYCLES)
         untrimmed = corner.segment("untrimmed", UNTRIMMED, UNTRIMMED_SETTLE, HELD_CYCLES)

@@ -14,8 +14,27 @@ ERRORS = re.compile(
 )
 
 
+PRINTED = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+
+
 class SessionError(Exception):
     pass
+
+
+def printed_values(text, names, where="ngspice"):
+    """Values printed as 'name = value' lines, each of the names required once at least."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2).split(",")[0])
+            except ValueError:
+                raise SessionError(f"{where} printed {line.strip()!r}, which is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SessionError(f"{where} did not print {', '.join(missing)}")
+    return found
 
 
 class Session:
