@@ -40,7 +40,7 @@ AXIS_CODE = 31
 AXIS_CYCLES = 4
 HELD_CYCLES = 4
 QUAD_SETTLE = 1.0e-9
-QUAD_CYCLES = 10
+QUAD_CYCLES = 6
 
 TANK_PROBE = "itankprobe"
 # test currents at the output pins and into a copy of the next stage's load, off until used

@@ -14,7 +14,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from enkdoubler20 import model, session, trim
+from enkdoubler20 import model, session, trim, waveform
+
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
 
 CONFIG = "signoff/enkdoubler20.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -76,6 +79,16 @@ def band(folder):
     if len(rows) < 2:
         raise RecordError(f"{path} holds {len(rows)} frequencies")
     return rows
+
+
+def transistor_band(run, corner):
+    """2f0 power and quadrature error of the sign-off run's band bench at this corner, by input frequency."""
+    figures = {}
+    for tenths in (95, 100, 105):
+        path = run / "spec" / "band" / corner / f"band_{tenths}.dat"
+        result = post.large_signal(waveform.read(path), tenths * 1e8)
+        figures[tenths / 10] = (result["p2_dbm"], result["quad_err_deg"])
+    return figures
 
 
 def sample_statistics(run, corner, v_step):
@@ -201,14 +214,20 @@ def main():
              "Every figure here comes from the model, on block runs of the extracted core at each corner "
              f"(`{COMMAND}`, which ran `{runs['corner']}`). The quad's conversion is taken at 10 GHz and held, "
              "and the RF current's phase follows the AC run from the large-signal phase of the model bench's "
-             "own top transient at 10 GHz. The last two columns are that transient's own figures at 10 GHz "
-             "(transistors, extracted core).", ""]
+             "own top transient at 10 GHz. Where the sign-off run in "
+             f"`{arguments.run}` has a band point, its figures (transistors, extracted core) stand beside the model's.",
+             ""]
     for corner in CORNERS:
         rows = band(folders[corner])
-        lines += [f"## {corner}", "", "| Input (GHz) | 2f0 (dBm) | Quadrature error (deg) | Error at rest, AC (deg) |",
-                  "|---|---|---|---|"]
-        lines += [f"| {row['freq_ghz']:.1f} | {row['p2f0_dbm']:.2f} | {row['quad_err_deg']:.1f} | "
-                  f"{row['quad_err_ac_deg']:.1f} |" for row in rows]
+        transistors = transistor_band(run, corner)
+        lines += [f"## {corner}", "", "| Input (GHz) | 2f0, model (dBm) | Quadrature error, model (deg) | "
+                  "Error at rest, AC (deg) | 2f0, transistors (dBm) | Quadrature error, transistors (deg) |",
+                  "|---|---|---|---|---|---|"]
+        for row in rows:
+            measured = transistors.get(round(row["freq_ghz"], 1))
+            extra = f"{measured[0]:.2f} | {measured[1]:.1f}" if measured else " | "
+            lines.append(f"| {row['freq_ghz']:.1f} | {row['p2f0_dbm']:.2f} | {row['quad_err_deg']:.1f} | "
+                         f"{row['quad_err_ac_deg']:.1f} | {extra} |")
         powers = [row["p2f0_dbm"] for row in rows]
         errors = [row["quad_err_deg"] for row in rows]
         lines += ["", f"Over 9 to 11 GHz the model gives 2f0 from {min(powers):.2f} to {max(powers):.2f} dBm "

@@ -111,7 +111,8 @@ def commit():
 
 def report(results, failures):
     lines = ["# Trim search against a full sweep", "",
-             f"Made by `{COMMAND}` (`python3 benches/trim_compare.py`) at commit {commit()}, schematic. "
+             f"Made by `{COMMAND}` (`python3 benches/trim_compare.py`) at commit {commit()}, on the extracted core "
+             "with the schematic bias, level shifter and buffer. "
              f"It runs `{' '.join(SIGNOFF)}`, then runs every trim code of samples "
              f"{', '.join(map(str, SAMPLES))} on its own fresh transient of {FULL_STOP * 1e9:g} ns "
              f"(f0 over the last {FULL_CYCLES} cycles) at {TRIM_TEMP} C and {TRIM_VDD} V, "

@@ -97,8 +97,11 @@ Findings on the plan
    * - R9
      - The LO-offset leak is 1.5 Vos/V_LO, not 0.75.
      - minor
-     - The model is not built yet. The rule is kept for it.
-     - model (pending)
+     - The model uses k_LO = 1.5 for hard switching and takes its measured
+       value from the trim axis of the transistors (1.26 to 1.40 at the three
+       corners, extracted core).
+     - test_leak_of_a_synthetic_lo_offset (direct switching sums at +-0.8
+       and +-3 mV), model bench
    * - R10
      - One Vbe for every device misplaces the DC plan by up to 0.1 V.
      - minor

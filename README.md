@@ -32,7 +32,7 @@ Figures from one run of `.ci/run` (`make check`) in a fresh clone beside a read-
 | vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.578 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.51 | fast_hot | met |
 | kick | 1 ns max | 0.43 ns | slow_cold | met |
-| model_agreement | 1 dB max | | | pending, no model yet |
+| model_agreement, model against transistors | 1 dB max | 0.49 dB | tt | met |
 | f0_suppression_stretch | 40 dBc min | 46.1 dBc | fast_hot, sample 10 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -2.13 dBm | fast_hot | missed (stretch) |
 
@@ -51,7 +51,9 @@ We hold these design aims on top of the rows, and miss the quadrature one:
 | top transient under 60 s on one thread | 46 s of CPU, ngspice alone on the top bench's run deck at tt | a single `signoff sim ... top --corner tt -j 1`, then ngspice on its deck with `/usr/bin/time` |
 | CI under 30 minutes on 8 cores | 28 min 26 s | the CI run above |
 
-Only a run whose last line is SIGNOFF PASS is signed off. While the model and its row are missing and the quadrature row is missed, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met or not built, with its reason.
+Only a run whose last line is SIGNOFF PASS is signed off. While the quadrature row is missed, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason.
+
+The datasheet (`doc/datasheet.md`) gives the figures by corner with their mismatch spread, the curves, the trim and noise figures and what the next stage sees at the output.
 
 ## Getting started
 
@@ -134,8 +136,30 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 | dcop | operating point of the DC plan |
 | dacblock | trim DAC alone, 32 codes with LOP and LON held |
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
+| model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code, in two ngspice sessions |
 
 On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 75 to 85 s on one thread at tt, because every code point of the sweep goes through gmin stepping on the extracted netlist. The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1586 s of wall time on 8 cores and the planted circuit fault 60 s.
+
+## Model
+
+`enkdoubler20/model.py` explains the doubler from its blocks, and the model bench (`benches/model.py`) takes the block figures from simulations of the same netlist at the corner. There is no logic in this macro. The trim code is static on its pins, and the SAR is the production test's search, which the model drives as the trim bench does.
+
+| Model part | Equation | Block figures |
+|---|---|---|
+| 2f0 power | P = (c abs(i_RF) abs(Z_T(2f0)))^2 / 2R_L | i_RF at f0 from AC of the top level at rest, the quad's conversion c from a quad run fed with that current, Z_T from a test current across the tank |
+| quad switching | tanh(v_LO cos theta / 2V_T) = a1 cos theta + a3 cos 3 theta | V_LO from AC, V_T at the corner |
+| quadrature error | i_dc = (a1/2) Re(i_RF), i_2f0 = (a1 i_RF + a3 i_RF*) / 2, solved for the angle | the tank inductors' DC current and the tank's 2f0 voltage in the top transient |
+| f0 leak | k_LO (Vos + V_step (code - 15.5)) / V_LO along the trim axis, plus an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16 |
+| noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
+
+At tt the model reads +0.22 dBm against +0.70 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.08 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.26 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.6 dBc where the transistors read 76.5 dBc at the same code. The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
+
+The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run.
+
+```
+make model-records
+make datasheet-plots
+```
 
 ## Drawn core
 
@@ -170,19 +194,19 @@ What the quad's collectors couple to matters more than how much. A first draw re
 
 ## Planted faults
 
-`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there (`make layout`) and requires the function row to fail. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail on the GDS that `make layout` then builds. Both were caught in the CI run above.
+`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there (`make layout`) and requires the function row to fail. `tests/faults/le_for_2f0.patch` sizes the emitter inductors for resonance at 20 GHz, a quarter of their value. The doubler still delivers 2f0 (1 dB more at tt), but the RF current lands 55 deg off quadrature, the model's quadrature error moves from 12 to 58 deg at rest, and the pole bench reads Q above 0.7 at tt and fast_hot, which sign-off requires. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail on the GDS that `make layout` then builds. All three were caught in the CI run above.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, the top-level subcircuit and the lumped inductor models |
-| `benches/` | ngspice decks, the trim search, the post-processor, the crossings sweep and the trim comparison |
-| `enkdoubler20/` | measurement code: waveform reading, spurs, quadrature, settling, trim reach and SAR |
+| `benches/` | ngspice decks, the trim search, the model bench, the post-processor, the crossings sweep, the trim comparison and the model records |
+| `enkdoubler20/` | measurement code (waveform reading, spurs, quadrature, settling, trim reach and SAR) and the model |
 | `sizing/` | npn13G2 and sg13_hv tables, with the sweep that generates them |
 | `layout/` | the core and trim DAC layout scripts, the PCell writer and the layout plot |
 | `signoff/` | sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `tests/` | unit tests, their input files in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review, design notes and plots |
+| `doc/` | the datasheet, the design review, design notes, records and plots (`doc/plots.py` draws the datasheet's curves) |
 
 The reference for the topology is *Monolithic Millimeter-Wave Frequency Multipliers* (T. Fant, master's thesis, University of Padova, 2011), sections 3.3 and 5.3.
