@@ -409,23 +409,23 @@ def main():
     report("p2f0_model_dbm", figures["p2f0_dbm"], "model, from the block runs")
     report("p2f0_transistors_dbm", p2f0_transistors, "transistors, top transient on the same netlist")
     report("p2f0_error_db", abs(figures["p2f0_dbm"] - p2f0_transistors), "model against transistors")
-    report("quad_err_ac_deg", figures["quad_err_deg"], "model, RF current against the LO in the AC block run")
-    report("quad_err_dc_deg", quad_dc, "model, from the output DC term of the top transient, less its 3f0 part")
-    report("quad_err_top_deg", model.quadrature_error_deg(top["i_rf"]),
+    report("quad_err_ac_model_deg", figures["quad_err_deg"], "model, RF current against the LO in the AC block run")
+    report("quad_err_dc_model_deg", quad_dc, "model, from the output DC term of the top transient, less its 3f0 part")
+    report("quad_err_transistors_deg", model.quadrature_error_deg(top["i_rf"]),
            "transistors, RF current against the LO at the quad's pins in the top transient")
-    report("quad_err_dc_drive_deg", quad_dc_drive, "model, from the DC term of the quad run, whose drive is "
+    report("quad_err_quad_run_model_deg", quad_dc_drive, "model, from the DC term of the quad run, whose drive is "
            f"{model.quadrature_error_deg(quad['i_rf']):.1f} deg off quadrature")
-    report("k_lo", k_lo, f"model, f0/2f0 per Vos/V_LO at the quad from the trim axis (ideal {model.K_LO_IDEAL})")
-    report("vos_mv", vos * 1e3, "model, LO-referred offset from the f0 at code 16")
+    report("k_lo_model", k_lo, f"model, f0/2f0 per Vos/V_LO at the quad from the trim axis (ideal {model.K_LO_IDEAL})")
+    report("vos_model_mv", vos * 1e3, "model, LO-referred offset from the f0 at code 16")
     report("f1_untrimmed_model_dbc", model.suppression_dbc(leak(UNTRIMMED)), "model, f0 below 2f0 at code 16")
-    report("f1_untrimmed_dbc", spectrum.suppression_db(top["f0"], top["v2"]), "transistors at code 16")
-    report("trim_code", code, "model's SAR")
+    report("f1_untrimmed_transistors_dbc", spectrum.suppression_db(top["f0"], top["v2"]), "transistors at code 16")
+    report("trim_code_model", code, "model's SAR")
     report("f1_model_dbc", model.suppression_dbc(leak(code)), "model, f0 below 2f0 at its code")
-    report("f1_dbc", spectrum.suppression_db(held[1], held[2]),
+    report("f1_transistors_dbc", spectrum.suppression_db(held[1], held[2]),
            f"transistors at the model's code, from power-up")
-    report("noise_floor_dbc_hz", floor, "model estimate from .noise at rest, added floor at 2f0")
-    report("noise_input_dbc_hz", doubled_input, "model, a 0 dBm input's thermal floor raised by 6 dB at 2f0")
-    report("noise_total_dbc_hz", model.add_dbc(floor, doubled_input), "model estimate, both floors together")
+    report("noise_floor_model_dbc_hz", floor, "model estimate from .noise at rest, added floor at 2f0")
+    report("noise_input_model_dbc_hz", doubled_input, "model, a 0 dBm input's thermal floor raised by 6 dB at 2f0")
+    report("noise_total_model_dbc_hz", model.add_dbc(floor, doubled_input), "model estimate, both floors together")
     print(f"* noise at 2f0 (estimate): output density {math.sqrt(s_out) * 1e9:.2f} nV/rtHz at rest, "
           f"{math.sqrt(s_mixed) * 1e9:.2f} nV/rtHz from the RF current through the quad")
 

@@ -41,8 +41,8 @@ FOLLOWER_UNITS = 8
 QUAD_DYNAMIC = 2.3
 FOLLOWER_DYNAMIC = 1.3
 
-FIGURES = ("k_lo", "vos_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
-           "p2f0_transistors_dbm", "quad_err_top_deg")
+FIGURES = ("k_lo_model", "vos_model_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
+           "p2f0_transistors_dbm", "quad_err_transistors_deg")
 READING = re.compile(r"^\* (axis_0|axis_31|sar_16): .*f0 ([+-][\d.]+)([+-][\d.]+)j mV, 2f0 ([\d.]+) mV")
 
 
@@ -136,7 +136,7 @@ def leak_function(values, vos, untrimmed):
     rejection = 10 ** (-values["tank_rejection_db"] / 20)
 
     def leak(code):
-        return model.f0_leak(vos, code, values["dac_step_mv"] * 1e-3, values["v_lo_mv"] * 1e-3, values["k_lo"],
+        return model.f0_leak(vos, code, values["dac_step_mv"] * 1e-3, values["v_lo_mv"] * 1e-3, values["k_lo_model"],
                              rejection, untrimmed)
     return leak
 
@@ -156,8 +156,8 @@ def dies(corner_values, trim_values, corner_temp, spread, sigma_trim, seed):
     after = np.empty(DIES)
     for index in range(DIES):
         random_offset = sigma_trim * normal[index]
-        at_trim = leak_function(trim_values, trim_values["vos_mv"] * 1e-3 + random_offset, across[index])
-        held = leak_function(corner_values, corner_values["vos_mv"] * 1e-3 + random_offset * scale, across[index])
+        at_trim = leak_function(trim_values, trim_values["vos_model_mv"] * 1e-3 + random_offset, across[index])
+        held = leak_function(corner_values, corner_values["vos_model_mv"] * 1e-3 + random_offset * scale, across[index])
         codes[index] = model.trimmed_code(at_trim)
         before[index] = model.suppression_dbc(held(16))
         after[index] = model.suppression_dbc(held(codes[index]))
@@ -233,7 +233,7 @@ def main():
         lines += ["", f"Over 9 to 11 GHz the model gives 2f0 from {min(powers):.2f} to {max(powers):.2f} dBm "
                   f"({max(powers) - min(powers):.2f} dB) and a quadrature error of at most {max(errors):.1f} deg. "
                   f"The top transient at 10 GHz reads {values[corner]['p2f0_transistors_dbm']:.2f} dBm and "
-                  f"{values[corner]['quad_err_top_deg']:.1f} deg.", ""]
+                  f"{values[corner]['quad_err_transistors_deg']:.1f} deg.", ""]
     BAND_REPORT.write_text("\n".join(lines))
     with open(OUT / "model_band.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -268,7 +268,7 @@ def main():
             codes, before, after = dies(values[corner], trim_values[corner], temps[corner], spread, sigma,
                                         SEED + number)
             rails = int(np.count_nonzero((codes == 0) | (codes == 31)))
-            lines.append(f"| {corner} | {label} | {values[corner]['k_lo']:.2f} | {-20 * math.log10(spread):.1f} "
+            lines.append(f"| {corner} | {label} | {values[corner]['k_lo_model']:.2f} | {-20 * math.log10(spread):.1f} "
                          f"({samples} samples) | {rails} | {before.min():.1f} | {after.min():.1f} | "
                          f"{np.percentile(after, 0.1):.1f} | {int(np.count_nonzero(after < LIMIT_DBC))} |")
     YIELD_REPORT.write_text("\n".join(lines) + "\n")
