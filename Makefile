@@ -64,7 +64,7 @@ clean:
 	rm -rf build spec
 
 # SAR code of the trim bench against a full sweep of every code, samples 1, 3 and 9 at tt;
-# outside CI (about 40 minutes on 3 jobs), the result goes to doc/trim-compare.md
+# outside CI (about 80 minutes on 3 jobs on the extracted core), the result goes to doc/trim-compare.md
 .PHONY: trim-compare
 trim-compare:
 	$(PYTHON) benches/trim_compare.py

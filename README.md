@@ -79,7 +79,7 @@ Each block's short bench (dcop, pole, dac, top, kick and band) also runs at the 
 make crossings
 ```
 
-Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 40 minutes on three jobs and fails when the search ends more than one code from the best code.
+Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 80 minutes on three jobs on the extracted core and fails when the search ends more than one code from the best code.
 
 ```
 make trim-compare
@@ -102,7 +102,7 @@ The RF pair runs 60 emitters a side at 37 uA an emitter, so its w0 Cbe is about 
 
 L_E was chosen on the large-signal error at the quad, not from the small-signal resonance. With the LO switching, node X presents about 20 ohm a side, and its 230 fF or so of collector-substrate, collector-base and bus capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. The pole bench puts the small-signal -90 deg crossing of i_RF at 8.5 to 9.3 GHz. How much this lag moves with the corner sets the quadrature row (design note *Quadrature over corners on the drawn core*).
 
-The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.39 mV (dac bench, CI run above). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). Sample 7 ends on code 0 at every corner in the CI run, and its f0 still reads 48 dBc or better after trim. On the schematic, before the core was drawn, the search's code lay within one code of the best code on full-length runs in samples 1, 3 and 9 (`doc/trim-compare.md`). That comparison has not been run again on the extracted core, where it takes about an hour, because its 32-code sweeps run one sample a job.
+The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.39 mV (dac bench, CI run above). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). Sample 7 ends on code 0 at every corner in the CI run, and its f0 still reads 48 dBc or better after trim. On the schematic, before the core was drawn, the search's code lay within one code of the best code on full-length runs in samples 1, 3 and 9. On the extracted core it lies 3 and 6 codes away in samples 3 and 9 (`doc/trim-compare.md`), because readings taken 0.2 ns after a code step carry a tail worth up to 12 codes, and the held f0 gives away up to 7 dB against the best code while still meeting its row (design note *Trim search on the extracted core*).
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
 

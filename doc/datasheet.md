@@ -87,7 +87,7 @@ The output spectrum at tt, 10 GHz input and code 16:
 
 The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and the tank passes f0 about 9 dB below 2f0. Hard switching gives k_LO = 1.5, and the model bench reads 1.26 to 1.40 from the trim axis of the transistors. The part across the trim axis (in phase with the LO) is not trimmed and must meet the limit untrimmed. Over the sign-off samples it is 58 dBc RMS.
 
-The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 0 and 31 give. On the schematic the search landed within one code of the best code on full-length runs (doc/trim-compare.md).
+The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 0 and 31 give. On the extracted core the search ends up to 6 codes from the best code of full-length runs, because its readings follow the code steps too closely, and the held f0 gives away up to 7 dB against the best code (doc/trim-compare.md). Every sample still meets the limit after trim.
 
 Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.41 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim. With the offset spread of the sign-off samples themselves (about 2.2 mV), fewer than 1% end on a rail and every die meets the limit. The trim range is therefore the figure to watch in production.
 

@@ -1,0 +1,11 @@
+# Trim yield over 10,000 model dies
+
+Each die is trimmed by the SAR on the model at 27 C and 3.3 V and its code is held at the corner (`make model-records`, seed 2026). The model's k_LO, V_LO, DAC step, tank rejection and the drawn core's own offset come from the model bench at each corner (signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot --out build/records/corner -j 3) and at 27 C and 3.3 V for each process (signoff sim signoff/enkdoubler20.toml model --corner slow_cold,fast_hot --out build/records/trim -j 2 --at temp=27 --at vdd=3.3).
+
+A die's random LO offset is normal with 3.42 mV at 1 sigma at 27 C: the quad (4 units a device) at 2.3 times and the followers (8 units a side) at 1.3 times their static offset from the npn13G2's 10% area mismatch, and it scales with V_T to the corner. The part across the trim axis has no block-level origin that we have isolated, so its spread is the RMS over the trim samples of the sign-off run in `/work/ci/main/build/signoff/enkdoubler20` at the same corner.
+
+| Corner | k_LO | Untrimmed spread (dBc, RMS) | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
+|---|---|---|---|---|---|---|---|
+| tt | 1.33 | 58.6 (10 samples) | 1364 | 34.8 | 39.4 | 41.4 | 0 |
+| slow_cold | 1.26 | 58.8 (10 samples) | 1463 | 36.4 | 41.6 | 46.1 | 0 |
+| fast_hot | 1.40 | 57.7 (10 samples) | 1200 | 30.5 | 33.5 | 37.1 | 1 |
