@@ -135,7 +135,7 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 | dacblock | trim DAC alone, 32 codes with LOP and LON held |
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 
-On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 75 to 85 s on one thread at tt, because every code point of the sweep goes through gmin stepping on the extracted netlist. The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1586 s of wall time on 8 cores and the planted circuit fault 60 s.
+On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 17,500 to 22,800 Newton iterations, 50 to 68 s of CPU at tt, 46 to 87 s at slow_cold and 75 to 140 s at fast_hot (ngspice alone on the run deck, nominal and samples 1 and 2), because every code point of the sweep falls back to gmin stepping on the extracted netlist. Finer and Gray-order sweeps keep the levels within a few nV but save less than a factor of two at slow_cold, so the sweep is unchanged (design note *DC sweep speed of the dac bench*). The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1586 s of wall time on 8 cores and the planted circuit fault 60 s.
 
 ## Drawn core
 
