@@ -14,7 +14,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from one run of `.ci/run` (`make check`) in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 301db07, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Figures from one run of `.ci/run` (`make check`) in a fresh clone beside a read-
 | f0_suppression_stretch | 40 dBc min | 46.1 dBc | fast_hot, sample 10 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -2.13 dBm | fast_hot | missed (stretch) |
 
-The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The whole run took 28 min 26 s of wall time (205 minutes of CPU) and ended SIGNOFF OPEN.
+The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The models configuration caught both of its planted faults and ended SIGNOFF OPEN, with only the quadrature row failing. The whole run took 29 min 3 s of wall time.
 
 The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.3 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
 
@@ -49,7 +49,8 @@ We hold these design aims on top of the rows, and miss the quadrature one:
 | 1 dB over the -4 dBm power rows | 1.87 dB (p2f0 at fast_hot) | the CI run above |
 | 2 deg under the 10 deg quadrature row | missed by 4.3 deg | the CI run above |
 | top transient under 60 s on one thread | 46 s of CPU, ngspice alone on the top bench's run deck at tt | a single `signoff sim ... top --corner tt -j 1`, then ngspice on its deck with `/usr/bin/time` |
-| CI under 30 minutes on 8 cores | 28 min 26 s | the CI run above |
+| CI under 30 minutes on 8 cores | 29 min 3 s | the CI run above |
+| model bench under 3 CPU minutes at a corner | 113 s in the CI run above (one thread, from its run folder's file times), 163 s of CPU for a whole `signoff sim ... model --corner tt -j 1` on a shared machine | the CI run above, and `/usr/bin/time` on that command |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While the quadrature row is missed, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason.
 
@@ -138,7 +139,7 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code, in two ngspice sessions |
 
-On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 17,500 to 22,800 Newton iterations, 50 to 68 s of CPU at tt, 46 to 87 s at slow_cold and 75 to 140 s at fast_hot (ngspice alone on the run deck, nominal and samples 1 and 2), because every code point of the sweep falls back to gmin stepping on the extracted netlist. Finer and Gray-order sweeps keep the levels within a few nV but save less than a factor of two at slow_cold, so the sweep is unchanged (design note *DC sweep speed of the dac bench*). The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1586 s of wall time on 8 cores and the planted circuit fault 60 s.
+On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 17,500 to 22,800 Newton iterations, 50 to 68 s of CPU at tt, 46 to 87 s at slow_cold and 75 to 140 s at fast_hot (ngspice alone on the run deck, nominal and samples 1 and 2), because every code point of the sweep falls back to gmin stepping on the extracted netlist. Finer and Gray-order sweeps keep the levels within a few nV but save less than a factor of two at slow_cold, so the sweep is unchanged (design note *DC sweep speed of the dac bench*). The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1621 s of wall time on 8 cores and the two planted faults 58 s.
 
 ## Model
 
@@ -154,7 +155,7 @@ On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run d
 
 At tt the model reads +0.22 dBm against +0.70 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.08 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.26 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.6 dBc where the transistors read 76.5 dBc at the same code. The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
 
-The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run.
+The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run. The records and curves in `doc/` were made with RUN set to the folder of the CI run above, after that run.
 
 ```
 make model-records

@@ -36,7 +36,7 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run in the README (section Results), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers 10 fixed-seed mismatch samples.
+The figures below come from the CI run in the README (section Results, commit 301db07), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers 10 fixed-seed mismatch samples.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_s
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 0 and 31 give. On the extracted core the search ends up to 6 codes from the best code of full-length runs, because its readings follow the code steps too closely, and the held f0 gives away up to 7 dB against the best code (doc/trim-compare.md). Every sample still meets the limit after trim.
 
-Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.41 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim. With the offset spread of the sign-off samples themselves (about 2.2 mV), fewer than 1% end on a rail and every die meets the limit. The trim range is therefore the figure to watch in production.
+Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.42 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim (33.5 dBc). With the offset spread of the sign-off samples themselves (2.0 to 2.7 mV), 1 to 7% end on a rail and every die meets the limit, the worst at 40.6 dBc. The trim range is therefore the figure to watch in production.
 
 ## Noise
 
@@ -102,8 +102,8 @@ The output is a differential pair of emitter followers. Its common mode follows 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | Output common mode with the signal on (V) | 1.56 | 1.35 | 1.80 | extracted core, top bench of the CI run |
-| Output common mode at rest (V) | 1.55 | 1.33 | 1.79 | model bench, operating point |
-| Differential source impedance at 20 GHz (ohm) | 25 + j21 | | | model bench, AC |
+| Output common mode at rest (V) | 1.55 | 1.33 | 1.79 | model bench, operating point (`make model-records`) |
+| Differential source impedance at 20 GHz (ohm) | 25 + j21 | 30 + j20 | 22 + j20 | model bench, AC (`make model-records`) |
 | 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +0.70 | +1.58 | -1.55 | extracted core, top bench of the CI run |
 | 2f0, worst over 9.5 to 10.5 GHz (dBm) | +0.03 | +0.80 | -2.13 | extracted core, band bench of the CI run |
 

@@ -4,8 +4,13 @@ Each die is trimmed by the SAR on the model at 27 C and 3.3 V and its code is he
 
 A die's random LO offset is normal with 3.42 mV at 1 sigma at 27 C: the quad (4 units a device) at 2.3 times and the followers (8 units a side) at 1.3 times their static offset from the npn13G2's 10% area mismatch, and it scales with V_T to the corner. The part across the trim axis has no block-level origin that we have isolated, so its spread is the RMS over the trim samples of the sign-off run in `/work/ci/main/build/signoff/enkdoubler20` at the same corner.
 
-| Corner | k_LO | Untrimmed spread (dBc, RMS) | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
-|---|---|---|---|---|---|---|---|
-| tt | 1.33 | 58.6 (10 samples) | 1364 | 34.8 | 39.4 | 41.4 | 0 |
-| slow_cold | 1.26 | 58.8 (10 samples) | 1463 | 36.4 | 41.6 | 46.1 | 0 |
-| fast_hot | 1.40 | 57.7 (10 samples) | 1200 | 30.5 | 33.5 | 37.1 | 1 |
+Because that offset model rests on dynamic factors measured on three samples, each corner is also run with the offset spread of the sign-off samples themselves (standard deviation of their f0 null).
+
+| Corner | Offset spread (mV, 1 sigma) | k_LO | Untrimmed spread (dBc, RMS) | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.42 (block statistics) | 1.33 | 58.6 (10 samples) | 1364 | 34.8 | 39.4 | 41.4 | 0 |
+| tt | 2.23 (sign-off samples) | 1.33 | 58.6 (10 samples) | 269 | 38.1 | 45.9 | 47.7 | 0 |
+| slow_cold | 3.42 (block statistics) | 1.26 | 58.8 (10 samples) | 1463 | 36.4 | 41.6 | 46.1 | 0 |
+| slow_cold | 2.73 (sign-off samples) | 1.26 | 58.8 (10 samples) | 729 | 38.2 | 45.1 | 48.3 | 0 |
+| fast_hot | 3.42 (block statistics) | 1.40 | 57.7 (10 samples) | 1200 | 30.5 | 33.5 | 37.1 | 1 |
+| fast_hot | 1.98 (sign-off samples) | 1.40 | 57.7 (10 samples) | 95 | 34.9 | 40.6 | 46.0 | 0 |
