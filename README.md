@@ -42,6 +42,8 @@ The quadrature row is missed on the extracted core. The error moves by about 14 
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.579 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot).
 
+Two records outside CI are missed and stand on the pending list. On the extracted core the trim search ends 3 and 6 codes from the best code of full-length runs in samples 3 and 9 (`make trim-compare`), and over 10,000 model dies a corner with the block statistics' offset spread one die at fast_hot reads 33.5 dBc after trim (`make model-records`, doc/trim-yield.md).
+
 We hold these design aims on top of the rows, and miss the quadrature one:
 
 | Aim | Figure | Run |
