@@ -129,7 +129,7 @@ def complex_table(path, names):
     return data["frequency"], {name: data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names}
 
 
-def write_complex(name, vectors, path):
+def write_complex(vectors, path):
     """Commands that write complex vectors as real and imaginary columns."""
     commands = []
     columns = []
@@ -172,7 +172,7 @@ def blocks(folder, temp, vdd):
 
         # RF current and LO over the input band
         ngspice.run([f"ac lin {F0_BAND[2]} {F0_BAND[0]:g} {F0_BAND[1]:g}"]
-                    + write_complex("rf", {
+                    + write_complex({
                         "irf": f"((v(xdut.xpq)-v(xdut.xpr))-(v(xdut.xnq)-v(xdut.xnr)))/{WIRE_OHMS}",
                         "vlo": "v(xdut.lop)-v(xdut.lon)"}, "rf.dat"))
 
@@ -180,16 +180,15 @@ def blocks(folder, temp, vdd):
         ngspice.run(["alter iinput acmag=0", f"alter @i.xdut.{TANK_PROBE}[acmag]=1"])
         tank = {"ztk": "v(xdut.tkp)-v(xdut.tkn)", "zout": "v(outp)-v(outn)",
                 "share": "l.xdut.xlt.lhalfa#branch+l.xdut.xlt.lhalfb#branch"}
-        ngspice.run([f"ac lin {F0_BAND[2]} {F0_BAND[0]:g} {F0_BAND[1]:g}"] + write_complex("f0", tank, "tank_f0.dat"))
-        ngspice.run([f"ac lin {F2_BAND[2]} {F2_BAND[0]:g} {F2_BAND[1]:g}"] + write_complex("f2", tank, "tank_2f0.dat"))
-        ngspice.run([f"ac lin 2 {DC_FREQUENCY:g} {2 * DC_FREQUENCY:g}"] + write_complex("dc", tank, "tank_dc.dat"))
-        # per unit of differential current, which the test source drives at twice its own value
+        ngspice.run([f"ac lin {F0_BAND[2]} {F0_BAND[0]:g} {F0_BAND[1]:g}"] + write_complex(tank, "tank_f0.dat"))
+        ngspice.run([f"ac lin {F2_BAND[2]} {F2_BAND[0]:g} {F2_BAND[1]:g}"] + write_complex(tank, "tank_2f0.dat"))
+        ngspice.run([f"ac lin 2 {DC_FREQUENCY:g} {2 * DC_FREQUENCY:g}"] + write_complex(tank, "tank_dc.dat"))
         ngspice.run([f"alter @i.xdut.{TANK_PROBE}[acmag]=0"])
 
         # output as the next stage sees it: the pins with the load, and a copy of the load alone
         ngspice.run(["alter ioutput acmag=1", "alter iloadcopy acmag=1",
                      f"ac lin {F2_BAND[2]} {F2_BAND[0]:g} {F2_BAND[1]:g}"]
-                    + write_complex("out", {"zpins": "v(outp)-v(outn)", "zload": "v(lcp)-v(lcn)"}, "output.dat")
+                    + write_complex({"zpins": "v(outp)-v(outn)", "zload": "v(lcp)-v(lcn)"}, "output.dat")
                     + ["alter ioutput acmag=0", "alter iloadcopy acmag=0"])
 
         # noise at rest: at the output over the 2f0 band, and in the RF current at f0, 2f0 and 3f0
@@ -209,6 +208,7 @@ def blocks(folder, temp, vdd):
     frequency_2f0, tank_2f0 = complex_table(folder / "tank_2f0.dat", ["ztk", "zout", "share"])
     _, tank_dc = complex_table(folder / "tank_dc.dat", ["ztk", "zout", "share"])
     _, output = complex_table(folder / "output.dat", ["zpins", "zload"])
+    # tank figures per unit of differential current, which the test source drives at twice its own value
     return {
         "op": figures, "frequency": frequency, "irf": rf["irf"], "vlo": rf["vlo"], "z_f0": tank_f0["zout"] / 2,
         "frequency_2f0": frequency_2f0, "ztk_2f0": tank_2f0["ztk"] / 2, "z_2f0": tank_2f0["zout"] / 2,
