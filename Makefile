@@ -1,44 +1,69 @@
 # enkdoubler20 build and check targets
 CONFIG := signoff/enkdoubler20.toml
 PYTHON ?= python3
+# a python with KLayout's klayout module, for the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+PACKAGES := numpy matplotlib pytest gdstk
+GDS := build/gds/core.gds
+# exits 1 when one of the modules named after it is missing, without importing any
+HAVE_MODULES = $(PYTHON) -c 'import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))'
 
-.PHONY: all check test tables layout layout-png signoff top sizing lock clean crossings
+.PHONY: all setup check test tables layout layout-png signoff top sizing lock clean crossings
 
 all: check
 
+# what every target here needs on a fresh machine: the python packages (installed by pip only
+# when one is missing), a PYTHON_EXE with the klayout module, and ngspice and signoff on PATH
+setup:
+	@$(HAVE_MODULES) $(PACKAGES) || $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@$(HAVE_MODULES) $(PACKAGES) || { echo "setup: pip did not install $(PACKAGES) for $(PYTHON)" >&2; exit 1; }
+	@"$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null || { echo "setup: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE)" >&2; exit 1; }
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; done
+
 # the test command: unit tests, then sign-off on every configuration
-check: test tables layout
+check: setup test tables layout
 	set -e; for config in signoff/*.toml; do case "$$config" in *.limits.toml) continue;; esac; signoff run "$$config"; done
 
 # unit tests of the measurement code
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
 # every row at every corner, with the mismatch samples and the planted fault
-signoff:
+signoff: setup $(GDS)
 	signoff run $(CONFIG)
 
-# main job: the top bench at the typical corner, with the spur table
-top:
-	signoff sim $(CONFIG) top --corner tt
+# main job: the top bench at the typical corner, with the spur table (SIMFLAGS="-j 1" or
+# SIMFLAGS="--at fin=9.5e9" add to the command)
+SIMFLAGS ?=
+top: setup $(GDS)
+	signoff sim $(CONFIG) top --corner tt $(SIMFLAGS)
 
-# drawn core: the trim DAC cell, the kit PCells one at a time, then the core cell
-layout:
+# drawn core: the trim DAC cell, the kit PCells one at a time, then the core cell; layout always
+# redraws it, and the GDS alone is drawn when it is missing or older than its scripts
+define draw_core
 	$(PYTHON) layout/trimdac.py
 	$(PYTHON) layout/core.py pcells
 	$(PYTHON) layout/core.py
+endef
+
+layout: setup
+	$(draw_core)
+
+$(GDS): layout/trimdac.py layout/core.py layout/pcell.py | setup
+	$(draw_core)
 
 # datasheet curves from the folders of a whole sign-off run, into doc/img
 RUN ?= build/signoff/enkdoubler20
 
 .PHONY: datasheet-plots
-datasheet-plots:
+datasheet-plots: setup
 	$(PYTHON) doc/plots.py $(RUN) --model build/records/model_band.csv
 
 # model records too long for CI: 2f0 and quadrature over 9 to 11 GHz and the trim yield of
 # 10,000 dies, into doc/model-band.md and doc/trim-yield.md (model bench at five corners on 3 jobs)
 .PHONY: model-records
-model-records:
+model-records: setup $(GDS)
 	$(PYTHON) benches/records.py --run $(RUN)
 
 # picture of the drawn core for the documents
@@ -47,17 +72,17 @@ layout-png: layout
 
 # device tables (npn13G2 and sg13_hv) from ngspice sweeps: tables rebuilds them into
 # build/sizing for sign-off to compare, sizing rewrites the committed ones
-tables:
+tables: setup
 	$(PYTHON) sizing/sweep.py --jobs 2 --out build/sizing
 
-sizing:
+sizing: setup
 	$(PYTHON) sizing/sweep.py --jobs 2
 
 lock:
 	signoff lock
 
 # each block's short bench at the crossings of the ranges, written to doc/crossings.md
-crossings:
+crossings: setup $(GDS)
 	$(PYTHON) benches/crossings.py --jobs 4
 
 clean:
@@ -66,5 +91,5 @@ clean:
 # SAR code of the trim bench against a full sweep of every code, samples 1, 3 and 9 at tt;
 # outside CI (about 80 minutes on 3 jobs on the extracted core), the result goes to doc/trim-compare.md
 .PHONY: trim-compare
-trim-compare:
+trim-compare: setup $(GDS)
 	$(PYTHON) benches/trim_compare.py

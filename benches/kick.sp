@@ -17,19 +17,20 @@ set wr_vecnames
 set probes = ( v(outp) v(outn) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq) v(xdut.tkp) v(xdut.tkn) )
 save $probes
 
-tran 1p 3.5n 0 1p
+* with the input off, 2 ps steps read the settling within 2 ps of 1 ps steps at half the CPU
+tran 2p 3.5n 0 2p
 wrdata kick_dm.dat $probes
 
 alterparam kickdm=0
 alterparam kickcm=1m
 reset
-tran 1p 3.5n 0 1p
+tran 2p 3.5n 0 2p
 wrdata kick_cm.dat $probes
 
 alterparam kickcm=0
 alterparam supkick=0.1
 reset
-tran 1p 3.5n 0 1p
+tran 2p 3.5n 0 2p
 wrdata kick_supply.dat $probes
 .endc
 .end

@@ -354,6 +354,7 @@ def degrees(phasor):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temp, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
+    session.only_at(F0, "the model bench")
 
     # block runs
     runs = blocks(folder, temp, vdd)

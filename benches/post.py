@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Figures of the enkdoubler20 benches from the waveforms a run left in its folder."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
@@ -16,9 +19,102 @@ WIRE_OHMS = 0.5
 
 CYCLES = 20
 
+# The top bench runs 4 ns and measures 20 cycles after 2 ns of settling at its 10 GHz. At another
+# fin (signoff sim ... top --at fin=F) it keeps the 2 ns and measures the whole cycles of F that
+# fit after them, at most 20, and refuses a run with fewer than MIN_CYCLES of them, or with fewer
+# than MIN_STEPS time steps in a cycle of 3F
+TOP_DECK = ROOT / "benches" / "top.sp"
+TOP_SETTLE = 2e-9
+MIN_CYCLES = 10
+MIN_STEPS = 16
+# how far the LO's own frequency in the record may lie from the run's fin
+FREQUENCY_TOLERANCE = 0.01
+LO = ("v(xdut.lop)", "v(xdut.lon)")
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.I)
+
 
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def spice_number(text, where):
+    """Value of a number as ngspice reads it: 10g, 9.5e9, 9000000000.0."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{where}: {text!r} is not a positive frequency")
+    return value
+
+
+def run_frequency(environ=None, deck=TOP_DECK):
+    """Input frequency of this run and where it was read.
+
+    signoff sets SIGNOFF_FIN in the post command's environment when the run sets fin (--at
+    fin=F, or a row's at); otherwise the run kept the deck's own .param fin.
+    """
+    environ = os.environ if environ is None else environ
+    if "SIGNOFF_FIN" in environ:
+        return spice_number(environ["SIGNOFF_FIN"], "SIGNOFF_FIN"), "SIGNOFF_FIN"
+    deck = Path(deck)
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise ValueError(f"SIGNOFF_FIN is not set and {deck} cannot be read ({error})") from None
+    found = re.findall(r"(?im)^\.param\b.*?\bfin\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise ValueError(f"SIGNOFF_FIN is not set and {deck} sets fin {len(found)} times, not once")
+    return spice_number(found[0], f"{deck}: fin"), f"{deck.name}'s .param fin"
+
+
+def lo_frequency(data, start):
+    """Frequency of the LO from its rising zero crossings after start."""
+    where = data.source(f"{LO[0]}-{LO[1]}")
+    time = data["time"]
+    late = time >= start
+    if np.count_nonzero(late) < 2:
+        raise waveform.WaveformError(f"{where}: the record ends at {time[-1]:.4g} s, before {start:.4g} s")
+    time = time[late]
+    values = data[LO[0]][late] - data[LO[1]][late]
+    values = values - values.mean()
+    rising = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    if rising.size < 3:
+        raise waveform.WaveformError(f"{where}: {rising.size} rising zero crossings after {start * 1e9:g} ns, "
+                                     "too few to tell the LO's frequency")
+    crossings = time[rising] - values[rising] * (time[rising + 1] - time[rising]) / (values[rising + 1] - values[rising])
+    periods = np.diff(crossings)
+    if np.ptp(periods) > 0.1 * np.mean(periods):
+        raise waveform.WaveformError(f"{where}: the LO's periods after {start * 1e9:g} ns run from "
+                                     f"{periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, so it is no steady tone")
+    return float(periods.size / (crossings[-1] - crossings[0]))
+
+
+def top_window(data, f0, told):
+    """Whole cycles of f0 that the top bench measures, after checking f0 against the record."""
+    time = data["time"]
+    where = data.path
+    span = time[-1] - TOP_SETTLE
+    cycles = min(CYCLES, int(math.floor(span * f0 * (1 + 1e-6))))
+    if cycles < MIN_CYCLES:
+        raise waveform.WaveformError(
+            f"{where}: fin = {f0 / 1e9:g} GHz ({told}) leaves {max(cycles, 0)} whole cycles after the "
+            f"{TOP_SETTLE * 1e9:g} ns of settling in a {time[-1] * 1e9:g} ns record; the top bench needs "
+            f"{MIN_CYCLES}, so it does not measure below {MIN_CYCLES / span / 1e9:.3g} GHz")
+    step = float(np.max(np.diff(time[time >= time[-1] - cycles / f0])))
+    if step * 3 * f0 * MIN_STEPS > 1 + 1e-6:
+        raise waveform.WaveformError(
+            f"{where}: fin = {f0 / 1e9:g} GHz ({told}) leaves {1 / (3 * f0 * step):.1f} time steps of "
+            f"{step * 1e12:.3g} ps in a cycle of 3f0; the top bench needs {MIN_STEPS}")
+    measured = lo_frequency(data, TOP_SETTLE)
+    if abs(measured / f0 - 1) > FREQUENCY_TOLERANCE:
+        raise waveform.WaveformError(
+            f"{where}: the LO runs at {measured / 1e9:.4g} GHz, but the run's fin is {f0 / 1e9:g} GHz "
+            f"({told}), so the figures would be taken at the wrong frequency")
+    return cycles
 
 
 def rf_currents(data):
@@ -45,19 +141,19 @@ def vce_pairs(data):
     }
 
 
-def large_signal(data, f0):
-    """Spurs, quadrature error and headroom figures of one transient record."""
+def large_signal(data, f0, cycles=CYCLES):
+    """Spurs, quadrature error and headroom figures over the last cycles of f0 in one transient record."""
     time = data["time"]
-    start = time[-1] - CYCLES / f0
+    start = time[-1] - cycles / f0
     late = time >= start
     source = data.source("v(outp)-v(outn)")
 
-    figures = spectrum.spurs(time, data["v(outp)"] - data["v(outn)"], f0, CYCLES, source=source)
+    figures = spectrum.spurs(time, data["v(outp)"] - data["v(outn)"], f0, cycles, source=source)
 
     # quadrature: i_RF is the differential current into the RF collectors from the quad emitters
     current_p, current_n = rf_currents(data)
-    i_rf = spectrum.harmonics(time, current_p - current_n, f0, CYCLES, orders=(1,), source=data.source("i_rf"))[1]
-    v_lo = spectrum.harmonics(time, data["v(xdut.lop)"] - data["v(xdut.lon)"], f0, CYCLES, orders=(1,),
+    i_rf = spectrum.harmonics(time, current_p - current_n, f0, cycles, orders=(1,), source=data.source("i_rf"))[1]
+    v_lo = spectrum.harmonics(time, data["v(xdut.lop)"] - data["v(xdut.lon)"], f0, cycles, orders=(1,),
                               source=data.source("v(lop)-v(lon)"))[1]
     figures["quad_err_deg"] = phase.quadrature_error_deg(i_rf, v_lo)
     figures["lo_mv"] = abs(v_lo) * 1e3
@@ -73,12 +169,16 @@ def large_signal(data, f0):
 
 
 def top():
+    """Figures of the top bench at the run's own input frequency."""
+    f0, told = run_frequency()
     data = waveform.read(run_folder() / "top.dat")
-    figures = large_signal(data, 10e9)
-    late = data["time"] >= data["time"][-1] - CYCLES / 10e9
+    cycles = top_window(data, f0, told)
+    figures = large_signal(data, f0, cycles)
+    late = data["time"] >= data["time"][-1] - cycles / f0
     figures["icc_ma"] = -float(np.mean(data["i(vcc)"][late])) * 1e3
     groups = figures.pop("vce_groups")
     figures["p2f0_dbm"] = figures.pop("p2_dbm")
+    print(f"* fin {f0 / 1e9:g} GHz ({told}), measured over the last {cycles} cycles")
     print("* largest Vce by group: " + ", ".join(f"{name} {value:.3f}" for name, value in groups.items()))
     return figures
 

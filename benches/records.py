@@ -27,6 +27,7 @@ OUT = ROOT / "build" / "records"
 BAND_REPORT = ROOT / "doc" / "model-band.md"
 YIELD_REPORT = ROOT / "doc" / "trim-yield.md"
 COMMAND = "make model-records"
+DEFAULT_RUN = "build/signoff/enkdoubler20"
 
 DIES = 10000
 SEED = 2026
@@ -48,6 +49,25 @@ READING = re.compile(r"^\* (axis_0|axis_31|sar_16): .*f0 ([+-][\d.]+)([+-][\d.]+
 
 class RecordError(Exception):
     pass
+
+
+def run_name(run, root=ROOT):
+    """How the records name the sign-off run whose folder is run: its command and its folder in its project.
+
+    The folder is written relative to the project that made the run, the nearest folder above it
+    that holds the configuration, so a run made in another clone (CI's) reads as it does in this
+    one and no absolute path of the machine gets into a record.
+    """
+    folder = (Path(root) / run).resolve()
+    project = next((parent for parent in folder.parents if (parent / CONFIG).is_file()), None)
+    if project is None:
+        raise RecordError(f"{run} lies in no project (no folder above it holds {CONFIG}), "
+                          "so the records cannot name the run")
+    relative = folder.relative_to(project).as_posix()
+    command = f"signoff run {CONFIG}"
+    if relative != DEFAULT_RUN:
+        command += f" --out {relative}"
+    return f"`{command}`, in `{relative}`"
 
 
 def simulate(corners, out, at=()):
@@ -175,16 +195,18 @@ def corner_temps():
 
 
 def write_failure(path, title, command, text):
+    text = text.replace(f"{ROOT}/", "")
     path.write_text(f"# {title}\n\nThe record did not complete. `{COMMAND}` ran `{command}`, which printed:\n\n"
                     f"```\n{text.strip()[-3000:]}\n```\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/enkdoubler20",
-                        help="sign-off run whose trim samples give the untrimmed spread")
+    parser.add_argument("--run", default=DEFAULT_RUN,
+                        help="folder of the sign-off run whose band points and trim samples the records use")
     arguments = parser.parse_args()
     run = (ROOT / arguments.run).resolve()
+    named = run_name(arguments.run)
 
     # model runs at the corners, and at 27 C and 3.3 V for the trim of each process
     runs = {}
@@ -214,8 +236,8 @@ def main():
              "Every figure here comes from the model, on block runs of the extracted core at each corner "
              f"(`{COMMAND}`, which ran `{runs['corner']}`). The quad's conversion is taken at 10 GHz and held, "
              "and the RF current's phase follows the AC run from the large-signal phase of the model bench's "
-             "own top transient at 10 GHz. Where the sign-off run in "
-             f"`{arguments.run}` has a band point, its figures (transistors, extracted core) stand beside the model's.",
+             f"own top transient at 10 GHz. Where the sign-off run ({named}) has a band point, its figures "
+             "(transistors, extracted core) stand beside the model's.",
              ""]
     for corner in CORNERS:
         rows = band(folders[corner])
@@ -253,7 +275,7 @@ def main():
              f"side) at {FOLLOWER_DYNAMIC} times their static offset from the npn13G2's {SIGMA_AREA:.0%} area "
              "mismatch, and it scales with V_T to the corner. The part across the trim axis has no block-level "
              f"origin that we have isolated, so its spread is the RMS over the trim samples of the sign-off run "
-             f"in `{arguments.run}` at the same corner.", "",
+             f"({named}) at the same corner.", "",
              "Because that offset model rests on dynamic factors measured on three samples, each corner is also "
              "run with the offset spread of the sign-off samples themselves (standard deviation of their f0 null).",
              "",

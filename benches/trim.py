@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Production trim of one die: SAR at 27 C and 3.3 V, then the code held at the corner."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,17 +16,15 @@ TRIM_TEMP = 27
 TRIM_VDD = 3.3
 UNTRIMMED = 16
 
-# One transient a session, with the code changed while the run is paused. The LO settles
-# 1.5 ns after the start (0.5 ns soft start). After a code step V(LOP,LON) settles within
-# 0.3 ns, but f0 keeps a tail for some ns that grows with the step (0.3 mV after the
-# 0 to 31 to 16 swing, ss at 27 C). So the search restarts from power-up at code 16 after
-# the axis, and the held figure comes from a session that starts at the held code.
-STEP = 0.5e-12
-START_SETTLE = 1.5e-9
-CODE_SETTLE = 0.2e-9
-UNTRIMMED_SETTLE = 0.5e-9
-DECISION_CYCLES = 4
-HELD_CYCLES = 10
+# One transient a session, with the code changed while the run is paused. The search
+# starts from power-up at code 16, and every later reading follows a code step. A reading
+# needs only enough cycles to tell the sign of half a step along the trim axis (about
+# 0.11 mV of f0) from its own errors, see the design note on the trim search.
+STEP = 1e-12
+POWER_UP_SETTLE = 1.0e-9
+CODE_SETTLE = 0.3e-9
+DECISION_CYCLES = 2
+HELD_CYCLES = 4
 
 
 def environment(name):
@@ -80,41 +79,48 @@ class Run:
 
 
 def search(run):
-    """SAR along the trim axis, which this die's own codes 0 and 31 give."""
-    low = run.segment("axis_0", 0, START_SETTLE, DECISION_CYCLES)[1]
-    high = run.segment("axis_31", 31, CODE_SETTLE, DECISION_CYCLES)[1]
-    axis = high - low
-    readings = {0: low, 31: high}
-    readings[16] = run.segment("sar_16", 16, START_SETTLE, DECISION_CYCLES, fresh=True)[1]
+    """SAR along this die's own trim axis; the first reading, at code 16, is from power-up."""
+    phasors = {}
 
-    # a positive projection on the axis means the code is already too high
-    def decide(code):
-        if code not in readings:
-            readings[code] = run.segment(f"sar_{code}", code, CODE_SETTLE, DECISION_CYCLES)[1]
-        return -trim.trim_axis_component(readings[code], axis)
+    def read(code):
+        settle = POWER_UP_SETTLE if not phasors else CODE_SETTLE
+        phasors[code] = run.segment(f"sar_{code}", code, settle, DECISION_CYCLES)
+        return phasors[code][1]
 
-    decisions = []
-    code = trim.sar(decide, bits=5, decisions=decisions)
+    code, readings, decisions = trim.search_on_axis(read)
+    axis = readings[31] - readings[UNTRIMMED]
     print("* decisions: " + ", ".join(f"{step.code}:{'up' if step.kept else 'down'}" for step in decisions))
-    print(f"* along the axis, mV: " + ", ".join(f"{step.code}:{-step.reading * 1e3:+.4f}" for step in decisions))
-    return code
+    print("* along the axis, mV: " + ", ".join(
+        f"{number}:{trim.trim_axis_component(value, axis) * 1e3:+.4f}" for number, value in readings.items()))
+    return code, phasors
+
+
+def at_trim_condition(temp, vdd):
+    return math.isclose(temp, TRIM_TEMP) and math.isclose(vdd, TRIM_VDD)
 
 
 def main():
     temp, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
+    session.only_at(F0, "the trim bench")
     runs = []
     try:
-        trimming = Run("trim", TRIM_TEMP, TRIM_VDD, 0)
+        trimming = Run("trim", TRIM_TEMP, TRIM_VDD, UNTRIMMED)
         runs.append(trimming)
-        code = search(trimming)
-        trimming.close()
+        code, phasors = search(trimming)
 
-        # held at the corner from power-up, then the untrimmed die for comparison
-        corner = Run("corner", temp, vdd, code)
-        runs.append(corner)
-        held = corner.segment("held", code, START_SETTLE, HELD_CYCLES)
-        untrimmed = corner.segment("untrimmed", UNTRIMMED, UNTRIMMED_SETTLE, HELD_CYCLES)
-        corner.close()
+        # at the trim's own temperature and supply the session goes on at the held code;
+        # elsewhere the held code starts from power-up, then code 16 for comparison
+        if at_trim_condition(temp, vdd):
+            held = trimming.segment("held", code, CODE_SETTLE, HELD_CYCLES)
+            untrimmed = phasors[UNTRIMMED]
+            trimming.close()
+        else:
+            trimming.close()
+            corner = Run("corner", temp, vdd, code)
+            runs.append(corner)
+            held = corner.segment("held", code, POWER_UP_SETTLE, HELD_CYCLES)
+            untrimmed = corner.segment("untrimmed", UNTRIMMED, CODE_SETTLE, HELD_CYCLES)
+            corner.close()
     except BaseException:
         for run in runs:
             run.kill()

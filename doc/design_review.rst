@@ -60,7 +60,7 @@ Findings on the plan
      - The RF current leaves out the Cbc feedthrough, so the tank swing, the
        quad Vce and the buffer current were all larger than planned.
      - erodes vce_max and outbuf margin
-     - The drive divider's series caps are 10.5 um (about 40% of the input
+     - The drive divider's series caps are 10.5 um (about 25% of the input
        swing on the RF bases), the tails run at 2.2 mA, the buffer sinks 8 mA
        a side and its collector drop is 0.6 V. On the extracted core (top
        bench at tt and slow_cold, L_E 0.58 nH) the

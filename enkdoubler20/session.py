@@ -1,6 +1,8 @@
 """One ngspice process driven through its pipe, so a trim search keeps one mismatch draw and one parse."""
 
 import itertools
+import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -35,6 +37,19 @@ def printed_values(text, names, where="ngspice"):
     if missing:
         raise SessionError(f"{where} did not print {', '.join(missing)}")
     return found
+
+
+def only_at(frequency, bench):
+    """Refuse a run whose fin (SIGNOFF_FIN, set by signoff's --at) differs from the bench's own."""
+    asked = os.environ.get("SIGNOFF_FIN")
+    if asked is None:
+        return
+    try:
+        same = math.isclose(float(asked), frequency, rel_tol=1e-9)
+    except ValueError:
+        raise SessionError(f"{bench} was given fin={asked!r}, which is not a number") from None
+    if not same:
+        raise SessionError(f"{bench} runs at {frequency / 1e9:g} GHz only, and was given fin={asked}")
 
 
 class Session:

@@ -75,6 +75,8 @@ def trim_axis_component(f0_phasor, axis_phasor):
 def _reading(decide, code):
     try:
         reading = decide(code)
+    except TrimError:
+        raise
     except Exception as error:
         raise TrimError(f"trim search stopped at code {code}: reading failed ({error})") from error
     if (reading is None or isinstance(reading, bool) or not isinstance(reading, numbers.Real)
@@ -122,6 +124,39 @@ def sar(decide, bits=5, decisions=None, nearest=True):
         if abs(above) < abs(below):
             code += 1
     return code
+
+
+def search_on_axis(read, bits=5):
+    """SAR on the in-phase f0 of one die, with the trim axis from its own codes 16 and 31.
+
+    read(code) returns the f0 output phasor at that code, and is called once a code, in
+    the order the search needs them: 16, 31, then the trials. Returns the code, the
+    readings by code and the decisions.
+    """
+    readings = {}
+
+    def phasor(code):
+        if code not in readings:
+            try:
+                value = read(code)
+            except Exception as error:
+                raise TrimError(f"trim search stopped at code {code}: reading failed ({error})") from error
+            if isinstance(value, bool) or not isinstance(value, numbers.Complex) or not cmath.isfinite(value):
+                raise TrimError(f"trim search stopped at code {code}: no usable f0 phasor ({value!r})")
+            readings[code] = complex(value)
+        return readings[code]
+
+    middle = 1 << (bits - 1)
+    top = (1 << bits) - 1
+    untrimmed = phasor(middle)
+    axis = phasor(top) - untrimmed
+    if axis == 0:
+        raise TrimError(f"codes {middle} and {top} read the same f0, so the trim moves no f0")
+
+    # a positive projection on the axis means the code is already too high
+    decisions = []
+    code = sar(lambda trial: -trim_axis_component(phasor(trial), axis), bits=bits, decisions=decisions)
+    return code, readings, decisions
 
 
 def best_code(f0_by_code):

@@ -120,3 +120,33 @@ def test_offset_sigma_scales_with_temperature():
 def test_model_run_without_its_log_fails(tmp_path):
     with pytest.raises(records.RecordError, match="is missing"):
         records.figures(tmp_path)
+
+
+def test_run_is_named_by_its_command_and_its_folder_in_its_project(tmp_path):
+    # CI's clone: the run folder that make check's sign-off run left there
+    clone = tmp_path / "ci" / "main"
+    (clone / "signoff").mkdir(parents=True)
+    (clone / "signoff" / "enkdoubler20.toml").write_text("")
+    here = tmp_path / "work" / "main"
+    (here / "signoff").mkdir(parents=True)
+    (here / "signoff" / "enkdoubler20.toml").write_text("")
+    default = "(`signoff run signoff/enkdoubler20.toml`, in `build/signoff/enkdoubler20`)"
+
+    named = records.run_name(str(clone / "build" / "signoff" / "enkdoubler20"), root=here)
+
+    assert f"({named})" == default
+    assert records.run_name("build/signoff/enkdoubler20", root=here) == named
+    assert records.run_name("../../ci/main/build/signoff/enkdoubler20", root=here) == named
+    assert records.run_name("build/h1/run", root=here) == (
+        "`signoff run signoff/enkdoubler20.toml --out build/h1/run`, in `build/h1/run`")
+    assert str(tmp_path) not in named
+    # the committed records name the CI run as the generator does
+    for record in ("model-band.md", "trim-yield.md"):
+        text = (ROOT / "doc" / record).read_text()
+        assert f"the sign-off run {default}" in text
+        assert "`/" not in text, f"{record} names an absolute path"
+
+
+def test_run_in_no_project_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="lies in no project"):
+        records.run_name(str(tmp_path / "elsewhere" / "run"), root=tmp_path / "main")

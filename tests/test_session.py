@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from enkdoubler20.session import Session, SessionError
+from enkdoubler20.session import Session, SessionError, only_at
 from enkdoubler20.waveform import read
 
 CASES = Path(__file__).parent / "cases"
@@ -91,3 +91,19 @@ def test_a_nonzero_exit_fails(tmp_path):
     ngspice.run(["tran 1p 1n"])
     with pytest.raises(SessionError, match="status 3"):
         ngspice.close()
+
+
+# benches that run at one frequency
+
+def test_a_bench_runs_at_its_own_frequency(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    only_at(10e9, "the trim bench")
+    monkeypatch.setenv("SIGNOFF_FIN", "1e+10")
+    only_at(10e9, "the trim bench")
+
+
+@pytest.mark.parametrize("fin, reason", [("9e9", "10 GHz only"), ("10.5g", "not a number"), ("", "not a number")])
+def test_a_bench_refuses_another_frequency(monkeypatch, fin, reason):
+    monkeypatch.setenv("SIGNOFF_FIN", fin)
+    with pytest.raises(SessionError, match=reason):
+        only_at(10e9, "the trim bench")

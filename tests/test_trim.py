@@ -6,7 +6,7 @@ import pytest
 
 from enkdoubler20.spectrum import harmonics
 from enkdoubler20.trim import (Decision, TrimError, best_code, carry_step_mv, max_step_mv, reach_mv, sar,
-                               steps_mv, trim_axis_component)
+                               search_on_axis, steps_mv, trim_axis_component)
 
 STEP = 0.36e-3
 CODES = np.arange(32)
@@ -173,6 +173,64 @@ def test_sar_with_a_failed_run_fails():
 
     with pytest.raises(TrimError, match="code 8.*trim_08.txt"):
         sar(decide)
+
+
+# search on the die's own axis
+
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_search_on_axis_finds_the_best_code(offset):
+    best = min(range(32), key=lambda code: abs(f0_phasor(code, offset)))
+    asked = []
+
+    def read(code):
+        asked.append(code)
+        return f0_phasor(code, offset)
+
+    code, readings, decisions = search_on_axis(read)
+
+    assert code == best
+    assert asked[:3] == [16, 31, asked[2]] and asked[2] in (8, 24)
+    assert len(asked) == len(set(asked)) <= 8
+    assert sorted(readings) == sorted(asked)
+    assert [decision.code for decision in decisions][0] == 16
+
+
+def test_search_on_axis_takes_the_sign_from_the_axis():
+    # the same die with its trim wired the other way round: the axis turns with it
+    offset = 1.0e-3
+    turned = lambda code: f0_phasor(31 - code, offset)
+    best = min(range(32), key=lambda code: abs(turned(code)))
+
+    assert search_on_axis(turned)[0] == best
+    assert best == 31 - 13
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), complex("inf"), "0.1", True])
+def test_search_on_axis_without_a_reading_fails(bad):
+    calls = []
+
+    def read(code):
+        calls.append(code)
+        return bad if len(calls) == 4 else f0_phasor(code, 0.5e-3)
+
+    with pytest.raises(TrimError, match="code 12"):
+        search_on_axis(read)
+    assert len(calls) == 4
+
+
+def test_search_on_axis_with_a_failed_run_fails():
+    def read(code):
+        if code == 31:
+            raise OSError("trim.dat: no such file")
+        return f0_phasor(code, 0.5e-3)
+
+    with pytest.raises(TrimError, match="code 31.*trim.dat"):
+        search_on_axis(read)
+
+
+def test_search_on_a_dead_trim_fails():
+    with pytest.raises(TrimError, match="moves no f0"):
+        search_on_axis(lambda code: 1e-3 + 0.5e-3j)
 
 
 # best code of a full sweep

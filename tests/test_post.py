@@ -1,0 +1,229 @@
+"""The top bench's post-processing on synthetic top.dat files at known input frequencies."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_spectrum import jittered_time
+
+ROOT = Path(__file__).resolve().parents[1]
+
+_spec = importlib.util.spec_from_file_location("post_bench", ROOT / "benches" / "post.py")
+post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(post)
+
+# what the synthetic doubler puts out: 2f0 at 0.3 V peak differential, f0 40 dB and 3f0 30 dB under it,
+# an LO of 0.35 V peak, and an RF current 7 deg off quadrature with it
+LEVEL_2 = 0.3
+F1_DBC = 40.0
+F3_DBC = 30.0
+LO_PEAK = 0.35
+LO_DEG = 37.0
+QUAD_ERR_DEG = 7.0
+I_BIAS = 2.2e-3
+I_PEAK = 1.0e-3
+ICC = 25e-3
+SETTLE = 1.95e-9
+NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.xpr)",
+         "v(xdut.xpq)", "v(xdut.xnr)", "v(xdut.xnq)", "v(xdut.tkp)", "v(xdut.tkn)", "v(xdut.ep)", "v(xdut.en)",
+         "v(xdut.xlo.ep)", "v(xdut.xlo.en)", "v(xdut.xbuf.cb)", "v(xdut.xbias.cb)", "v(xdut.vbrf)"]
+
+
+def top_record(f0, stop=4e-9, seed=7):
+    """Vectors of a top bench run at input frequency f0, as the deck's probes name them.
+
+    Until SETTLE the output carries a further 2f0 tone, which a window reaching into the
+    settling would see.
+    """
+    time = jittered_time(stop, 0.5e-12, seed)
+    if time[-1] < stop:
+        time = np.append(time, stop)
+    phase = 2 * np.pi * f0 * time
+    settling = np.where(time < SETTLE, 0.1, 0.0)
+    vdiff = ((LEVEL_2 + settling) * np.cos(2 * phase - math.radians(60))
+             + LEVEL_2 * 10 ** (-F1_DBC / 20) * np.cos(phase + math.radians(25))
+             + LEVEL_2 * 10 ** (-F3_DBC / 20) * np.cos(3 * phase + math.radians(130)))
+    lo = LO_PEAK * np.cos(phase + math.radians(LO_DEG))
+    i_rf = I_PEAK * np.cos(phase + math.radians(LO_DEG - 90 - QUAD_ERR_DEG))
+    flat = np.ones_like(time)
+    xpr = 1.65 + 0.02 * np.cos(phase)
+    xnr = 1.65 - 0.02 * np.cos(phase)
+    vectors = {
+        "time": time,
+        "v(outp)": 1.55 + vdiff / 2, "v(outn)": 1.55 - vdiff / 2,
+        "v(vcc)": 3.3 * flat, "i(vcc)": -ICC * flat,
+        "v(xdut.lop)": 2.48 + lo / 2, "v(xdut.lon)": 2.48 - lo / 2,
+        "v(xdut.xpr)": xpr, "v(xdut.xpq)": xpr + post.WIRE_OHMS * (I_BIAS + i_rf / 2),
+        "v(xdut.xnr)": xnr, "v(xdut.xnq)": xnr + post.WIRE_OHMS * (I_BIAS - i_rf / 2),
+        "v(xdut.tkp)": 2.45 * flat, "v(xdut.tkn)": 2.45 * flat, "v(xdut.ep)": 0.85 * flat, "v(xdut.en)": 0.85 * flat,
+        "v(xdut.xlo.ep)": 2.5 * flat, "v(xdut.xlo.en)": 2.5 * flat, "v(xdut.xbuf.cb)": 2.9 * flat,
+        "v(xdut.xbias.cb)": 1.7 * flat, "v(xdut.vbrf)": 1.6 * flat,
+    }
+    return vectors
+
+
+def write_table(path, vectors, names=NAMES):
+    """An ngspice wrdata table with wr_singlescale and wr_vecnames, as in test_waveform."""
+    lines = [" " + "  ".join(f"{name:<15}" for name in names)]
+    lines += [" " + "  ".join(f"{value:.10e}" for value in row) for row in zip(*(vectors[name] for name in names))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    """A run folder for the post command, with no fin set by the run."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    return tmp_path
+
+
+def failure():
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post.py", "top"])
+    return str(stop.value.code)
+
+
+def expected_p2_dbm():
+    return 10 * math.log10(LEVEL_2 ** 2 / 200 / 1e-3)
+
+
+@pytest.mark.parametrize("f0, fin, cycles", [
+    (10e9, None, 20),                  # the deck's own 10 GHz
+    (10e9, "10g", 20),
+    (9e9, "9000000000.0", 18),         # as signoff sets it for --at fin=9e9
+    (9.5e9, "9.5G", 19),
+    (10.5e9, "10.5e9", 20),
+])
+def test_top_measures_at_the_runs_frequency(run, monkeypatch, capsys, f0, fin, cycles):
+    write_table(run / "top.dat", top_record(f0))
+    if fin is not None:
+        monkeypatch.setenv("SIGNOFF_FIN", fin)
+
+    post.main(["post.py", "top"])
+
+    printed = capsys.readouterr().out
+    figures = {name.strip(): float(value) for name, value in
+               (line.split("=") for line in printed.splitlines() if not line.startswith("*"))}
+    assert f"* fin {f0 / 1e9:g} GHz" in printed
+    assert f"last {cycles} cycles" in printed
+    assert figures["p2f0_dbm"] == pytest.approx(expected_p2_dbm(), abs=0.02)
+    assert figures["p1_dbm"] == pytest.approx(expected_p2_dbm() - F1_DBC, abs=0.05)
+    assert figures["f1_dbc"] == pytest.approx(F1_DBC, abs=0.05)
+    assert figures["f3_dbc"] == pytest.approx(F3_DBC, abs=0.05)
+    assert figures["quad_err_deg"] == pytest.approx(QUAD_ERR_DEG, abs=0.05)
+    assert figures["lo_mv"] == pytest.approx(LO_PEAK * 1e3, rel=1e-3)
+    assert figures["icc_ma"] == pytest.approx(ICC * 1e3)
+    assert figures["irf_bias_ma"] == pytest.approx(I_BIAS * 1e3, abs=0.01)
+    assert figures["irf_min_ma"] == pytest.approx((I_BIAS - I_PEAK / 2) * 1e3, abs=0.01)
+
+
+def test_window_keeps_out_of_the_settling(run, monkeypatch):
+    # 20 cycles at 9 GHz would start at 1.78 ns, inside the settling; the bench takes 18 after 2 ns
+    write_table(run / "top.dat", top_record(9e9))
+    monkeypatch.setenv("SIGNOFF_FIN", "9g")
+    data = post.waveform.read(run / "top.dat")
+
+    assert post.top_window(data, 9e9, "SIGNOFF_FIN") == 18
+    assert post.large_signal(data, 9e9, 20)["p2_dbm"] > expected_p2_dbm() + 0.1
+    assert post.top()["p2f0_dbm"] == pytest.approx(expected_p2_dbm(), abs=0.02)
+
+
+def test_record_at_another_frequency_than_the_runs_is_refused(run, monkeypatch):
+    # a 9 GHz record read as the deck's 10 GHz was the old fault: 2f0 near -96 dBm
+    write_table(run / "top.dat", top_record(9e9))
+
+    message = failure()
+
+    assert "post.py top:" in message
+    assert "the LO runs at 9 GHz, but the run's fin is 10 GHz (top.sp's .param fin)" in message
+
+    monkeypatch.setenv("SIGNOFF_FIN", "10.5g")
+    assert "the LO runs at 9 GHz, but the run's fin is 10.5 GHz (SIGNOFF_FIN)" in failure()
+
+
+def test_frequency_the_bench_does_not_handle_is_refused(run, monkeypatch):
+    write_table(run / "top.dat", top_record(4e9))
+    monkeypatch.setenv("SIGNOFF_FIN", "4g")
+
+    assert "leaves 8 whole cycles after the 2 ns of settling" in failure()
+    assert "does not measure below 5 GHz" in failure()
+
+
+def test_time_steps_too_coarse_for_3f0_are_refused(run, monkeypatch):
+    write_table(run / "top.dat", top_record(40e9))
+    monkeypatch.setenv("SIGNOFF_FIN", "40g")
+
+    assert "time steps of" in failure() and "the top bench needs 16" in failure()
+
+
+@pytest.mark.parametrize("setup, message", [
+    ("missing", "top.dat: waveform file not found"),
+    ("empty", "top.dat: waveform file is empty"),
+    ("garbled number", "top.dat, line 5: '2.4O' in v(xdut.lop) is not a number"),
+    ("short row", "top.dat, line 9: 19 fields where the header names 20"),
+    ("no lo", "top.dat: no vector 'v(xdut.lop)'"),
+    ("dead lo", "rising zero crossings after 2 ns, too few to tell the LO's frequency"),
+    ("bad fin", "SIGNOFF_FIN: 'ten GHz' is not a number"),
+])
+def test_garbled_or_missing_input_fails(run, monkeypatch, setup, message):
+    vectors = top_record(10e9)
+    path = run / "top.dat"
+    if setup == "empty":
+        path.write_text("")
+    elif setup == "garbled number":
+        write_table(path, vectors)
+        lines = path.read_text().splitlines()
+        fields = lines[4].split()
+        fields[NAMES.index("v(xdut.lop)")] = "2.4O"
+        lines[4] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    elif setup == "short row":
+        write_table(path, vectors)
+        lines = path.read_text().splitlines()
+        lines[8] = " ".join(lines[8].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    elif setup == "no lo":
+        write_table(path, vectors, [name for name in NAMES if name != "v(xdut.lop)"])
+    elif setup == "dead lo":
+        vectors["v(xdut.lop)"] = vectors["v(xdut.lon)"].copy()
+        write_table(path, vectors)
+    elif setup == "bad fin":
+        write_table(path, vectors)
+        monkeypatch.setenv("SIGNOFF_FIN", "ten GHz")
+
+    assert message in failure()
+
+
+@pytest.mark.parametrize("text, value", [
+    ("10g", 10e9), ("10G", 10e9), ("9.5e9", 9.5e9), ("9000000000.0", 9e9), ("10GHz", 10e9),
+    ("10000meg", 10e9), ("1e10", 10e9), (".5g", 0.5e9),
+])
+def test_spice_numbers(text, value):
+    assert post.spice_number(text, "fin") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["ten", "", "1.2.3", "-10g", "0", "g10", "10 g"])
+def test_bad_spice_numbers_fail(text):
+    with pytest.raises(ValueError, match="fin"):
+        post.spice_number(text, "fin")
+
+
+def test_frequency_of_the_run():
+    assert post.run_frequency({}) == (10e9, "top.sp's .param fin")
+    assert post.run_frequency({"SIGNOFF_FIN": "9000000000.0"}) == (9e9, "SIGNOFF_FIN")
+
+
+def test_deck_without_one_fin_fails(tmp_path):
+    deck = tmp_path / "top.sp"
+    deck.write_text("title\n.param ain=0.4472\n.end\n")
+    with pytest.raises(ValueError, match="sets fin 0 times"):
+        post.run_frequency({}, deck)
+    deck.write_text("title\n.param fin=10g\n.param fin=9g ain=1\n.end\n")
+    with pytest.raises(ValueError, match="sets fin 2 times"):
+        post.run_frequency({}, deck)
+    with pytest.raises(ValueError, match="cannot be read"):
+        post.run_frequency({}, tmp_path / "missing.sp")

@@ -62,13 +62,15 @@ The datasheet (`doc/datasheet.md`) gives the figures by corner with their mismat
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, pytest, matplotlib and gdstk, a Python with KLayout's `klayout` module for the kit's PCells (`$PYTHON_EXE`, `/opt/eda/bin/python3` here), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's judge. It runs the benches at every corner and holds each figure to its row.
 
-The main job runs the top bench at the typical corner and prints its spur table (p1_dbm, p2f0_dbm, p3_dbm, f1_dbc, f3_dbc):
+Both commands below set up a fresh clone through `make setup`, which installs numpy, matplotlib, pytest and gdstk with pip where one is missing, and stops unless `$PYTHON_EXE` (default `/opt/eda/bin/python3`) has the `klayout` module and ngspice and `signoff` are on PATH.
+
+The main job draws the core when `build/gds/core.gds` is missing or older than the layout scripts, runs the top bench at the typical corner and prints its spur table (p1_dbm, p2f0_dbm, p3_dbm, f1_dbc, f3_dbc). The top bench measures at its run's own input frequency (`make top SIMFLAGS="--at fin=9.5e9"`), and refuses one that leaves it fewer than 10 cycles. The trim and model benches run at 10 GHz only and refuse any other.
 
 ```
 make top
 ```
 
-The test command, which `.ci/run` calls, runs the unit tests of the measurement code, rebuilds the sizing tables into `build/sizing`, builds the drawn core into `build/gds/core.gds`, and then runs `signoff run` on every configuration in `signoff/`:
+The test command, which `.ci/run` calls, does the same set-up, runs the unit tests of the measurement code, rebuilds the sizing tables into `build/sizing`, builds the drawn core into `build/gds/core.gds`, and then runs `signoff run` on every configuration in `signoff/`:
 
 ```
 make check
@@ -101,7 +103,7 @@ make trim-compare
 
 ## Design
 
-The RF pair runs 60 emitters a side at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (0.58 nH, Q = 10, off core) bring its collector current near quadrature with the LO at the quad. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 120 units in one common-centroid array. A cap_cmim divider (10.5 um series caps against 14 um to VEE) puts about 40% of the input swing on the bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
+The RF pair runs 60 emitters a side at 37 uA an emitter, so its w0 Cbe is about 1.4 gm/Q_L and the emitter inductors (0.58 nH, Q = 10, off core) bring its collector current near quadrature with the LO at the quad. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 120 units in one common-centroid array. A cap_cmim divider (10.5 um series caps against 14 um to VEE) puts about 25% of the input swing on the bases as the pair loads them (0.25 at 10 GHz and 0 dBm at tt, v(BP,BN) against v(INP,INN) in a copy of the top bench's run deck on the extracted core). Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
 
 L_E was chosen on the large-signal error at the quad, not from the small-signal resonance. With the LO switching, node X presents about 20 ohm a side, and its 230 fF or so of collector-substrate, collector-base and bus capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. The pole bench puts the small-signal -90 deg crossing of i_RF at 8.5 to 9.3 GHz. How much this lag moves with the corner sets the quadrature row (design note *Quadrature over corners on the drawn core*).
 

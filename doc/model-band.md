@@ -1,6 +1,6 @@
 # 2f0 power and quadrature error over 9 to 11 GHz (model)
 
-Every figure here comes from the model, on block runs of the extracted core at each corner (`make model-records`, which ran `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot --out build/records/corner -j 3`). The quad's conversion is taken at 10 GHz and held, and the RF current's phase follows the AC run from the large-signal phase of the model bench's own top transient at 10 GHz. Where the sign-off run in `/work/ci/main/build/signoff/enkdoubler20` has a band point, its figures (transistors, extracted core) stand beside the model's.
+Every figure here comes from the model, on block runs of the extracted core at each corner (`make model-records`, which ran `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot --out build/records/corner -j 3`). The quad's conversion is taken at 10 GHz and held, and the RF current's phase follows the AC run from the large-signal phase of the model bench's own top transient at 10 GHz. Where the sign-off run (`signoff run signoff/enkdoubler20.toml`, in `build/signoff/enkdoubler20`) has a band point, its figures (transistors, extracted core) stand beside the model's.
 
 ## tt
 
