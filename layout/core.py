@@ -20,8 +20,8 @@ DAC_GDS = BUILD / "gds" / "trimdac.gds"
 DAC_PINS = ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
 
 # device sizes, as in spice/rfpair.spice
-TAIL = dict(w=550, l=1.0, ng=11, count=4)        # a side: w=2200u l=1u ng=44
-CASCODE = dict(w=550, l=0.5, ng=11, count=2)     # a side: w=1100u l=0.5u ng=22
+TAIL = dict(w=1100, l=1.0, ng=11)                # a half: two a side, w=2200u l=1u ng=22
+CASCODE = dict(w=550, l=0.5, ng=5)               # a half: two a side, w=1100u l=0.5u ng=10
 C_DRIVE = 10.5                                   # INP to BP, um square
 C_GROUND = 14.0                                  # BP to VEE
 C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
@@ -321,78 +321,91 @@ def mos_instance(cell, x0, y0):
 
 
 def mos_block(devices, ptap, y_top):
-    """Cascode rows over tail rows, one P and one N device a row, swapped from row to row.
+    """Sinks and cascodes in one row of long fingers, each device as two halves mirrored about
+    the axis, P and N interleaved, so that both sides share one centroid.
 
     Returns each side bus as [x, ys] and the block's bottom."""
-    gap, spacing = 4.0, 6.0
-    tail_w = mos_geometry(devices["tail"])[2]
-    # buses clear of C_T's bottom plate below the rows
-    edge = snap(max(gap / 2 + tail_w, C_TAIL / 2 + 1.0))
+    gap, track_w = 4.0, 0.5
+    half = [("cascode", "a"), ("cascode", "b"), ("tail", "a"), ("tail", "b")]
+    slots = half + half[::-1]
+    heights = {kind: mos_geometry(devices[kind])[3] for kind in ("tail", "cascode")}
+    widths = [mos_geometry(devices[kind])[2] for kind, _ in slots]
+    total = sum(widths) + gap * (len(slots) - 1)
+
+    # buses clear of the row and of C_T's plates below it
+    edge = snap(max(total / 2, C_TAIL / 2 + 1.0))
     buses = {"TSP": [-edge - 2.0, []], "TSN": [edge + 2.0, []],
-             "TP": [-edge - 3.5, []], "TN": [edge + 3.5, []]}
+             "TP": [-edge - 4.5, []], "TN": [edge + 4.5, []]}
     drain_net = {"tail": {"a": "TSP", "b": "TSN"}, "cascode": {"a": "TP", "b": "TN"}}
-    gate_x = {"tail": 1.0, "cascode": -1.0}
-    rows = [("cascode", "ab"[::1 - 2 * (k % 2)]) for k in range(CASCODE["count"])]
-    rows += [("tail", "ab"[::1 - 2 * (k % 2)]) for k in range(TAIL["count"])]
-    gates = {"NBT": [], "NBC": []}
-    vee = []
+    # tops aligned, so the gate and drain tracks run straight over fingers of either height
+    top_y = y_top - 7.5
+    bottom = {kind: top_y - height for kind, height in heights.items()}
+    y = min(bottom.values())
+    # TP and TN side by side, so that both have the same neighbours
+    drain_y = {"TSP": top_y + 2.6, "TP": top_y + 3.4, "TN": top_y + 4.2, "TSN": top_y + 5.0}
+    source_y = {"TSP": y - 2.6, "TSN": y - 3.4}
+    gate_y = {"NBC": top_y + 5.8, "NBT": top_y + 6.6}
 
-    y = y_top
-    for kind, sides in rows:
-        width, height = mos_geometry(devices[kind])[2:]
-        y -= height + spacing
-        for slot, side in enumerate(sides):
-            x0 = snap(-gap / 2 - width if slot == 0 else gap / 2)
-            mos_instance(devices[kind], x0, y)
+    x0s = []
+    x = -total / 2
+    for (kind, side), width in zip(slots, widths):
+        x0 = snap(x)
+        x += width + gap
+        x0s.append(x0)
+        device = devices[kind]
+        mos_instance(device, x0, bottom[kind])
+        centres = [x0 + (box[0][0] + box[1][0]) / 2 for box in mos_geometry(device)[0]]
 
-            # drain bar up to its side's bus, a over b
-            drain_y = y + height + (2.1 if side == "a" else 2.8)
-            for fraction in (0.1, 0.5, 0.9):
-                sx = snap(x0 + width * fraction)
-                metal(2, sx - 0.2, y + height + 0.9, sx + 0.2, drain_y + 0.2)
-                stack(sx, drain_y, 2, 3)
-            row_bus(buses[drain_net[kind][side]], side, drain_y, x0, width)
+        # drain strips up to their net's track
+        net = drain_net[kind][side]
+        for sx in centres[1::2]:
+            vline(2, sx, top_y + 0.9, drain_y[net] + 0.2, 0.4)
+            stack(sx, drain_y[net], 2, 3)
 
-            # cascode sources down to their tail's bus, tail sources to VEE taps
-            if kind == "cascode":
-                source_y = y - (1.7 if side == "a" else 2.4)
-                for fraction in (0.1, 0.5, 0.9):
-                    sx = snap(x0 + width * fraction)
-                    metal(1, sx - 0.2, source_y, sx + 0.2, y - 0.6)
-                    stack(sx, source_y, 1, 3)
-                row_bus(buses[drain_net["tail"][side]], side, source_y, x0, width)
-                for k in range(int(width // 8)):
-                    place(ptap, x0 + 4.0 + 8.0 * k, y + height + 1.3)
-            else:
-                for k in range(int(width // 10) + 1):
-                    place(ptap, x0 + 1.0 + 10.0 * k, y - 1.75)
+        # cascode sources down to their tail's track, tail sources to VEE taps
+        if kind == "cascode":
+            net = drain_net["tail"][side]
+            for sx in centres[0::2]:
+                vline(1, sx, source_y[net] - 0.2, bottom[kind] - 0.6, 0.4)
+                stack(sx, source_y[net], 1, 3)
+            place(ptap, x0 + width / 2 - 0.39, top_y + 1.3)
+        else:
+            for k in range(int(width // 10) + 1):
+                place(ptap, x0 + 1.0 + 10.0 * k, bottom[kind] - 1.75)
 
-        # gate bar across the gap, to the gate line; tail sources across the gap, to VEE
-        gate = "NBT" if kind == "tail" else "NBC"
-        metal(1, -gap / 2 - 0.5, y + height + 0.24, gap / 2 + 0.5, y + height + 0.52)
-        stack(gate_x[kind], y + height + 0.38, 1, 4)
-        gates[gate].append(y + height + 0.38)
-        if kind == "tail":
-            metal(1, -gap / 2 - 0.5, y - 1.1, gap / 2 + 0.5, y - 0.6)
-            stack(-1.0, y - 0.85, 1, 4)
-            vee.append(y - 0.85)
+    for net, track_y in [*drain_y.items(), *source_y.items()]:
+        row_bus(buses[net], track_y, edge, track_w)
 
-    for gate, ys in gates.items():
-        x = gate_x["tail" if gate == "NBT" else "cascode"]
-        vline(4, x, min(ys) - 0.5, max(ys) + 0.5, SPINE_W)
-        label(gate, 4, x, max(ys))
-    vline(4, -1.0, min(vee) - 0.5, max(vee) + 0.5, SPINE_W)
-    label("VEE", 4, -1.0, min(vee))
-    return buses, y - 3.0
+    # gate bars joined across the gaps: the four sink halves in the middle, the cascode pairs at the ends
+    right = [x0 + width for x0, width in zip(x0s, widths)]
+    pickups = {"NBT": [0.0], "NBC": [x0s[1] - gap / 2, x0s[7] - gap / 2]}
+    for first, last in ((0, 1), (2, 5), (6, 7)):
+        metal(1, x0s[first] + 0.5, top_y + 0.24, right[last] - 0.5, top_y + 0.52)
+    for gate, xs in pickups.items():
+        for gx in xs:
+            stack(gx, top_y + 0.38, 1, 2)
+            vline(2, gx, top_y + 0.38, gate_y[gate] + 0.2, 0.4)
+            stack(gx, gate_y[gate], 2, 3)
+        hline(3, gate_y[gate], min(xs) - 0.2, max(xs) + 0.2, track_w)
+        label(gate, 3, xs[0], gate_y[gate])
+
+    # sink sources joined under the middle of the row, to VEE
+    sink_y = bottom["tail"]
+    metal(1, x0s[2] + 0.5, sink_y - 1.1, right[5] - 0.5, sink_y - 0.6)
+    stack(0.0, sink_y - 0.85, 1, 4)
+    label("VEE", 4, 0.0, sink_y - 0.85)
+    return buses, y - 4.5
 
 
-def row_bus(bus, side, y, x0, width):
-    """Metal3 from one device's contacts out to its side's bus (side a to the left)."""
+def row_bus(bus, y, edge, width):
+    """Metal3 from the row's far edge to its bus.
+
+    Every track spans the row whichever halves it serves, so that TP and TN stay mirror images."""
     x, ys = bus
-    if side == "a":
-        hline(3, y, x - 0.5, x0 + width, TRACK_W)
+    if x < 0:
+        hline(3, y, x - 0.5, edge, width)
     else:
-        hline(3, y, x0, x + 0.5, TRACK_W)
+        hline(3, y, -edge, x + 0.5, width)
     via(3, x, y, 2)
     ys.append(y)
 

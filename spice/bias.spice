@@ -1,10 +1,10 @@
 * bias: IREF mirrors, sink gate lines, RF base reference, trim DAC reference
 .subckt bias IREF NBE NBEC NBC VBRF IDAC VCC VEE
 
-* reference, low-voltage cascode: the IREF pin is also the RF tail gate line (NBT), and its
-* 50 um fingers at 50 uA match the tail sinks
+* reference, low-voltage cascode: the IREF pin is also the RF tail gate line (NBT). Every
+* l=1u copy uses the tail sinks' 100 um finger, since the current a um depends on the finger
 xmrc IREF NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=1
-xmref nr IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=2
+xmref nr IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 
 * NBC: a cascode-density diode on 0.2 V of rppd, so every l=1u mirror drain sits near 0.25 V.
 * IREF goes as 1/R_rppd, so that drop holds over process and temperature
@@ -12,9 +12,9 @@ xmnd NBC NBC ns VEE sg13_hv_nmos w=5u l=0.5u ng=1
 xrnd ns VEE VEE rppd w=1u l=77u
 
 * 100 uA copies for the PMOS mirror and the VBRF drop
-xmcp pc IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=2
+xmcp pc IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 xmcpc pd NBC pc VEE sg13_hv_nmos w=50u l=0.5u ng=1
-xmca ac IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=2
+xmca ac IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 xmcac va NBC ac VEE sg13_hv_nmos w=50u l=0.5u ng=1
 * PMOS mirror, 2 um long for output resistance at the 23:1 DAC copy, low-voltage cascode
 xmpd pm pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10

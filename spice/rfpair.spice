@@ -1,7 +1,7 @@
 * RF transconductor: slow npn13G2 pair whose Cbe resonates with the emitter inductors at f0
 .subckt rfpair INP INN BP BN XP XN EP EN TP TN VBRF NBT NBC VEE
 
-* drive divider, about 45% of the input swing at the bases, flat in phase
+* drive divider, about 25% of the input swing at the bases as the pair loads them, flat in phase
 xcsp INP BP cap_cmim w=10.5u l=10.5u
 xcsn INN BN cap_cmim w=10.5u l=10.5u
 xcgp BP VEE cap_cmim w=14u l=14u
@@ -139,12 +139,13 @@ xqn60 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 
 * tail sinks, one a side so the RF offset never reaches the quad. 2200 um2 at 1 uA a square
 * (Vdsat 0.14 V cold) under a 0.5 um cascode, so the pair holds 2.2 mA from the 0.55 V that
-* the tail node keeps at slow_cold. Fingers are 50 um wide because the extracted netlist
-* simulates every finger as its own device, and 10 um fingers made it four times slower
-xmtp TSP NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=44
-xmtn TSN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=44
-xmcp TP NBC TSP VEE sg13_hv_nmos w=1100u l=0.5u ng=22
-xmcn TN NBC TSN VEE sg13_hv_nmos w=1100u l=0.5u ng=22
+* the tail node keeps at slow_cold. The extracted netlist simulates every finger as its own
+* device, so the fingers are long. The sinks' 100 um fingers match the reference's in the
+* bias block, because the kit's hv NMOS carries less current a um in wider fingers
+xmtp TSP NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=22
+xmtn TSN NBT VEE VEE sg13_hv_nmos w=2200u l=1u ng=22
+xmcp TP NBC TSP VEE sg13_hv_nmos w=1100u l=0.5u ng=10
+xmcn TN NBC TSN VEE sg13_hv_nmos w=1100u l=0.5u ng=10
 
 * C_T joins the tails at RF only; 3 pF damps the 2 L_E loop near 0.75. Two halves in
 * antiparallel, because a bottom plate's substrate capacitance on one tail alone turns the
