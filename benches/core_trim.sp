@@ -1,7 +1,6 @@
 core trim reach: the DAC steering into the quad bases, LO nodes fed through R_LS-sized rppd
 
 .param vdd=3.3
-.param vlo=2.4
 .csparam vddc={vdd}
 
 .include ../spice/bias.spice
@@ -14,7 +13,8 @@ fref 0 NBT vamref 1
 vvcc VCC 0 dc {vdd}
 xbias NBT NBE NBEC NBC VBRF IDAC VCC 0 bias
 
-* LO nodes from the level shifter's DC level through resistors the size of R_LS
+* LO nodes from the level shifter's DC level through resistors the size of R_LS. vlo is
+* LOP's level in each corner's DC plan and comes from the corner's params in core.toml
 vlo lo 0 dc {vlo}
 xrlp lo LOP 0 rppd w=2u l=0.82u
 xrln lo LON 0 rppd w=2u l=0.82u

@@ -203,11 +203,11 @@ def band():
 def dac():
     """Trim reach and steps from V(LOP) - V(LON) at the 32 codes."""
     path = run_folder() / "dac.dat"
-    data = waveform.read(path, scale="v-sweep")
+    data = waveform.read(path, scale="code")
     levels = data["lo"]
-    # the sweep and the code read back from the bit drivers must both count 0 to 31
+    # the code and the code read back from the bit drivers must both count 0 to 31
     codes = np.arange(32)
-    if data["v-sweep"].size != 32 or np.any(np.abs(data["v-sweep"] - codes) > 0.01) or np.any(np.abs(data["bits"] - codes) > 0.01):
+    if data["code"].size != 32 or np.any(np.abs(data["code"] - codes) > 0.01) or np.any(np.abs(data["bits"] - codes) > 0.01):
         raise waveform.WaveformError(f"{path}: codes do not run 0 to 31 on the bit drivers")
     steps = trim.steps_mv(levels)
     print("* V(LOP,LON) by code, mV: " + " ".join(f"{level * 1e3:.3f}" for level in levels))

@@ -17,14 +17,20 @@ TRIM_VDD = 3.3
 UNTRIMMED = 16
 
 # One transient a session, with the code changed while the run is paused. The search
-# starts from power-up at code 16, and every later reading follows a code step. A reading
-# needs only enough cycles to tell the sign of half a step along the trim axis (about
-# 0.11 mV of f0) from its own errors, see the design note on the trim search.
+# starts from power-up at code 16. After a code step the DAC's steering nodes return over
+# about 1 ns, more for larger steps, so each reading waits in proportion to the step. A
+# reading needs only enough cycles to tell the sign of half a step along the trim axis
+# (about 0.11 mV of f0) from its own errors (design note Trim search on the extracted core)
 STEP = 1e-12
 POWER_UP_SETTLE = 1.0e-9
-CODE_SETTLE = 0.3e-9
+STEP_SETTLE = 0.6e-9
+SETTLE_PER_CODE = 0.05e-9
 DECISION_CYCLES = 2
 HELD_CYCLES = 4
+
+
+def settle_after(previous, code):
+    return STEP_SETTLE + SETTLE_PER_CODE * abs(code - previous)
 
 
 def environment(name):
@@ -83,12 +89,12 @@ def search(run):
     phasors = {}
 
     def read(code):
-        settle = POWER_UP_SETTLE if not phasors else CODE_SETTLE
+        settle = settle_after(run.transient.code, code) if phasors else POWER_UP_SETTLE
         phasors[code] = run.segment(f"sar_{code}", code, settle, DECISION_CYCLES)
         return phasors[code][1]
 
     code, readings, decisions = trim.search_on_axis(read)
-    axis = readings[31] - readings[UNTRIMMED]
+    axis = readings[UNTRIMMED + 1] - readings[UNTRIMMED]
     print("* decisions: " + ", ".join(f"{step.code}:{'up' if step.kept else 'down'}" for step in decisions))
     print("* along the axis, mV: " + ", ".join(
         f"{number}:{trim.trim_axis_component(value, axis) * 1e3:+.4f}" for number, value in readings.items()))
@@ -108,10 +114,11 @@ def main():
         runs.append(trimming)
         code, phasors = search(trimming)
 
-        # at the trim's own temperature and supply the session goes on at the held code;
-        # elsewhere the held code starts from power-up, then code 16 for comparison
+        # at the trim's own temperature and supply the session goes on at the held code, and the
+        # search's power-up reading at code 16 is the untrimmed one; elsewhere the held code
+        # starts from power-up at the corner, and code 16 follows it
         if at_trim_condition(temp, vdd):
-            held = trimming.segment("held", code, CODE_SETTLE, HELD_CYCLES)
+            held = trimming.segment("held", code, settle_after(trimming.transient.code, code), HELD_CYCLES)
             untrimmed = phasors[UNTRIMMED]
             trimming.close()
         else:
@@ -119,7 +126,7 @@ def main():
             corner = Run("corner", temp, vdd, code)
             runs.append(corner)
             held = corner.segment("held", code, POWER_UP_SETTLE, HELD_CYCLES)
-            untrimmed = corner.segment("untrimmed", UNTRIMMED, CODE_SETTLE, HELD_CYCLES)
+            untrimmed = corner.segment("untrimmed", UNTRIMMED, settle_after(code, UNTRIMMED), HELD_CYCLES)
             corner.close()
     except BaseException:
         for run in runs:

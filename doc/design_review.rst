@@ -187,3 +187,105 @@ Review of the layout and closure plan
        and step at 1 ps (0.04 dB), and the tail fingers are drawn 50 um wide
        so that the extracted core has 227 MOS devices, not 765.
      - the CI log's wall time and the bench CPU seconds in the README
+
+Review of the drawn core
+------------------------
+
+A reading of the landed netlists, benches, layout script, notes and pending
+list against the specification found nine cases. Those that the present
+design answers are covered below, and the rest stand on the pending list until
+the work on quadrature takes them up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - CI extracts capacitance only, and the RF array's 0.2 um Metal3
+       emitter, base and collector tracks put an estimated 4 to 5 ohm in
+       series with each side's emitters, which the benches never see.
+     - may hide part of the quadrature miss
+     - Open (pending row review-D1): one band run with ``parasitics = "rc"``
+       on the core, beside the capacitance-only run, and tracks widened until
+       the two agree within 1 deg and 0.2 dB.
+     - not yet run
+   * - D2
+     - The tank centre is a fixed drop from VCC while node X sits two Vbe
+       below it, so the quad's resting Vce falls from 0.92 V cold to 0.60 V
+       hot and its base-collector junction is forward biased every cycle.
+     - erodes vce_max and 2f0
+     - Open (pending row review-D2): a tank-centre drop and an output
+       follower collector drop that follow Vbe.
+     - not yet run
+   * - D3
+     - vce_max comes from the top bench alone, at 10 GHz and code 16, while
+       the tank swing moves 1.3 dB across the band.
+     - erodes vce_max
+     - Open (pending row review-D3): the band bench returns vce_max and a
+       row of the project's own holds it at 3.465 V and both temperature
+       ends.
+     - not yet run
+   * - D4
+     - The 5-bit trim has no margin on either side. The largest step reads
+       0.350 to 0.386 mV against 0.4 mV, led by one 4.4 by 2 um PMOS
+       reference copy, and the f0 null's spread from the block statistics
+       leaves 12 to 15% of model dies on a rail.
+     - erodes trim_step, trim_range and f0_suppression
+     - The 4.4 uA PMOS copy is now four strings of four 4.34 by 2 um
+       devices, each its own mismatch draw, which takes the copy's share of
+       the step's spread from 1.18% to 0.30% (design note on the trim step
+       spread). Over 10 samples a corner the largest step reads at most
+       0.379 mV, 0.383 mV at mean plus 3 sigma, and the reach at least
+       5.30 mV. The offset's part is open (pending row trim-yield).
+     - dac bench at three corners with 10 samples (trim_step_max_mv,
+       trim_range_mv); model record of 10,000 dies for the offset's part
+   * - D5
+     - The quadrature row is not shown out of reach: every recorded attempt
+       changed a value, and none found which element carries the 14 deg
+       spread.
+     - blocks quadrature_error
+     - Open (pending rows enkdoubler20:spec:quadrature_error and
+       review-D5): a phase budget by element and a change of the design at
+       its largest shares.
+     - not yet run
+   * - D6
+     - The pending row netlist-label blamed signoff for calling the figures
+       schematic, while bias, loshift and outbuf are schematic in that
+       netlist, so the label is true.
+     - minor
+     - The row has left the pending list. The README keeps its own words:
+       extracted core, schematic bias, level shifter and buffer.
+     - the pending list
+   * - D7
+     - Wire loads are missing outside the core: the input's split to C_LO
+       and to the core's divider, the follower emitters and the buffer's
+       route to its pins.
+     - may hide part of the quadrature miss
+     - Open (pending row review-D7): the floorplan's estimates, with the two
+       input paths matched.
+     - not yet run
+   * - D8
+     - The trim search read each decision 0.2 ns after a code step while f0
+       carried a tail for ns, so it ended 3 and 6 codes from the best code
+       in samples 3 and 9 on the extracted core.
+     - blocks trim-compare, erodes f0_suppression
+     - The DAC's drivers are larger and its steering buses shielded and
+       balanced, so a code step settles to 0.3 code in 2 ns, where it took
+       about 3 ns (design note on the trim DAC's settling). The search reads
+       code 16 from power-up, takes the trim axis from code 17 (bit 0 alone,
+       the fastest step) and waits 0.6 ns plus 0.05 ns a code of step before
+       each two-cycle reading. The held code is read from power-up.
+     - ``make trim-compare`` on the tt, ss and ff models (doc/trim-compare.md)
+   * - D9
+     - The core's own bench held the LO nodes at 2.4 V at every corner,
+       while LOP sits at 2.25 to 2.74 V.
+     - erodes core_trim_reach
+     - The core_trim bench takes LOP's level from each corner's DC plan
+       (2.250, 2.477 and 2.737 V) as a corner parameter of the core's
+       configuration.
+     - core_trim bench at three corners in ``signoff/core.toml``

@@ -252,8 +252,8 @@ def trim_transfers(run):
     for corner in run.corners:
         for sample, folder in zip(run.samples("trim_range"), run.sample_folders("dac", corner, "trim_range")):
             path = folder / "dac.dat"
-            data = waveform.read(path, scale="v-sweep")
-            codes = data["v-sweep"]
+            data = waveform.read(path, scale="code")
+            codes = data["code"]
             if codes.size != CODES or np.any(np.abs(codes - np.arange(CODES)) > 0.01):
                 raise PlotError(f"{path}: the sweep does not run over codes 0 to {CODES - 1}")
             transfers[corner, sample] = data["lo"] * 1e3

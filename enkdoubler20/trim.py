@@ -127,11 +127,12 @@ def sar(decide, bits=5, decisions=None, nearest=True):
 
 
 def search_on_axis(read, bits=5):
-    """SAR on the in-phase f0 of one die, with the trim axis from its own codes 16 and 31.
+    """SAR on the in-phase f0 of one die, with the trim axis from its own codes 16 and 17.
 
     read(code) returns the f0 output phasor at that code, and is called once a code, in
-    the order the search needs them: 16, 31, then the trials. Returns the code, the
-    readings by code and the decisions.
+    the order the search needs them: 16, 17, then the trials. The axis comes from one code
+    step of bit 0 alone, the step that settles fastest. Returns the code, the readings by
+    code and the decisions.
     """
     readings = {}
 
@@ -147,11 +148,10 @@ def search_on_axis(read, bits=5):
         return readings[code]
 
     middle = 1 << (bits - 1)
-    top = (1 << bits) - 1
     untrimmed = phasor(middle)
-    axis = phasor(top) - untrimmed
+    axis = phasor(middle + 1) - untrimmed
     if axis == 0:
-        raise TrimError(f"codes {middle} and {top} read the same f0, so the trim moves no f0")
+        raise TrimError(f"codes {middle} and {middle + 1} read the same f0, so the trim moves no f0")
 
     # a positive projection on the axis means the code is already too high
     decisions = []

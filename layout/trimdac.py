@@ -23,7 +23,8 @@ PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
 # source and drain strip centres, in x from the Activ's left edge
-STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "psw": (0.15, 0.98)}
+STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "ndrv": (0.15, 0.98),
+         "pdrv": (0.15, 0.98)}
 
 # unit array, west column from the bottom, with the east column its point mirror
 # (R reference, 0 to 4 bits, and a dummy in bit 0's mirror slot)
@@ -47,26 +48,37 @@ SWITCH_Y = -31.5
 LOP_Y, LON_Y = SWITCH_Y - 1.75, SWITCH_Y - 3.75
 MIRROR_Y = LON_Y - 2.75
 RAIL_Y = -38.5
-BOTTOM = -48.5
+BOTTOM = -55.5
 WIDTH = 119.0
 IDAC_X = 60.14
 TAP_TOP = ROW * (len(WEST) + 1) + 4.9
 TAP_BOTTOM = MIRROR_Y - 2.5
 
-# horizontal Metal3 buses: first bus's y and nets, top to bottom at PITCH
+# horizontal Metal3 buses: first bus's y and nets, top to bottom at BUS_PITCH, with a
+# VEE shield beside every steer bus in the steering bands. Unshielded, a driver edge of
+# one bit kicked the steering node of another by up to 0.37 V, which took 8 ns to recover.
+# The clear buses run in reverse order and the LON row's band sits 5 um lower, so that
+# each LOP switch's gate runs beside its source for as long as the LON switch's gate
+# does beside its own. The two gates swing 3.3 V in opposite directions, and any
+# difference in those runs kicks the steering node at every code step.
+BUS_PITCH = 1.1
+SHIELDED = (1, 4)
 BITS = range(4, -1, -1)
 BANDS = [
     (-2.0, ["drain4", "drain3", "drain2", "drain1", "drain0", "bias"]),
-    (-13.0, ["IDAC"] + [f"steer{k}" for k in BITS] + [f"clear{k}" for k in BITS]
+    (-13.0, ["IDAC"] + [f"steer{k}" for k in BITS] + [f"clear{k}" for k in reversed(BITS)]
      + [f"set{k}" for k in BITS]),
     (LOP_Y, ["LOP"]),
     (LON_Y, ["LON"]),
-    (MIRROR_Y - 1.5, [f"steer{k}" for k in BITS] + [f"set{k}" for k in BITS]),
+    (MIRROR_Y - 6.5, [f"steer{k}" for k in BITS] + [f"set{k}" for k in BITS]),
     (-40.0, [f"T{k}" for k in BITS]),
 ]
 
-# the LON row's own buses join the main ones here, on Metal2
-LINKS = {net: 13.0 + PITCH * index for index, net in enumerate(BANDS[4][1])}
+# the LON row's own buses join the main ones here, on Metal2, with a VEE track between
+# neighbours that drops onto the Metal1 rail at RAIL_Y
+LINK_PITCH = 1.8
+LINKS = {net: 13.0 + LINK_PITCH * index for index, net in enumerate(BANDS[4][1])}
+LINK_SHIELD_TOP = -14.4  # below the bit 4 cascodes' drops onto the steer4 bus
 
 # switches: PCell, x, y, gate contact x offset, then source, drain and gate as
 # (net, side), with the LON steering row mirroring the LOP row about the bus pair
@@ -77,7 +89,7 @@ for index, bit in enumerate(BITS):
         ("nsw", x, SWITCH_Y, -0.45, (f"steer{bit}", "up"), ("LOP", "down"), (f"clear{bit}", "up")),
         ("nsw", x, MIRROR_Y, -0.45, (f"steer{bit}", "down"), ("LON", "up"), (f"set{bit}", "down")),
     ]
-    for pcell, x, rail in (("nsw", 33.0 + 5.2 * index, "VEE"), ("psw", 62.0 + 5.2 * index, "VCC")):
+    for pcell, x, rail in (("ndrv", 33.0 + 5.2 * index, "VEE"), ("pdrv", 62.0 + 5.2 * index, "VCC")):
         SWITCHES += [
             (pcell, x, SWITCH_Y, 0.98, (rail, "down"), (f"clear{bit}", "up"), (f"T{bit}", "down")),
             (pcell, x + 2.6, SWITCH_Y, 0.15, (rail, "down"), (f"set{bit}", "up"), (f"clear{bit}", "up")),
@@ -90,7 +102,8 @@ KIT = {
     "unit": ("nmosHV", {"w": "4u", "l": "50u", "ng": 1}, (50.68, 4.0)),
     "cas": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}, (1.68, 1.0)),
     "nsw": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
-    "psw": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
+    "ndrv": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, (1.13, 2.0)),
+    "pdrv": ("pmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, (1.13, 4.0)),
 }
 for name, length in TAPS.items():
     KIT[name] = (name[:4] + "1", {"w": "1u", "l": f"{length:g}u"}, (1.0, length))
@@ -157,7 +170,7 @@ def kit_devices():
 
 def bus_y(net, y=None, up=None):
     """The bus of net nearest to y on the given side (any bus when y is None)."""
-    found = [top - PITCH * nets.index(net) for top, nets in BANDS if net in nets]
+    found = [top - BUS_PITCH * nets.index(net) for top, nets in BANDS if net in nets]
     if y is not None:
         found = sorted((bus for bus in found if (bus > y) == up), key=lambda bus: abs(bus - y))
     if not found:
@@ -254,8 +267,9 @@ def draw_switches(top, cells, ends):
 
         # gate contact beyond the Activ, clear of the strips that leave the same way
         net, side = gate
+        height = KIT[pcell][2][1]
         gate_x = x + gate_dx
-        gate_y = y + 1.435 if side == "up" else y - 0.435
+        gate_y = y + height + 0.435 if side == "up" else y - 0.435
         rect(top, POLY, x + 0.34, y + 0.5, x + 0.79, gate_y)
         rect(top, POLY, min(gate_x - 0.15, x + 0.34), gate_y - 0.15,
              max(gate_x + 0.15, x + 0.79), gate_y + 0.15)
@@ -273,11 +287,34 @@ def draw_switches(top, cells, ends):
             connect(top, ends, net, x + strip, via_y, side == "up")
 
     # the LON row's buses join the main ones
+    spans = []
     for net, x in LINKS.items():
         low = bus_y(net, SWITCH_Y, False)
         stack(top, x, low, 2, 3)
         connect(top, ends, net, x, low, True)
         ends[(net, low)].append(x)
+        spans.append((x, low, bus_y(net, low, True)))
+    for (x, low, high), (_, next_low, next_high) in zip(spans, spans[1:]):
+        shield_x = x + LINK_PITCH / 2
+        vwire(top, 2, shield_x, min(low, next_low) - 0.2, min(max(high, next_high), LINK_SHIELD_TOP), 0.3)
+        stack(top, shield_x, RAIL_Y + 0.5, 1, 2)
+
+
+def draw_shields(top, ends):
+    """VEE tracks beside every steer and IDAC bus of the steering bands, tied to the west rail.
+
+    Two gate buses side by side need none, and a shield there would only slow the drivers.
+    """
+    for band in SHIELDED:
+        first, nets = BANDS[band]
+        reach = {net: max(ends[(net, first - BUS_PITCH * index)]) + 0.2
+                 for index, net in enumerate(nets)}
+        for index in range(len(nets) - 1):
+            if not any(net.startswith(("steer", "IDAC")) for net in nets[index:index + 2]):
+                continue
+            y = first - BUS_PITCH * (index + 0.5)
+            hwire(top, 3, y, 0.8, max(reach[nets[index]], reach[nets[index + 1]]), 0.2)
+            stack(top, 1.0, y, 1, 3)
 
 
 def draw_supplies(top, cells, height):
@@ -288,7 +325,7 @@ def draw_supplies(top, cells, height):
     top.add(gdstk.Reference(cells["ptap_east"], (117.0, PTAP_Y)))
     top.add(gdstk.Reference(cells["ptap_row"], (116.2, PTAP_Y), rotation=quarter))
     top.add(gdstk.Reference(cells["ptap_rail"], (58.5, RAIL_Y), rotation=quarter))
-    rect(top, METAL[1], 0.4, TAP_BOTTOM - 0.1, 1.6, height)
+    rect(top, METAL[1], 0.4, BOTTOM + 1.0, 1.6, height)
     rect(top, METAL[1], 116.9, PTAP_Y - 0.1, 118.1, height)
     rect(top, METAL[1], 0.4, PTAP_Y - 0.1, 118.1, PTAP_Y + 1.1)
     rect(top, METAL[1], 12.3, RAIL_Y - 0.1, 58.8, RAIL_Y + 1.1)
@@ -299,7 +336,7 @@ def draw_supplies(top, cells, height):
 
     # VCC: NWell with its tap row, and the south strap
     top.add(gdstk.Reference(cells["ntap_rail"], (87.0, RAIL_Y), rotation=quarter))
-    rect(top, NWELL, 60.5, RAIL_Y - 1.0, 89.0, SWITCH_Y + 2.62)
+    rect(top, NWELL, 60.5, RAIL_Y - 1.0, 89.0, SWITCH_Y + KIT["pdrv"][2][1] + 1.62)
     rect(top, METAL[1], 60.8, RAIL_Y - 0.1, 88.2, RAIL_Y + 1.1)
     for x in (61.2, 87.8):
         stack(top, x, RAIL_Y + 0.5, 1, 5)
@@ -336,6 +373,7 @@ def build():
         ends[(net, bus_y(net))].append(0.2)
     for (net, y), xs in ends.items():
         hwire(top, 3, y, min(xs) - 0.2, max(xs) + 0.2, 0.4)
+    draw_shields(top, ends)
     for net in ("LOP", "LON"):
         y = bus_y(net)
         pin(top, 3, net, 0, y - 0.2, 0.5, y + 0.2)

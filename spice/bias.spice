@@ -23,8 +23,26 @@ xmpe pe pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
 xmpec NBE PBC pe VCC sg13_hv_pmos w=25u l=0.5u ng=5
 xmpf pf pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
 xmpfc NBEC PBC pf VCC sg13_hv_pmos w=25u l=0.5u ng=5
-* 4.4 uA, four DAC units of 1.1 uA
-xmpi pi pd VCC VCC sg13_hv_pmos w=4.4u l=2u ng=1
+* 4.4 uA, four DAC units of 1.1 uA, from sixteen 2 um long devices, four strings of four in
+* series, each its own mismatch draw. One 4.4 by 2 um copy gave 1.2% of current mismatch,
+* the largest share of the DAC step's spread. A four-high stack carries 1.3% more than one
+* device of the same overall W/L, so each is 4.34 um wide rather than 4.4 um
+xmpi00 pi01 pd VCC VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi01 pi02 pd pi01 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi02 pi03 pd pi02 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi03 pi pd pi03 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi10 pi11 pd VCC VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi11 pi12 pd pi11 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi12 pi13 pd pi12 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi13 pi pd pi13 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi20 pi21 pd VCC VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi21 pi22 pd pi21 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi22 pi23 pd pi22 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi23 pi pd pi23 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi30 pi31 pd VCC VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi31 pi32 pd pi31 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi32 pi33 pd pi32 VCC sg13_hv_pmos w=4.34u l=2u ng=1
+xmpi33 pi pd pi33 VCC sg13_hv_pmos w=4.34u l=2u ng=1
 xmpic IDAC PBC pi VCC sg13_hv_pmos w=1.1u l=0.5u ng=1
 * cascode lines from plain 10 uA copies, so that neither line waits on the other at power-up
 * and no start-up circuit is needed; 20% on a 10 uA copy moves a line by about 50 mV

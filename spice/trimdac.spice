@@ -75,30 +75,32 @@ xlon3 LON set3 steer3 VEE sg13_hv_nmos w=1u l=0.45u
 xlop4 LOP clear4 steer4 VEE sg13_hv_nmos w=1u l=0.45u
 xlon4 LON set4 steer4 VEE sg13_hv_nmos w=1u l=0.45u
 
-* switch drivers, minimum size for a static code
-xclearn0 clear0 T0 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xclearp0 clear0 T0 VCC VCC sg13_hv_pmos w=1u l=0.45u
-xsetn0 set0 clear0 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xsetp0 set0 clear0 VCC VCC sg13_hv_pmos w=1u l=0.45u
+* switch drivers, sized so that both steering gates have switched 0.25 ns after a code
+* step from the 2 kohm pin drivers. Minimum devices took 0.6 ns, and the common source
+* dropped while both gates were low and crept back over ns
+xclearn0 clear0 T0 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xclearp0 clear0 T0 VCC VCC sg13_hv_pmos w=4u l=0.45u
+xsetn0 set0 clear0 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xsetp0 set0 clear0 VCC VCC sg13_hv_pmos w=4u l=0.45u
 
-xclearn1 clear1 T1 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xclearp1 clear1 T1 VCC VCC sg13_hv_pmos w=1u l=0.45u
-xsetn1 set1 clear1 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xsetp1 set1 clear1 VCC VCC sg13_hv_pmos w=1u l=0.45u
+xclearn1 clear1 T1 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xclearp1 clear1 T1 VCC VCC sg13_hv_pmos w=4u l=0.45u
+xsetn1 set1 clear1 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xsetp1 set1 clear1 VCC VCC sg13_hv_pmos w=4u l=0.45u
 
-xclearn2 clear2 T2 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xclearp2 clear2 T2 VCC VCC sg13_hv_pmos w=1u l=0.45u
-xsetn2 set2 clear2 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xsetp2 set2 clear2 VCC VCC sg13_hv_pmos w=1u l=0.45u
+xclearn2 clear2 T2 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xclearp2 clear2 T2 VCC VCC sg13_hv_pmos w=4u l=0.45u
+xsetn2 set2 clear2 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xsetp2 set2 clear2 VCC VCC sg13_hv_pmos w=4u l=0.45u
 
-xclearn3 clear3 T3 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xclearp3 clear3 T3 VCC VCC sg13_hv_pmos w=1u l=0.45u
-xsetn3 set3 clear3 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xsetp3 set3 clear3 VCC VCC sg13_hv_pmos w=1u l=0.45u
+xclearn3 clear3 T3 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xclearp3 clear3 T3 VCC VCC sg13_hv_pmos w=4u l=0.45u
+xsetn3 set3 clear3 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xsetp3 set3 clear3 VCC VCC sg13_hv_pmos w=4u l=0.45u
 
-xclearn4 clear4 T4 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xclearp4 clear4 T4 VCC VCC sg13_hv_pmos w=1u l=0.45u
-xsetn4 set4 clear4 VEE VEE sg13_hv_nmos w=1u l=0.45u
-xsetp4 set4 clear4 VCC VCC sg13_hv_pmos w=1u l=0.45u
+xclearn4 clear4 T4 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xclearp4 clear4 T4 VCC VCC sg13_hv_pmos w=4u l=0.45u
+xsetn4 set4 clear4 VEE VEE sg13_hv_nmos w=2u l=0.45u
+xsetp4 set4 clear4 VCC VCC sg13_hv_pmos w=4u l=0.45u
 
 .ends trimdac

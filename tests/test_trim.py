@@ -189,7 +189,7 @@ def test_search_on_axis_finds_the_best_code(offset):
     code, readings, decisions = search_on_axis(read)
 
     assert code == best
-    assert asked[:3] == [16, 31, asked[2]] and asked[2] in (8, 24)
+    assert asked[:3] == [16, 17, asked[2]] and asked[2] in (8, 24)
     assert len(asked) == len(set(asked)) <= 8
     assert sorted(readings) == sorted(asked)
     assert [decision.code for decision in decisions][0] == 16
@@ -220,11 +220,11 @@ def test_search_on_axis_without_a_reading_fails(bad):
 
 def test_search_on_axis_with_a_failed_run_fails():
     def read(code):
-        if code == 31:
+        if code == 17:
             raise OSError("trim.dat: no such file")
         return f0_phasor(code, 0.5e-3)
 
-    with pytest.raises(TrimError, match="code 31.*trim.dat"):
+    with pytest.raises(TrimError, match="code 17.*trim.dat"):
         search_on_axis(read)
 
 

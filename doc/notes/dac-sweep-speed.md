@@ -39,3 +39,5 @@ A transient with 100 ns per code reads levels up to 0.7 uV off, which we take to
 An operating point per code gives no saving, because ngspice starts every `op` from scratch (549 iterations at slow_cold). A `.nodeset` of all 524 nodes does not keep the first operating point out of gmin stepping. As diagnostics only, itl2 of 100 and 200, the KLU solver, self-heating switched off in every npn13G2 and the 40 dummy transistors removed each left the finer sweep at 21 fallbacks at slow_cold sample 2.
 
 Runs: `signoff sim signoff/enkdoubler20.toml dac --out ...` at tt (10 samples), slow_cold and fast_hot (nominal and samples 1 and 2), extracted core. The variants were edited copies of those run decks, run with ngspice alone.
+
+The bench has since become a transient in which the code counts up every 20 ns, which needs no gmin stepping after its first operating point (design note *dac bench as a transient*).
