@@ -88,8 +88,8 @@ crossings: setup $(GDS)
 clean:
 	rm -rf build spec
 
-# SAR code of the trim bench against a full sweep of every code, samples 1, 3 and 9 at tt;
-# outside CI (about 80 minutes on 3 jobs on the extracted core), the result goes to doc/trim-compare.md
+# SAR code of the trim bench against a full sweep of every code: samples 1, 3 and 9 on the tt
+# models and sample 4 on the ss and ff models, at 27 C and 3.3 V; outside CI, into doc/trim-compare.md
 .PHONY: trim-compare
 trim-compare: setup $(GDS)
 	$(PYTHON) benches/trim_compare.py

@@ -94,7 +94,7 @@ def search(run):
         return phasors[code][1]
 
     code, readings, decisions = trim.search_on_axis(read)
-    axis = readings[UNTRIMMED + 1] - readings[UNTRIMMED]
+    axis = readings[24] - readings[UNTRIMMED]
     print("* decisions: " + ", ".join(f"{step.code}:{'up' if step.kept else 'down'}" for step in decisions))
     print("* along the axis, mV: " + ", ".join(
         f"{number}:{trim.trim_axis_component(value, axis) * 1e3:+.4f}" for number, value in readings.items()))
@@ -126,7 +126,7 @@ def main():
             corner = Run("corner", temp, vdd, code)
             runs.append(corner)
             held = corner.segment("held", code, POWER_UP_SETTLE, HELD_CYCLES)
-            untrimmed = corner.segment("untrimmed", UNTRIMMED, settle_after(code, UNTRIMMED), HELD_CYCLES)
+            untrimmed = corner.segment("untrimmed", UNTRIMMED, settle_after(code, UNTRIMMED), DECISION_CYCLES)
             corner.close()
     except BaseException:
         for run in runs:

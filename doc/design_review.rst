@@ -277,9 +277,9 @@ the work on quadrature takes them up.
      - The DAC's drivers are larger and its steering buses shielded and
        balanced, so a code step settles to 0.3 code in 2 ns, where it took
        about 3 ns (design note on the trim DAC's settling). The search reads
-       code 16 from power-up, takes the trim axis from code 17 (bit 0 alone,
-       the fastest step) and waits 0.6 ns plus 0.05 ns a code of step before
-       each two-cycle reading. The held code is read from power-up.
+       code 16 from power-up, takes the trim axis from codes 16 and 24, and
+       waits 0.6 ns plus 0.05 ns a code of step before each two-cycle
+       reading (design note on the trim search on the extracted core).
      - ``make trim-compare`` on the tt, ss and ff models (doc/trim-compare.md)
    * - D9
      - The core's own bench held the LO nodes at 2.4 V at every corner,

@@ -127,12 +127,12 @@ def sar(decide, bits=5, decisions=None, nearest=True):
 
 
 def search_on_axis(read, bits=5):
-    """SAR on the in-phase f0 of one die, with the trim axis from its own codes 16 and 17.
+    """SAR on the in-phase f0 of one die, with the trim axis from its own codes 16 and 24.
 
     read(code) returns the f0 output phasor at that code, and is called once a code, in
-    the order the search needs them: 16, 17, then the trials. The axis comes from one code
-    step of bit 0 alone, the step that settles fastest. Returns the code, the readings by
-    code and the decisions.
+    the order the search needs them: 16, 24, then the trials that are still unread. Code
+    24 is also the second trial whenever the null lies above 16. Returns the code, the
+    readings by code and the decisions.
     """
     readings = {}
 
@@ -148,10 +148,11 @@ def search_on_axis(read, bits=5):
         return readings[code]
 
     middle = 1 << (bits - 1)
+    upper = middle | (middle >> 1)
     untrimmed = phasor(middle)
-    axis = phasor(middle + 1) - untrimmed
+    axis = phasor(upper) - untrimmed
     if axis == 0:
-        raise TrimError(f"codes {middle} and {middle + 1} read the same f0, so the trim moves no f0")
+        raise TrimError(f"codes {middle} and {upper} read the same f0, so the trim moves no f0")
 
     # a positive projection on the axis means the code is already too high
     decisions = []

@@ -189,10 +189,11 @@ def test_search_on_axis_finds_the_best_code(offset):
     code, readings, decisions = search_on_axis(read)
 
     assert code == best
-    assert asked[:3] == [16, 17, asked[2]] and asked[2] in (8, 24)
-    assert len(asked) == len(set(asked)) <= 8
+    assert asked[:2] == [16, 24]
+    assert len(asked) == len(set(asked)) <= 7
     assert sorted(readings) == sorted(asked)
-    assert [decision.code for decision in decisions][0] == 16
+    assert decisions[0].code == 16
+    assert (8 in asked) == (not decisions[0].kept)
 
 
 def test_search_on_axis_takes_the_sign_from_the_axis():
@@ -220,11 +221,11 @@ def test_search_on_axis_without_a_reading_fails(bad):
 
 def test_search_on_axis_with_a_failed_run_fails():
     def read(code):
-        if code == 17:
+        if code == 24:
             raise OSError("trim.dat: no such file")
         return f0_phasor(code, 0.5e-3)
 
-    with pytest.raises(TrimError, match="code 17.*trim.dat"):
+    with pytest.raises(TrimError, match="code 24.*trim.dat"):
         search_on_axis(read)
 
 

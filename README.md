@@ -84,7 +84,7 @@ Each block's short bench (dcop, pole, dac, top, kick and band) also runs at the 
 make crossings
 ```
 
-Outside CI, the trim search is held against a full sweep. This target runs the trim bench on 10 samples at tt, then every trim code of samples 1, 3 and 9 on its own 5 ns run, and writes the codes and f0 figures to `doc/trim-compare.md`. It takes about 80 minutes on three jobs on the extracted core and fails when the search ends more than one code from the best code.
+Outside CI, the trim search is held against a full sweep. This target runs the trim bench at 27 C and 3.3 V on samples 1 to 9 on the tt models and samples 1 to 4 on the ss and ff models (the slow_cold and fast_hot corners moved to 27 C and 3.3 V), then runs every trim code of tt samples 1, 3 and 9 and of ss and ff sample 4 on its own 3 ns run from the operating point at that code, and writes the codes and f0 figures to `doc/trim-compare.md`. It fails when the search ends more than one code from the best code.
 
 ```
 make trim-compare
@@ -107,7 +107,9 @@ The RF pair runs 60 emitters a side at 37 uA an emitter, so its w0 Cbe is about 
 
 L_E was chosen on the large-signal error at the quad, not from the small-signal resonance. With the LO switching, node X presents about 20 ohm a side, and its 230 fF or so of collector-substrate, collector-base and bus capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. The pole bench puts the small-signal -90 deg crossing of i_RF at 8.5 to 9.3 GHz. How much this lag moves with the corner sets the quadrature row (design note *Quadrature over corners on the drawn core*).
 
-The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.35 to 0.39 mV (dac bench, CI run above). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). Sample 7 ends on code 0 at every corner in the CI run, and its f0 still reads 48 dBc or better after trim. On the schematic, before the core was drawn, the search's code lay within one code of the best code on full-length runs in samples 1, 3 and 9. On the extracted core it lies 3 and 6 codes away in samples 3 and 9 (`doc/trim-compare.md`), because readings taken 0.2 ns after a code step carry a tail worth up to 12 codes, and the held f0 gives away up to 7 dB against the best code while still meeting its row (design note *Trim search on the extracted core*).
+The LO reaches the quad through emitter followers (eight Nx=1 instances a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by 0.36 to 0.38 mV (dac bench). The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four, because a single 4.4 by 2 um copy carried the largest share of the step's spread (design note *Trim step spread and the DAC reference copy*). The f0 null that the trim must reach lies 2.5 mV rms from the DAC midpoint at tt, mostly set by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*).
+
+The trim code is static in use, but the production search steps it while f0 is read, so the DAC must settle fast. Each bit steers its units through an NMOS pair whose common source carries as little as 1.1 uA, so anything that moves that node comes back as a current error for ns. The drivers are sized so that both gates of a pair switch within about 0.25 ns, and every steering bus runs between VEE shields with both gates of a pair coupled equally to it. A step of bit 0 alone then settles within 0.1 code in 0.4 ns, and the worst step (0 to 31) within 0.3 code in 2 ns (design note *Trim DAC settling after a code step*). The search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
 
@@ -134,16 +136,25 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 |---|---|
 | top | 10 GHz at 0 dBm, code 16, 4 ns at 1 ps steps (2 ns of settling, 20 cycles) |
 | band | 9.5, 10 and 10.5 GHz in one deck, each as top |
-| trim | SAR at 27 C and 3.3 V on transients whose code changes while they are paused, then the held code from power-up and code 16 at the corner, in two ngspice sessions a sample |
-| dac | DC sweep of the 32 codes, LO off |
+| trim | SAR at 27 C and 3.3 V in one transient whose code changes while it is paused, at 1 ps steps: code 16 from power-up, code 24 for the trim axis, then each trial two cycles after a wait of 0.6 ns plus 0.05 ns a code of step; the held code four cycles in the same session at 27 C and 3.3 V, elsewhere from power-up at the corner with code 16 after it |
+| dac | transient with the LO off in which the code counts up every 20 ns, V(LOP, LON) read at the end of each code |
 | pole | AC of i_RF against the RF base drive, LO off |
-| kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick |
+| kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick, at 2 ps steps |
 | dcop | operating point of the DC plan |
 | dacblock | trim DAC alone, 32 codes with LOP and LON held |
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code, in two ngspice sessions |
 
-On the extracted core, ngspice alone takes 46 s of CPU for the top bench's run deck at tt (`/usr/bin/time` on the deck that a single `signoff sim ... top --corner tt -j 1` wrote). A dac sample takes 17,500 to 22,800 Newton iterations, 50 to 68 s of CPU at tt, 46 to 87 s at slow_cold and 75 to 140 s at fast_hot (ngspice alone on the run deck, nominal and samples 1 and 2), because every code point of the sweep falls back to gmin stepping on the extracted netlist. Finer and Gray-order sweeps keep the levels within a few nV but save less than a factor of two at slow_cold, so the sweep is unchanged (design note *DC sweep speed of the dac bench*). The other benches were not re-timed on their own after the core was drawn. `signoff`'s report gives wall seconds for each check, not CPU seconds for each bench. In the CI run above the spec check took 1621 s of wall time on 8 cores and the two planted faults 58 s.
+The CPU of a bench goes mostly into the extracted core. Its tail sinks are drawn with 100 um fingers, because extraction returns every finger as its own device and the 132 fingers of 50 um took about 40% of a top run (design note *Extracted tail fingers and simulation time*). The table gives the CPU of one run of each bench at tt, before and after the changes of this revision, from ngspice alone on each run deck (the trim bench with its Python), all timed side by side on one 8-core machine so that both saw the same load. CPU times on that machine moved by up to 30% with the load, so the ratios are the better figures.
+
+| Run at tt | Before | After | After, against the top run |
+|---|---|---|---|
+| top bench, one run deck | 99.8 s | 81.1 s | 1 |
+| trim bench, one sample (27 C and 3.3 V) | 419.8 s | 133.0 s | 1.64 |
+| trim bench, one slow_cold sample | | 170.1 s | 2.10 |
+| dac bench, one sample | 142.9 s | 28.9 s | 0.35 (against 83.8 s in its own batch) |
+
+The dac figures come from an earlier batch than the top and trim figures (top 103.0 s before and 83.8 s after there). A trim sample at a corner other than 27 C and 3.3 V runs a second session for the held code, so it costs about a quarter more than one at tt. The kick bench steps at 2 ps, which reads its settling within 2 ps of 1 ps steps at half the CPU (121 s and 64 s for its three runs at tt).
 
 ## Model
 

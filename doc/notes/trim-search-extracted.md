@@ -1,11 +1,28 @@
 # Trim search on the extracted core
 
-`make trim-compare` on the extracted core put the search's code 3 and 6 codes away from the best code of the full-length runs (sample 3 at 19 against 22, sample 9 at 3 against 9). On the schematic it was within one code. The held f0 after trim still reads 53.6 and 49.5 dBc in the trim bench, against 54.7 and 56.6 dBc at the best codes, so the f0 rows hold, but the search gives away up to 7 dB.
+The production trim is a SAR on the sign of f0 along the die's own trim axis, run at 27 C and 3.3 V, and the trim bench runs it in one ngspice session a sample, changing the code while the transient is paused. On the extracted core the first version of the search ended 3 and 6 codes from the best code of full-length runs (samples 3 and 9 at tt), because each decision was read 0.2 ns after a code step while f0 carried a tail for ns. In sample 9 code 8, read 0.2 ns after the step from 16, gave +2.47 mV along the axis against -0.23 mV on its own full-length run, an error of about 12 codes.
 
-The readings after a code step are off by far more than on the schematic. In sample 9 the fresh run at code 16 reads +1.65 mV along the trim axis, where the full-length run reads +1.63 mV, but code 8, read 0.2 ns after the step from 16, gives +2.47 mV against -0.23 mV on its own full-length run. That error is worth about 12 codes. The model bench met the same tail (design note *First runs of the model bench*) and now reads every code from power-up. We have not isolated what settles so slowly. V(LOP, LON) itself settles within 0.3 ns of a step.
+## Where the tail came from
 
-Reading every decision from power-up, as the model bench does, costs about 1.3 ns of simulated time more for each decision, about 35 CPU minutes over the 30 samples of a sign-off run, which the 30 minute CI budget does not hold today. The search therefore stays as it is, and the comparison stays on the pending list with these figures.
+We stepped the code from 16 to 8 at 2 ns in a plain transient of tt sample 1 and read the cycle-averaged V(LOP, LON) and the DAC's inner nodes. V(LOP, LON) must move by 2.8 mV. It read +5.06 mV, the wrong way, 0.4 ns after the step, 1.78 mV at 1.6 ns and 0.35 mV at 5 ns. The tank centre and the DAC's unit gate line stayed put. What moved were the DAC's steering nodes. Both gates of a switching bit sat low together for about 0.3 ns because the second driver inverter follows the first, so the bit's common source fell by 0.35 V, and the switches, which run at 1.1 uA a unit, pulled it back along a subthreshold tail. The cascode gate line IDAC was kicked by 18 mV on the way. Coupling between the steering buses spread the disturbance to other bits. The fix in the DAC is described in the design note *Trim DAC settling after a code step*. With it, a step of bit 0 alone settles within 0.1 code in 0.4 ns, an 8-code step reads 0.26 code off after 1 ns, and the worst step, 0 to 31, reads 1.9 codes off after 1 ns and 0.27 code after 2 ns.
 
-Sample 1's sweep stopped at its second code with "Timestep too small" at the initial time point of a fresh transient (an npn13G2 of the core), so it has no best code.
+## The search
 
-Runs: `make trim-compare` (doc/trim-compare.md), extracted core, tt.
+The DAC still needs about 1 ns for a large step, so the search is arranged around what settles fast.
+
+- Code 16 is read from power-up, after 1.0 ns. The LO itself is then within 0.03 mV (0.12 code) of its value at 3 ns, and that drift is common to every code that follows.
+- The trim axis is f0 at code 24 less f0 at code 16. The DAC's settling error lies along the axis, so it scales the axis without turning it, and eight codes hold the axis's direction within about a degree against the LO's own drift. Code 24 is also the second trial whenever the null lies above 16, as it does in most samples.
+- Each trial waits 0.6 ns plus 0.05 ns for every code of the step from the code before, so an 8-code step waits 1.0 ns and reads about 0.3 code off, and the last trials, 1 and 2 codes from the one before, wait 0.65 and 0.7 ns. The largest step, 24 to 8 when the null lies below 16, waits 1.4 ns.
+- Each decision reads two cycles. Half a step is about 0.11 mV of f0 along the axis. Two and four cycles agreed within 0.006 mV once settled, and 1 ps and 0.5 ps steps within 0.003 mV, so the reading's own errors are far below half a step.
+- At 27 C and 3.3 V the session goes on at the chosen code and reads four cycles for the held figure, and the power-up reading at code 16 is the untrimmed one. At the other corners a second session starts from power-up at the held code, reads four cycles, and then steps to code 16 for two.
+
+| Figure | Before | Now |
+|---|---|---|
+| time step | 0.5 ps | 1 ps |
+| readings a sample at tt | 0, 31 and 16 from power-up, 4 or 5 trials, then held and untrimmed runs | 16 from power-up, 24, 3 or 4 more trials, held in the same session |
+| CPU of one trim sample at tt (ngspice and Python) | ALLOLD | 156 s |
+| CPU of one top run at tt, same load | 103 s | 84 s |
+
+The CPU figures come from one trim sample and one top run deck of the design before and after this change, all run side by side on the same machine.
+
+Runs: plain transients of the trim bench's deck with the code stepped at 2 ns (tt sample 1, extracted core); `signoff sim signoff/enkdoubler20.toml trim --corner tt,slow_cold,fast_hot --samples 2` (build/me/trim2); `make trim-compare` (doc/trim-compare.md).
