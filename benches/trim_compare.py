@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """SAR code of the trim bench against the best of 32 full-length runs, on fixed mismatch samples."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -108,10 +109,12 @@ def sweep(name, run, source):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run / "spice"))
     phasors = {}
     with session.Session("sweep.sp", folder, "sweep.log", environment=environment) as ngspice:
-        ngspice.run(["save v(outp) v(outn)", "set wr_singlescale", "set wr_vecnames"])
+        ngspice.run(["set wr_singlescale", "set wr_vecnames"])
         for code in range(trim.CODES):
-            ngspice.run([f"alter vt{bit} dc={TRIM_VDD * ((code >> bit) & 1):g}" for bit in range(5)]
-                        + [f"tran {FULL_STEP:g} {FULL_STOP:g} 0 {FULL_STEP:g}",
+            # A second tran in one session met "timestep too small" at its first time point,
+            # so each code is parsed afresh; reset keeps the sample's mismatch draw.
+            ngspice.run([f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(5)]
+                        + ["reset", "save v(outp) v(outn)", f"tran {FULL_STEP:g} {FULL_STOP:g} 0 {FULL_STEP:g}",
                            f"wrdata code_{code}.dat v(outp) v(outn)", "destroy all"])
             data = waveform.read(folder / f"code_{code}.dat")
             phasors[code] = spectrum.harmonics(data["time"], data["v(outp)"] - data["v(outn)"], F0, FULL_CYCLES,
@@ -135,7 +138,7 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else "unknown (git describe failed)"
 
 
-def report(results, failures):
+def report(results, failures, reused):
     names = ", ".join(f"{corner} sample {sample}" for corner, sample in CASES)
     lines = ["# Trim search against a full sweep", "",
              f"Made by `{COMMAND}` (`python3 benches/trim_compare.py`) at commit {commit()}, on the extracted core "
@@ -146,6 +149,10 @@ def report(results, failures):
              "that signoff wrote for each sample. The slow_cold and fast_hot samples use those corners' process, "
              "resistor, capacitor and HBT models. "
              "The SAR passes when its code lies within one code of the code with the smallest f0.", ""]
+    if reused:
+        lines[-2] += (" This record was written by `python3 benches/trim_compare.py --reuse`, which ran the sweeps "
+                      "alone on the trim bench's runs that an earlier `make trim-compare` had left in "
+                      "build/trim-compare.")
     if results:
         lines += ["| Models | Sample | SAR code | Best code | Apart | f0 at SAR code (dBc) | f0 at best code (dBc) | "
                   "f0 at code 16 (dBc) | Bench, held (dBc) | Result |",
@@ -175,13 +182,17 @@ def report(results, failures):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the trim bench's runs already in build/trim-compare and run the sweeps alone")
+    arguments = parser.parse_args()
     failures = []
     results = {}
     OUT.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(len(RUNS)) as pool:
         done = {name: pool.submit(subprocess.run, command, cwd=ROOT, stdout=open(OUT / f"{name}.log", "w"),
                                   stderr=subprocess.STDOUT)
-                for name, command in RUNS.items()}
+                for name, command in RUNS.items() if not arguments.reuse}
     for name, future in done.items():
         if future.result().returncode != 0:
             failures.append(f"`{' '.join(RUNS[name])}` exited with status {future.result().returncode} "
@@ -202,7 +213,7 @@ def main():
         if apart > 1:
             failures.append(f"{corner} sample {sample}: the SAR chose code {result['figures']['code']}, "
                             f"{apart} codes from the best code {result['best']}")
-    report(results, failures)
+    report(results, failures, arguments.reuse)
     print(REPORT.read_text())
     return 1 if failures else 0
 

@@ -280,7 +280,9 @@ the work on quadrature takes them up.
        code 16 from power-up, takes the trim axis from codes 16 and 24, and
        waits 0.6 ns plus 0.05 ns a code of step before each two-cycle
        reading (design note on the trim search on the extracted core).
-     - ``make trim-compare`` on the tt, ss and ff models (doc/trim-compare.md)
+     - ``make trim-compare`` on the tt, ss and ff models (doc/trim-compare.md):
+       the search ends on the best code of the full sweep in tt samples 1, 3
+       and 9 and in ss and ff sample 4
    * - D9
      - The core's own bench held the LO nodes at 2.4 V at every corner,
        while LOP sits at 2.25 to 2.74 V.
