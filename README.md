@@ -204,7 +204,7 @@ Extracted capacitance of each net, summed from `signoff extract signoff/core.tom
 | XPQ | 22 | XNQ | 21 |
 | LOP | 23 | LON | 22 |
 | TKP | 18 | TKN | 18 |
-| TP | 178 | TN | 179 |
+| TP | 195 | TN | 193 |
 
 What the quad's collectors couple to matters more than how much. A first draw read f0 at 27 dBc on the extracted core, because TKP ran beside LOP and XPQ only (design note *f0 and 3f0 from one-sided coupling in the quad*).
 
