@@ -42,7 +42,7 @@ The quadrature row is missed on the extracted core. The error moves by about 14 
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.579 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot).
 
-Two records outside CI are missed and stand on the pending list. On the extracted core the trim search ends 3 and 6 codes from the best code of full-length runs in samples 3 and 9 (`make trim-compare`), and over 10,000 model dies a corner with the block statistics' offset spread one die at fast_hot reads 33.5 dBc after trim (`make model-records`, doc/trim-yield.md).
+The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records`, doc/trim-yield.md, made on the design before the trim DAC changes of this revision).
 
 We hold these design aims on top of the rows, and miss the quadrature one:
 

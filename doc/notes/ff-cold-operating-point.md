@@ -1,0 +1,9 @@
+# Operating point at ff, -40 C and 3.465 V
+
+The vce_max row runs the top bench at 3.465 V at both temperature ends on every process. After the trim DAC's 4.4 uA reference copy became four strings of four PMOS devices in series (design note *Trim step spread and the DAC reference copy*), the run at ff, -40 C and 3.465 V lost its operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and every node read NaN after the HBT model's temperature limiter received one. The other eight corner and supply points of the same bench converged.
+
+On a copy of that run deck, with an operating point alone, the circuit converged with the copy as one 4.4 by 2 um device, and it converged with the stack and 1 Tohm from every node to ground (`rshunt=1e12`), which the dac and trim decks already carried so that the HBT thermal nodes find an operating point at -40 C. We take it that the stack's inner nodes, held only by devices that start off, give the early Newton steps nothing to stand on.
+
+`rshunt=1e12` is now one of the models configuration's ngspice options, so every bench has it. It moved no figure of the runs that converged without it: the top bench at all three corners and both supply and temperature points reads the same 2f0 and Vce to the printed digits as the CI run before the change, and vce_max at ff, -40 C and 3.465 V reads 1.577 V.
+
+Runs: the failing CI run's deck under ngspice with `op` in place of the transient, as it was, with the single copy and with `rshunt`; `signoff sim signoff/enkdoubler20.toml top --corner tt,slow_cold,fast_hot` after the change (build/me/vcefix).
