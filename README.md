@@ -14,45 +14,48 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 301db07, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 4345306, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, 2f0 at 10 GHz | -4 dBm min | +0.70 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | -1.55 dBm | fast_hot | met |
-| p2f0, worst over the band | -4 dBm min | -2.13 dBm | fast_hot, 10.5 GHz | met |
+| function_tt, 2f0 at 10 GHz | -4 dBm min | +0.71 dBm | tt | met |
+| function, 2f0 at 10 GHz | -4 dBm min | -1.54 dBm | fast_hot | met |
+| p2f0, worst over the band | -4 dBm min | -2.12 dBm | fast_hot, 10.5 GHz | met |
 | p2f0_flatness | 2 dB max | 1.30 dB | slow_cold | met |
 | f3_suppression | 30 dBc min | 54.5 dBc | fast_hot, 9.5 GHz | met |
-| quadrature_error | 10 deg max | 12.3 deg | slow_cold, 10.5 GHz | missed, pending |
-| f0_suppression, trimmed and held | 35 dBc min | 46.1 dBc | fast_hot, sample 10 | met |
-| f0 before trim (printed) | | 36.4 dBc | fast_hot | |
-| trim_range | 5 mV min | 5.39 mV | slow_cold, sample 2 | met |
-| trim_step | 0.4 mV max | 0.386 mV | fast_hot, sample 5 | met |
+| quadrature_error | 10 deg max | 12.4 deg | slow_cold, 10.5 GHz | missed, pending |
+| f0_suppression, trimmed and held | 35 dBc min | 50.9 dBc | fast_hot, sample 8 | met |
+| f0 before trim (printed) | | 39.7 dBc | fast_hot | |
+| trim_range | 5 mV min | 5.30 mV | slow_cold, sample 7 | met |
+| trim_step | 0.4 mV max | 0.379 mV | fast_hot, sample 8 | met |
 | supply_current | 35 mA max | 25.1 mA | tt | met |
-| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.578 V | ff process, -40 C | met |
+| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.577 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.51 | fast_hot | met |
 | kick | 1 ns max | 0.43 ns | slow_cold | met |
 | model_agreement, model against transistors | 1 dB max | 0.49 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 46.1 dBc | fast_hot, sample 10 | met (stretch) |
-| p2f0_stretch | -1 dBm min | -2.13 dBm | fast_hot | missed (stretch) |
+| f0_suppression_stretch | 40 dBc min | 50.9 dBc | fast_hot, sample 8 | met (stretch) |
+| p2f0_stretch | -1 dBm min | -2.12 dBm | fast_hot | missed (stretch) |
 
-The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The models configuration caught both of its planted faults and ended SIGNOFF OPEN, with only the quadrature row failing. The whole run took 29 min 3 s of wall time.
+The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The models configuration caught both of its planted faults and ended SIGNOFF OPEN, with only the quadrature row failing. The whole run took 17 min 44 s of wall time and 108 CPU minutes (user time of `time .ci/run`). The design before this revision took 351 CPU minutes and 49 min 31 s of wall time in a clean clone on an 8-core machine of the same class, a run that was not repeated here (the benches' own CPU, before and after, is under Benches). Against the last CI run before this revision, f0 after trim rose from 46.1 to 50.9 dBc at worst, the largest trim step fell from 0.386 to 0.379 mV, and the smaller trim reach fell from 5.39 to 5.30 mV. The reference copy's 15 added devices shift the mismatch draws of every sample and move the DAC current by -0.3% at slow_cold. Every other row reads within 0.1 of its last figure.
 
-The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.3 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
+The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.35 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.579 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot).
 
 The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records`, doc/trim-yield.md, made on the design before the trim DAC changes of this revision).
 
-We hold these design aims on top of the rows, and miss the quadrature one:
+We hold these design aims on top of the rows, and miss the quadrature and trim CPU ones:
 
 | Aim | Figure | Run |
 |---|---|---|
-| 1 dB over the -4 dBm power rows | 1.87 dB (p2f0 at fast_hot) | the CI run above |
-| 2 deg under the 10 deg quadrature row | missed by 4.3 deg | the CI run above |
-| top transient under 60 s on one thread | 46 s of CPU, ngspice alone on the top bench's run deck at tt | a single `signoff sim ... top --corner tt -j 1`, then ngspice on its deck with `/usr/bin/time` |
-| CI under 30 minutes on 8 cores | 29 min 3 s | the CI run above |
-| model bench under 3 CPU minutes at a corner | 113 s in the CI run above (one thread, from its run folder's file times), 163 s of CPU for a whole `signoff sim ... model --corner tt -j 1` on a shared machine | the CI run above, and `/usr/bin/time` on that command |
+| 1 dB over the -4 dBm power rows | 1.88 dB (p2f0 at fast_hot) | the CI run above |
+| 2 deg under the 10 deg quadrature row | missed by 4.4 deg | the CI run above |
+| top transient under 60 s on one thread | 53.2 s of CPU, ngspice alone on the top bench's run deck at tt | build/me/top, timed beside the run deck before this revision (65.3 s) |
+| CI under 30 minutes on 8 cores | 17 min 44 s | the CI run above |
+| CI at 150 CPU minutes or less | 108 CPU minutes, 31% of the 351 before this revision | the CI run above |
+| one trim sample at most 1.6 times one top run | missed: 1.64 at tt, 2.10 at slow_cold | side by side on one machine, Benches below |
+| one dac sample at most half of one top run | 0.35 | side by side on one machine, Benches below |
+| model bench under 3 CPU minutes at a corner | 113 s in the CI run at 301db07 (one thread, from its run folder's file times), 163 s of CPU for a whole `signoff sim ... model --corner tt -j 1` on a shared machine | that CI run, and `/usr/bin/time` on that command |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While the quadrature row is missed, the run ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason.
 
@@ -113,22 +116,22 @@ The trim code is static in use, but the production search steps it while f0 is r
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.64 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral matters because node X pumps a strong 2f0 common mode into the quad, and the spiral shows that common mode only a third of the differential inductance. Emitter followers with 8 mA sinks drive the 100 ohm load.
 
-Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V and IREF times an rppd holds that over process and temperature. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. The follower and buffer sinks run at 10 uA a square with their drains held about 0.38 V up, under narrow cascodes that keep the output's drain capacitance as small as the single sinks had it. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. The RF tail cascodes fit at slow_cold: the tail node sits at 0.547 V and the sink drain at 0.254 V, so the cascode has 0.29 V across it against a Vdsat of about 0.16 V.
+Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V and IREF times an rppd holds that over process and temperature. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. The follower and buffer sinks run at 10 uA a square with their drains held about 0.38 V up, under narrow cascodes that keep the output's drain capacitance as small as the single sinks had it. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. The RF tail cascodes fit at slow_cold: the tail node sits at 0.548 V and the sink drain at 0.261 V, so the cascode has 0.29 V across it against a Vdsat of about 0.16 V.
 
-The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.toml dcop` at each corner, input off and code 16 (the core's DC levels do not depend on its extracted capacitance).
+The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.toml dcop` at each corner (build/me/dcop2), input off and code 16 (the core's DC levels do not depend on its extracted capacitance). The sink drain is not a pin of the core, so it was read in a copy of the same run deck.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
 | follower base | 3.133 | 3.298 | 3.463 |
 | quad base (LOP) | 2.250 | 2.477 | 2.737 |
-| quad emitters (X) | 1.365 | 1.654 | 2.011 |
-| RF base | 1.390 | 1.614 | 1.873 |
-| RF emitter | 0.554 | 0.852 | 1.226 |
-| tail node | 0.547 | 0.844 | 1.218 |
-| RF tail sink drain | 0.254 | 0.260 | 0.265 |
-| tank centre | 2.285 | 2.446 | 2.608 |
-| output (OUTP) | 1.333 | 1.548 | 1.794 |
-| idle supply current (mA) | 21.8 | 25.1 | 29.1 |
+| quad emitters (X) | 1.365 | 1.654 | 2.012 |
+| RF base | 1.391 | 1.615 | 1.874 |
+| RF emitter | 0.555 | 0.853 | 1.227 |
+| tail node | 0.548 | 0.845 | 1.218 |
+| RF tail sink drain | 0.261 | 0.265 | 0.268 |
+| tank centre | 2.287 | 2.447 | 2.610 |
+| output (OUTP) | 1.335 | 1.550 | 1.796 |
+| idle supply current (mA) | 21.7 | 25.1 | 29.1 |
 
 ## Benches
 

@@ -36,23 +36,23 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run in the README (section Results, commit 301db07), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers 10 fixed-seed mismatch samples.
+The figures below come from the CI run in the README (section Results, commit 4345306), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers 10 fixed-seed mismatch samples.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 2f0 power at 10 GHz (dBm) | -4 min | +0.70 | +1.58 | -1.55 | extracted core |
-| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +0.03 | +0.80 | -2.13 | extracted core |
+| 2f0 power at 10 GHz (dBm) | -4 min | +0.71 | +1.58 | -1.54 | extracted core |
+| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +0.03 | +0.80 | -2.12 | extracted core |
 | 2f0 flatness over the band (dB) | 2 max | 1.03 | 1.30 | 0.86 | extracted core |
-| 3f0 suppression, worst over the band (dBc) | 30 min | 55.4 | 57.2 | 54.5 | extracted core |
-| Quadrature error, worst over the band (deg) | 10 max | 5.1 | 12.3 | 10.5 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 48.5 to 62.2 | 48.3 to 67.4 | 46.1 to 58.5 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 38.5 to 51.0 | 39.9 to 59.7 | 36.4 to 49.3 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.48 to 5.76 | 5.39 to 5.70 | 5.60 to 5.83 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.356 to 0.383 | 0.350 to 0.381 | 0.363 to 0.386 | extracted core, 10 samples |
+| 3f0 suppression, worst over the band (dBc) | 30 min | 55.5 | 57.2 | 54.5 | extracted core |
+| Quadrature error, worst over the band (deg) | 10 max | 5.2 | 12.4 | 10.5 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 53.6 to 74.1 | 56.5 to 63.9 | 50.9 to 64.9 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 41.7 to 58.6 | 43.5 to 58.1 | 39.7 to 54.8 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.42 to 5.72 | 5.30 to 5.63 | 5.57 to 5.82 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.355 to 0.372 | 0.348 to 0.366 | 0.365 to 0.379 | extracted core, 10 samples |
 | Supply current (mA) | 35 max | 25.1 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.563 | 1.551 | 1.578 | extracted core |
+| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.561 | 1.549 | 1.577 | extracted core |
 | RF pole Q | 0.7 max | 0.47 | 0.44 | 0.51 | extracted core |
-| Kick settling (ns) | 1 max | 0.42 | 0.43 | 0.41 | extracted core |
+| Kick settling (ns) | 1 max | 0.42 | 0.43 | 0.42 | extracted core |
 | 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.49 | 0.34 | 0.08 | model |
 
 The quadrature error misses its 10 deg limit at slow_cold (10.5 GHz) and fast_hot (9.5 GHz). The RF current's large-signal phase moves by about 14 deg between those corners, and no value of L_E holds both ends. The row stays on the project's pending list with its three recorded attempts (design note *Quadrature over corners on the drawn core*). Note that a quadrature error costs little 2f0 power. It shows up as a DC term at the quad's output, which the tank does not pass.
@@ -87,7 +87,7 @@ The output spectrum at tt, 10 GHz input and code 16:
 
 The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and the tank passes f0 about 9 dB below 2f0. Hard switching gives k_LO = 1.5, and the model bench reads 1.26 to 1.40 from the trim axis of the transistors. The part across the trim axis (in phase with the LO) is not trimmed and must meet the limit untrimmed. Over the sign-off samples it is 58 dBc RMS.
 
-The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 0 and 31 give. On the extracted core the search ends up to 6 codes from the best code of full-length runs, because its readings follow the code steps too closely, and the held f0 gives away up to 7 dB against the best code (doc/trim-compare.md). Every sample still meets the limit after trim.
+The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0. On the extracted core the search ends on the best code of full-length runs in every sample checked, three on the tt models and one each on the ss and ff models (doc/trim-compare.md).
 
 Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.42 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim (33.5 dBc). With the offset spread of the sign-off samples themselves (2.0 to 2.7 mV), 1 to 7% end on a rail and every die meets the limit, the worst at 40.6 dBc. The trim range is therefore the figure to watch in production.
 
@@ -104,8 +104,8 @@ The output is a differential pair of emitter followers. Its common mode follows 
 | Output common mode with the signal on (V) | 1.56 | 1.35 | 1.80 | extracted core, top bench of the CI run |
 | Output common mode at rest (V) | 1.55 | 1.33 | 1.79 | model bench, operating point (`make model-records`) |
 | Differential source impedance at 20 GHz (ohm) | 25 + j21 | 30 + j20 | 22 + j20 | model bench, AC (`make model-records`) |
-| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +0.70 | +1.58 | -1.55 | extracted core, top bench of the CI run |
-| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +0.03 | +0.80 | -2.13 | extracted core, band bench of the CI run |
+| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +0.71 | +1.58 | -1.54 | extracted core, top bench of the CI run |
+| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +0.03 | +0.80 | -2.12 | extracted core, band bench of the CI run |
 
 The source impedance is inductive, as usual for emitter followers at this frequency, and the next stage's input capacitance (60 fF a side here) resonates with it well above 40 GHz.
 

@@ -4,6 +4,6 @@ The vce_max row runs the top bench at 3.465 V at both temperature ends on every 
 
 On a copy of that run deck, with an operating point alone, the circuit converged with the copy as one 4.4 by 2 um device, and it converged with the stack and 1 Tohm from every node to ground (`rshunt=1e12`), which the dac and trim decks already carried so that the HBT thermal nodes find an operating point at -40 C. We take it that the stack's inner nodes, held only by devices that start off, give the early Newton steps nothing to stand on.
 
-`rshunt=1e12` is now one of the models configuration's ngspice options, so every bench has it. It moved no figure of the runs that converged without it: the top bench at all three corners and both supply and temperature points reads the same 2f0 and Vce to the printed digits as the CI run before the change, and vce_max at ff, -40 C and 3.465 V reads 1.577 V.
+`rshunt=1e12` is now one of the models configuration's ngspice options, so every bench has it. It moved no figure that we could compare: the top bench's 2f0 at the three corners reads the same to the printed digits as in the CI run before the change (+0.7065, +1.5839 and -1.5436 dBm), and so does its Vce at tt at 3.465 V and both temperature ends (1.5611 and 1.3167 V). vce_max at ff, -40 C and 3.465 V now reads 1.577 V.
 
 Runs: the failing CI run's deck under ngspice with `op` in place of the transient, as it was, with the single copy and with `rshunt`; `signoff sim signoff/enkdoubler20.toml top --corner tt,slow_cold,fast_hot` after the change (build/me/vcefix).
