@@ -44,7 +44,7 @@ FOLLOWER_DYNAMIC = 1.3
 
 FIGURES = ("k_lo_model", "vos_model_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
            "p2f0_transistors_dbm", "quad_err_transistors_deg")
-READING = re.compile(r"^\* (axis_0|axis_31|sar_16): .*f0 ([+-][\d.]+)([+-][\d.]+)j mV, 2f0 ([\d.]+) mV")
+READING = re.compile(r"^\* (sar_16|sar_24): .*f0 ([+-][\d.]+)([+-][\d.]+)j mV, 2f0 ([\d.]+) mV")
 
 
 class RecordError(Exception):
@@ -114,10 +114,11 @@ def transistor_band(run, corner):
 def sample_statistics(run, corner, v_step):
     """Spread of the sign-off run's trim samples at this corner: the untrimmed part and the offset.
 
-    Each sample's trim log holds its f0 at codes 0, 31 and 16 at 27 C and 3.3 V. The part
-    of f0(16) across the axis f0(31) - f0(0), over 2f0, is the part that no code reaches, and
-    the part along it puts the null at 16 - along / (|axis| / 31) codes. Returns the RMS of
-    the first, the standard deviation of the null in volts at v_step a code, and the count.
+    Each sample's trim log holds its f0 at codes 16 and 24 at 27 C and 3.3 V, the search's
+    first two readings. The part of f0(16) across the axis f0(24) - f0(16), over 2f0, is the
+    part that no code reaches, and the part along it puts the null at 16 - along / (|axis| / 8)
+    codes. Returns the RMS of the first, the standard deviation of the null in volts at v_step
+    a code, and the count.
     """
     logs = sorted((run / "spec" / "trim").glob(f"{corner}_sample_*/command.log"))
     if not logs:
@@ -131,12 +132,12 @@ def sample_statistics(run, corner, v_step):
             if match and match.group(1) not in readings:
                 readings[match.group(1)] = (complex(float(match.group(2)), float(match.group(3))),
                                             float(match.group(4)))
-        if len(readings) != 3:
-            raise RecordError(f"{log}: found {sorted(readings)} of axis_0, axis_31 and sar_16")
-        axis = readings["axis_31"][0] - readings["axis_0"][0]
+        if len(readings) != 2:
+            raise RecordError(f"{log}: found {sorted(readings)} of sar_16 and sar_24")
         f0, second = readings["sar_16"]
+        axis = readings["sar_24"][0] - f0
         parts.append(trim.trim_axis_component(f0 * 1j, axis) / second)
-        nulls.append(16 - trim.trim_axis_component(f0, axis) / (abs(axis) / 31))
+        nulls.append(16 - trim.trim_axis_component(f0, axis) / (abs(axis) / 8))
     return float(np.sqrt(np.mean(np.square(parts)))), float(np.std(nulls, ddof=1)) * v_step, len(parts)
 
 

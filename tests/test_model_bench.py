@@ -90,7 +90,7 @@ def test_untrimmed_spread_from_trim_logs():
 
     assert samples == 2
     assert spread == pytest.approx(math.sqrt((1e-3 ** 2 + 5e-4 ** 2) / 2))
-    nulls = [16 - 0.3 / (8 / 31), 16 - 0.1 / (8 / 31)]
+    nulls = [16 - 0.3 / 0.25, 16 - 0.1 / 0.25]
     assert null_sigma == pytest.approx(abs(nulls[0] - nulls[1]) / math.sqrt(2) * 0.35e-3)
 
 

@@ -40,9 +40,9 @@ The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, 
 
 The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.35 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
 
-At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.579 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot).
+At the five crossings of the ranges (`make crossings` on this revision, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.578 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot). The crossings run without mismatch samples, so the dac bench's rows are not judged there.
 
-The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records`, doc/trim-yield.md, made on the design before the trim DAC changes of this revision).
+The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records` beside the CI run above, doc/trim-yield.md).
 
 We hold these design aims on top of the rows, and miss the quadrature and trim CPU ones:
 
@@ -171,7 +171,7 @@ The dac figures come from an earlier batch than the top and trim figures (top 10
 | f0 leak | k_LO (Vos + V_step (code - 15.5)) / V_LO along the trim axis, plus an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16 |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
 
-At tt the model reads +0.22 dBm against +0.70 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.08 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.26 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.6 dBc where the transistors read 76.5 dBc at the same code. The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
+At tt the model reads +0.21 dBm against +0.71 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.09 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.25 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.5 dBc where the transistors read 77.6 dBc at the same code (tt). The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
 
 The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run. The records and curves in `doc/` were made with RUN set to the folder of the CI run above, after that run.
 
@@ -182,7 +182,7 @@ make datasheet-plots
 
 ## Drawn core
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`, and the top level simulates its extracted netlist. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases (4.84 mV at worst over the three corners in the CI run, extracted core, against 4.4 mV, the 5 mV trim range scaled by R_LS's share of the step).
+The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/gds/core.gds`, and the top level simulates its extracted netlist. `make layout` builds it: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases (4.82 mV at worst over the three corners in the CI run, slow_cold, extracted core, with the LO nodes at each corner's DC plan level, against 4.4 mV, the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 

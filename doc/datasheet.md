@@ -53,7 +53,7 @@ The figures below come from the CI run in the README (section Results, commit 43
 | Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.561 | 1.549 | 1.577 | extracted core |
 | RF pole Q | 0.7 max | 0.47 | 0.44 | 0.51 | extracted core |
 | Kick settling (ns) | 1 max | 0.42 | 0.43 | 0.42 | extracted core |
-| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.49 | 0.34 | 0.08 | model |
+| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.49 | 0.34 | 0.09 | model |
 
 The quadrature error misses its 10 deg limit at slow_cold (10.5 GHz) and fast_hot (9.5 GHz). The RF current's large-signal phase moves by about 14 deg between those corners, and no value of L_E holds both ends. The row stays on the project's pending list with its three recorded attempts (design note *Quadrature over corners on the drawn core*). Note that a quadrature error costs little 2f0 power. It shows up as a DC term at the quad's output, which the tank does not pass.
 
@@ -85,11 +85,11 @@ The output spectrum at tt, 10 GHz input and code 16:
 
 ## Trim
 
-The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and the tank passes f0 about 9 dB below 2f0. Hard switching gives k_LO = 1.5, and the model bench reads 1.26 to 1.40 from the trim axis of the transistors. The part across the trim axis (in phase with the LO) is not trimmed and must meet the limit untrimmed. Over the sign-off samples it is 58 dBc RMS.
+The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and the tank passes f0 about 9 dB below 2f0. Hard switching gives k_LO = 1.5, and the model bench reads 1.25 to 1.40 from the trim axis of the transistors. The part across the trim axis (in phase with the LO) is not trimmed and must meet the limit untrimmed. Over the sign-off samples it is 58 to 61 dBc RMS.
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0. On the extracted core the search ends on the best code of full-length runs in every sample checked, three on the tt models and one each on the ss and ff models (doc/trim-compare.md).
 
-Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.42 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim (33.5 dBc). With the offset spread of the sign-off samples themselves (2.0 to 2.7 mV), 1 to 7% end on a rail and every die meets the limit, the worst at 40.6 dBc. The trim range is therefore the figure to watch in production.
+Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.42 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim (33.5 dBc). With the offset spread of the sign-off samples themselves (2.9 to 3.2 mV at the null, now read on settled outputs), 7 to 12% end on a rail and every die meets the limit, the worst at 35.7 dBc. The trim range is therefore the figure to watch in production.
 
 ## Noise
 

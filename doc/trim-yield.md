@@ -8,9 +8,9 @@ Because that offset model rests on dynamic factors measured on three samples, ea
 
 | Corner | Offset spread (mV, 1 sigma) | k_LO | Untrimmed spread (dBc, RMS) | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.42 (block statistics) | 1.33 | 58.6 (10 samples) | 1364 | 34.8 | 39.4 | 41.4 | 0 |
-| tt | 2.23 (sign-off samples) | 1.33 | 58.6 (10 samples) | 269 | 38.1 | 45.9 | 47.7 | 0 |
-| slow_cold | 3.42 (block statistics) | 1.26 | 58.8 (10 samples) | 1463 | 36.4 | 41.6 | 46.1 | 0 |
-| slow_cold | 2.73 (sign-off samples) | 1.26 | 58.8 (10 samples) | 729 | 38.2 | 45.1 | 48.3 | 0 |
-| fast_hot | 3.42 (block statistics) | 1.40 | 57.7 (10 samples) | 1200 | 30.5 | 33.5 | 37.1 | 1 |
-| fast_hot | 1.98 (sign-off samples) | 1.40 | 57.7 (10 samples) | 95 | 34.9 | 40.6 | 46.0 | 0 |
+| tt | 3.42 (block statistics) | 1.33 | 60.2 (10 samples) | 1370 | 34.8 | 39.5 | 41.4 | 0 |
+| tt | 2.98 (sign-off samples) | 1.33 | 60.2 (10 samples) | 896 | 35.9 | 41.4 | 43.6 | 0 |
+| slow_cold | 3.42 (block statistics) | 1.25 | 61.4 (10 samples) | 1466 | 36.5 | 41.7 | 46.2 | 0 |
+| slow_cold | 3.22 (sign-off samples) | 1.25 | 61.4 (10 samples) | 1244 | 37.0 | 42.6 | 47.3 | 0 |
+| fast_hot | 3.42 (block statistics) | 1.40 | 57.9 (10 samples) | 1203 | 30.5 | 33.5 | 37.1 | 1 |
+| fast_hot | 2.85 (sign-off samples) | 1.40 | 57.9 (10 samples) | 654 | 32.0 | 35.7 | 39.7 | 0 |
