@@ -139,7 +139,7 @@ The DC plan below is the operating point from `signoff sim signoff/enkdoubler20.
 |---|---|
 | top | 10 GHz at 0 dBm, code 16, 4 ns at 1 ps steps (2 ns of settling, 20 cycles) |
 | band | 9.5, 10 and 10.5 GHz in one deck, each as top |
-| trim | SAR at 27 C and 3.3 V in one transient whose code changes while it is paused, at 1 ps steps: code 16 from power-up, code 24 for the trim axis, then each trial two cycles after a wait of 0.6 ns plus 0.05 ns a code of step; the held code four cycles in the same session at 27 C and 3.3 V, elsewhere from power-up at the corner with code 16 after it |
+| trim | SAR at 27 C and 3.3 V in one transient at 1 ps steps whose code changes while it is paused. Code 16 is read from power-up and code 24 gives the trim axis, and each trial reads two cycles after waiting 0.6 ns plus 0.05 ns a code of step. The held code is read in the same session at 27 C and 3.3 V, and elsewhere from power-up at the corner with code 16 after it |
 | dac | transient with the LO off in which the code counts up every 20 ns, V(LOP, LON) read at the end of each code |
 | pole | AC of i_RF against the RF base drive, LO off |
 | kick | 1 mA, 10 ps kicks at the input, differential and common mode, and a 0.1 V supply kick, at 2 ps steps |

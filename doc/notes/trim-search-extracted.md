@@ -20,9 +20,9 @@ The DAC still needs about 1 ns for a large step, so the search is arranged aroun
 |---|---|---|
 | time step | 0.5 ps | 1 ps |
 | readings a sample at tt | 0, 31 and 16 from power-up, 4 or 5 trials, then held and untrimmed runs | 16 from power-up, 24, 3 or 4 more trials, held in the same session |
-| CPU of one trim sample at tt (ngspice and Python) | ALLOLD | 156 s |
-| CPU of one top run at tt, same load | 103 s | 84 s |
+| CPU of one trim sample at tt (ngspice and Python) | 419.8 s | 133.0 s |
+| CPU of one top run at tt, same load | 99.8 s | 81.1 s |
 
-The CPU figures come from one trim sample and one top run deck of the design before and after this change, all run side by side on the same machine.
+The CPU figures come from one trim sample and one top run deck of the design before and after this change, all run side by side on the same machine. A sample at slow_cold takes 170.1 s, because its held code needs a second session at the corner, so the trim bench stays above the aim of 1.6 top runs a sample (pending row trim-cpu).
 
-Runs: plain transients of the trim bench's deck with the code stepped at 2 ns (tt sample 1, extracted core); `signoff sim signoff/enkdoubler20.toml trim --corner tt,slow_cold,fast_hot --samples 2` (build/me/trim2); `make trim-compare` (doc/trim-compare.md).
+Runs: plain transients of the trim bench's deck with the code stepped at 2 ns (tt sample 1, extracted core); `signoff sim signoff/enkdoubler20.toml trim --corner tt,slow_cold,fast_hot --samples 2` (build/me/trim2); the trim bench's command on one tt and one slow_cold sample and both top run decks under `/usr/bin/time` (build/me/cmpb); `make trim-compare`, which put the search on the best code in all five samples it checks (doc/trim-compare.md).
