@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from enkdoubler20 import phase, settle, spectrum, trim, waveform
+from enkdoubler20 import phase, session, settle, spectrum, trim, waveform
 
 # series resistance of the RF-to-quad wires in the top level, which the benches read the RF current across
 WIRE_OHMS = 0.5
@@ -31,24 +31,10 @@ MIN_STEPS = 16
 FREQUENCY_TOLERANCE = 0.01
 LO = ("v(xdut.lop)", "v(xdut.lon)")
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-               "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.I)
 
 
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def spice_number(text, where):
-    """Value of a number as ngspice reads it: 10g, 9.5e9, 9000000000.0."""
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"{where}: {text!r} is not a number")
-    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not (math.isfinite(value) and value > 0):
-        raise ValueError(f"{where}: {text!r} is not a positive frequency")
-    return value
 
 
 def run_frequency(environ=None, deck=TOP_DECK):
@@ -59,7 +45,7 @@ def run_frequency(environ=None, deck=TOP_DECK):
     """
     environ = os.environ if environ is None else environ
     if "SIGNOFF_FIN" in environ:
-        return spice_number(environ["SIGNOFF_FIN"], "SIGNOFF_FIN"), "SIGNOFF_FIN"
+        return session.frequency(environ["SIGNOFF_FIN"], "SIGNOFF_FIN"), "SIGNOFF_FIN"
     deck = Path(deck)
     try:
         text = deck.read_text()
@@ -68,7 +54,7 @@ def run_frequency(environ=None, deck=TOP_DECK):
     found = re.findall(r"(?im)^\.param\b.*?\bfin\s*=\s*(\S+)", text)
     if len(found) != 1:
         raise ValueError(f"SIGNOFF_FIN is not set and {deck} sets fin {len(found)} times, not once")
-    return spice_number(found[0], f"{deck}: fin"), f"{deck.name}'s .param fin"
+    return session.frequency(found[0], f"{deck}: fin"), f"{deck.name}'s .param fin"
 
 
 def lo_frequency(data, start):

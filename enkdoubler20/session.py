@@ -39,17 +39,33 @@ def printed_values(text, names, where="ngspice"):
     return found
 
 
-def only_at(frequency, bench):
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def frequency(text, where):
+    """A frequency as ngspice reads it: 10g, 9.5e9, 9000000000.0."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{where}: {text!r} is not a positive frequency")
+    return value
+
+
+def only_at(f0, bench):
     """Refuse a run whose fin (SIGNOFF_FIN, set by signoff's --at) differs from the bench's own."""
     asked = os.environ.get("SIGNOFF_FIN")
     if asked is None:
         return
     try:
-        same = math.isclose(float(asked), frequency, rel_tol=1e-9)
-    except ValueError:
-        raise SessionError(f"{bench} was given fin={asked!r}, which is not a number") from None
+        same = math.isclose(frequency(asked, "SIGNOFF_FIN"), f0, rel_tol=1e-9)
+    except ValueError as error:
+        raise SessionError(f"{bench} was given fin={asked!r}: {error}") from None
     if not same:
-        raise SessionError(f"{bench} runs at {frequency / 1e9:g} GHz only, and was given fin={asked}")
+        raise SessionError(f"{bench} runs at {f0 / 1e9:g} GHz only, and was given fin={asked}")
 
 
 class Session:

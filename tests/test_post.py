@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from enkdoubler20 import session
 from test_spectrum import jittered_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,13 +204,13 @@ def test_garbled_or_missing_input_fails(run, monkeypatch, setup, message):
     ("10000meg", 10e9), ("1e10", 10e9), (".5g", 0.5e9),
 ])
 def test_spice_numbers(text, value):
-    assert post.spice_number(text, "fin") == pytest.approx(value)
+    assert session.frequency(text, "fin") == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["ten", "", "1.2.3", "-10g", "0", "g10", "10 g"])
 def test_bad_spice_numbers_fail(text):
     with pytest.raises(ValueError, match="fin"):
-        post.spice_number(text, "fin")
+        session.frequency(text, "fin")
 
 
 def test_frequency_of_the_run():

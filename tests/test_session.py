@@ -100,9 +100,11 @@ def test_a_bench_runs_at_its_own_frequency(monkeypatch):
     only_at(10e9, "the trim bench")
     monkeypatch.setenv("SIGNOFF_FIN", "1e+10")
     only_at(10e9, "the trim bench")
+    monkeypatch.setenv("SIGNOFF_FIN", "10g")
+    only_at(10e9, "the trim bench")
 
 
-@pytest.mark.parametrize("fin, reason", [("9e9", "10 GHz only"), ("10.5g", "not a number"), ("", "not a number")])
+@pytest.mark.parametrize("fin, reason", [("9e9", "10 GHz only"), ("10.5g", "10 GHz only"), ("ten", "not a number"), ("", "not a number")])
 def test_a_bench_refuses_another_frequency(monkeypatch, fin, reason):
     monkeypatch.setenv("SIGNOFF_FIN", fin)
     with pytest.raises(SessionError, match=reason):

@@ -25,4 +25,8 @@ The DAC still needs about 1 ns for a large step, so the search is arranged aroun
 
 The CPU figures come from one trim sample and one top run deck of the design before and after this change, all run side by side on the same machine. A sample at slow_cold takes 170.1 s, because its held code needs a second session at the corner, so the trim bench stays above the aim of 1.6 top runs a sample (pending row trim-cpu).
 
+## The full-length sweep
+
+`make trim-compare` holds the search against every code of a sample, each on its own 3 ns run from the operating point at that code. It ran the 32 codes as one ngspice session a sample, changing the code with `alter` before each new `tran`. The second run of every session stopped with "timestep too small" at its first time point, on one npn13G2 of the core, as sample 1 had in the comparison before. We take it that the new operating point started from the last state of the previous transient, with the LO on. Each code now sets its bits with `alterparam` and `reset`, so the circuit is parsed afresh (the sample's mismatch draw is kept), and all 160 runs completed.
+
 Runs: plain transients of the trim bench's deck with the code stepped at 2 ns (tt sample 1, extracted core); `signoff sim signoff/enkdoubler20.toml trim --corner tt,slow_cold,fast_hot --samples 2` (build/me/trim2); the trim bench's command on one tt and one slow_cold sample and both top run decks under `/usr/bin/time` (build/me/cmpb); `make trim-compare`, which put the search on the best code in all five samples it checks (doc/trim-compare.md).
