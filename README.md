@@ -14,7 +14,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 4345306, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 140cf14, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -36,13 +36,13 @@ Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit 4345306
 | f0_suppression_stretch | 40 dBc min | 50.9 dBc | fast_hot, sample 8 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -2.12 dBm | fast_hot | missed (stretch) |
 
-The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The models configuration caught both of its planted faults and ended SIGNOFF OPEN, with only the quadrature row failing. The whole run took 17 min 44 s of wall time and 108 CPU minutes (user time of `time .ci/run`). The design before this revision took 351 CPU minutes and 49 min 31 s of wall time in a clean clone on an 8-core machine of the same class, a run that was not repeated here (the benches' own CPU, before and after, is under Benches). Against the last CI run before this revision, f0 after trim rose from 46.1 to 50.9 dBc at worst, the largest trim step fell from 0.386 to 0.379 mV, and the smaller trim reach fell from 5.39 to 5.30 mV. The reference copy's 15 added devices shift the mismatch draws of every sample and move the DAC current by -0.3% at slow_cold. Every other row reads within 0.1 of its last figure.
+The core's own configuration (`signoff/core.toml`) passed DRC, LVS, extraction, its trim reach row and its planted fault, and ended SIGNOFF PASS. The models configuration caught both of its planted faults and ended SIGNOFF OPEN, with only the quadrature row failing. The whole run took 22 min 36 s of wall time and 137 CPU minutes (user time of `time .ci/run`). The run before it, at 4345306 on the same design and machine, gave the same figures in 17 min 44 s and 108 CPU minutes, so the machine's own speed moved the CPU time by about a quarter between the two. The design before this revision took 351 CPU minutes and 49 min 31 s of wall time in a clean clone on an 8-core machine of the same class, a run that was not repeated here (the benches' own CPU, before and after, is under Benches). Against the last CI run before this revision, f0 after trim rose from 46.1 to 50.9 dBc at worst, the largest trim step fell from 0.386 to 0.379 mV, and the smaller trim reach fell from 5.39 to 5.30 mV. The reference copy's 15 added devices shift the mismatch draws of every sample and move the DAC current by -0.3% at slow_cold. Every other row reads within 0.1 of its last figure.
 
 The quadrature row is missed on the extracted core. The error moves by about 14 deg between slow_cold and fast_hot once the LO switches, and by 8 deg across the band, so no value of L_E keeps all nine points inside 10 deg. The three attempts and what they showed are in the design note *Quadrature over corners on the drawn core*. The best figure at L_E = 0.58 nH is 12.35 deg (slow_cold, 10.5 GHz), with 10.5 deg at fast_hot and 9.5 GHz.
 
 At the five crossings of the ranges (`make crossings` on this revision, doc/crossings.md, extracted core) every row holds but quadrature at ff_hot_low (ff, 3.135 V, 125 C), which reads 10.3 deg. The tightest of the rest are vce_max at 1.578 V (ss_passives_fast, at 3.465 V and -40 C) and flatness at 1.85 dB (ss_hot). The crossings run without mismatch samples, so the dac bench's rows are not judged there.
 
-The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records` beside the CI run above, doc/trim-yield.md).
+The trim search ends on the best code of full-length runs in every sample that `make trim-compare` checks, tt samples 1, 3 and 9 and ss and ff sample 4 at 27 C and 3.3 V (doc/trim-compare.md, extracted core). One record outside CI is missed and stands on the pending list: over 10,000 model dies a corner with the block statistics' offset spread, one die at fast_hot reads 33.5 dBc after trim (`make model-records` beside the CI run at 4345306, doc/trim-yield.md).
 
 We hold these design aims on top of the rows, and miss the quadrature and trim CPU ones:
 
@@ -51,8 +51,8 @@ We hold these design aims on top of the rows, and miss the quadrature and trim C
 | 1 dB over the -4 dBm power rows | 1.88 dB (p2f0 at fast_hot) | the CI run above |
 | 2 deg under the 10 deg quadrature row | missed by 4.4 deg | the CI run above |
 | top transient under 60 s on one thread | 53.2 s of CPU, ngspice alone on the top bench's run deck at tt | build/me/top, timed beside the run deck before this revision (65.3 s) |
-| CI under 30 minutes on 8 cores | 17 min 44 s | the CI run above |
-| CI at 150 CPU minutes or less | 108 CPU minutes, 31% of the 351 before this revision | the CI run above |
+| CI under 30 minutes on 8 cores | 22 min 36 s | the CI run above |
+| CI at 150 CPU minutes or less | 137 CPU minutes, 39% of the 351 before this revision (108 in the run at 4345306) | the CI run above |
 | one trim sample at most 1.6 times one top run | missed: 1.64 at tt, 2.10 at slow_cold | side by side on one machine, Benches below |
 | one dac sample at most half of one top run | 0.35 | side by side on one machine, Benches below |
 | model bench under 3 CPU minutes at a corner | 113 s in the CI run at 301db07 (one thread, from its run folder's file times), 163 s of CPU for a whole `signoff sim ... model --corner tt -j 1` on a shared machine | that CI run, and `/usr/bin/time` on that command |
@@ -173,7 +173,7 @@ The dac figures come from an earlier batch than the top and trim figures (top 10
 
 At tt the model reads +0.21 dBm against +0.71 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.09 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.25 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.5 dBc where the transistors read 77.6 dBc at the same code (tt). The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
 
-The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run. The records and curves in `doc/` were made with RUN set to the folder of the CI run above, after that run.
+The model carries two records that are too long for CI, as one make target. It writes 2f0 power and quadrature error over 9 to 11 GHz at the three corners to `doc/model-band.md` and the trim yield of 10,000 model dies a corner to `doc/trim-yield.md`. It needs the folder of a whole sign-off run (RUN, default `build/signoff/enkdoubler20`), whose band points and trim samples it sets beside the model, and takes about 8 minutes on three jobs. The datasheet's curves are then drawn from the same run. The records and curves in `doc/` were made with RUN set to the folder of the CI run at 4345306, whose figures the run above repeats.
 
 ```
 make model-records
