@@ -15,8 +15,8 @@ xlo INP INN LOP LON NBE NBEC VCC VEE loshift
 xbuf TKP TKN OUTP OUTN NBE NBEC VCC VEE outbuf
 
 * emitter inductors, off core
-xlep EP TP inductor l=0.58n q=10 f=10g
-xlen EN TN inductor l=0.58n q=10 f=10g
+xlep EP TP inductor l=1.45n q=10 f=10g
+xlen EN TN inductor l=1.45n q=10 f=10g
 
 * tank, resonant near 21 GHz with the collector node capacitance; the coupled
 * centre-tapped spiral shorts the 2f0 common mode that node X pumps into the quad

@@ -1,19 +1,21 @@
 * RF transconductor: slow npn13G2 pair whose Cbe resonates with the emitter inductors at f0
 .subckt rfpair INP INN BP BN XP XN EP EN TP TN VBRF NBT NBC VEE
 
-* drive divider, about 25% of the input swing at the bases as the pair loads them, flat in phase
-xcsp INP BP cap_cmim w=10.5u l=10.5u
-xcsn INN BN cap_cmim w=10.5u l=10.5u
-xcgp BP VEE cap_cmim w=14u l=14u
-xcgn BN VEE cap_cmim w=14u l=14u
+* drive divider, flat in phase; near resonance i_RF goes as v_b / (w L_E), so the larger
+* L_E of the 30-unit pair is paid back in base swing
+xcsp INP BP cap_cmim w=13.5u l=13.5u
+xcsn INN BN cap_cmim w=13.5u l=13.5u
+xcgp BP VEE cap_cmim w=10u l=10u
+xcgn BN VEE cap_cmim w=10u l=10u
 
 * base bias from VBRF, 2 kohm is 5 mV at 2.5 uA base current
 xrbp VBRF BP VEE rppd w=1u l=7.5u
 xrbn VBRF BN VEE rppd w=1u l=7.5u
 
-* 60 emitters a side at 37 uA each, Cbe 3.2 fF and fT 42 GHz an emitter (sizing tables), so
-* w0 Cbe is about 1.4 gm/Q_L and the pole pair resonates with L_E. The kit's drawn npn13G2
-* is one 0.07 by 0.9 um emitter, and each instance draws its own area mismatch
+* 30 emitters a side at 73 uA each. Half the units of a 37 uA design halve the collector
+* capacitance on node X and the pair's own corner drift, and L_E grows to keep the pole
+* pair near f0. The kit's drawn npn13G2 is one 0.07 by 0.9 um emitter, and each instance
+* draws its own area mismatch
 * side P
 xqp01 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqp02 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
@@ -45,36 +47,6 @@ xqp27 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqp28 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqp29 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqp30 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp31 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp32 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp33 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp34 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp35 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp36 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp37 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp38 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp39 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp40 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp41 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp42 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp43 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp44 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp45 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp46 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp47 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp48 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp49 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp50 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp51 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp52 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp53 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp54 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp55 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp56 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp57 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp58 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp59 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqp60 XP BP EP VEE npn13G2 Nx=1 le=0.9u we=0.07u
 * side N
 xqn01 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqn02 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
@@ -106,36 +78,6 @@ xqn27 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqn28 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqn29 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqn30 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn31 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn32 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn33 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn34 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn35 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn36 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn37 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn38 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn39 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn40 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn41 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn42 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn43 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn44 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn45 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn46 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn47 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn48 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn49 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn50 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn51 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn52 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn53 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn54 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn55 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn56 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn57 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn58 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn59 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqn60 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u
 
 * tail sinks, one a side so the RF offset never reaches the quad. 2200 um2 at 1 uA a square
 * (Vdsat 0.14 V cold) under a 0.5 um cascode, so the pair holds 2.2 mA from the 0.55 V that
