@@ -151,7 +151,14 @@ def large_signal(data, f0, cycles=CYCLES):
     worst = {name: float(np.max(data[c][late] - data[e][late])) for name, (c, e) in vce_pairs(data).items()}
     figures["vce_max_v"] = max(worst.values())
     figures["vce_groups"] = worst
+    figures["quad_vbc_max_v"] = quad_vbc_max(data, late)
     return figures
+
+
+def quad_vbc_max(data, late):
+    """Largest base-collector forward bias of the quad, each LO base against both collectors."""
+    return float(max(np.max(data[base][late] - data[collector][late])
+                     for base in LO for collector in ("v(xdut.tkp)", "v(xdut.tkn)")))
 
 
 def top():
@@ -176,13 +183,16 @@ def band():
         figures.pop("vce_groups")
     for f0, figures in runs.items():
         print(f"* {f0 / 1e9:g} GHz: p2f0 {figures['p2_dbm']:.2f} dBm, f0 {figures['f1_dbc']:.1f} dBc, "
-              f"3f0 {figures['f3_dbc']:.1f} dBc, quadrature error {figures['quad_err_deg']:.1f} deg")
+              f"3f0 {figures['f3_dbc']:.1f} dBc, quadrature error {figures['quad_err_deg']:.1f} deg, "
+              f"vce_max {figures['vce_max_v']:.3f} V, quad Vbc {figures['quad_vbc_max_v']:.3f} V")
     powers = [figures["p2_dbm"] for figures in runs.values()]
     return {
         "p2f0_min_dbm": min(powers),
         "p2f0_var_db": max(powers) - min(powers),
         "f3_min_dbc": min(figures["f3_dbc"] for figures in runs.values()),
         "quad_err_max_deg": max(figures["quad_err_deg"] for figures in runs.values()),
+        "vce_max_v": max(figures["vce_max_v"] for figures in runs.values()),
+        "quad_vbc_max_v": max(figures["quad_vbc_max_v"] for figures in runs.values()),
     }
 
 

@@ -9,10 +9,10 @@ xrtap TAP VEE VEE rppd w=1u l=39u
 
 * blocks
 xbias IREF NBE NBEC NBC VBRF IDAC VCC VEE bias
-xcore INP INN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
+xcore INRP INRN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
 + T4 T3 T2 T1 T0 VCC VEE core
-xlo INP INN LOP LON NBE NBEC VCC VEE loshift
-xbuf TKP TKN OUTP OUTN NBE NBEC VCC VEE outbuf
+xlo INLP INLN LOP LON NBE NBEC VCC VEE loshift
+xbuf TKP TKN OUTBP OUTBN NBE NBEC VCC VEE outbuf
 
 * emitter inductors, off core
 xlep EP TP inductor l=1.45n q=10 f=10g
@@ -23,8 +23,16 @@ xlen EN TN inductor l=1.45n q=10 f=10g
 xlt TKP TKN TC inductor_ct l=0.64n k=0.5 q=10 f=21g
 xrlp TKP TC VEE rppd w=2u l=2u
 xrln TKN TC VEE rppd w=2u l=2u
-* centre tap 0.85 V below VCC at 4.4 mA keeps the quad under 1.6 V cold
-xrcm VCC TC VEE rppd w=4u l=2.7u
+* centre tap one Vbe under VCC, 8 diode-connected units at 0.55 mA. Node X sits two Vbe
+* under VCC, so the quad's resting Vce follows one Vbe over temperature, not two
+xqtc1 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc2 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc3 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc4 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc5 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc6 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc7 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc8 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xctc TC VEE cap_cmim w=40u l=40u
 
 * supply decoupling
@@ -47,5 +55,19 @@ cwtn TKN VEE 8f
 * emitters to the inductor pads, 100 um
 cwep EP VEE 10f
 cwen EN VEE 10f
+* termination to C_LO and to the core's divider, 100 um each and matched, 2 um Metal5
+rwlp INP INLP 0.5
+rwln INN INLN 0.5
+cwlip INLP VEE 10f
+cwlin INLN VEE 10f
+rwrp INP INRP 0.5
+rwrn INN INRN 0.5
+cwrip INRP VEE 10f
+cwrin INRN VEE 10f
+* buffer emitters to the output pins, 60 um
+rwop OUTBP OUTP 0.3
+rwon OUTBN OUTN 0.3
+cwop OUTBP VEE 6f
+cwon OUTBN VEE 6f
 
 .ends enkdoubler20

@@ -228,3 +228,40 @@ def test_deck_without_one_fin_fails(tmp_path):
         post.run_frequency({}, deck)
     with pytest.raises(ValueError, match="cannot be read"):
         post.run_frequency({}, tmp_path / "missing.sp")
+
+
+def test_quad_base_collector_peak(run):
+    """LOP peaks at 2.655 V while TKN dips to 2.30 V, so the quad's Vbc peaks at 0.355 V."""
+    vectors = top_record(10e9)
+    phase = 2 * np.pi * 10e9 * vectors["time"]
+    vectors["v(xdut.tkp)"] = 2.45 + 0.15 * np.cos(2 * phase)
+    vectors["v(xdut.tkn)"] = 2.45 - 0.15 * np.cos(2 * phase)
+    write_table(run / "top.dat", vectors)
+    late = vectors["time"] >= 2e-9
+    data = post.waveform.read(run / "top.dat")
+    lo = LO_PEAK * np.cos(phase + math.radians(LO_DEG))
+    expected = np.max(np.maximum(2.48 + lo / 2, 2.48 - lo / 2)[late] - np.minimum(vectors["v(xdut.tkp)"], vectors["v(xdut.tkn)"])[late])
+    assert post.quad_vbc_max(data, data["time"] >= 2e-9) == pytest.approx(expected, abs=2e-3)
+    assert 0.30 < expected < 0.36
+
+
+@pytest.mark.parametrize("hot", [9.5e9, 10.5e9])
+def test_band_returns_the_worst_vce_and_vbc(run, hot):
+    """The buffer's collector sits 0.2 V higher at one end of the band, and that run sets vce_max."""
+    for f0 in (9.5e9, 10e9, 10.5e9):
+        vectors = top_record(f0, stop=4e-9 if f0 == 10e9 else (4.106e-9 if f0 < 10e9 else 3.905e-9))
+        if f0 == hot:
+            vectors["v(xdut.xbuf.cb)"] = vectors["v(xdut.xbuf.cb)"] + 0.2
+            vectors["v(xdut.tkn)"] = vectors["v(xdut.tkn)"] - 0.1
+        write_table(run / f"band_{round(f0 / 1e8)}.dat", vectors)
+    figures = post.band()
+    outn_low = 1.55 - LEVEL_2 / 2 * (1 + 10 ** (-F1_DBC / 20) + 10 ** (-F3_DBC / 20))
+    assert figures["vce_max_v"] == pytest.approx(3.1 - outn_low, abs=0.02)
+    assert figures["quad_vbc_max_v"] == pytest.approx(2.48 + LO_PEAK / 2 - 2.35, abs=0.01)
+
+
+def test_band_with_a_missing_record_fails(run):
+    write_table(run / "band_95.dat", top_record(9.5e9, stop=4.106e-9))
+    write_table(run / "band_100.dat", top_record(10e9))
+    with pytest.raises(SystemExit):
+        post.main(["post.py", "band"])
