@@ -32,15 +32,34 @@ DEFAULT_RUN = "build/signoff/enkdoubler20"
 DIES = 10000
 SEED = 2026
 LIMIT_DBC = 35.0
+RAIL_SHARE = 0.01
 
 # npn13G2 emitter-area mismatch, 1 sigma an instance, from the kit's statistical models
 SIGMA_AREA = 0.10
-QUAD_UNITS = 4
-FOLLOWER_UNITS = 8
 # At 10 GHz the quad acts as 2.2 to 2.6 times its static offset and the followers as about 1.3
 # times theirs (design note Trim search on a rail, samples 1, 3 and 9 at tt)
 QUAD_DYNAMIC = 2.3
 FOLLOWER_DYNAMIC = 1.3
+
+# units a device, counted in the block netlists: each of the quad's four devices (collector,
+# base and emitter), each follower (emitter) and each side of the RF pair (collector)
+BLOCKS = {"quad": ("quad.spice", (0, 1, 2), 4),
+          "followers": ("loshift.spice", (2,), 2),
+          "rf_pair": ("rfpair.spice", (0,), 2)}
+UNIT = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13G2((?:\s+\w+=\S+)*)\s*$", re.IGNORECASE)
+
+# RF pair's offset, LO-referred, along and across the trim axis. No block run measures it yet. It
+# would come from two starts of the model bench's top transient at code 16 with +1 and -1 mV in
+# series with the pair's P base (model.rf_pair_factor), and these stand in until then. The sign of
+# the part across the axis is not known, and the yield does not depend on it.
+RF_PAIR_ALONG = 1.04
+RF_PAIR_ACROSS = 1.9
+RF_PAIR_SOURCE = (
+    "{along:g} is the RMS shift of the f0 null when the mismatch of the 60-unit pair was taken out of "
+    "samples 1, 3 and 9 at tt (2.6, 0.1 and 0.8 codes of 0.313 mV, design note *Trim search on a rail*), "
+    "over that pair's static 0.47 mV. {across:g} lays the whole untrimmed spread of the tt sign-off "
+    "samples in the CI run at 4345306 (60.2 dBc RMS) on the same pair, through the axis of that note "
+    "(4.15 mV at the output for 9.7 mV at the quad, with 389 mV of 2f0), so it is a bound.")
 
 FIGURES = ("k_lo_model", "vos_model_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
            "p2f0_transistors_dbm", "quad_err_transistors_deg")
@@ -141,48 +160,151 @@ def sample_statistics(run, corner, v_step):
     return float(np.sqrt(np.mean(np.square(parts)))), float(np.std(nulls, ddof=1)) * v_step, len(parts)
 
 
-def offset_sigma(temp):
-    """LO-referred offset of a die at 1 sigma: quad and followers, each at its dynamic factor.
+def block_units(path, nodes, devices):
+    """npn13G2 units a device in one block netlist, refused unless every device has the same count.
 
-    A pair of n-unit devices differs by V_T sqrt(2) sigma_A / sqrt(n) in Vbe. The quad's two
-    pairs average, and the follower pair counts once.
+    Units are grouped by the nodes at the given places of (collector, base, emitter), and every
+    unit must be one Nx=1 instance, because each instance draws its own area mismatch.
     """
-    v_t = model.thermal_voltage(temp)
-    quad = v_t * math.sqrt(2) * SIGMA_AREA / math.sqrt(QUAD_UNITS) / math.sqrt(2)
-    followers = v_t * math.sqrt(2) * SIGMA_AREA / math.sqrt(FOLLOWER_UNITS)
-    return math.hypot(QUAD_DYNAMIC * quad, FOLLOWER_DYNAMIC * followers)
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path.name} is missing, so its unit count is unknown")
+    counts = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.lstrip().startswith("*") or "npn13g2" not in line.lower():
+            continue
+        match = UNIT.match(line.strip())
+        if match is None:
+            raise RecordError(f"{path.name} line {number} is not an npn13G2 unit: {line.strip()}")
+        settings = dict(setting.lower().split("=", 1) for setting in match.group(5).split())
+        if settings.get("nx") != "1":
+            raise RecordError(f"{path.name} line {number}: {match.group(1)} is not one Nx=1 unit")
+        key = tuple(match.group(2 + place) for place in nodes)
+        counts[key] = counts.get(key, 0) + 1
+    if not counts:
+        raise RecordError(f"{path.name} holds no npn13G2 unit")
+    if len(counts) != devices or len(set(counts.values())) != 1:
+        found = ", ".join(f"{' '.join(key)}: {count}" for key, count in sorted(counts.items()))
+        raise RecordError(f"{path.name}: expected {devices} devices of equal unit count, found {found}")
+    return next(iter(counts.values()))
 
 
-def leak_function(values, vos, untrimmed):
+def unit_counts(folder=ROOT / "spice"):
+    return {block: block_units(Path(folder) / name, nodes, devices)
+            for block, (name, nodes, devices) in BLOCKS.items()}
+
+
+def pair_sigma(units, temp):
+    """Vbe offset at 1 sigma between two devices of n units: V_T sqrt(2) sigma_A / sqrt(n)."""
+    return model.thermal_voltage(temp) * math.sqrt(2) * SIGMA_AREA / math.sqrt(units)
+
+
+def offset_parts(temp, units, along=RF_PAIR_ALONG):
+    """LO-referred offsets at 1 sigma along the trim axis, each block at its own factor.
+
+    The quad's two pairs average, and the follower pair and the RF pair count once.
+    """
+    return {"quad": QUAD_DYNAMIC * pair_sigma(units["quad"], temp) / math.sqrt(2),
+            "followers": FOLLOWER_DYNAMIC * pair_sigma(units["followers"], temp),
+            "rf_pair": abs(along) * pair_sigma(units["rf_pair"], temp)}
+
+
+def leak_function(values, vos, untrimmed, vos_rf=0.0, rf_factor=0j):
     rejection = 10 ** (-values["tank_rejection_db"] / 20)
+    v_lo = values["v_lo_mv"] * 1e-3
+    rf_pair = model.rf_pair_leak(vos_rf, rf_factor, v_lo, values["k_lo_model"], rejection)
 
     def leak(code):
-        return model.f0_leak(vos, code, values["dac_step_mv"] * 1e-3, values["v_lo_mv"] * 1e-3, values["k_lo_model"],
-                             rejection, untrimmed)
+        return model.f0_leak(vos, code, values["dac_step_mv"] * 1e-3, v_lo, values["k_lo_model"], rejection,
+                             untrimmed) + rf_pair
     return leak
 
 
-def dies(corner_values, trim_values, corner_temp, spread, sigma_trim, seed):
-    """Trim DIES model dies at 27 C and 3.3 V, then hold each code at the corner.
+def dies(corner_values, trim_values, corner_temp, spread, lo_sigma, seed, rf_sigma=0.0, rf_factor=0j, count=DIES):
+    """Trim model dies at 27 C and 3.3 V, then hold each code at the corner.
 
-    A die's random offset scales with V_T from the trim to the corner; the untrimmed part is
-    held. The systematic offset of the drawn core is each run's own vos.
+    The LO offset (quad and followers) and the RF pair's offset are drawn apart, because the RF
+    pair's parts along and across the axis come from one offset. Both scale with V_T from the
+    trim to the corner, and the sign-off samples' untrimmed part is held. The systematic offset
+    of the drawn core is each run's own vos.
     """
     generator = np.random.default_rng(seed)
-    normal = generator.standard_normal(DIES)
-    across = generator.standard_normal(DIES) * spread
+    lo_offsets = generator.standard_normal(count) * lo_sigma
+    across = generator.standard_normal(count) * spread
+    rf_offsets = generator.standard_normal(count) * rf_sigma
     scale = (corner_temp + 273.15) / (TRIM_TEMP + 273.15)
-    codes = np.empty(DIES, dtype=int)
-    before = np.empty(DIES)
-    after = np.empty(DIES)
-    for index in range(DIES):
-        random_offset = sigma_trim * normal[index]
-        at_trim = leak_function(trim_values, trim_values["vos_model_mv"] * 1e-3 + random_offset, across[index])
-        held = leak_function(corner_values, corner_values["vos_model_mv"] * 1e-3 + random_offset * scale, across[index])
+    codes = np.empty(count, dtype=int)
+    before = np.empty(count)
+    after = np.empty(count)
+    for index in range(count):
+        at_trim = leak_function(trim_values, trim_values["vos_model_mv"] * 1e-3 + lo_offsets[index], across[index],
+                                rf_offsets[index], rf_factor)
+        held = leak_function(corner_values, corner_values["vos_model_mv"] * 1e-3 + lo_offsets[index] * scale,
+                             across[index], rf_offsets[index] * scale, rf_factor)
         codes[index] = model.trimmed_code(at_trim)
         before[index] = model.suppression_dbc(held(16))
         after[index] = model.suppression_dbc(held(codes[index]))
     return codes, before, after
+
+
+def corner_rows(corner, seed, run, values, trim_values, temp, units, rf_factor, count=DIES):
+    """One corner's dies, once with the block statistics and once with the sign-off samples' own null spread.
+
+    The sign-off samples already hold the RF pair's part along the axis in their null and its
+    part across it in their untrimmed spread, so their run draws no RF pair offset.
+    """
+    spread, null_sigma, samples = sample_statistics(run, corner, trim_values["dac_step_mv"] * 1e-3)
+    parts = offset_parts(TRIM_TEMP, units, rf_factor.real)
+    rf_sigma = pair_sigma(units["rf_pair"], TRIM_TEMP)
+    scale = (temp + 273.15) / (TRIM_TEMP + 273.15)
+    rejection = 10 ** (-values["tank_rejection_db"] / 20)
+    across = abs(model.rf_pair_leak(rf_sigma * scale, 1j * rf_factor.imag, values["v_lo_mv"] * 1e-3,
+                                    values["k_lo_model"], rejection))
+    rows = []
+    for source, lo_sigma, rf in (("block statistics", math.hypot(parts["quad"], parts["followers"]), rf_sigma),
+                                 ("sign-off samples", null_sigma, 0.0)):
+        codes, before, after = dies(values, trim_values, temp, spread, lo_sigma, seed, rf, rf_factor, count)
+        rails = int(np.count_nonzero((codes == 0) | (codes == 31)))
+        rows.append({"corner": corner, "source": source, "parts": parts if rf else None,
+                     "null": math.hypot(lo_sigma, parts["rf_pair"]) if rf else null_sigma,
+                     "rf_across": across if rf else None, "untrimmed": spread, "samples": samples,
+                     "k_lo": values["k_lo_model"], "rails": rails, "rail_share": rails / count,
+                     "before": float(before.min()), "after": float(after.min()),
+                     "point": float(np.percentile(after, 0.1)), "under": int(np.count_nonzero(after < LIMIT_DBC))})
+    return rows
+
+
+def dbc(ratio):
+    return f"{-20 * math.log10(ratio):.1f}" if ratio > 0 else "none"
+
+
+def yield_table(rows):
+    """The record's table and its two aims, with every miss kept."""
+    lines = ["| Corner | Offsets from | Null spread (mV, 1 sigma) | Quad (mV) | Followers (mV) | RF pair along (mV) | "
+             "RF pair across (dBc, 1 sigma) | Untrimmed spread of the samples (dBc, RMS) | k_LO | Dies on a rail | "
+             "f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | "
+             f"Below {LIMIT_DBC:g} dBc |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        if row["parts"]:
+            parts = " | ".join(f"{row['parts'][name] * 1e3:.2f}" for name in ("quad", "followers", "rf_pair"))
+            across = dbc(row["rf_across"])
+        else:
+            parts = "in the null | in the null | in the null"
+            across = "in the samples"
+        lines.append(f"| {row['corner']} | {row['source']} | {row['null'] * 1e3:.2f} | {parts} | {across} | "
+                     f"{dbc(row['untrimmed'])} ({row['samples']} samples) | {row['k_lo']:.2f} | "
+                     f"{row['rails']} ({row['rail_share']:.1%}) | {row['before']:.1f} | {row['after']:.1f} | "
+                     f"{row['point']:.1f} | {row['under']} |")
+
+    under = [f"{row['under']} at {row['corner']} ({row['source']})" for row in rows if row["under"]]
+    rails = [f"{row['rail_share']:.1%} at {row['corner']} ({row['source']})" for row in rows
+             if row["rail_share"] > RAIL_SHARE]
+    lines += ["", f"No model die may read below {LIMIT_DBC:g} dBc at any corner. " +
+              (f"Missed, with dies below it: {', '.join(under)}." if under else "Met."),
+              f"At most {RAIL_SHARE:.0%} of the dies should end on a rail. " +
+              (f"Missed: {', '.join(rails)}." if rails else "Met.")]
+    return lines
 
 
 def corner_temps():
@@ -205,9 +327,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=DEFAULT_RUN,
                         help="folder of the sign-off run whose band points and trim samples the records use")
+    parser.add_argument("--rf-pair-along", type=float, default=RF_PAIR_ALONG,
+                        help="RF pair's offset along the trim axis, LO-referred, as a factor of its static offset")
+    parser.add_argument("--rf-pair-across", type=float, default=RF_PAIR_ACROSS,
+                        help="RF pair's offset across the trim axis, LO-referred, as a factor of its static offset")
     arguments = parser.parse_args()
     run = (ROOT / arguments.run).resolve()
     named = run_name(arguments.run)
+    units = unit_counts()
+    rf_factor = complex(arguments.rf_pair_along, arguments.rf_pair_across)
+    if rf_factor == complex(RF_PAIR_ALONG, RF_PAIR_ACROSS):
+        rf_source = RF_PAIR_SOURCE.format(along=RF_PAIR_ALONG, across=RF_PAIR_ACROSS)
+    else:
+        rf_source = "Both were given to this record with --rf-pair-along and --rf-pair-across."
 
     # model runs at the corners, and at 27 C and 3.3 V for the trim of each process
     runs = {}
@@ -266,34 +398,33 @@ def main():
                              for row in band(folders[corner]))
 
     # trim yield
+    parts = offset_parts(TRIM_TEMP, units, rf_factor.real)
     lines = ["# Trim yield over 10,000 model dies", "",
              f"Each die is trimmed by the SAR on the model at {TRIM_TEMP} C and {TRIM_VDD} V and its code is held "
              f"at the corner (`{COMMAND}`, seed {SEED}). The model's k_LO, V_LO, DAC step, tank rejection and the "
              f"drawn core's own offset come from the model bench at each corner ({runs['corner']}) and at "
              f"{TRIM_TEMP} C and {TRIM_VDD} V for each process ({runs['trim']}).", "",
-             f"A die's random LO offset is normal with {offset_sigma(TRIM_TEMP) * 1e3:.2f} mV at 1 sigma at "
-             f"{TRIM_TEMP} C: the quad (4 units a device) at {QUAD_DYNAMIC} times and the followers (8 units a "
-             f"side) at {FOLLOWER_DYNAMIC} times their static offset from the npn13G2's {SIGMA_AREA:.0%} area "
-             "mismatch, and it scales with V_T to the corner. The part across the trim axis has no block-level "
-             f"origin that we have isolated, so its spread is the RMS over the trim samples of the sign-off run "
-             f"({named}) at the same corner.", "",
+             f"A die's random offset along the trim axis is normal with "
+             f"{math.hypot(*parts.values()) * 1e3:.2f} mV at 1 sigma at {TRIM_TEMP} C, LO-referred, and it scales "
+             f"with V_T to the corner. The npn13G2's {SIGMA_AREA:.0%} area mismatch gives it three parts, "
+             f"counted in the netlists: the quad ({units['quad']} units a device) at {QUAD_DYNAMIC} times its "
+             f"static offset, the followers ({units['followers']} units a side) at {FOLLOWER_DYNAMIC} times, and "
+             f"the RF pair ({units['rf_pair']} units a side) at {rf_factor.real:g} times. The same RF pair "
+             f"offset also leaks across the axis at {rf_factor.imag:g} times, and no code reaches that part. "
+             f"No block run gives these two factors yet. {rf_source}", "",
+             "The rest of the part across the axis has no block-level origin that we have isolated, so its "
+             f"spread is the RMS over the trim samples of the sign-off run ({named}) at the same corner. Those "
+             "samples already hold the RF pair's own part across the axis, so the block statistics count it twice.",
+             "",
              "Because that offset model rests on dynamic factors measured on three samples, each corner is also "
              "run with the offset spread of the sign-off samples themselves (standard deviation of their f0 null).",
-             "",
-             "| Corner | Offset spread (mV, 1 sigma) | k_LO | Untrimmed spread (dBc, RMS) | Dies on a rail | "
-             "f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             ""]
+    rows = []
     for number, corner in enumerate(CORNERS):
-        v_step = trim_values[corner]["dac_step_mv"] * 1e-3
-        spread, null_sigma, samples = sample_statistics(run, corner, v_step)
-        for label, sigma in ((f"{offset_sigma(TRIM_TEMP) * 1e3:.2f} (block statistics)", offset_sigma(TRIM_TEMP)),
-                             (f"{null_sigma * 1e3:.2f} (sign-off samples)", null_sigma)):
-            codes, before, after = dies(values[corner], trim_values[corner], temps[corner], spread, sigma,
-                                        SEED + number)
-            rails = int(np.count_nonzero((codes == 0) | (codes == 31)))
-            lines.append(f"| {corner} | {label} | {values[corner]['k_lo_model']:.2f} | {-20 * math.log10(spread):.1f} "
-                         f"({samples} samples) | {rails} | {before.min():.1f} | {after.min():.1f} | "
-                         f"{np.percentile(after, 0.1):.1f} | {int(np.count_nonzero(after < LIMIT_DBC))} |")
+        rows += corner_rows(corner, SEED + number, run, values[corner], trim_values[corner], temps[corner], units,
+                            rf_factor)
+    lines += yield_table(rows)
+    print("\n".join(lines[-2:]))
     YIELD_REPORT.write_text("\n".join(lines) + "\n")
     print(f"wrote {BAND_REPORT.relative_to(ROOT)} and {YIELD_REPORT.relative_to(ROOT)}")
 

@@ -214,6 +214,48 @@ def offset_and_untrimmed(f0_code, axis, code, v_step, v_lo, k_lo, tank_rejection
     return vos, across
 
 
+def rf_pair_leak(vos_rf, factor, v_lo, k_lo, tank_rejection):
+    """f0 over 2f0 at the output from the RF pair's own Vbe offset, along the trim axis (real part) and across it.
+
+    along  = k_LO d_along Vos_RF / V_LO, times the tank's rejection of f0
+    across = k_LO d_across Vos_RF / V_LO, times the tank's rejection of f0
+    with d = d_along + j d_across from rf_pair_factor(). The part along the axis adds to Vos in
+    f0_leak(), so the trim takes it up with the null, and the part across it stays.
+
+    A DC current di between the pair's sides is switched by a1 cos(theta) into f0 in phase with
+    the LO, 1.5 di / |i_RF| of 2f0 when hard-switched, while an LO offset leaks at 90 deg to that.
+    A shared tail would give d_across = (I_C / |i_RF|) (V_LO / V_T), about 10, but the sink on
+    each side holds the offset off the DC current, so d has to be measured. The part along the
+    axis comes from the two sides' own f0 currents, and we have not isolated its mechanism.
+    """
+    vos_rf = real_figure("RF pair offset", vos_rf)
+    factor = complex(_given("RF pair factor", factor, numbers.Complex, "a number"))
+    if not cmath.isfinite(factor):
+        raise ModelError(f"block figure RF pair factor is not finite ({factor})")
+    v_lo = real_figure("v_lo", v_lo, +1)
+    k_lo = real_figure("k_lo", k_lo, +1)
+    rejection = real_figure("tank rejection", tank_rejection, +1)
+    return k_lo * rejection * factor * vos_rf / v_lo
+
+
+def rf_pair_factor(f0_plus, f0_minus, vos_rf, axis, v_step, codes=8):
+    """LO-referred factor d of the RF pair's offset, from two top transients at the same code.
+
+    One run holds +vos_rf and the other -vos_rf in series with the pair's P base. axis is
+    f0(16 + codes) - f0(16) at the output, which is k_LO codes V_step / V_LO along the axis, so
+        d = (f0(+) - f0(-)) / 2 Vos_RF / (axis / (codes V_step))
+    and k_LO, V_LO, the tank and 2f0 all drop out.
+    """
+    difference = complex(_given("f0 with +Vos_RF", f0_plus, numbers.Complex, "a number")) - complex(
+        _given("f0 with -Vos_RF", f0_minus, numbers.Complex, "a number"))
+    vos_rf = real_figure("RF pair offset", vos_rf)
+    if vos_rf == 0:
+        raise ModelError("block figure RF pair offset is zero, so it gives no factor")
+    axis = phasor_figure("trim axis", axis)
+    v_step = real_figure("v_step", v_step, +1)
+    return difference / (2 * vos_rf) / (axis / (codes * v_step))
+
+
 # noise
 
 def noise_floor_dbc_hz(noise_v2_hz, v_2f0):

@@ -161,6 +161,82 @@ def test_k_lo_from_the_trim_axis():
     assert model.k_lo_from_axis(-axis, 0.48, V_LO, span, 0.35) == pytest.approx(1.5)
 
 
+# RF pair's own offset
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_rf_pair_offset_along_and_across_the_axis(sign):
+    leak = model.rf_pair_leak(sign * 0.5e-3, 1.2 + 2.0j, V_LO, 1.4, 0.3)
+
+    # 1.4 * 0.3 * 0.5 mV / 0.35 V = 6e-4, times 1.2 along and 2.0 across
+    assert leak.real == pytest.approx(sign * 7.2e-4, rel=1e-9)
+    assert leak.imag == pytest.approx(sign * 1.2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("vos_rf", [+0.7e-3, -0.7e-3])
+def test_rf_pair_part_along_the_axis_adds_to_the_null_offset(vos_rf):
+    factor = 1.04 - 1.9j
+    lo_only = model.f0_leak(1.1e-3 + factor.real * vos_rf, 20, V_STEP, V_LO, 1.33, 0.25, 0.0)
+    both = (model.f0_leak(1.1e-3, 20, V_STEP, V_LO, 1.33, 0.25, 0.0)
+            + model.rf_pair_leak(vos_rf, factor, V_LO, 1.33, 0.25))
+
+    assert both.real == pytest.approx(lo_only.real, rel=1e-12)
+    assert both.imag == pytest.approx(1.33 * 0.25 * factor.imag * vos_rf / V_LO, rel=1e-12)
+
+
+def test_sar_nulls_the_rf_pair_part_along_the_axis_only():
+    def die(vos_rf):
+        return lambda code: model.f0_leak(0.0, code, V_STEP, V_LO, 1.5, 0.35, 0.0) + model.rf_pair_leak(
+            vos_rf, 1.0 + 1.0j, V_LO, 1.5, 0.35)
+
+    # 8 steps of RF pair offset along the axis: the null moves from 15.5 to 7.5
+    low = die(+8 * V_STEP)
+    high = die(-8 * V_STEP)
+
+    assert model.trimmed_code(low) in (7, 8)
+    assert model.trimmed_code(high) in (23, 24)
+    assert abs(low(model.trimmed_code(low)).imag) == pytest.approx(1.5 * 0.35 * 8 * V_STEP / V_LO)
+
+
+@pytest.mark.parametrize("current", [+0.05, -0.05])
+def test_dc_current_of_the_rf_pair_leaks_in_phase_with_the_lo(current):
+    points = 1 << 16
+    theta = 2 * np.pi * (np.arange(points) + 0.5) / points
+    output = np.sign(np.cos(theta)) * (np.cos(theta + math.pi / 2) + current)
+    f0 = 2 * complex(np.mean(output * np.exp(-1j * theta)))
+    second = 2 * complex(np.mean(output * np.exp(-2j * theta)))
+    lo_offset = switched_phasors(0.01, 90)
+
+    # an LO offset leaks at 90 deg to the LO, and the RF pair's DC current at 0 deg
+    assert f0.real / abs(second) == pytest.approx(1.5 * current, rel=1e-3)
+    assert abs(f0.imag) < 1e-3 * abs(f0.real)
+    assert abs(lo_offset[1].real) < 1e-3 * abs(lo_offset[1].imag)
+
+
+@pytest.mark.parametrize("vos_rf", [+1e-3, -1e-3])
+@pytest.mark.parametrize("axis_deg", [0.0, 63.0, -150.0])
+def test_rf_pair_factor_from_two_transients(vos_rf, axis_deg):
+    factor = 0.8 - 2.3j
+    second = 0.41
+    unit = cmath.rect(1, math.radians(axis_deg))
+    base = model.f0_leak(0.9e-3, 16, V_STEP, V_LO, 1.3, 0.27, 4e-4)
+
+    def f0(offset):
+        return (base + model.rf_pair_leak(offset, factor, V_LO, 1.3, 0.27)) * second * unit
+
+    axis = (model.f0_leak(0.9e-3, 24, V_STEP, V_LO, 1.3, 0.27, 4e-4) - base) * second * unit
+
+    assert model.rf_pair_factor(f0(vos_rf), f0(-vos_rf), vos_rf, axis, V_STEP) == pytest.approx(factor, rel=1e-9)
+
+
+def test_bad_rf_pair_figures_are_refused():
+    with pytest.raises(model.ModelError, match="RF pair offset is zero"):
+        model.rf_pair_factor(1e-3, 0.0, 0.0, 1e-3, V_STEP)
+    with pytest.raises(model.ModelError, match="RF pair factor is not finite"):
+        model.rf_pair_leak(1e-3, complex(float("nan"), 1), V_LO, 1.5, 0.3)
+    with pytest.raises(model.ModelError, match="RF pair offset is missing"):
+        model.rf_pair_leak(None, 1.0, V_LO, 1.5, 0.3)
+
+
 # production search on the model
 
 def model_die(offset, untrimmed=0.0):

@@ -109,12 +109,116 @@ def test_untrimmed_spread_with_a_short_log_fails(tmp_path):
         records.sample_statistics(tmp_path, "tt", 0.35e-3)
 
 
-def test_offset_sigma_scales_with_temperature():
-    cold = records.offset_sigma(-40)
-    hot = records.offset_sigma(125)
+def test_offset_parts_scale_with_temperature():
+    units = {"quad": 4, "followers": 8, "rf_pair": 30}
+    cold = records.offset_parts(-40, units)
+    hot = records.offset_parts(125, units)
+    lo = records.offset_parts(27, units)
 
-    assert records.offset_sigma(27) == pytest.approx(3.41e-3, rel=0.01)
-    assert hot / cold == pytest.approx((125 + 273.15) / (-40 + 273.15))
+    assert math.hypot(lo["quad"], lo["followers"]) == pytest.approx(3.41e-3, rel=0.01)
+    for part in units:
+        assert hot[part] / cold[part] == pytest.approx((125 + 273.15) / (-40 + 273.15))
+
+
+# unit counts in the netlists
+
+def netlist_copy(folder, name, edit):
+    text = edit((ROOT / "spice" / name).read_text())
+    (folder / name).write_text(text)
+    return folder / name
+
+
+def doubled_units(text):
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if " npn13G2 " in line and not line.startswith("*"):
+            lines.append(line.replace(" ", "b ", 1))
+    return "\n".join(lines) + "\n"
+
+
+def test_unit_counts_of_the_netlists():
+    counts = records.unit_counts()
+
+    assert counts["rf_pair"] == 30
+    assert counts["quad"] == 4
+    assert counts["followers"] >= 1
+
+
+def test_followers_count_follows_their_netlist(tmp_path):
+    path = netlist_copy(tmp_path, "loshift.spice", doubled_units)
+
+    assert records.block_units(path, *records.BLOCKS["followers"][1:]) == 2 * records.unit_counts()["followers"]
+
+
+def test_pair_of_fewer_units_has_the_larger_offset(tmp_path):
+    sixty = records.block_units(netlist_copy(tmp_path, "rfpair.spice", doubled_units), (0,), 2)
+    thirty = records.unit_counts()["rf_pair"]
+    values = {"v_lo_mv": 370.0, "k_lo_model": 1.33, "tank_rejection_db": 12.0}
+
+    def across(units):
+        return abs(records.model.rf_pair_leak(records.pair_sigma(units, 27), 1j * records.RF_PAIR_ACROSS,
+                                              values["v_lo_mv"] * 1e-3, values["k_lo_model"], 10 ** (-12 / 20)))
+
+    assert sixty == 60 and thirty == 30
+    assert records.pair_sigma(30, 27) == pytest.approx(math.sqrt(2) * records.pair_sigma(60, 27))
+    assert records.pair_sigma(60, 27) == pytest.approx(0.472e-3, rel=0.01)
+    assert records.offset_parts(27, {"quad": 4, "followers": 8, "rf_pair": 30})["rf_pair"] > records.offset_parts(
+        27, {"quad": 4, "followers": 8, "rf_pair": 60})["rf_pair"]
+    assert across(30) > across(60)
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace("xqp07 XP BP EP VEE npn13G2", "xqp07 XP BP npn13G2"), "line .* is not an npn13G2 unit"),
+    (lambda text: text.replace("xqn12 XN BN EN VEE npn13G2 Nx=1", "xqn12 XN BN EN VEE npn13G2 Nx=one"),
+     "xqn12 is not one Nx=1 unit"),
+    (lambda text: text.replace("xqn12 XN BN EN VEE npn13G2 Nx=1 le=0.9u we=0.07u\n", ""),
+     "expected 2 devices of equal unit count, found XN: 29, XP: 30"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "npn13G2 Nx" not in line), "holds no npn13G2 unit"),
+])
+def test_garbled_netlist_count_fails(tmp_path, edit, reason):
+    path = netlist_copy(tmp_path, "rfpair.spice", edit)
+
+    with pytest.raises(records.RecordError, match=reason):
+        records.block_units(path, (0,), 2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="quad.spice is missing"):
+        records.unit_counts(tmp_path)
+
+
+# yield record on the test run
+
+MODEL_FIGURES = {"k_lo_model": 1.33, "vos_model_mv": 0.4, "v_lo_mv": 370.0, "dac_step_mv": 0.36,
+                 "tank_rejection_db": 12.0}
+UNITS = {"quad": 4, "followers": 8, "rf_pair": 30}
+
+
+def test_corner_rows_name_each_part():
+    rows = records.corner_rows("tt", records.SEED, CASES / "records_run", MODEL_FIGURES, MODEL_FIGURES, 27.0, UNITS,
+                               complex(records.RF_PAIR_ALONG, records.RF_PAIR_ACROSS), count=300)
+    block, samples = rows
+    parts = block["parts"]
+
+    assert block["source"] == "block statistics" and samples["source"] == "sign-off samples"
+    assert parts["rf_pair"] == pytest.approx(records.RF_PAIR_ALONG * records.pair_sigma(30, 27))
+    assert block["null"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())))
+    assert samples["parts"] is None and samples["rf_across"] is None
+    assert 0 < block["rf_across"] < 1e-2
+    table = records.yield_table(rows)
+    assert len(table) == 2 + 2 + 3
+    assert all(line.count("|") == 15 for line in table[:4])
+
+
+def test_dies_under_the_limit_stay_in_the_record():
+    rows = records.corner_rows("tt", records.SEED, CASES / "records_run", MODEL_FIGURES, MODEL_FIGURES, 27.0, UNITS,
+                               complex(records.RF_PAIR_ALONG, 40.0), count=300)
+    table = records.yield_table(rows)
+
+    assert rows[0]["under"] > 0
+    assert f"Missed, with dies below it: {rows[0]['under']} at tt (block statistics)" in table[-2]
+    assert rows[0]["after"] < records.LIMIT_DBC
 
 
 def test_model_run_without_its_log_fails(tmp_path):

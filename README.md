@@ -168,7 +168,7 @@ The dac figures come from an earlier batch than the top and trim figures (top 10
 | 2f0 power | P = (c abs(i_RF) abs(Z_T(2f0)))^2 / 2R_L | i_RF at f0 from AC of the top level at rest, the quad's conversion c from a quad run fed with that current, Z_T from a test current across the tank |
 | quad switching | tanh(v_LO cos theta / 2V_T) = a1 cos theta + a3 cos 3 theta | V_LO from AC, V_T at the corner |
 | quadrature error | i_dc = (a1/2) Re(i_RF), i_2f0 = (a1 i_RF + a3 i_RF*) / 2, solved for the angle | the tank inductors' DC current and the tank's 2f0 voltage in the top transient |
-| f0 leak | k_LO (Vos + V_step (code - 15.5)) / V_LO along the trim axis, plus an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16 |
+| f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16, the RF pair's factor d (LO-referred) from f0 at code 16 with +1 and -1 mV on its P base, which no run gives yet |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
 
 At tt the model reads +0.21 dBm against +0.71 dBm from the top transient (model_agreement, 0.49 dB), and 0.34 and 0.09 dB at slow_cold and fast_hot. The quad converts 0.83 of the RF current to 2f0 (the tanh of V_LO gives 0.81), k_LO reads 1.25 to 1.40 against 1.5 for hard switching, and the model's trim code gives 74.5 dBc where the transistors read 77.6 dBc at the same code (tt). The quadrature error from the DC term reads 5.7, 12.2 and 1.7 deg where the RF current at the quad's pins reads 1.0, 8.2 and 6.1 deg (tt, slow_cold, fast_hot). The RF current carries a third harmonic of a third of its fundamental, which makes DC with the switching function's own third harmonic, and the model takes that part off first, but the two still differ by about 5 deg. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It puts the doubler's own floor at -142 dBc/Hz at tt, well above the -171 dBc/Hz that the ideal 6 dB rise gives a 0 dBm input's thermal floor. Runs: `make model-records`, which is the model bench at the three corners and at 27 C and 3.3 V (doc/model-band.md).
