@@ -22,8 +22,8 @@ DAC_PINS = ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
 # device sizes, as in spice/rfpair.spice
 TAIL = dict(w=1100, l=1.0, ng=11)                # a half: two a side, w=2200u l=1u ng=22
 CASCODE = dict(w=550, l=0.5, ng=5)               # a half: two a side, w=1100u l=0.5u ng=10
-C_DRIVE = 10.5                                   # INP to BP, um square
-C_GROUND = 14.0                                  # BP to VEE
+C_DRIVE = 13.5                                   # INP to BP, um square
+C_GROUND = 10.0                                  # BP to VEE
 C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
 R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
 
@@ -43,20 +43,36 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = 25
 
 # npn13G2 units: odd rows are flipped, so that two rows share each collector channel and each
-# base channel and those tracks are half as many. Every row keeps its own two emitter tracks,
-# 2.8 um apart and 3 um from any channel, because emitter capacitance costs 2f0 power.
+# base channel and those tracks are half as many. Every row keeps its own two emitter tracks.
 NPN_PX = 6.7
 C_GAP, B_GAP = 10.2, 9.4                         # row centres across a collector, base channel
-CHANNEL_LOW = {("c", 1): 4.4, ("c", -1): -5.8, ("b", 1): -5.4, ("b", -1): 4.0}
-SLOT = {"a": 0.0, "b": 1.4}
-E_TRACK = {"a": 1.4, "b": -1.4}
-TRACK_W = 0.2
-TRACK_LEVEL = {"c": 3, "b": 3, "e": 3}
 STUB_FROM = {"c": 1.02, "b": -1.01}
+TRACK_W = 0.2
 SPINE_W = 1.0
-SPINE_STEP = 1.5
 SPINE_GAP = 3.0
 SWAPPED = (("c", 0), ("c", 1), ("c", 2))
+
+# quad: thin Metal3 tracks onto Metal4 spines, one via a level
+QUAD_STYLE = dict(
+    row_gap={"c": C_GAP, "b": B_GAP},
+    e_track={"a": 1.4, "b": -1.4},
+    channel_low={("c", 1): 4.4, ("c", -1): -5.8, ("b", 1): -5.4, ("b", -1): 4.0},
+    slot={"c": 1.4, "b": 1.4},
+    track_w={"c": TRACK_W, "b": TRACK_W, "e": TRACK_W},
+    track_levels=(3,), spine_levels=(4,), spine_w=1.0, spine_step=1.5, unit_vias=(1, 1), centre_feed={})
+
+# RF array: each side's 2.2 mA runs through these tracks, so they are doubled on Metal4 and
+# every track keeps 1.4 um from its neighbours, which holds the P to N coupling down. The
+# collector tracks are fed from a strap over the middle of the array, a quarter of the
+# resistance of a feed from the row end, and the emitter and base tracks from 3 um Metal5 spines.
+RF_STYLE = dict(
+    row_gap={"c": 11.0, "b": 11.0},
+    e_track={"a": 1.6, "b": -1.6},
+    channel_low={("c", 1): 4.2, ("c", -1): -6.8, ("b", 1): -6.8, ("b", -1): 4.2},
+    slot={"c": 2.6, "b": 2.6},
+    track_w={"c": 1.2, "b": 1.2, "e": 1.2},
+    track_levels=(3, 4), spine_levels=(5,), spine_w=3.0, spine_step=4.0, unit_vias=(2, 3),
+    centre_feed={"c": NPN_PX})
 
 top = None
 
@@ -89,6 +105,35 @@ def via(cut, x, y, count=1, along="x"):
         offset = (k - (count - 1) / 2) * pitch
         cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
         rect(VIA[cut], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def via_fill(cut, x0, y0, x1, y1, margin=0.06, step=1):
+    """An array of cuts inside a rectangle, `margin` from its edges; step > 1 keeps every step-th column."""
+    size, space = (0.42, 0.42) if cut == 5 else (0.19, 0.22)
+    pitch = size + space
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    nx = int((x1 - x0 - 2 * margin + space) // pitch)
+    ny = int((y1 - y0 - 2 * margin + space) // pitch)
+    # centres on the 5 nm grid, so that every cut keeps its drawn size
+    for i in range(0, nx, step):
+        for j in range(ny):
+            cx = snap((x0 + x1) / 2 + (i - (nx - 1) / 2) * pitch)
+            cy = snap((y0 + y1) / 2 + (j - (ny - 1) / 2) * pitch)
+            rect(VIA[cut], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def pad_half(count):
+    return 0.2 if count == 1 else (count - 1) * 0.205 + 0.15
+
+
+def via_block(x, y, low, high, counts):
+    """An nx by ny via array on every level from `low` to `high`, on pads."""
+    hx, hy = (pad_half(count) for count in counts)
+    for level in range(low, high + 1):
+        metal(level, x - hx, y - hy, x + hx, y + hy)
+    for cut in range(low, high):
+        via_fill(cut, x - hx, y - hy, x + hx, y + hy, margin=0.05)
 
 
 def stack(x, y, low, high, count=1, along="x"):
@@ -188,7 +233,7 @@ def polygons_on(cell, layer):
 
 # npn13G2 arrays
 
-def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", gap_after=None,
+def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="ecb", gap_after=None,
               swapped=(), full_span=False):
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
@@ -197,10 +242,21 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", ga
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
+    track_levels, spine_levels = style["track_levels"], style["spine_levels"]
+    track_w, spine_w, spine_step = style["track_w"], style["spine_w"], style["spine_step"]
+    vias = style["unit_vias"]
+    thin = vias == (1, 1)
+    pad = pad_half(vias[0])
+    stub_w = 0.3 if thin else 0.6
+    level = track_levels[0]
     spine_x = {}
     offset = 0.0
     for terminal in order:
-        offset += SPINE_STEP
+        if terminal in style["centre_feed"]:
+            spine_x[(terminal, "a")] = x_centre - style["centre_feed"][terminal]
+            spine_x[(terminal, "b")] = x_centre + style["centre_feed"][terminal]
+            continue
+        offset += spine_step
         spine_x[(terminal, "a")] = x_left - offset
         spine_x[(terminal, "b")] = x_right + offset
         if terminal == gap_after:
@@ -209,7 +265,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", ga
 
     row_y = [y_bottom]
     for row in range(1, rows):
-        row_y.append(row_y[-1] + (C_GAP if row % 2 else B_GAP))
+        row_y.append(row_y[-1] + style["row_gap"]["c" if row % 2 else "b"])
 
     tracks = {}
     for row, y in enumerate(row_y):
@@ -222,20 +278,21 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", ga
                 metal(1, x - 0.35, y - 1.26, x + 0.35, y + 1.26)
                 continue
             for terminal, side in zip("cbe", choice):
-                level = TRACK_LEVEL[terminal]
                 if terminal == "e":
-                    ty = y + E_TRACK[side]
-                    stack(x, y, 2, level)
-                    metal(level, x - 0.2, min(ty, y - 0.2), x + 0.2, max(ty, y + 0.2))
+                    ty = y + style["e_track"][side]
+                    via_block(x, y, 2, level, (vias[0], vias[0]))
+                    metal(level, x - pad, min(ty, y - pad), x + pad, max(ty, y + pad))
+                    sx = x
                 else:
                     # stubs of facing rows stand 1 um apart where they pass each other
                     channel = (terminal, row // 2 if terminal == "c" else (row + 1) // 2)
-                    slot = SLOT[{"a": "b", "b": "a"}[side]] if channel in swapped else SLOT[side]
-                    ty = y + CHANNEL_LOW[(terminal, flip)] + slot
+                    slots = style["slot"][terminal]
+                    slot = slots if (side == "b") != (channel in swapped) else 0.0
+                    ty = y + style["channel_low"][(terminal, flip)] + slot
                     sx = x - 0.5 * flip
-                    metal(1, sx - 0.15, y + flip * STUB_FROM[terminal], sx + 0.15, ty)
-                    stack(sx, ty, 1, level)
-                tracks.setdefault((terminal, side, round(ty, 3)), []).append(x)
+                    metal(1, sx - stub_w / 2, y + flip * STUB_FROM[terminal], sx + stub_w / 2, ty)
+                    via_block(sx, ty, 1, level, vias)
+                tracks.setdefault((terminal, side, round(ty, 3)), []).append(x if thin else sx)
 
         # dummies tied to VEE through a ptap beyond each row end
         if any(choice is None for choice in grid[row]):
@@ -253,27 +310,46 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, order="ecb", ga
     spine_span = {}
     for (terminal, side, ty), xs in tracks.items():
         sx = spine_x[(terminal, side)]
-        level = TRACK_LEVEL[terminal]
+        width = track_w[terminal]
         if full_span:
             # every track spans the row, and the base tracks also cross the far collector
             # spine, so that TKP and TKN see the same LO tracks
-            reach = SPINE_STEP + 1.0 if terminal == "b" else -0.5 * NPN_PX
+            reach = spine_step + 1.0 if terminal == "b" else -0.5 * NPN_PX
             xs = [x_left - reach, x_right + reach]
-        if side == "a":
-            hline(level, ty, sx - SPINE_W / 2, max(xs) + 0.3, TRACK_W)
+        near = pad + 0.1 if thin else pad
+        if terminal in style["centre_feed"]:
+            x0, x1 = min(xs) - near, max(xs) + near
+        elif side == "a":
+            x0, x1 = sx - spine_w / 2, max(xs) + near
         else:
-            hline(level, ty, min(xs) - 0.3, sx + SPINE_W / 2, TRACK_W)
-        via(min(level, 4), sx, ty, 2)
-        spine_span.setdefault((terminal, side), []).append(ty)
+            x0, x1 = min(xs) - near, sx + spine_w / 2
+        for track_level in track_levels:
+            hline(track_level, ty, x0, x1, width)
+        if len(track_levels) == 1:
+            via(min(level, 4), sx, ty, 2)
+        else:
+            # Metal3 and Metal4 stitched every 1.64 um, then a full via field under the spine
+            via_fill(3, x0, ty - width / 2, x1, ty + width / 2, step=4)
+            for cut in range(track_levels[-1], spine_levels[0]):
+                via_fill(cut, sx - spine_w / 2, ty - width / 2, sx + spine_w / 2, ty + width / 2)
+        spine_span.setdefault((terminal, side), []).append((ty, width))
 
     spines = {}
     for key, span in spine_span.items():
         net = nets[key]
         reach = spine_pins.get(net, ())
-        y0, y1 = min([*span, *reach]) - 0.5, max([*span, *reach]) + 0.5
-        vline(4, spine_x[key], y0, y1, SPINE_W)
+        if len(track_levels) == 1:
+            centres = [ty for ty, _ in span] + list(reach)
+            y0, y1 = min(centres) - 0.5, max(centres) + 0.5
+        else:
+            y0 = min(ty - width / 2 for ty, width in span) - 0.5
+            y1 = max([ty + width / 2 + 0.5 for ty, width in span] + [y + spine_w / 2 for y in reach])
+        for spine_level in spine_levels:
+            vline(spine_level, spine_x[key], y0, y1, spine_w)
         spines[net] = (spine_x[key], y0, y1)
-    return spines, row_y[0] + CHANNEL_LOW[("b", 1)] - 0.5, row_y[-1] + 6.2
+    bottom = row_y[0] + style["channel_low"][("b", 1)] - track_w["b"] / 2 - 0.4
+    high = style["channel_low"][("c", 1)] + style["slot"]["c"] + track_w["c"] / 2 + 0.3
+    return spines, bottom, row_y[-1] + max(6.2, high)
 
 
 # MOS rows
@@ -419,7 +495,7 @@ def build():
     ptap = cells["ptap1"]
 
     # RF pair: ABBA along rows, mirrored between rows, a dummy at each row end
-    rf_rows, rf_active = 10, 12
+    rf_rows, rf_active = 5, 12
     rf_grid = []
     for row in range(rf_rows):
         pattern = "ABBA" if row % 2 == 0 else "BAAB"
@@ -428,10 +504,17 @@ def build():
     rf_nets = {("c", "a"): "XPR", ("c", "b"): "XNR", ("b", "a"): "BP", ("b", "b"): "BN",
                ("e", "a"): "EP", ("e", "b"): "EN"}
     rf_bottom = 0.0
-    join_y = rf_bottom + (rf_rows - 1) / 2 * (C_GAP + B_GAP) + 9.0
+    rf_pitch = RF_STYLE["row_gap"]["c"]
+    join_y = rf_bottom + (rf_rows - 1) * rf_pitch + 9.5
     rf_spines, rf_y0, rf_y1 = npn_array(
-        cells, 0.0, rf_bottom, rf_grid, rf_nets,
-        {"XPR": (join_y,), "XNR": (join_y,), "EP": (rf_bottom - 6.0,), "EN": (rf_bottom - 6.0,)})
+        cells, 0.0, rf_bottom, rf_grid, rf_nets, {"XPR": (join_y,), "XNR": (join_y,)}, RF_STYLE)
+    rf_spine_w = RF_STYLE["spine_w"]
+
+    # collector straps doubled on TopMetal1, because all of the side's current runs up them
+    for net in ("XPR", "XNR"):
+        x, y0, y1 = rf_spines[net]
+        vline(6, x, y0, y1, rf_spine_w)
+        via_fill(5, x - rf_spine_w / 2, y0, x + rf_spine_w / 2, y1, margin=0.45)
 
     # quad: each device's four units on the diagonals of a 4 x 4 array, a dummy ring
     order = ["1234", "2143", "3412", "4321"]
@@ -448,20 +531,26 @@ def build():
     quad_spines, _, quad_y1 = npn_array(
         cells, 0.0, quad_bottom, quad_grid, quad_nets,
         {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
-        order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
+        QUAD_STYLE, order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
 
     # collector to quad emitter links meet beside each other
     for rf_net, quad_net in (("XPR", "XPQ"), ("XNR", "XNQ")):
         rx = rf_spines[rf_net][0]
         qx = quad_spines[quad_net][0]
-        end = qx - 4.0 if qx < 0 else qx + 4.0
-        hline(4, join_y, rx, end + (0.5 if qx < 0 else -0.5), SPINE_W)
-        label(rf_net, 4, end, join_y)
+        sign = 1 if qx < 0 else -1
+        end = qx + sign * 4.0
+        x0, x1 = rx + sign * rf_spine_w / 2, end - sign * 0.5
+        for level in (5, 6):
+            hline(level, join_y, x0, x1, rf_spine_w)
+        via_fill(5, rx - sign * rf_spine_w / 2, join_y - rf_spine_w / 2, x1, join_y + rf_spine_w / 2, margin=0.45)
+        label(rf_net, 5, end, join_y)
         label(quad_net, 4, qx, join_y)
 
-    for net in ("EP", "EN", "BP", "BN"):
-        x, y0, _ = rf_spines[net]
-        label(net, 4, x, y0 + 0.5)
+    # emitter pins at the middle row, so that each half of the spine carries half the rows
+    for net in ("EP", "EN"):
+        x, y0, y1 = rf_spines[net]
+        middle = rf_bottom + (rf_rows - 1) / 2 * rf_pitch
+        label(net, 5, x, middle + RF_STYLE["e_track"]["a" if net == "EP" else "b"])
     for net in ("TKP", "TKN"):
         x, y0, _ = quad_spines[net]
         label(net, 4, x, y0 + 0.5)
@@ -500,25 +589,26 @@ def build():
     straps = []
     for sign, base_net, in_net in ((-1, "BP", "INP"), (1, "BN", "INN")):
         spine = rf_spines[base_net][0]
-        strap = spine + sign * 3.0
+        strap = spine + sign * (rf_spine_w / 2 + 2.0)
         edge = strap + sign * 1.1
 
         def origin(size):
             return edge + 0.6 if sign > 0 else edge - 0.6 - size
 
-        # drive cap: bottom plate (BP) onto the strap, top plate out to the input pin
-        cd_x, cd_y = origin(C_DRIVE), rf_y1 - C_DRIVE - 6.0
-        cd_mid = cd_y + C_DRIVE / 2
+        # drive cap: bottom plate (BP) onto the strap at the middle base channel, so that the
+        # spine feeds the rows above and below it; top plate out to the input pin
+        cd_mid = rf_bottom + rf_pitch + RF_STYLE["channel_low"][("b", -1)]
+        cd_x, cd_y = origin(C_DRIVE), cd_mid - C_DRIVE / 2
         place(devices["cdrive"], cd_x, cd_y)
-        metal(5, strap, cd_mid - 1.0, edge + sign * 0.5, cd_mid + 1.0)
-        hline(5, cd_mid, min(strap, spine) - 0.6, max(strap, spine) + 0.6, 2.0)
-        via(4, spine, cd_mid, 2, along="y")
+        metal(5, strap, cd_mid - 1.5, edge + sign * 0.5, cd_mid + 1.5)
+        hline(5, cd_mid, min(strap, spine) - 0.6, max(strap, spine) + 0.6, 3.0)
+        label(base_net, 5, spine, cd_mid)
         pin_x = cd_x + C_DRIVE / 2 + sign * (C_DRIVE / 2 + 4.0)
         metal(6, cd_x + C_DRIVE / 2, cd_mid - 1.0, pin_x, cd_mid + 1.0)
         label(in_net, 6, pin_x - sign * 1.0, cd_mid)
 
-        # ground cap: top plate (BP) onto the strap, bottom plate to VEE taps
-        cg_x, cg_y = origin(C_GROUND), cd_y - C_GROUND - 8.0
+        # ground cap above: top plate (BP) onto the strap, bottom plate to VEE taps
+        cg_x, cg_y = origin(C_GROUND), cd_y + C_DRIVE + 8.0
         cg_mid = cg_y + C_GROUND / 2
         place(devices["cground"], cg_x, cg_y)
         metal(6, strap - sign * 0.82, cg_mid - 1.0, cg_x + C_GROUND / 2, cg_mid + 1.0)
@@ -531,11 +621,11 @@ def build():
             place(ptap, vee_x - 0.39, cg_y + 1.4 + 1.2 * k)
 
         # base resistor below, from the strap to the VBRF line
-        r_y = cg_y - R_BASE["l"] - 6.0
+        r_y = cd_y - R_BASE["l"] - 6.0
         place(devices["rbase"], strap - R_BASE["w"] / 2, r_y)
         head = r_y + R_BASE["l"] + 0.28
         stack(strap, head, 1, 5)
-        vline(5, strap, head, cd_mid + 1.0, 1.0)
+        vline(5, strap, head, cg_mid + 1.0, 1.0)
         stack(strap, r_y - 0.28, 1, 3)
         vline(3, strap, vbrf_y - TRACK_W / 2, r_y - 0.28, TRACK_W)
         straps.append(strap)
