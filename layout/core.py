@@ -611,8 +611,11 @@ def build():
         cg_x, cg_y = origin(C_GROUND), cd_y + C_DRIVE + 8.0
         cg_mid = cg_y + C_GROUND / 2
         place(devices["cground"], cg_x, cg_y)
-        metal(6, strap - sign * 0.82, cg_mid - 1.0, cg_x + C_GROUND / 2, cg_mid + 1.0)
-        via(5, strap, cg_mid)
+        # a wide strap and a row of TopVia1 there, because a single cut and a 1 um strap put
+        # about 4 ohm in series with the ground cap
+        metal(5, spine + sign * rf_spine_w / 2, cd_mid, strap + sign * 0.5, cg_mid + 1.0)
+        metal(6, spine - sign * 1.0, cg_mid - 1.0, cg_x + C_GROUND / 2, cg_mid + 1.0)
+        via_fill(5, spine - sign * 1.0, cg_mid - 1.0, strap + sign * 0.5, cg_mid + 1.0, margin=0.45)
         vee_x = cg_x + C_GROUND / 2 + sign * (C_GROUND / 2 + 3.0)
         metal(5, cg_x + C_GROUND / 2, cg_y + 2.0, vee_x + sign * 0.2, cg_y + 4.0)
         stack(vee_x, cg_y + 3.0, 1, 5)
