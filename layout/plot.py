@@ -14,7 +14,8 @@ props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+# no texts: the kit's npn13G2 and PCells carry their own, which cover the arrays at this scale
+view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.load_layer_props(props)
 view.max_hier()
