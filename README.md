@@ -188,22 +188,22 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, in `build/
 
 | Array | Placement |
 |---|---|
-| RF pair | 10 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end; odd rows are flipped so that facing rows share their collector and base tracks |
+| RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end; odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines (design note *Series resistance of the RF array's tracks*) |
 | tail sinks, cascodes | one row below the array, each device drawn as two halves mirrored about the axis (sinks in 100 um fingers in the middle, cascodes in 110 um fingers at the ends), P and N interleaved |
 | C_T | two antiparallel halves below the sinks, so that each tail carries one bottom plate |
 | quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies; collector spines innermost and set apart, every track across the whole row, TKP and TKN changing slots from one collector channel to the next |
 | divider, R_B | beside the RF array, mirrored |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis |
 
-The cell is 211 by 502 um (1.06e5 um2 in signoff's figure), because the sinks and the DAC are stacked in one column. The sink fingers are 100 um long because extraction returns every finger as its own device, and each costs simulation time in every bench (design note *Extracted tail fingers and simulation time*).
+The cell is 215 by 461 um (9.90e4 um2 in signoff's figure), because the sinks and the DAC are stacked in one column. The sink fingers are 100 um long because extraction returns every finger as its own device, and each costs simulation time in every bench (design note *Extracted tail fingers and simulation time*).
 
 Extracted capacitance of each net, summed from `signoff extract signoff/core.toml core`:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| EP | 105 | EN | 104 |
-| XPR | 95 | XNR | 94 |
-| BP | 100 | BN | 101 |
+| EP | 105 | EN | 103 |
+| XPR | 90 | XNR | 88 |
+| BP | 91 | BN | 91 |
 | XPQ | 22 | XNQ | 21 |
 | LOP | 23 | LON | 22 |
 | TKP | 18 | TKN | 18 |

@@ -111,6 +111,6 @@ The source impedance is inductive, as usual for emitter followers at this freque
 
 ## Layout
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core` (211 by 502 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core` (215 by 461 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
 
 ![Core layout](img/core_layout.png)
