@@ -63,7 +63,7 @@ QUAD_STYLE = dict(
 
 # RF array: each side's 2.2 mA runs through these tracks, so they are doubled on Metal4 and
 # every track keeps 1.4 um from its neighbours, which holds the P to N coupling down. The
-# collector tracks are fed from a strap over the middle of the array, a quarter of the
+# collector tracks are fed from a strap over the middle of the array, about a sixth of the
 # resistance of a feed from the row end, and the emitter and base tracks from 3 um Metal5 spines.
 RF_STYLE = dict(
     row_gap={"c": 11.0, "b": 11.0},
@@ -494,7 +494,8 @@ def build():
     devices = {name: pcell(library, name) for name in PCELLS}
     ptap = cells["ptap1"]
 
-    # RF pair: ABBA along rows, mirrored between rows, a dummy at each row end
+    # RF pair: ABBA along rows, mirrored between rows, a dummy at each row end. Each row holds six
+    # units a side placed symmetrically about the axis, so any number of rows keeps one centroid
     rf_rows, rf_active = 5, 12
     rf_grid = []
     for row in range(rf_rows):
