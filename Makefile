@@ -66,6 +66,13 @@ datasheet-plots: setup
 model-records: setup $(GDS)
 	$(PYTHON) benches/records.py --run $(RUN)
 
+# phase budget of the quadrature error on the extracted core, into doc/phase-budget.md: corner
+# flags one at a time from tt and element steps at slow_cold and fast_hot, on 3 jobs (54 top
+# runs and 12 pole runs)
+.PHONY: phase-budget
+phase-budget: setup $(GDS)
+	$(PYTHON) benches/phase_budget.py
+
 # picture of the drawn core for the documents
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/img/core_layout.png -rd size=600

@@ -30,6 +30,7 @@ MIN_STEPS = 16
 # how far the LO's own frequency in the record may lie from the run's fin
 FREQUENCY_TOLERANCE = 0.01
 LO = ("v(xdut.lop)", "v(xdut.lon)")
+POLE_DECK = ROOT / "benches" / "pole.sp"
 
 
 
@@ -142,6 +143,7 @@ def large_signal(data, f0, cycles=CYCLES):
     v_lo = spectrum.harmonics(time, data["v(xdut.lop)"] - data["v(xdut.lon)"], f0, cycles, orders=(1,),
                               source=data.source("v(lop)-v(lon)"))[1]
     figures["quad_err_deg"] = phase.quadrature_error_deg(i_rf, v_lo)
+    figures["quad_signed_deg"] = phase.signed_quadrature_error_deg(i_rf, v_lo)
     figures["lo_mv"] = abs(v_lo) * 1e3
 
     # headroom
@@ -268,10 +270,14 @@ def pole():
     share = (phase_deg[index] + 90) / (phase_deg[index] - phase_deg[index + 1])
     log_f90 = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
     slope = (phase_deg[index + 1] - phase_deg[index]) / (np.log(frequency[index + 1]) - np.log(frequency[index]))
+    f0, _ = run_frequency(deck=POLE_DECK)
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise ValueError(f"{path}: fin = {f0 / 1e9:g} GHz lies outside the sweep")
     return {
         "q": float(abs(np.radians(slope)) / 2),
         "f90_ghz": float(np.exp(log_f90) / 1e9),
         "phase_10g_deg": float(np.interp(10e9, frequency, phase_deg)),
+        "phase_fin_deg": float(np.interp(f0, frequency, phase_deg)),
     }
 
 
