@@ -93,6 +93,12 @@ Outside CI, the trim search is held against a full sweep. This target runs the t
 make trim-compare
 ```
 
+The phase budget splits the quadrature error into the moves of single corner flags from tt and of single elements at slow_cold and fast_hot (the IREF resistor, the drive divider, node X's capacitance and the tail current, in the top bench and in the pole bench), at 9.5 and 10.5 GHz on the extracted core. The target writes `doc/phase-budget.md`. It takes 54 top runs and 12 pole runs, about 66 CPU minutes and 23 minutes on three jobs.
+
+```
+make phase-budget
+```
+
 ## Ports
 
 | Port | Direction | Description |
@@ -220,7 +226,7 @@ What the quad's collectors couple to matters more than how much. A first draw re
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, the top-level subcircuit and the lumped inductor models |
-| `benches/` | ngspice decks, the trim search, the model bench, the post-processor, the crossings sweep, the trim comparison and the model records |
+| `benches/` | ngspice decks, the trim search, the model bench, the post-processor, the crossings sweep, the trim comparison, the model records and the phase budget |
 | `enkdoubler20/` | measurement code (waveform reading, spurs, quadrature, settling, trim reach and SAR) and the model |
 | `sizing/` | npn13G2 and sg13_hv tables, with the sweep that generates them |
 | `layout/` | the core and trim DAC layout scripts, the PCell writer and the layout plot |
