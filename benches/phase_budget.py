@@ -203,10 +203,12 @@ def variants(core, tail_ma):
         lines.append(f"cbudgetdiv{index} {first} {second} {{{DIVIDER_SCALE:g}*cap_carea*{area:.6g}}}")
     steps.append(("divider", f"drive divider caps +{DIVIDER_SCALE:.0%}", lines, None))
 
+    # on the RF collectors' side of the 0.5 ohm sense wire, because a capacitor on the quad's
+    # side draws its current outside the i_RF that the bench reads
     lines = []
     for side, nets in (("p", ("XPR", "XPQ")), ("n", ("XNR", "XNQ"))):
         farads = NODE_X_SCALE * node_capacitance(core, nets)
-        lines.append(f"cbudgetx{side} {nets[1]} VEE {farads:.4g}")
+        lines.append(f"cbudgetx{side} {nets[0]} VEE {farads:.4g}")
     steps.append(("node_x", f"node X wire capacitance +{NODE_X_SCALE:.0%}", lines, None))
 
     # a DC sink on each tail node adds to the RF current that the tail device holds
