@@ -101,7 +101,7 @@ clean:
 trim-compare: setup $(GDS)
 	$(PYTHON) benches/trim_compare.py
 
-# band bench on the core extracted with resistance beside the capacitance-only run, into doc/rc-record.md
+# band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run, into doc/rc-record.md
 .PHONY: rc-record
 rc-record: setup $(GDS)
 	$(PYTHON) benches/rc_record.py

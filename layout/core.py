@@ -22,8 +22,8 @@ DAC_PINS = ("LOP", "LON", "T4", "T3", "T2", "T1", "T0", "IDAC", "VCC", "VEE")
 # device sizes, as in spice/rfpair.spice
 TAIL = dict(w=1100, l=1.0, ng=11)                # a half: two a side, w=2200u l=1u ng=22
 CASCODE = dict(w=550, l=0.5, ng=5)               # a half: two a side, w=1100u l=0.5u ng=10
-C_DRIVE = 13.5                                   # INP to BP, um square
-C_GROUND = 10.0                                  # BP to VEE
+C_DRIVE = 15.0                                   # INP to BP, um square
+C_GROUND = 8.0                                   # BP to VEE
 C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
 R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
 
@@ -52,14 +52,18 @@ SPINE_W = 1.0
 SPINE_GAP = 3.0
 SWAPPED = (("c", 0), ("c", 1), ("c", 2))
 
-# quad: thin Metal3 tracks onto Metal4 spines, one via a level
+# quad: thin Metal3 tracks onto Metal4 spines, one via a level. The emitters carry the whole
+# RF current, so their tracks are 0.8 um wide with 2 x 2 cuts on every unit. They widen towards
+# the row's middle, so that their outer edges, which face the collector and base channels, stay
+# where the 0.2 um tracks had them; the TKP and TKN tracks keep their balanced coupling
 QUAD_STYLE = dict(
     row_gap={"c": C_GAP, "b": B_GAP},
-    e_track={"a": 1.4, "b": -1.4},
+    e_track={"a": 1.1, "b": -1.1},
     channel_low={("c", 1): 4.4, ("c", -1): -5.8, ("b", 1): -5.4, ("b", -1): 4.0},
     slot={"c": 1.4, "b": 1.4},
-    track_w={"c": TRACK_W, "b": TRACK_W, "e": TRACK_W},
-    track_levels=(3,), spine_levels=(4,), spine_w=1.0, spine_step=1.5, unit_vias=(1, 1), centre_feed={})
+    track_w={"c": TRACK_W, "b": TRACK_W, "e": 0.8},
+    track_levels=(3,), spine_levels=(4,), spine_w=1.0, spine_step=1.5, unit_vias=(1, 1), e_vias=2,
+    centre_feed={})
 
 # RF array: each side's 2.2 mA runs through these tracks, so they are doubled on Metal4 and
 # every track keeps 1.4 um from its neighbours, which holds the P to N coupling down. The
@@ -247,6 +251,8 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
     vias = style["unit_vias"]
     thin = vias == (1, 1)
     pad = pad_half(vias[0])
+    e_vias = style.get("e_vias", vias[0])
+    e_pad = pad_half(e_vias)
     stub_w = 0.3 if thin else 0.6
     level = track_levels[0]
     spine_x = {}
@@ -280,8 +286,8 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
             for terminal, side in zip("cbe", choice):
                 if terminal == "e":
                     ty = y + style["e_track"][side]
-                    via_block(x, y, 2, level, (vias[0], vias[0]))
-                    metal(level, x - pad, min(ty, y - pad), x + pad, max(ty, y + pad))
+                    via_block(x, y, 2, level, (e_vias, e_vias))
+                    metal(level, x - e_pad, min(ty, y - e_pad), x + e_pad, max(ty, y + e_pad))
                     sx = x
                 else:
                     # stubs of facing rows stand 1 um apart where they pass each other
@@ -312,11 +318,11 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
         sx = spine_x[(terminal, side)]
         width = track_w[terminal]
         if full_span:
-            # every track spans the row, and the base tracks also cross the far collector
-            # spine, so that TKP and TKN see the same LO tracks
-            reach = spine_step + 1.0 if terminal == "b" else -0.5 * NPN_PX
+            # every track spans the row, and the base and emitter tracks also cross the far
+            # collector spine, so that TKP and TKN see the same LO and node X tracks
+            reach = spine_step + 1.0 if terminal in "be" else -0.5 * NPN_PX
             xs = [x_left - reach, x_right + reach]
-        near = pad + 0.1 if thin else pad
+        near = max(pad, e_pad if terminal == "e" else pad) + (0.1 if thin else 0.0)
         if terminal in style["centre_feed"]:
             x0, x1 = min(xs) - near, max(xs) + near
         elif side == "a":
@@ -325,7 +331,9 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
             x0, x1 = min(xs) - near, sx + spine_w / 2
         for track_level in track_levels:
             hline(track_level, ty, x0, x1, width)
-        if len(track_levels) == 1:
+        if len(track_levels) == 1 and width >= 0.6:
+            via_fill(3, sx - spine_w / 2, ty - width / 2, sx + spine_w / 2, ty + width / 2)
+        elif len(track_levels) == 1:
             via(min(level, 4), sx, ty, 2)
         else:
             # Metal3 and Metal4 stitched every 1.64 um, then a full via field under the spine
@@ -533,6 +541,16 @@ def build():
         cells, 0.0, quad_bottom, quad_grid, quad_nets,
         {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
         QUAD_STYLE, order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
+
+    # quad emitter spines doubled on Metal5 and TopMetal1, since all of a side's RF current runs
+    # up them. Metal5 keeps the spine's width and TopMetal1 its own least, because the LO spine
+    # runs 1.5 um outside
+    for net in ("XPQ", "XNQ"):
+        x, y0, y1 = quad_spines[net]
+        vline(5, x, y0, y1, 1.0)
+        vline(6, x, y0, y1, 1.64)
+        via_fill(4, x - 0.5, y0, x + 0.5, y1)
+        via_fill(5, x - 0.82, y0, x + 0.82, y1, margin=0.42)
 
     # collector to quad emitter links meet beside each other
     for rf_net, quad_net in (("XPR", "XPQ"), ("XNR", "XNQ")):

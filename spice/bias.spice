@@ -65,10 +65,10 @@ xrnd2 nes VEE VEE rppd w=2u l=30.8u
 
 * VBRF: 0.85 V of rppd drop below VCC, then one Vbe, so the RF Vce tracks the quad's 2 Vbe
 xra VCC va VEE rppd w=1u l=32.5u
+* two drawn units at 0.5 mA each. With four, the core's trim bench lost its operating point
+* at fast_hot
 xqb1 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqb2 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqb3 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqb4 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
 * collector hangs 0.7 V below VCC to keep Vce under 1.6 V
 xrb VCC cb VEE rppd w=2u l=4.6u
 xmb bs NBE VEE VEE sg13_hv_nmos w=50u l=0.5u ng=5

@@ -3,10 +3,10 @@
 
 * drive divider, flat in phase; near resonance i_RF goes as v_b / (w L_E), so the larger
 * L_E of the 30-unit pair is paid back in base swing
-xcsp INP BP cap_cmim w=13.5u l=13.5u
-xcsn INN BN cap_cmim w=13.5u l=13.5u
-xcgp BP VEE cap_cmim w=10u l=10u
-xcgn BN VEE cap_cmim w=10u l=10u
+xcsp INP BP cap_cmim w=15u l=15u
+xcsn INN BN cap_cmim w=15u l=15u
+xcgp BP VEE cap_cmim w=8u l=8u
+xcgn BN VEE cap_cmim w=8u l=8u
 
 * base bias from VBRF, 2 kohm is 5 mV at 2.5 uA base current
 xrbp VBRF BP VEE rppd w=1u l=7.5u

@@ -1,4 +1,4 @@
-"""The RC record's configuration copy and its reading of the band bench's logs."""
+"""The track-resistance record's netlist copies and its reading of the band bench's logs."""
 
 import importlib.util
 from pathlib import Path
@@ -17,28 +17,47 @@ p2f0_min_dbm = -1.1132
 """
 
 
-def band_tree(out, text=LOG, corners=rc_record.CORNERS):
+def band_tree(root, out, text=LOG, corners=rc_record.CORNERS):
     for corner in corners:
-        folder = out / "spec" / "band" / corner
+        folder = root / out / "spec" / "band_c" / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(text)
 
 
 def test_core_cell_gets_resistance():
-    text = rc_record.rc_config(rc_record.CONFIG.read_text())
+    text = rc_record.rc_core_config((ROOT / rc_record.CORE_CONFIG).read_text())
     assert '[[cell]]\nname = "core"\nparasitics = "rc"\n' in text
     assert text.count("parasitics") == 1
 
 
 def test_configuration_without_the_core_fails():
     with pytest.raises(rc_record.RecordError):
-        rc_record.rc_config('[[cell]]\nname = "bias"\n')
+        rc_record.rc_core_config('[[cell]]\nname = "bias"\n')
+
+
+def test_each_estimate_sits_between_pin_and_net():
+    text = rc_record.with_track_resistance((ROOT / rc_record.TOP_LEVEL).read_text(), {"EP": 0.5, "XNQ": 2.0})
+    core = next(line for line in text.splitlines() if line.startswith("xcore"))
+    assert " EP_PIN " in core and " XNQ_PIN " in core and " EP " not in core and " XNQ " not in core
+    assert "rtrackep EP_PIN EP 0.5" in text and "rtrackxnq XNQ_PIN XNQ 2" in text
+    assert text.index("rtrackep") < text.lower().index(".ends enkdoubler20")
+
+
+def test_net_missing_from_the_core_fails():
+    with pytest.raises(rc_record.RecordError):
+        rc_record.with_track_resistance("xcore A B core\n.ends enkdoubler20\n", {"EP": 0.5})
+
+
+def test_resistors_counted_by_net():
+    netlist = "R1 EP a 0.25\nR2 a EP 0.5\nR3 BP VBRF 42\nC1 EP 0 1f\n"
+    found = rc_record.resistors_on(netlist)
+    assert found["EP"] == [2, 0.75] and found["BP"] == [1, 42.0] and found["XPQ"] == [0, 0.0]
 
 
 def test_points_by_corner_and_frequency(tmp_path, monkeypatch):
     monkeypatch.setattr(rc_record, "ROOT", tmp_path)
-    band_tree(tmp_path / "c")
-    found = rc_record.points(tmp_path / "c")
+    band_tree(tmp_path, "runs")
+    found = rc_record.points("runs", "band_c")
     assert found[("fast_hot", "9.5")] == (-1.11, 12.7)
     assert found[("tt", "10.5")] == (-0.43, 9.4)
     assert len(found) == 9
@@ -51,6 +70,6 @@ def test_points_by_corner_and_frequency(tmp_path, monkeypatch):
 ])
 def test_missing_points_fail(tmp_path, monkeypatch, text, corners):
     monkeypatch.setattr(rc_record, "ROOT", tmp_path)
-    band_tree(tmp_path / "c", text, corners)
+    band_tree(tmp_path, "runs", text, corners)
     with pytest.raises(rc_record.RecordError):
-        rc_record.points(tmp_path / "c")
+        rc_record.points("runs", "band_c")

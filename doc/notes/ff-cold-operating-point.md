@@ -7,3 +7,9 @@ On a copy of that run deck, with an operating point alone, the circuit converged
 `rshunt=1e12` is now one of the models configuration's ngspice options, so every bench has it. It moved no figure that we could compare: the top bench's 2f0 at the three corners reads the same to the printed digits as in the CI run before the change (+0.7065, +1.5839 and -1.5436 dBm), and so does its Vce at tt at 3.465 V and both temperature ends (1.5611 and 1.3167 V). vce_max at ff, -40 C and 3.465 V now reads 1.577 V.
 
 Runs: the failing CI run's deck under ngspice with `op` in place of the transient, as it was, with the single copy and with `rshunt`; `signoff sim signoff/enkdoubler20.toml top --corner tt,slow_cold,fast_hot` after the change (build/me/vcefix).
+
+## The VBRF follower as drawn units
+
+When the VBRF follower in the bias block went from one Nx=4 device to four drawn Nx=1 units, the core's own trim bench (core_trim) lost its operating point at fast_hot, with `rshunt=1e12` in both the deck and the configuration. The same run deck converged with the Nx=4 device, with one drawn unit and with two, and a `.nodeset` on VBRF did not help. The follower is now two units at 0.5 mA each, which moves VBRF down by about 18 mV against four, and `rshunt=1e12` is also an option of the core's configuration, as it is of the models configuration.
+
+Runs: the failing core_trim run deck at fast_hot (build/signoff/core/spec/core_trim/fast_hot) under ngspice with four, two and one units and with the Nx=4 device.
