@@ -13,9 +13,9 @@ The figures below come from the drawn widths and lengths, the kit's sheet resist
 | EP, EN | 5.3 ohm | 0.57 ohm | tracks, 0.28 ohm |
 | XPR, XNR | 9.6 ohm | 0.58 ohm | vias under the strap, 0.15 ohm |
 | BP, BN | 6.5 ohm | 1.06 ohm | tracks, 0.55 ohm |
-| XPQ, XNQ | 7.7 ohm | 7.7 ohm | quad tracks and spine, not redrawn |
+| XPQ, XNQ | 7.7 ohm | 1.7 ohm | tracks, 0.9 ohm |
 
-XPQ and XNQ are now the largest resistance on node X. The quad's 0.2 um emitter tracks and single cuts give about 5 ohm, and the 1 um Metal4 spine from the join to the quad adds almost 3 ohm.
+The quad's side of node X had 0.2 um emitter tracks, a single cut on every unit and a 1 um Metal4 spine, about 5 ohm in the tracks and cuts and almost 3 ohm in the spine. Its emitter tracks are now 0.8 um wide with 2 x 2 cuts on every unit and four cuts onto the spine, and the spine is doubled on Metal5 and a 1.64 um TopMetal1. The tracks widen towards the middle of the row, so their outer edges stay where the 0.2 um tracks had them. Each emitter track also runs on across the far collector spine, as the LO tracks do. Without that, the wider XPQ tracks crossed only TKP's spine on their way out (and XNQ only TKN's), 0.9 fF of one-sided coupling that cost 13 dB of f0 and 3f0 suppression at code 16. Crossing both spines brings TKP and TKN to within 0.1 fF of each other on both nets.
 
 ## Capacitance
 
@@ -26,7 +26,7 @@ Extracted wiring capacitance, summed by net from `build/extracted/core.spice`:
 | EP, EN | 105, 104 fF | 105, 103 fF |
 | XPR, XNR | 95, 94 fF | 90, 88 fF |
 | BP, BN | 100, 101 fF | 91, 91 fF |
-| XPQ, XNQ | 22, 21 fF | 22, 21 fF |
+| XPQ, XNQ | 22, 21 fF | 31, 31 fF |
 | TP, TN | 195, 193 fF | 195, 193 fF |
 
 Half the units would have brought each RF net to about 82 fF with 0.4 um tracks, so the wide tracks cost 10 to 20 fF a net. A first draw with 1.6 um tracks and 0.9 um gaps gave EP 132 fF, 41 fF of it to EN, and the 1.4 um gaps brought EP to EN down to 23 fF. XPR to XNR stays at 25 fF, mostly from the units and their stubs. The collector straps cross the N side's tracks, which adds about 4 fF from EP to XNR and from EN to XPR.
