@@ -2,6 +2,7 @@
 """Phase budget of the quadrature error on the extracted core, written to doc/phase-budget.md."""
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -256,8 +257,8 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--doc", default="doc/phase-budget.md")
     args = parser.parse_args()
-    if not 1 <= args.jobs <= 3:
-        parser.error("--jobs runs from 1 to 3")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        parser.error(f"--jobs runs from 1 to {os.cpu_count()}, the machine's cores")
     started = time.time()
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
 
