@@ -192,9 +192,9 @@ Review of the drawn core
 ------------------------
 
 A reading of the landed netlists, benches, layout script, notes and pending
-list against the specification found nine cases. Those that the present
-design answers are covered below, and the rest stand on the pending list until
-the work on quadrature takes them up.
+list against the specification found nine cases. The RF pair was then redrawn
+at 30 units a side, with wide RF tracks, and the cases below name the run that
+covers each on that design.
 
 .. list-table::
    :header-rows: 1
@@ -210,49 +210,70 @@ the work on quadrature takes them up.
        emitter, base and collector tracks put an estimated 4 to 5 ohm in
        series with each side's emitters, which the benches never see.
      - may hide part of the quadrature miss
-     - Open (pending row review-D1): one band run with ``parasitics = "rc"``
-       on the core, beside the capacitance-only run, and tracks widened until
-       the two agree within 1 deg and 0.2 dB.
-     - not yet run
+     - The RF array's tracks are 1.2 um on Metal3 and Metal4 with via fields,
+       the quad's emitter tracks 0.8 um with 2 x 2 cuts and their spines
+       doubled on Metal5 and TopMetal1. By the layout's widths and lengths
+       each side now carries 0.57 ohm on the emitters, 0.58 ohm on the RF
+       collectors and 1.7 ohm on the quad's emitters (was 7.7 ohm). The
+       extraction with resistance runs but returns no resistor on those
+       nets, because every npn13G2 terminal sits on its port node, so the
+       estimates stand in for it. With them in series at the core's pins the
+       band bench moves by at most 0.6 deg and 0.09 dB (design note on the
+       RF tracks' series resistance).
+     - ``make rc-record`` (doc/rc-record.md), band bench at three corners
    * - D2
      - The tank centre is a fixed drop from VCC while node X sits two Vbe
        below it, so the quad's resting Vce falls from 0.92 V cold to 0.60 V
        hot and its base-collector junction is forward biased every cycle.
      - erodes vce_max and 2f0
-     - Open (pending row review-D2): a tank-centre drop and an output
-       follower collector drop that follow Vbe.
-     - not yet run
+     - The tank centre hangs one Vbe under VCC on eight diode-connected
+       units, and the output followers' collectors on 32. The quad's resting
+       Vce now runs 0.84, 0.78 and 0.67 V at slow_cold, tt and fast_hot, and
+       the largest Vce of any npn13G2 at 3.465 V is about 1.27 V. A drop of
+       two Vbe would hold it flat but does not fit at 3.135 V, and the quad's
+       base-collector junction still swings about 0.55 to 0.7 V forward at
+       the trough of the 2f0 swing (design note on the tank centre).
+     - dcop bench at three corners; top and band benches (vce_max_v,
+       quad_vbc_max_v) at every corner
    * - D3
      - vce_max comes from the top bench alone, at 10 GHz and code 16, while
        the tank swing moves 1.3 dB across the band.
      - erodes vce_max
-     - Open (pending row review-D3): the band bench returns vce_max and a
-       row of the project's own holds it at 3.465 V and both temperature
-       ends.
-     - not yet run
+     - The band bench returns vce_max_v, and two rows of the project's own
+       hold it to 1.6 V over the band at 3.465 V: band_vce_max_hot on
+       fast_hot's own band run (125 C) and band_vce_max_cold on one more
+       band run at fast_hot's models and -40 C.
+     - rows band_vce_max_hot and band_vce_max_cold in
+       ``signoff/enkdoubler20.toml``
    * - D4
      - The 5-bit trim has no margin on either side. The largest step reads
        0.350 to 0.386 mV against 0.4 mV, led by one 4.4 by 2 um PMOS
        reference copy, and the f0 null's spread from the block statistics
        leaves 12 to 15% of model dies on a rail.
      - erodes trim_step, trim_range and f0_suppression
-     - The 4.4 uA PMOS copy is now four strings of four 4.34 by 2 um
-       devices, each its own mismatch draw, which takes the copy's share of
-       the step's spread from 1.18% to 0.30% (design note on the trim step
-       spread). Over 10 samples a corner the largest step reads at most
-       0.379 mV, 0.383 mV at mean plus 3 sigma, and the reach at least
-       5.30 mV. The offset's part is open (pending row trim-yield).
+     - The 4.4 uA PMOS copy is four strings of four 4.34 by 2 um devices,
+       each its own mismatch draw (design note on the trim step spread). For
+       the offset, the LO followers went from 8 to 16 units a side, and the
+       model record now names each part of the null's spread, the RF pair's
+       own offset along and across the trim axis included. The quad's part,
+       2.3 times its static offset at 10 GHz, still sets most of it, and the
+       record's misses stand on the pending list (trim-yield).
      - dac bench at three corners with 10 samples (trim_step_max_mv,
-       trim_range_mv); model record of 10,000 dies for the offset's part
+       trim_range_mv); ``make model-records`` (doc/trim-yield.md)
    * - D5
      - The quadrature row is not shown out of reach: every recorded attempt
        changed a value, and none found which element carries the 14 deg
        spread.
      - blocks quadrature_error
-     - Open (pending rows enkdoubler20:spec:quadrature_error and
-       review-D5): a phase budget by element and a change of the design at
-       its largest shares.
-     - not yet run
+     - A phase budget by corner flag and element, measured on the landed
+       design, confirmed the RF devices' own hbt corner, the bias's 1/R and
+       the cap corner as the largest shares. The RF pair became 30 units a
+       side at the same current on a redrawn array, with less capacitance on
+       node X, a 15/8 um divider and L_E of 0.85 nH, and the row reads 7.7
+       deg at worst on the extracted core (design note on quadrature over
+       the corners).
+     - ``make phase-budget`` (doc/phase-budget.md) on the landed and final
+       designs; band bench at every corner; ``make crossings``
    * - D6
      - The pending row netlist-label blamed signoff for calling the figures
        schematic, while bias, loshift and outbuf are schematic in that
@@ -266,9 +287,11 @@ the work on quadrature takes them up.
        and to the core's divider, the follower emitters and the buffer's
        route to its pins.
      - may hide part of the quadrature miss
-     - Open (pending row review-D7): the floorplan's estimates, with the two
-       input paths matched.
-     - not yet run
+     - The top level carries them: 100 um from the termination to C_LO and
+       to the core's divider, matched (0.5 ohm and 10 fF each), 2 fF on each
+       follower emitter and 60 um from the buffer to its pins (0.3 ohm and
+       6 fF).
+     - every bench of the models configuration
    * - D8
      - The trim search read each decision 0.2 ns after a code step while f0
        carried a tail for ns, so it ended 3 and 6 codes from the best code
@@ -291,3 +314,94 @@ the work on quadrature takes them up.
        (2.250, 2.477 and 2.737 V) as a corner parameter of the core's
        configuration.
      - core_trim bench at three corners in ``signoff/core.toml``
+
+Review of the work on quadrature and what follows it
+----------------------------------------------------
+
+A reading of the planned work on quadrature, the power-down mode and the
+whole macro's layout against the landed design found ten cases. W6, W7 and W9
+belong to the power-down mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The quad's peak Vce and its peak base-collector forward bias add up
+       to about one Vbe plus the Vce swing, so a lower tank centre trades
+       one for the other.
+     - erodes vce_max or 2f0
+     - The tank centre follows one Vbe (D2). The largest Vce is about
+       1.27 V, so the vce_max row holds with room, and the base-collector
+       peak is printed at every corner. Spending that room on less forward
+       bias needs a drop below one Vbe that still follows it, which we did
+       not find.
+     - top and band benches (vce_max_v, quad_vbc_max_v)
+   * - W2
+     - A bias change for the RF tails alone would move the trim step and the
+       tank centre, which rest on every current going as 1/R_rppd.
+     - erodes trim_step
+     - No bias change was made. The RF tails, the DAC, the cascode lines and
+       the sinks all stay on IREF.
+     - dac bench at three corners with 10 samples and at the crossings
+   * - W3
+     - Two CPU targets disagreed.
+     - erodes CI time
+     - One target, 150 CPU minutes for the whole of ``.ci/run``.
+     - the CI run's user time, in the README
+   * - W4
+     - The trim search's fix was tested at tt only, where it had not failed.
+     - erodes f0_suppression
+     - The comparison runs on the tt, ss and ff models.
+     - ``make trim-compare`` (doc/trim-compare.md)
+   * - W5
+     - The trim yield's budget named neither its parts nor the RF pair.
+     - erodes f0_suppression
+     - The model record names the quad's, the followers' and the RF pair's
+       parts, the pair's along and across the trim axis.
+     - ``make model-records`` (doc/trim-yield.md)
+   * - W6
+     - A wake-up that the bias lines' charge cannot meet.
+     - blocks the power-down mode
+     - Not built (pending row review-W6).
+     - not yet run
+   * - W7
+     - Mode benches that break CI's budget. Its part for this work, the
+       band's vce_max, takes one added band run at 3.465 V and -40 C.
+     - erodes CI time
+     - The band row at -40 C runs at fast_hot's models alone, and fast_hot's
+       own band run covers 125 C. The mode benches are not built (pending
+       row review-W7).
+     - rows band_vce_max_hot and band_vce_max_cold
+   * - W8
+     - Scaling the RF tail current in the switching run also moves the
+       quad's emitter resistance, and the gm-flat point of the emitter loop
+       sits atan(1/Q_L) short of 90 deg.
+     - misleads the phase budget
+     - The loop's own gm sensitivity is read in the pole bench (LO off) by
+       the tail current alone, +-5%, and node X's share by a capacitor on
+       the RF collectors' side of node X in the switching run. On the landed
+       design the pole bench moved a third as much as the switching run.
+     - ``make phase-budget`` (doc/phase-budget.md)
+   * - W9
+     - Off-state figures read from a transient with the LO on.
+     - misleads the power-down rows
+     - Not built (pending row review-W9).
+     - not yet run
+   * - W10
+     - An order of work that redraws the core twice and sets the phase
+       before the elements that move it.
+     - costs time and 2f0
+     - The drawable devices, the tank centre, the wire loads and the
+       follower count came first, then the new pair and its array with wide
+       tracks, the track-resistance check on it and the target. The first
+       budget was measured on the landed design while the array was being
+       redrawn, and the budget was measured again on the final design. The
+       track-resistance check found 7.7 ohm on the quad's emitters, so the
+       core was redrawn a second time there.
+     - doc/phase-budget.md, doc/rc-record.md
