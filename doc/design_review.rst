@@ -24,14 +24,15 @@ Findings on the plan
        w0^2 L_E Cbe = 1 + gm (R_LE + re) has no solution, and the RF current
        lags only 82 to 84 deg, so the error at the quad is near 10 deg.
      - blocks quadrature_error
-     - The RF pair is a slow device, 60 emitters a side at 37 uA each
-       (w0 Cbe near 1.4 gm/Q_L). The resonance formula gave 2.2 to 3.3 nH, but in
-       large signal at 0 dBm those values left 8 to 9 deg of error, so L_E is
-       set from the band bench on the large-signal error itself, 0.58 nH on
-       the drawn core. In small signal the current passes -90 deg at 8.5 to
-       9.3 GHz. Over the corners the row is still missed by about 2 deg on the
+     - The RF pair is a slow device at 73 uA an emitter, 30 emitters a side
+       after the redesign for the quadrature spread (60 at 37 uA before).
+       The resonance formula gave far more inductance than the large signal
+       wants, so L_E is set from the band bench on the large-signal error
+       itself, 0.85 nH on the drawn core. In small signal the current passes
+       -90 deg at 9.2 to 9.7 GHz, and the row reads 7.7 deg at worst on the
        extracted core (note on quadrature over the corners).
-     - pole bench (q, f90_ghz), band bench (quad_err_max_deg) at every corner
+     - pole bench (q, pole_quadrature at 10 GHz), band bench
+       (quad_err_max_deg) at every corner
    * - R2
      - The error read as |arg(i_RF) - arg(v_LO) - 90| is about 180 deg on a
        working circuit of the other polarity.
@@ -60,14 +61,13 @@ Findings on the plan
      - The RF current leaves out the Cbc feedthrough, so the tank swing, the
        quad Vce and the buffer current were all larger than planned.
      - erodes vce_max and outbuf margin
-     - The drive divider's series caps are 10.5 um (about 25% of the input
-       swing on the RF bases), the tails run at 2.2 mA, the buffer sinks 8 mA
-       a side and its collector drop is 0.6 V. On the extracted core (top
-       bench at tt and slow_cold, L_E 0.58 nH) the
-       smallest RF collector current is 0.20 mA of 2.21 mA at tt and 0.08 mA
-       of 2.02 mA at slow_cold, an excursion of 0.91 to 0.96 of the bias, over
-       the plan's 0.8 aim, which no row bounds (note on the RF current
-       excursion).
+     - The tails run at 2.2 mA, the buffer sinks 8 mA a side, and the tank
+       centre and the buffer's collectors hang one Vbe under VCC. The 15/8 um
+       drive divider and the 30-unit pair drive each side's RF collector
+       current down to 0.17 mA of 2.21 mA at tt and 0.03 mA of 2.02 mA at
+       slow_cold (top bench, extracted core), an excursion of 0.92 to 0.99
+       of the bias, over the plan's 0.8 aim, which no row bounds. The
+       largest Vce is 1.27 V.
      - top bench (irf_min_ma, tank_swing_v, vce_max_v at 3.465 V and both
        temperature ends)
    * - R6

@@ -36,28 +36,26 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run at commit 4345306, whose figures the README's run at 140cf14 repeats, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers 10 fixed-seed mismatch samples.
+@RESULTS@
 
-| Figure | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| 2f0 power at 10 GHz (dBm) | -4 min | +0.71 | +1.58 | -1.54 | extracted core |
-| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +0.03 | +0.80 | -2.12 | extracted core |
-| 2f0 flatness over the band (dB) | 2 max | 1.03 | 1.30 | 0.86 | extracted core |
-| 3f0 suppression, worst over the band (dBc) | 30 min | 55.5 | 57.2 | 54.5 | extracted core |
-| Quadrature error, worst over the band (deg) | 10 max | 5.2 | 12.4 | 10.5 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 53.6 to 74.1 | 56.5 to 63.9 | 50.9 to 64.9 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 41.7 to 58.6 | 43.5 to 58.1 | 39.7 to 54.8 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.42 to 5.72 | 5.30 to 5.63 | 5.57 to 5.82 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.355 to 0.372 | 0.348 to 0.366 | 0.365 to 0.379 | extracted core, 10 samples |
-| Supply current (mA) | 35 max | 25.1 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.561 | 1.549 | 1.577 | extracted core |
-| RF pole Q | 0.7 max | 0.47 | 0.44 | 0.51 | extracted core |
-| Kick settling (ns) | 1 max | 0.42 | 0.43 | 0.42 | extracted core |
-| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.49 | 0.34 | 0.09 | model |
+## DC plan
 
-The quadrature error misses its 10 deg limit at slow_cold (10.5 GHz) and fast_hot (9.5 GHz). The RF current's large-signal phase moves by about 14 deg between those corners, and no value of L_E holds both ends. The row stays on the project's pending list with its three recorded attempts (design note *Quadrature over corners on the drawn core*). Note that a quadrature error costs little 2f0 power. It shows up as a DC term at the quad's output, which the tank does not pass.
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot` (the core's DC levels do not depend on its extracted capacitance).
 
-The model row at slow_cold and fast_hot comes from `make model-records` (doc/model-band.md), since sign-off holds the model to the transistors at tt only.
+| Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
+|---|---|---|---|
+| follower base | 3.133 | 3.298 | 3.463 |
+| quad base (LOP) | 2.269 | 2.499 | 2.765 |
+| quad emitters (X) | 1.383 | 1.676 | 2.040 |
+| RF base | 1.368 | 1.589 | 1.842 |
+| RF emitter | 0.517 | 0.808 | 1.170 |
+| tail node | 0.506 | 0.796 | 1.157 |
+| tank centre | 2.226 | 2.451 | 2.708 |
+| output (OUTP) | 1.272 | 1.552 | 1.892 |
+| quad resting Vce | 0.84 | 0.78 | 0.67 |
+| idle supply current (mA) | 21.7 | 25.1 | 29.1 |
+
+The tank centre and the output followers' collectors hang one Vbe under VCC, so the quad's resting Vce follows one Vbe over temperature. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
 
 ## Curves
 
@@ -85,32 +83,24 @@ The output spectrum at tt, 10 GHz input and code 16:
 
 ## Trim
 
-The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and the tank passes f0 about 9 dB below 2f0. Hard switching gives k_LO = 1.5, and the model bench reads 1.25 to 1.40 from the trim axis of the transistors. The part across the trim axis (in phase with the LO) is not trimmed and must meet the limit untrimmed. Over the sign-off samples it is 58 to 61 dBc RMS.
+The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_step (code - 15.5)) / V_LO of the 2f0 level at the quad, and hard switching gives k_LO = 1.5. The part across the trim axis (in phase with the LO) comes mostly from the RF pair's own offset, is not trimmed, and must meet the limit untrimmed.
 
-The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0. On the extracted core the search ends on the best code of full-length runs in every sample checked, three on the tt models and one each on the ss and ff models (doc/trim-compare.md).
+The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0.
 
-Over 10,000 model dies a corner (doc/trim-yield.md), with the LO offset drawn from the block statistics (quad and followers at their dynamic factors, 3.42 mV at 1 sigma), 12 to 15% of dies end on a rail and one die at fast_hot ends below 35 dBc after trim (33.5 dBc). With the offset spread of the sign-off samples themselves (2.9 to 3.2 mV at the null, now read on settled outputs), 7 to 12% end on a rail and every die meets the limit, the worst at 35.7 dBc. The trim range is therefore the figure to watch in production.
+@TRIM@
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -142 dBc/Hz (-144 at slow_cold and -140 at fast_hot). An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. @NOISE@ An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
 
 ## Driving the next stage
 
-The output is a differential pair of emitter followers. Its common mode follows the tank centre down by two Vbe, so it moves with temperature and supply.
+The output is a differential pair of emitter followers. Its common mode sits two Vbe under VCC (the tank centre's and the follower's), so it moves with temperature and supply.
 
-| Figure | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|
-| Output common mode with the signal on (V) | 1.56 | 1.35 | 1.80 | extracted core, top bench of the CI run |
-| Output common mode at rest (V) | 1.55 | 1.33 | 1.79 | model bench, operating point (`make model-records`) |
-| Differential source impedance at 20 GHz (ohm) | 25 + j21 | 30 + j20 | 22 + j20 | model bench, AC (`make model-records`) |
-| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +0.71 | +1.58 | -1.54 | extracted core, top bench of the CI run |
-| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +0.03 | +0.80 | -2.12 | extracted core, band bench of the CI run |
-
-The source impedance is inductive, as usual for emitter followers at this frequency, and the next stage's input capacitance (60 fF a side here) resonates with it well above 40 GHz.
+@DRIVE@
 
 ## Layout
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core` (215 by 461 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core` (216 by 461 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
 
 ![Core layout](img/core_layout.png)
