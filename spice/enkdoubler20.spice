@@ -18,9 +18,10 @@ xbuf TKP TKN OUTBP OUTBN NBE NBEC VCC VEE outbuf
 xlep EP TP inductor l=0.85n q=10 f=10g
 xlen EN TN inductor l=0.85n q=10 f=10g
 
-* tank, resonant near 21 GHz with the collector node capacitance; the coupled
-* centre-tapped spiral shorts the 2f0 common mode that node X pumps into the quad
-xlt TKP TKN TC inductor_ct l=0.58n k=0.5 q=10 f=21g
+* tank, resonant above the band with the collector node capacitance, so that its rise
+* offsets the RF current's fall towards 10.5 GHz; the coupled centre-tapped spiral shorts
+* the 2f0 common mode that node X pumps into the quad
+xlt TKP TKN TC inductor_ct l=0.50n k=0.5 q=10 f=21g
 xrlp TKP TC VEE rppd w=2u l=2u
 xrln TKN TC VEE rppd w=2u l=2u
 * centre tap one Vbe under VCC, 8 diode-connected units at 0.55 mA. Node X sits two Vbe
