@@ -59,7 +59,7 @@ L_E was chosen on the large-signal error at the quad. With the LO switching, nod
 
 The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
-The quad collectors feed a tank made of a centre-tapped spiral (two 0.58 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight diode-connected units, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design note *Tank centre one Vbe under VCC*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
+The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight diode-connected units, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design note *Tank centre one Vbe under VCC*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
 Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
 

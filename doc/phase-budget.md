@@ -65,7 +65,7 @@ signoff sim build/phase-budget/steps_fast_hot.toml pole top_iref_long top_iref_s
 
 ## Reading the budget
 
-This section is written by hand and kept by the script when it rewrites the tables above. It reads the run above, on the final design (30 RF units a side, 15/8 um divider, L_E 0.85 nH), beside the same target's run on the landed design (60 units a side, 10.5/14 um divider, L_E 0.58 nH) before the change.
+This section is written by hand and kept by the script when it rewrites the tables above. It reads the run above, on the final design (30 RF units a side, 15/8 um divider, L_E 0.85 nH), beside the same target's run on the landed design (60 units a side, 10.5/14 um divider, L_E 0.58 nH) before the change. The run above had the tank's halves at 0.58 nH. They are now 0.50 nH, which moves the band bench's quadrature error by 0.3 deg at most at tt, slow_cold and fast_hot, since the tank sits after the point where the error is read.
 
 | Share of the spread (deg) | landed, 9.5 GHz | landed, 10.5 GHz | final, 9.5 GHz | final, 10.5 GHz |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Quadrature over corners on the drawn core
 
-The quadrature row holds the RF current at the quad within 10 deg of quadrature with the LO, over 9.5 to 10.5 GHz at every corner, and we aim at 8 deg. With 30 RF units a side, a 15/8 um drive divider and L_E of 0.85 nH the extracted core reads 7.7 deg at worst (slow_cold, 10.5 GHz, lagging) and 7.4 deg at the other end (fast_hot, 9.5 GHz, leading). The corners spread the error by about 9 deg at 10 GHz and the band adds about 5 deg, so the design sits near the middle of a 15 deg range.
+The quadrature row holds the RF current at the quad within 10 deg of quadrature with the LO, over 9.5 to 10.5 GHz at every corner, and we aim at 8 deg. With 30 RF units a side, a 15/8 um drive divider and L_E of 0.85 nH the extracted core reads 7.7 deg at worst (fast_hot, 9.5 GHz, leading) and 7.6 deg at the other end (slow_cold, 10.5 GHz, lagging). The corners spread the error by about 9 deg at 10 GHz and the band adds about 5 deg, so the design sits near the middle of a 15 deg range.
 
 ## What moves it
 
@@ -23,7 +23,8 @@ The largest shares sit in the RF devices themselves and in node X, so the RF pai
 | 30 units, 15/8 um, tank 0.58 nH | 0.95 | 8.7 | 5.5 | 14.2 | -0.8 |
 | same | 0.85 | 7.9 | 7.3 | 15.2 | +0.2 |
 | same | 0.75 | 6.4 | 10.0 | 16.4 | +1.3 |
-| same, quad's emitter path widened (final) | 0.85 | 7.7 | 7.4 | 15.1 | +0.2 |
+| same, quad's emitter path widened | 0.85 | 7.7 | 7.4 | 15.1 | +0.2 |
+| same, tank 0.50 nH (final) | 0.85 | 7.6 | 7.7 | 15.3 | +0.6 |
 
 A larger L_E narrows the range but lags every corner and costs about 0.55 dB of 2f0 for each 0.1 nH, so 0.85 nH centres the range. The drive level itself adds lag in large signal: the stronger divider gained 1.5 dB and lagged 0.8 deg more at slow_cold.
 
