@@ -1,56 +1,58 @@
 # Trim search against a full sweep
 
-Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit 1892ed7-dirty, on the extracted core with the schematic bias, level shifter and buffer. It runs the trim bench with `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 9 -j 3 --out build/trim-compare/tt` and `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other`, then runs every trim code of tt sample 1, tt sample 3, tt sample 9, slow_cold sample 4, fast_hot sample 4 on its own fresh transient of 3 ns at 1 ps steps (f0 over the last 10 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The slow_cold and fast_hot samples use those corners' process, resistor, capacitor and HBT models. The SAR passes when its code lies within one code of the code with the smallest f0. This record was written by `python3 benches/trim_compare.py --reuse`, which ran the sweeps alone on the trim bench's runs that an earlier `make trim-compare` had left in build/trim-compare.
+Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit bbd3561-dirty, on the extracted core with the schematic bias, level shifter and buffer. It runs the trim bench with `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 9 -j 3 --out build/trim-compare/tt` and `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other`, then runs every trim code of tt sample 1, tt sample 3, tt sample 9, slow_cold sample 4, fast_hot sample 4 on its own fresh transient of 3 ns at 1 ps steps (f0 over the last 10 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The slow_cold and fast_hot samples use those corners' process, resistor, capacitor and HBT models. The SAR passes when its code lies within one code of the code with the smallest f0.
 
 | Models | Sample | SAR code | Best code | Apart | f0 at SAR code (dBc) | f0 at best code (dBc) | f0 at code 16 (dBc) | Bench, held (dBc) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 18 | 18 | 0 | 67.7 | 67.7 | 58.8 | 67.3 | pass |
-| tt | 3 | 8 | 8 | 0 | 59.0 | 59.0 | 47.9 | 58.6 | pass |
-| tt | 9 | 12 | 12 | 0 | 63.5 | 63.5 | 53.8 | 62.9 | pass |
-| slow_cold | 4 | 0 | 0 | 0 | 56.0 | 56.0 | 42.0 | 55.3 | pass |
-| fast_hot | 4 | 1 | 1 | 0 | 72.5 | 72.5 | 41.4 | 74.8 | pass |
+| tt | 1 | 16 | 16 | 0 | 68.8 | 68.8 | 68.8 | 68.7 | pass |
+| tt | 9 | 17 | 17 | 0 | 59.1 | 59.1 | 58.2 | 58.9 | pass |
+| slow_cold | 4 | 25 | 25 | 0 | 70.4 | 70.4 | 50.4 | 70.5 | pass |
 
 The bench's decisions, as code and the way the bit went:
 
-- tt sample 1: 16:up, 24:down, 20:down, 18:up, 19:down
-- tt sample 3: 16:down, 8:down, 4:up, 6:up, 7:up
-- tt sample 9: 16:down, 8:up, 12:down, 10:up, 11:up
-- slow_cold sample 4: 16:down, 8:down, 4:down, 2:down, 1:down, 0:down
-- fast_hot sample 4: 16:down, 8:down, 4:down, 2:down, 1:down, 0:up
+- tt sample 1: 16:up, 24:down, 20:down, 18:down, 17:down
+- tt sample 9: 16:up, 24:down, 20:down, 18:down, 17:up
+- slow_cold sample 4: 16:up, 24:up, 28:down, 26:down, 25:up
 
 f0 by code on the full-length runs, as its magnitude and its part along the trim axis (f0 at code 31 less f0 at code 0), in mV:
 
-| Code | tt 1 | along | tt 3 | along | tt 9 | along | slow_cold 4 | along | fast_hot 4 | along |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 4.401 | -4.398 | 2.076 | -1.999 | 2.844 | -2.824 | 0.786 | +0.346 | 0.335 | -0.326 |
-| 1 | 4.174 | -4.171 | 1.860 | -1.768 | 2.623 | -2.603 | 0.884 | +0.554 | 0.105 | -0.080 |
-| 2 | 3.930 | -3.927 | 1.624 | -1.520 | 2.389 | -2.366 | 1.040 | +0.776 | 0.193 | +0.180 |
-| 3 | 3.703 | -3.700 | 1.416 | -1.289 | 2.167 | -2.145 | 1.193 | +0.984 | 0.431 | +0.426 |
-| 4 | 3.444 | -3.440 | 1.172 | -1.026 | 1.919 | -1.890 | 1.406 | +1.220 | 0.692 | +0.688 |
-| 5 | 3.217 | -3.213 | 0.985 | -0.795 | 1.698 | -1.668 | 1.582 | +1.427 | 0.937 | +0.934 |
-| 6 | 2.973 | -2.969 | 0.796 | -0.546 | 1.467 | -1.432 | 1.787 | +1.650 | 1.196 | +1.194 |
-| 7 | 2.746 | -2.742 | 0.671 | -0.316 | 1.248 | -1.210 | 1.974 | +1.857 | 1.442 | +1.441 |
-| 8 | 2.475 | -2.468 | 0.559 | -0.037 | 1.003 | -0.944 | 2.223 | +2.106 | 1.706 | +1.704 |
-| 9 | 2.248 | -2.241 | 0.603 | +0.194 | 0.793 | -0.722 | 2.416 | +2.313 | 1.952 | +1.951 |
-| 10 | 2.005 | -1.997 | 0.720 | +0.443 | 0.587 | -0.486 | 2.631 | +2.536 | 2.211 | +2.210 |
-| 11 | 1.778 | -1.771 | 0.890 | +0.673 | 0.411 | -0.264 | 2.827 | +2.744 | 2.458 | +2.457 |
-| 12 | 1.520 | -1.510 | 1.093 | +0.937 | 0.335 | -0.009 | 3.062 | +2.980 | 2.719 | +2.718 |
-| 13 | 1.294 | -1.283 | 1.302 | +1.167 | 0.384 | +0.212 | 3.261 | +3.187 | 2.965 | +2.965 |
-| 14 | 1.052 | -1.039 | 1.528 | +1.416 | 0.553 | +0.449 | 3.479 | +3.410 | 3.224 | +3.224 |
-| 15 | 0.827 | -0.813 | 1.748 | +1.647 | 0.738 | +0.670 | 3.680 | +3.617 | 3.471 | +3.470 |
-| 16 | 0.566 | -0.528 | 2.002 | +1.929 | 1.025 | +0.958 | 3.951 | +3.881 | 3.748 | +3.747 |
-| 17 | 0.356 | -0.301 | 2.229 | +2.160 | 1.230 | +1.180 | 4.152 | +4.089 | 3.994 | +3.993 |
-| 18 | 0.202 | -0.057 | 2.470 | +2.409 | 1.459 | +1.416 | 4.372 | +4.312 | 4.253 | +4.252 |
-| 19 | 0.248 | +0.170 | 2.698 | +2.639 | 1.672 | +1.637 | 4.574 | +4.519 | 4.500 | +4.499 |
-| 20 | 0.474 | +0.430 | 2.953 | +2.902 | 1.926 | +1.892 | 4.811 | +4.756 | 4.761 | +4.760 |
-| 21 | 0.683 | +0.657 | 3.182 | +3.133 | 2.141 | +2.114 | 5.014 | +4.963 | 5.007 | +5.007 |
-| 22 | 0.921 | +0.901 | 3.426 | +3.382 | 2.375 | +2.350 | 5.235 | +5.185 | 5.266 | +5.266 |
-| 23 | 1.141 | +1.128 | 3.656 | +3.612 | 2.593 | +2.572 | 5.438 | +5.393 | 5.513 | +5.512 |
-| 24 | 1.417 | +1.402 | 3.927 | +3.891 | 2.862 | +2.838 | 5.690 | +5.641 | 5.776 | +5.775 |
-| 25 | 1.640 | +1.629 | 4.157 | +4.121 | 3.080 | +3.060 | 5.894 | +5.849 | 6.022 | +6.021 |
-| 26 | 1.883 | +1.873 | 4.403 | +4.370 | 3.315 | +3.296 | 6.115 | +6.072 | 6.281 | +6.281 |
-| 27 | 2.107 | +2.099 | 4.634 | +4.600 | 3.534 | +3.518 | 6.320 | +6.279 | 6.527 | +6.527 |
-| 28 | 2.368 | +2.360 | 4.893 | +4.863 | 3.790 | +3.772 | 6.557 | +6.515 | 6.788 | +6.788 |
-| 29 | 2.593 | +2.586 | 5.123 | +5.094 | 4.009 | +3.994 | 6.762 | +6.723 | 7.034 | +7.034 |
-| 30 | 2.837 | +2.830 | 5.370 | +5.342 | 4.245 | +4.230 | 6.983 | +6.946 | 7.293 | +7.293 |
-| 31 | 3.062 | +3.057 | 5.601 | +5.572 | 4.465 | +4.452 | 7.188 | +7.153 | 7.539 | +7.539 |
+| Code | tt 1 | along | tt 9 | along | slow_cold 4 | along |
+|---|---|---|---|---|---|---|
+| 0 | 3.561 | -3.555 | 3.962 | -3.907 | 5.197 | -5.194 |
+| 1 | 3.348 | -3.342 | 3.747 | -3.690 | 4.995 | -4.992 |
+| 2 | 3.124 | -3.119 | 3.526 | -3.465 | 4.786 | -4.783 |
+| 3 | 2.911 | -2.905 | 3.311 | -3.248 | 4.583 | -4.581 |
+| 4 | 2.682 | -2.675 | 3.088 | -3.017 | 4.367 | -4.364 |
+| 5 | 2.469 | -2.462 | 2.874 | -2.800 | 4.165 | -4.162 |
+| 6 | 2.246 | -2.238 | 2.656 | -2.575 | 3.956 | -3.952 |
+| 7 | 2.032 | -2.025 | 2.443 | -2.358 | 3.753 | -3.750 |
+| 8 | 1.797 | -1.786 | 2.219 | -2.118 | 3.535 | -3.530 |
+| 9 | 1.584 | -1.573 | 2.010 | -1.901 | 3.332 | -3.328 |
+| 10 | 1.363 | -1.349 | 1.799 | -1.676 | 3.123 | -3.118 |
+| 11 | 1.150 | -1.136 | 1.595 | -1.459 | 2.920 | -2.916 |
+| 12 | 0.926 | -0.905 | 1.393 | -1.228 | 2.705 | -2.699 |
+| 13 | 0.717 | -0.692 | 1.201 | -1.011 | 2.502 | -2.497 |
+| 14 | 0.505 | -0.468 | 1.020 | -0.786 | 2.293 | -2.287 |
+| 15 | 0.312 | -0.255 | 0.857 | -0.569 | 2.091 | -2.085 |
+| 16 | 0.214 | -0.008 | 0.748 | -0.318 | 1.865 | -1.855 |
+| 17 | 0.291 | +0.206 | 0.675 | -0.101 | 1.663 | -1.653 |
+| 18 | 0.477 | +0.430 | 0.681 | +0.124 | 1.455 | -1.443 |
+| 19 | 0.673 | +0.643 | 0.743 | +0.341 | 1.253 | -1.241 |
+| 20 | 0.898 | +0.873 | 0.883 | +0.572 | 1.041 | -1.024 |
+| 21 | 1.105 | +1.087 | 1.031 | +0.789 | 0.841 | -0.822 |
+| 22 | 1.326 | +1.310 | 1.212 | +1.014 | 0.638 | -0.612 |
+| 23 | 1.536 | +1.524 | 1.395 | +1.231 | 0.443 | -0.410 |
+| 24 | 1.776 | +1.763 | 1.621 | +1.471 | 0.272 | -0.190 |
+| 25 | 1.987 | +1.976 | 1.817 | +1.688 | 0.185 | +0.012 |
+| 26 | 2.210 | +2.200 | 2.028 | +1.913 | 0.290 | +0.222 |
+| 27 | 2.421 | +2.413 | 2.231 | +2.130 | 0.459 | +0.424 |
+| 28 | 2.652 | +2.644 | 2.456 | +2.361 | 0.669 | +0.641 |
+| 29 | 2.864 | +2.857 | 2.663 | +2.578 | 0.862 | +0.843 |
+| 30 | 3.088 | +3.081 | 2.882 | +2.803 | 1.068 | +1.053 |
+| 31 | 3.300 | +3.294 | 3.091 | +3.020 | 1.267 | +1.255 |
+
+## Failures
+
+- `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other` exited with status 1 (see build/trim-compare/other.log)
+- tt sample 3: ngspice reported 'Note: Transient op started', see build/trim-compare/tt_sample_3/sweep.log
+- fast_hot sample 4: build/trim-compare/other/spec/trim/fast_hot_temp_27.0_vdd_3.3_sample_4/command.log prints code 0 times, not once
