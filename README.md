@@ -14,9 +14,35 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-@RESULTS@
+Figures from one run of `.ci/run` (`make check`) on 2026-12-21 at commit ce82a36, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
-Only a run whose last line is SIGNOFF PASS is signed off. @VERDICT@ `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the curves, the trim and noise figures and what the next stage sees at the output.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt, 2f0 at 10 GHz | -4 dBm min | +2.43 dBm | tt | met |
+| function, 2f0 at 10 GHz | -4 dBm min | +0.89 dBm | fast_hot | met |
+| p2f0, worst over the band | -4 dBm min | +0.60 dBm | fast_hot, 10.5 GHz | met |
+| p2f0_flatness | 2 dB max | 0.38 dB | slow_cold | met |
+| f3_suppression | 30 dBc min | 49.5 dBc | fast_hot, 9.5 GHz | met |
+| quadrature_error | 10 deg max | 7.7 deg | fast_hot, 9.5 GHz | met |
+| f0_suppression, trimmed and held | 35 dBc min | 56.1 dBc at tt (10 of 10 samples) | slow_cold and fast_hot not measured in 19 of 20 samples | pending |
+| f0 before trim (printed) | | 44.9 dBc | tt | |
+| trim_range | 5 mV min | 5.22 mV | slow_cold | fast_hot not measured, pending |
+| trim_step | 0.4 mV max | 0.367 mV | tt | fast_hot not measured, pending |
+| supply_current | 35 mA max | 25.1 mA | tt | met |
+| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.270 V | ff process, -40 C | met |
+| pole_q | 0.7 max | 0.38 | fast_hot | met |
+| kick | 1 ns max | 0.49 ns | slow_cold | met |
+| model_agreement, model against transistors | 1 dB max | 0.21 dB | tt | met |
+| f0_suppression_stretch | 40 dBc min | 56.1 dBc at tt | slow_cold and fast_hot not measured | stretch |
+| p2f0_stretch | -1 dBm min | +0.60 dBm | fast_hot | met (stretch) |
+| band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.272 V | fast_hot's models, -40 C | met |
+| pole_quadrature (own row) | -105 to -75 deg | -93.2 deg | slow_cold | met |
+
+The trim rows are not measured at slow_cold and fast_hot. The trim search chooses its code at 27 C on those corners' models, and there, as in the dac bench's mismatch samples at fast_hot, the operating point of the whole top level fails on a singular matrix at one of the core's 30 dummy npn13G2 units, which carry no current. Diode-connected dummies fed a few uA from VCC made the failing run deck converge, but that bias is not drawn yet (design note *Operating point at 27 C with the dummies at zero power*). Every other row holds, and the core's own configuration (DRC, LVS, extraction, its trim reach row and its planted fault) ends SIGNOFF PASS. The models configuration caught both of its planted faults.
+
+The whole run took 19 min 27 s of wall time and 95 CPU minutes (user time of `time .ci/run`). The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.6 deg at worst.
+
+Only a run whose last line is SIGNOFF PASS is signed off. While the trim rows are not measured at slow_cold and fast_hot, the models configuration ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the curves, the trim and noise figures and what the next stage sees at the output.
 
 ```
 make top      # the top bench at tt, with its spur table
@@ -78,7 +104,9 @@ Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code |
 
-Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0. @BENCHCPU@
+Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0.
+
+In the CI run each ngspice run had one thread on 8 cores. From the run folders' file times, the top bench took 74 s at tt, a trim sample 118 to 154 s at tt (1.69 top runs, against an aim of 1.6) and a dac sample 10 to 17 s.
 
 ## Model
 
@@ -92,7 +120,7 @@ Beside the locked rows, the models configuration holds three of the project's ow
 | f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16; the RF pair's factor d (LO-referred) is a named input of the record, which no run gives yet |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
 
-@MODEL@
+At tt the model reads +2.64 dBm against +2.43 dBm from the top transient (model_agreement, 0.21 dB, CI run). The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
 
 ## Drawn core
 
@@ -113,7 +141,7 @@ The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths 
 
 ## Planted faults
 
-`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there and requires the function row to fail. `tests/faults/le_for_2f0.patch` sizes the emitter inductors for resonance at 20 GHz, a quarter of their value. The doubler still delivers 2f0, but the RF stage's -90 deg point moves to 16.5 to 18 GHz and its small-signal phase at 10 GHz to -50 to -58 deg, which the pole_quadrature row refuses, and the model's quadrature error moves with it. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail. @FAULTS@
+`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there and requires the function row to fail. `tests/faults/le_for_2f0.patch` sizes the emitter inductors for resonance at 20 GHz, a quarter of their value. The doubler still delivers 2f0, but the RF stage's -90 deg point moves to 16.5 to 18 GHz and its small-signal phase at 10 GHz to -50 to -58 deg, which the pole_quadrature row refuses, and the model's quadrature error moves with it. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail. All three were caught in the CI run above.
 
 ## Layout of the repository
 

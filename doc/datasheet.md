@@ -36,7 +36,31 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-@RESULTS@
+The figures below come from the CI run at commit ce82a36, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the fixed-seed mismatch samples that ran.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| 2f0 power at 10 GHz (dBm) | -4 min | +2.43 | +3.03 | +0.89 | extracted core |
+| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +2.14 | +2.65 | +0.60 | extracted core |
+| 2f0 flatness over the band (dB) | 2 max | 0.29 | 0.38 | 0.29 | extracted core |
+| 3f0 suppression, worst over the band (dBc) | 30 min | 50.7 | 52.9 | 49.5 | extracted core |
+| Quadrature error, worst over the band (deg) | 10 max | 2.8 | 7.6 | 7.7 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 56.1 to 79.4 | 62.5 (1 of 10 samples ran) | not measured | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 44.9 to 68.6 | 54.0 (1 of 10) | not measured | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.36 to 5.65 | 5.22 to 5.55 | not measured | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.350 to 0.367 | 0.342 to 0.360 | not measured | extracted core, 10 samples |
+| Supply current (mA) | 35 max | 25.1 | | | extracted core |
+| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.233 | 1.245 | 1.270 | extracted core |
+| Largest Vce over the band at 3.465 V, -40 and 125 C (V) | 1.6 max | | | 1.272 | extracted core |
+| Largest quad base-collector forward bias over the band (V) | | 0.63 | 0.67 | 0.56 | extracted core |
+| RF pole Q | 0.7 max | 0.34 | 0.32 | 0.38 | extracted core |
+| RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -92.1 | -93.2 | -91.3 | extracted core |
+| Kick settling (ns) | 1 max | 0.48 | 0.49 | 0.47 | extracted core |
+| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.21 | | | model |
+
+The trim rows are not measured at slow_cold and fast_hot. The trim search chooses its code at 27 C on those corners' models, and there, as in the dac bench's samples at fast_hot, the operating point fails on a singular matrix at one of the core's dummy npn13G2 units, which carry no current. The row stands on the project's pending list with the fix (design note *Operating point at 27 C with the dummies at zero power*). The stretch rows read +0.60 dBm of 2f0 at worst (met) and 56.1 dBc of f0 at tt.
+
+At the five crossings of the ranges (`make crossings`, doc/crossings.md) every row holds: quadrature error 7.6 deg, flatness 1.28 dB (ss_hot), 2f0 +0.53 dBm and vce_max 1.272 V at worst.
 
 ## DC plan
 
