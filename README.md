@@ -42,7 +42,7 @@ The trim rows are not measured at slow_cold and fast_hot. The trim search choose
 
 The whole run took 19 min 27 s of wall time and 95 CPU minutes (user time of `time .ci/run`). The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.6 deg at worst.
 
-Only a run whose last line is SIGNOFF PASS is signed off. While the trim rows are not measured at slow_cold and fast_hot, the models configuration ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the curves, the trim and noise figures and what the next stage sees at the output.
+Only a run whose last line is SIGNOFF PASS is signed off. While the trim rows are not measured at slow_cold and fast_hot, the models configuration ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
 ```
 make top      # the top bench at tt, with its spur table

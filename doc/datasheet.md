@@ -83,27 +83,7 @@ The tank centre and the output followers' collectors hang one Vbe under VCC, so 
 
 ## Curves
 
-2f0 power and quadrature error against input frequency, from the band bench of the CI run (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, `make model-records`):
-
-![2f0 power against input frequency](img/band_p2f0.png)
-
-![Quadrature error against input frequency](img/band_quadrature.png)
-
-f0 suppression over the mismatch samples at each corner, at code 16 and after the production trim at 27 C and 3.3 V with the code held at the corner:
-
-![f0 suppression before and after trim](img/f0_trim.png)
-
-The trim transfer, V(LOP, LON) against code with the LO off, every sample at the three corners:
-
-![Trim transfer](img/trim_transfer.png)
-
-The response to a 1 mA, 10 ps differential kick at the input with the input source at zero:
-
-![Kick response](img/kick.png)
-
-The output spectrum at tt, 10 GHz input and code 16:
-
-![Output spectrum](img/spectrum_tt.png)
+The band, trim, kick and spectrum curves are drawn by `make datasheet-plots` from a whole sign-off run, and doc/plots.py refuses a run with a row missing. In the CI run at ce82a36 the trim rows have no value at slow_cold and fast_hot (see Results), so the curves were not redrawn for this design, and those of the previous design have been taken out rather than shown against the new figures. The tables above hold the figures by corner.
 
 ## Trim
 
@@ -111,17 +91,24 @@ The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_s
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0.
 
-@TRIM@
+On the extracted core the search ends on the best code of full-length runs in tt samples 1 and 9 and slow_cold sample 4 at 27 C and 3.3 V (doc/trim-compare.md). In tt sample 3 one code of the full sweep and in fast_hot sample 4 the search itself lost the operating point on the core's zero-power dummies. For the same reason the model's trim yield of 10,000 dies a corner could not be drawn on this design (doc/trim-yield.md). At tt the model bench reads k_LO = 1.36 from the trim axis of the transistors, and the part of the f0 leak across the axis leaves 60.5 dBc at code 16 (model records, tt).
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. @NOISE@ An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.6 dBc/Hz (-146.3 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at ce82a36. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
 
 ## Driving the next stage
 
 The output is a differential pair of emitter followers. Its common mode sits two Vbe under VCC (the tank centre's and the follower's), so it moves with temperature and supply.
 
-@DRIVE@
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Output common mode at rest (V) | 1.55 | 1.28 | 1.90 | model bench, operating point (`make model-records`) |
+| Differential source impedance at 20 GHz (ohm) | 15 + j22 | 19 + j24 | 13 + j20 | model bench, AC (`make model-records`) |
+| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +2.43 | +3.03 | +0.89 | extracted core, top bench of the CI run |
+| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +2.14 | +2.65 | +0.60 | extracted core, band bench of the CI run |
+
+The source impedance is inductive, as usual for emitter followers at this frequency.
 
 ## Layout
 
