@@ -317,10 +317,10 @@ def corner_temps():
     return {name: float(corners[name]["temp"]) for name in CORNERS}
 
 
-def write_failure(path, title, command, text):
+def write_failure(path, title, named, command, text):
     text = text.replace(f"{ROOT}/", "")
-    path.write_text(f"# {title}\n\nThe record did not complete. `{COMMAND}` ran `{command}`, which printed:\n\n"
-                    f"```\n{text.strip()[-3000:]}\n```\n")
+    path.write_text(f"# {title}\n\nThe record did not complete. `{COMMAND}`, beside the sign-off run ({named}), "
+                    f"ran `{command}`, which printed:\n\n```\n{text.strip()[-3000:]}\n```\n")
 
 
 def main():
@@ -349,7 +349,7 @@ def main():
         print(text, end="")
         if code != 0:
             for report in (BAND_REPORT, YIELD_REPORT):
-                write_failure(report, "Model records", command, text)
+                write_failure(report, "Model records", named, command, text)
             raise RecordError(f"{command} exited with {code}")
         runs[name] = command
 
