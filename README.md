@@ -14,7 +14,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-21 at commit 5a84f3b, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. The same run at ce82a36, one commit before on the same design, gave the same figures. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from `.ci/run` (`make check`) on 2026-12-21 at commit b8581fd, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. The runs at ce82a36 and 5a84f3b, on the same design, gave the same figures. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures from `.ci/run` (`make check`) on 2026-12-21 at commit 5a84f3b, in a fres
 
 The trim rows are not measured at slow_cold and fast_hot. The trim search chooses its code at 27 C on those corners' models, and there, as in the dac bench's mismatch samples at fast_hot, the operating point of the whole top level fails on a singular matrix at one of the core's 30 dummy npn13G2 units, which carry no current. Diode-connected dummies fed a few uA from VCC made the failing run deck converge, but that bias is not drawn yet (design note *Operating point at 27 C with the dummies at zero power*). Every other row holds, and the core's own configuration (DRC, LVS, extraction, its trim reach row and its planted fault) ends SIGNOFF PASS. The models configuration caught both of its planted faults.
 
-The run at 5a84f3b exited 0, ending SIGNOFF OPEN on the three trim rows alone, in 20 min 54 s of wall time and 91 CPU minutes (user time of `time .ci/run`), with `make model-records` running beside it for its first 13 minutes. The run at ce82a36, alone on the machine, took 19 min 27 s and 95 CPU minutes, and ended SIGNOFF FAIL because the pending list did not yet name those rows. The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.6 deg at worst.
+The run at b8581fd exited 0, ending SIGNOFF OPEN on the three trim rows alone, in 18 min 29 s of wall time and 88 CPU minutes (user time of `time .ci/run`), alone on the machine. The run at ce82a36 took 19 min 27 s and 95 CPU minutes and ended SIGNOFF FAIL, because the pending list did not yet name those rows. The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.6 deg at worst.
 
 Only a run whose last line is SIGNOFF PASS is signed off. While the trim rows are not measured at slow_cold and fast_hot, the models configuration ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
