@@ -26,6 +26,7 @@ C_DRIVE = 15.0                                   # INP to BP, um square
 C_GROUND = 8.0                                   # BP to VEE
 C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
 R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
+R_DUMMY = dict(w=0.5, l=27.0)                    # VCC to DUM, rhigh
 
 PCELLS = {
     "tail": ("nmosHV", dict(w=f"{TAIL['w']}u", l=f"{TAIL['l']}u", ng=TAIL["ng"])),
@@ -34,6 +35,7 @@ PCELLS = {
     "cground": ("cmim", dict(w=f"{C_GROUND}u", l=f"{C_GROUND}u")),
     "ctail": ("cmim", dict(w=f"{C_TAIL}u", l=f"{C_TAIL}u")),
     "rbase": ("rppd", dict(w=f"{R_BASE['w']}u", l=f"{R_BASE['l']}u", b=0)),
+    "rdummy": ("rhigh", dict(w=f"{R_DUMMY['w']}u", l=f"{R_DUMMY['l']}u", b=0)),
 }
 
 # layers
@@ -51,6 +53,7 @@ TRACK_W = 0.2
 SPINE_W = 1.0
 SPINE_GAP = 3.0
 SWAPPED = (("c", 0), ("c", 1), ("c", 2))
+DUMMY_LINE = 0.75                                # dummy C-B line from the unit's centre, clear of its emitter
 
 # quad: thin Metal3 tracks onto Metal4 spines, one via a level. The emitters carry the whole
 # RF current, so their tracks are 0.8 um wide with 2 x 2 cuts on every unit. They widen towards
@@ -242,7 +245,8 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
-    Returns the spines (net: x, y0, y1) and the array's bottom and top."""
+    Returns the spines (net: x, y0, y1), each dummy column's DUM line (x, y0, y1) and its
+    emitter taps [(x, y)], and the array's bottom and top."""
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
@@ -274,6 +278,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
         row_y.append(row_y[-1] + style["row_gap"]["c" if row % 2 else "b"])
 
     tracks = {}
+    taps = {"a": [], "b": []}
     for row, y in enumerate(row_y):
         flip = -1 if row % 2 else 1
         for column in range(columns):
@@ -281,7 +286,6 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
             top.add(gdstk.Reference(cells["npn13G2"], (x, y), x_reflection=flip < 0))
             choice = grid[row][column]
             if choice is None:
-                metal(1, x - 0.35, y - 1.26, x + 0.35, y + 1.26)
                 continue
             for terminal, side in zip("cbe", choice):
                 if terminal == "e":
@@ -300,7 +304,8 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
                     via_block(sx, ty, 1, level, vias)
                 tracks.setdefault((terminal, side, round(ty, 3)), []).append(x if thin else sx)
 
-        # dummies tied to VEE through a ptap beyond each row end
+        # dummy emitters to VEE through a ptap beyond each row end; a row of dummies joins its
+        # emitters on the cells' own Metal2 plates and its collector and base bars on Metal1
         if any(choice is None for choice in grid[row]):
             for end, column in (("a", 0), ("b", columns - 1)):
                 if grid[row][column] is not None:
@@ -309,8 +314,12 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
                 tap_x = x_left - 1.2 if end == "a" else x_right + 0.42
                 hline(1, y, tap_x + 0.39 if end == "a" else x, x if end == "a" else tap_x + 0.39, 0.3)
                 place(ptap, tap_x, y - 0.39)
+                taps[end].append((tap_x + 0.39, y))
             if all(choice is None for choice in grid[row]):
-                hline(1, y, x_left, x_right, 0.3)
+                first, last = x_left + 0.5 * NPN_PX, x_right - 0.5 * NPN_PX
+                hline(2, y, first, last, 0.6)
+                metal(1, first - 0.925, y + flip * 1.01, last + 0.925, y + flip * 1.25)
+                metal(1, first - 0.975, y - flip * 1.02, last + 0.975, y - flip * 1.26)
 
     # tracks out to the spines
     spine_span = {}
@@ -342,6 +351,16 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
                 via_fill(cut, sx - spine_w / 2, ty - width / 2, sx + spine_w / 2, ty + width / 2)
         spine_span.setdefault((terminal, side), []).append((ty, width))
 
+    # a dummy column's collectors and bases on one Metal1 line beside the emitters, on the side
+    # facing the array, so that the emitter's tap wire leaves on the other side
+    dummy_lines = {}
+    for end, column, sign in (("a", 0, 1), ("b", columns - 1, -1)):
+        if all(grid[row][column] is None for row in range(rows)):
+            x = x_left + (column + 0.5) * NPN_PX + sign * DUMMY_LINE
+            y0, y1 = row_y[0] - 1.26, row_y[-1] + 1.26
+            vline(1, x, y0, y1, 0.3)
+            dummy_lines[end] = dict(line=(x, y0, y1), taps=taps[end])
+
     spines = {}
     for key, span in spine_span.items():
         net = nets[key]
@@ -357,7 +376,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
         spines[net] = (spine_x[key], y0, y1)
     bottom = row_y[0] + style["channel_low"][("b", 1)] - track_w["b"] / 2 - 0.4
     high = style["channel_low"][("c", 1)] + style["slot"]["c"] + track_w["c"] / 2 + 0.3
-    return spines, bottom, row_y[-1] + max(6.2, high)
+    return spines, dummy_lines, bottom, row_y[-1] + max(6.2, high)
 
 
 # MOS rows
@@ -408,7 +427,7 @@ def mos_block(devices, ptap, y_top):
     """Sinks and cascodes in one row of long fingers, each device as two halves mirrored about
     the axis, P and N interleaved, so that both sides share one centroid.
 
-    Returns each side bus as [x, ys] and the block's bottom."""
+    Returns each side bus as [x, ys], the block's bottom and the y of its VEE pin."""
     gap, track_w = 4.0, 0.5
     half = [("cascode", "a"), ("cascode", "b"), ("tail", "a"), ("tail", "b")]
     slots = half + half[::-1]
@@ -478,7 +497,7 @@ def mos_block(devices, ptap, y_top):
     metal(1, x0s[2] + 0.5, sink_y - 1.1, right[5] - 0.5, sink_y - 0.6)
     stack(0.0, sink_y - 0.85, 1, 4)
     label("VEE", 4, 0.0, sink_y - 0.85)
-    return buses, y - 4.5
+    return buses, y - 4.5, sink_y - 0.85
 
 
 def row_bus(bus, y, edge, width):
@@ -515,7 +534,7 @@ def build():
     rf_bottom = 0.0
     rf_pitch = RF_STYLE["row_gap"]["c"]
     join_y = rf_bottom + (rf_rows - 1) * rf_pitch + 9.5
-    rf_spines, rf_y0, rf_y1 = npn_array(
+    rf_spines, rf_dummies, rf_y0, rf_y1 = npn_array(
         cells, 0.0, rf_bottom, rf_grid, rf_nets, {"XPR": (join_y,), "XNR": (join_y,)}, RF_STYLE)
     rf_spine_w = RF_STYLE["spine_w"]
 
@@ -537,7 +556,7 @@ def build():
     quad_bottom = rf_y1 + 10.0 + 3.33
     # collector spines innermost and set apart, so that no LO or emitter spine runs beside
     # only one of TKP and TKN; a one-sided coupling there leaks f0 into the tank
-    quad_spines, _, quad_y1 = npn_array(
+    quad_spines, quad_dummies, _, quad_y1 = npn_array(
         cells, 0.0, quad_bottom, quad_grid, quad_nets,
         {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
         QUAD_STYLE, order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
@@ -575,7 +594,7 @@ def build():
         label(net, 4, x, y0 + 0.5)
 
     # tail sinks and cascodes, P and N interleaved in rows
-    buses, mos_bottom = mos_block(devices, ptap, rf_y0 - 8.0)
+    buses, mos_bottom, mos_vee = mos_block(devices, ptap, rf_y0 - 8.0)
     tp_x, tn_x = buses["TP"][0], buses["TN"][0]
 
     # C_T below the sinks as two halves in antiparallel, so that each tail carries one top
@@ -654,8 +673,52 @@ def build():
     hline(3, vbrf_y, straps[0] - TRACK_W / 2, straps[1] + TRACK_W / 2, TRACK_W)
     label("VBRF", 3, 0.0, vbrf_y)
 
+    # dummy bias: every dummy npn13G2 is a diode on DUM (collector on base, emitter on VEE) and
+    # carries about 1 uA from VCC through R_DUMMY, since a unit with no current at all stops the
+    # operating point. The RF array's dummy columns reach the quad's ring by mirrored links
+    link_y = (rf_y1 + quad_bottom) / 2
+    for end in ("a", "b"):
+        rx, _, ry1 = rf_dummies[end]["line"]
+        qx, qy0, _ = quad_dummies[end]["line"]
+        vline(1, rx, ry1 - 0.5, link_y + 0.15, 0.3)
+        hline(1, link_y, min(rx, qx) - 0.15, max(rx, qx) + 0.15, 0.3)
+        vline(1, qx, link_y - 0.15, qy0 + 0.5, 0.3)
+
+    # the dummies' emitters to the tail sinks' VEE by metal: Metal5 up the axis from the sinks'
+    # VEE pin and out under the RF array, Metal2 up each side along the RF array's taps, then
+    # over to a Metal1 line on the quad's taps. The dummies' current returns there, not through
+    # the substrate
+    vee_y = rf_y0 - 1.7
+    hop_y = link_y + 1.6
+    sink_vee = mos_vee
+    stack(0.0, sink_vee, 4, 5)
+    vline(5, 0.0, sink_vee, vee_y + 0.5, 1.0)
+    for end in ("a", "b"):
+        rtaps, qtaps = rf_dummies[end]["taps"], quad_dummies[end]["taps"]
+        tx, qtx = rtaps[0][0], qtaps[0][0]
+        hline(5, vee_y, min(0.0, tx) - 0.5, max(0.0, tx) + 0.5, 1.0)
+        stack(tx, vee_y, 2, 5)
+        vline(2, tx, vee_y, hop_y + 0.3, 0.6)
+        for x, y in rtaps:
+            via(1, x, y)
+        hline(2, hop_y, min(tx, qtx) - 0.3, max(tx, qtx) + 0.3, 0.6)
+        via(1, qtx, hop_y)
+        vline(1, qtx, hop_y - 0.2, qtaps[-1][1], 0.3)
+
     # trim DAC above the quad, its LOP and LON edge facing down
-    place_dac(library, quad_spines, quad_y1)
+    dac_right, dac_bottom = place_dac(library, quad_spines, quad_y1)
+
+    # R_DUMMY beside the DAC's VCC edge: its top head onto that strap on Metal5, its bottom head
+    # down to the quad ring's top bar
+    r_x = dac_right + 3.75
+    r_y = dac_bottom + 2.0
+    place(devices["rdummy"], r_x - R_DUMMY["w"] / 2, r_y)
+    head = r_y + R_DUMMY["l"] + 0.28
+    stack(r_x, head, 1, 5)
+    hline(5, head, dac_right - 1.0, r_x + 0.3, 1.0)
+    qx, _, qy1 = quad_dummies["b"]["line"]
+    vline(1, r_x, qy1 - 0.24, r_y - 0.15, 0.3)
+    hline(1, qy1 - 0.12, qx, r_x + 0.15, 0.24)
 
     write(library)
 
@@ -690,7 +753,8 @@ def place_dac(library, quad_spines, quad_y1):
     lop, lon = turned(pins["LOP"][0]), turned(pins["LON"][0])
     dx = -(lop[0] + lon[0]) / 2
     dy = quad_y1 + 12.0 - turned((box_low[0], box_low[1]))[1]
-    place(dac, dx, dy, rotation=math.pi / 2)
+    dac_ref = gdstk.Reference(dac, (dx, dy), rotation=math.pi / 2)
+    top.add(dac_ref)
     at = {name: (turned(origin)[0] + dx, turned(origin)[1] + dy, level)
           for name, (origin, level) in pins.items()}
     for name in DAC_PINS:
@@ -709,6 +773,15 @@ def place_dac(library, quad_spines, quad_y1):
         if level != 3:
             fail(f"the trim DAC's {net} pin is on metal {level}, not Metal3")
         label(net, 4, x, join)
+
+    # the VCC strap runs along the DAC's east edge in the core
+    vcc_x, _, vcc_level = at["VCC"]
+    if vcc_level != 5:
+        fail(f"the trim DAC's VCC pin is on metal {vcc_level}, not Metal5")
+    (low, high) = dac_ref.bounding_box()
+    if not low[0] < vcc_x < high[0] or high[0] - vcc_x > 2.4:
+        fail("the trim DAC's VCC pin is not on its east edge")
+    return high[0], low[1]
 
 
 def write(library):

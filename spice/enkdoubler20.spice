@@ -24,16 +24,19 @@ xlen EN TN inductor l=0.85n q=10 f=10g
 xlt TKP TKN TC inductor_ct l=0.50n k=0.5 q=10 f=21g
 xrlp TKP TC VEE rppd w=2u l=2u
 xrln TKN TC VEE rppd w=2u l=2u
-* centre tap one Vbe under VCC, 8 diode-connected units at 0.55 mA. Node X sits two Vbe
-* under VCC, so the quad's resting Vce follows one Vbe over temperature, not two
-xqtc1 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc2 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc3 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc4 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc5 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc6 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc7 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqtc8 VCC VCC TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+* centre tap one Vbe under VCC, 8 followers at 0.55 mA. Node X sits two Vbe under VCC, so
+* the quad's resting Vce follows one Vbe over temperature, not two. The bases take VCC through
+* 82 ohm (1.5 mV at the 15 uA of base current), not a short: self-heated units with collector
+* on base, straight on the supply, lose the operating point in the fast_hot mismatch samples
+xrtcb VCC TCB VEE rppd w=4u l=1u
+xqtc1 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc2 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc3 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc4 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc5 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc6 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc7 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqtc8 VCC TCB TC VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xctc TC VEE cap_cmim w=40u l=40u
 
 * supply decoupling

@@ -1,41 +1,43 @@
 * output buffer: differential emitter follower into the next stage
 .subckt outbuf TKP TKN OUTP OUTN NBE NBEC VCC VEE
 
-* collector drop of one Vbe, 32 diode-connected units at 0.5 mA: the outputs sit one Vbe
-* under the tank centre, which is itself one Vbe under VCC, so the followers' Vce stays one
-* Vbe over temperature instead of one Vbe plus a fixed drop
-xqd01 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd02 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd03 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd04 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd05 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd06 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd07 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd08 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd09 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd10 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd11 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd12 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd13 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd14 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd15 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd16 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd17 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd18 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd19 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd20 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd21 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd22 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd23 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd24 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd25 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd26 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd27 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd28 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd29 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd30 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd31 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
-xqd32 VCC VCC CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+* collector drop of one Vbe, 32 followers at 0.5 mA: the outputs sit one Vbe under the tank
+* centre, which is itself one Vbe under VCC, so the followers' Vce stays one Vbe over
+* temperature instead of one Vbe plus a fixed drop. Bases on VCC through 41 ohm (2.2 mV at
+* 53 uA), for the same operating-point reason as the tank centre's
+xrcbb VCC CBB VEE rppd w=8u l=1u
+xqd01 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd02 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd03 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd04 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd05 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd06 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd07 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd08 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd09 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd10 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd11 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd12 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd13 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd14 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd15 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd16 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd17 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd18 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd19 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd20 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd21 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd22 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd23 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd24 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd25 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd26 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd27 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd28 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd29 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd30 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd31 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
+xqd32 VCC CBB CB VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xcc CB VEE cap_cmim w=40u l=40u
 
 * 8 mA a side, 1.3 times the peak current into 50 ohm, 60 fF and the sink;
