@@ -226,8 +226,9 @@ covers each on that design.
        below it, so the quad's resting Vce falls from 0.92 V cold to 0.60 V
        hot and its base-collector junction is forward biased every cycle.
      - erodes vce_max and 2f0
-     - The tank centre hangs one Vbe under VCC on eight diode-connected
-       units, and the output followers' collectors on 32. The quad's resting
+     - The tank centre hangs one Vbe under VCC on eight units, and the
+       output followers' collectors on 32, each unit's base on VCC through a
+       small rppd (design note on self-heated diodes on the supply). The quad's resting
        Vce now runs 0.84, 0.78 and 0.67 V at slow_cold, tt and fast_hot, and
        the largest Vce of any npn13G2 at 3.465 V is about 1.27 V. A drop of
        two Vbe would hold it flat but does not fit at 3.135 V, and the quad's

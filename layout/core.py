@@ -660,6 +660,10 @@ def build():
         metal(1, vee_x - 0.35, cg_y + 1.0, vee_x + 0.35, cg_y + 5.0)
         for k in range(3):
             place(ptap, vee_x - 0.39, cg_y + 1.4 + 1.2 * k)
+        # and by Metal2 to the VEE line on the RF array's dummy taps, so that the ground cap
+        # returns to the sinks' VEE by metal rather than through the substrate under its taps
+        tap_x = rf_dummies["a" if sign < 0 else "b"]["taps"][0][0]
+        hline(2, cg_y + 3.0, min(tap_x, vee_x) - 0.5, max(tap_x, vee_x) + 0.2, 1.0)
 
         # base resistor below, from the strap to the VBRF line
         r_y = cd_y - R_BASE["l"] - 6.0
@@ -686,8 +690,8 @@ def build():
 
     # the dummies' emitters to the tail sinks' VEE by metal: Metal5 up the axis from the sinks'
     # VEE pin and out under the RF array, Metal2 up each side along the RF array's taps, then
-    # over to a Metal1 line on the quad's taps. The dummies' current returns there, not through
-    # the substrate
+    # over to a Metal1 line on the quad's taps. The dummies' current and the drive divider's
+    # ground return there, not through the substrate
     vee_y = rf_y0 - 1.7
     hop_y = link_y + 1.6
     sink_vee = mos_vee
@@ -698,7 +702,7 @@ def build():
         tx, qtx = rtaps[0][0], qtaps[0][0]
         hline(5, vee_y, min(0.0, tx) - 0.5, max(0.0, tx) + 0.5, 1.0)
         stack(tx, vee_y, 2, 5)
-        vline(2, tx, vee_y, hop_y + 0.3, 0.6)
+        vline(2, tx, vee_y, hop_y + 0.3, 1.0)
         for x, y in rtaps:
             via(1, x, y)
         hline(2, hop_y, min(tx, qtx) - 0.3, max(tx, qtx) + 0.3, 0.6)

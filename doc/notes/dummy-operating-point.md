@@ -16,6 +16,14 @@ The benches at the corners' own temperatures (-40 and 125 C) and at tt converge,
 | gmin of 1e-9 to 1e-15, rshunt down to 1 Mohm, more iterations, gmin or source steps, pivot tolerances, `uic` with or without `ramptime` | fails |
 | the landed core, or the landed level shifter, buffer, bias or top level alone in place of the new one | fails |
 
-So a dummy that carries no current is the trigger, as the kit's own trap says of any npn13G2 without a path for its current, and the rest of the netlist only decides whether the Newton steps get past it. The fix is to bias the dummies: diode-connect each one (collector and base joined) with its emitter on VEE and feed them from VCC through a large rppd inside the core, so that each carries a fraction of a microampere. That adds a bias net to the RF array's row ends and the quad's ring, the resistor, and the 30 dummies as devices of the core's schematic, since LVS no longer drops them as shorted dummies. It was verified on the run deck above and is not yet drawn.
+So a dummy that carries no current is the trigger, as the kit's own trap says of any npn13G2 without a path for its current, and the rest of the netlist only decides whether the Newton steps get past it.
 
-Runs: the trim bench's run deck of fast_hot sample 1 at 27 C and 3.3 V under ngspice with an operating point alone, in each form of the table (build/trim-compare/other/spec/trim/fast_hot_temp_27.0_vdd_3.3_sample_1).
+## The fix, as drawn
+
+Every dummy is now a diode on a bias net DUM: collector and base joined by a Metal1 line beside the emitter, on the side facing the array, and the emitter on VEE. DUM takes its current from VCC through 80 kohm of rhigh (w=0.5u l=27u) placed beside the trim DAC's VCC edge, which gives the thirty units about 1 uA each at tt, about 30 uA in all. Each dummy column's line runs the column's length; the RF array's two columns reach the quad's ring by mirrored links between the arrays. The emitters first went to their row-end ptaps alone, and LVS refused them, since an npn13G2 emitter that reaches its net only through the substrate is open; they now reach the tail sinks' VEE pin by metal (Metal5 up the axis from the sinks, Metal2 along the RF array's taps, Metal1 along the quad's). The 30 dummies and the resistor are devices of the core's schematic.
+
+With this drawn, the core signs off (DRC, LVS, extraction, the core_trim row and its fault). With it and the change to the supply diodes below, the trim bench at fast_hot, whose search runs at 27 C on the ff models and whose f0 is read at 125 C, ran samples 1 and 2 to the end (60.7 and 62.1 dBc after trim).
+
+The dac bench's failure at fast_hot (125 C) was put down to the dummies as well, before this was tested. With the dummies biased it still failed: its cause was the self-heated diode-connected units on the supply (design note *Operating point with self-heated diodes on the supply*).
+
+Runs: the trim bench's run deck of fast_hot sample 1 at 27 C and 3.3 V under ngspice with an operating point alone, in each form of the table (build/trim-compare/other/spec/trim/fast_hot_temp_27.0_vdd_3.3_sample_1); after the fix, `signoff run signoff/core.toml` and `signoff sim signoff/enkdoubler20.toml trim --corner fast_hot --samples 2 -j 2 --out build/sim-trim-ff`.
