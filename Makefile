@@ -101,6 +101,12 @@ clean:
 trim-compare: setup $(GDS)
 	$(PYTHON) benches/trim_compare.py
 
+# the RF pair's mismatch factor along and across the trim axis for the model record, from top
+# runs with 2% more area on one side and then the other, into doc/rf-pair.md (12 top runs, 3 jobs)
+.PHONY: rf-pair
+rf-pair: setup $(GDS)
+	$(PYTHON) benches/rf_pair.py --jobs 3
+
 # band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run, into doc/rc-record.md
 .PHONY: rc-record
 rc-record: setup $(GDS)

@@ -48,18 +48,16 @@ BLOCKS = {"quad": ("quad.spice", (0, 1, 2), 4),
           "rf_pair": ("rfpair.spice", (0,), 2)}
 UNIT = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13G2((?:\s+\w+=\S+)*)\s*$", re.IGNORECASE)
 
-# RF pair's offset, LO-referred, along and across the trim axis. No block run measures it yet. It
-# would come from two starts of the model bench's top transient at code 16 with +1 and -1 mV in
-# series with the pair's P base (model.rf_pair_factor), and these stand in until then. The sign of
-# the part across the axis is not known, and the yield does not depend on it.
-RF_PAIR_ALONG = 1.04
-RF_PAIR_ACROSS = 1.9
+# RF pair's offset, LO-referred, along and across the trim axis, measured by make rf-pair
+# (doc/rf-pair.md): top runs with 2% more emitter area on one side and then the other, through
+# model.rf_pair_factor. Each is the largest part over tt, slow_cold and fast_hot. The sign of the
+# part across the axis does not matter to the yield, and the part along it enters as a spread.
+RF_PAIR_ALONG = 0.59
+RF_PAIR_ACROSS = 0.51
 RF_PAIR_SOURCE = (
-    "{along:g} is the RMS shift of the f0 null when the mismatch of the 60-unit pair was taken out of "
-    "samples 1, 3 and 9 at tt (2.6, 0.1 and 0.8 codes of 0.313 mV, design note *Trim search on a rail*), "
-    "over that pair's static 0.47 mV. {across:g} lays the whole untrimmed spread of the tt sign-off "
-    "samples in the CI run at 4345306 (60.2 dBc RMS) on the same pair, through the axis of that note "
-    "(4.15 mV at the output for 9.7 mV at the quad, with 389 mV of 2f0), so it is a bound.")
+    "Both come from `make rf-pair` (doc/rf-pair.md), top runs on the extracted core with 2% more emitter "
+    "area on one side of the RF pair and then the other: {along:g} is the largest part along the axis over "
+    "tt, slow_cold and fast_hot (slow_cold) and {across:g} the largest across it (tt).")
 
 FIGURES = ("k_lo_model", "vos_model_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
            "p2f0_transistors_dbm", "quad_err_transistors_deg")
@@ -411,7 +409,7 @@ def main():
              f"static offset, the followers ({units['followers']} units a side) at {FOLLOWER_DYNAMIC} times, and "
              f"the RF pair ({units['rf_pair']} units a side) at {rf_factor.real:g} times. The same RF pair "
              f"offset also leaks across the axis at {rf_factor.imag:g} times, and no code reaches that part. "
-             f"No block run gives these two factors yet. {rf_source}", "",
+             f"{rf_source}", "",
              "The rest of the part across the axis has no block-level origin that we have isolated, so its "
              f"spread is the RMS over the trim samples of the sign-off run ({named}) at the same corner. Those "
              "samples already hold the RF pair's own part across the axis, so the block statistics count it twice.",

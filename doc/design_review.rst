@@ -256,11 +256,13 @@ covers each on that design.
        each its own mismatch draw (design note on the trim step spread). For
        the offset, the LO followers went from 8 to 16 units a side, and the
        model record now names each part of the null's spread, the RF pair's
-       own offset along and across the trim axis included. The quad's part,
+       own offset along and across the trim axis included, with its factors
+       from top runs with 2% more area on either side (doc/rf-pair.md). The quad's part,
        2.3 times its static offset at 10 GHz, still sets most of it, and the
        record's misses stand on the pending list (trim-yield).
      - dac bench at three corners with 10 samples (trim_step_max_mv,
-       trim_range_mv); ``make model-records`` (doc/trim-yield.md)
+       trim_range_mv); ``make rf-pair`` (doc/rf-pair.md); ``make
+       model-records`` (doc/trim-yield.md)
    * - D5
      - The quadrature row is not shown out of reach: every recorded attempt
        changed a value, and none found which element carries the 14 deg

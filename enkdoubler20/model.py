@@ -241,8 +241,10 @@ def rf_pair_leak(vos_rf, factor, v_lo, k_lo, tank_rejection):
 def rf_pair_factor(f0_plus, f0_minus, vos_rf, axis, v_step, codes=8):
     """LO-referred factor d of the RF pair's offset, from two top transients at the same code.
 
-    One run holds +vos_rf and the other -vos_rf in series with the pair's P base. axis is
-    f0(16 + codes) - f0(16) at the output, which is k_LO codes V_step / V_LO along the axis, so
+    One run has the P side's emitter area larger than the N side's by a ratio, the other the N
+    side's, and vos_rf is the static equivalent V_T ln(ratio): with a sink on each side an area
+    difference moves no DC current, so a voltage in series with a base would not stand for it.
+    axis is f0(16 + codes) - f0(16) at the output, which is k_LO codes V_step / V_LO along the axis, so
         d = (f0(+) - f0(-)) / 2 Vos_RF / (axis / (codes V_step))
     and k_LO, V_LO, the tank and 2f0 all drop out.
     """

@@ -63,6 +63,7 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 | `make trim-compare` | doc/trim-compare.md | the trim search against a full sweep of every code, on the tt, ss and ff models at 27 C and 3.3 V |
 | `make phase-budget` | doc/phase-budget.md | the quadrature error's shares by corner flag and by element, at slow_cold and fast_hot |
 | `make rc-record` | doc/rc-record.md | the band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run |
+| `make rf-pair` | doc/rf-pair.md | the RF pair's mismatch factor along and across the trim axis for the model record, from top runs with 2% more area on one side |
 | `make model-records` | doc/model-band.md, doc/trim-yield.md | the model over 9 to 11 GHz and the trim yield of 10,000 model dies, beside a whole sign-off run (RUN) |
 | `make datasheet-plots` | doc/img | the datasheet's curves from the same run |
 

@@ -1,58 +1,56 @@
 # Trim search against a full sweep
 
-Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit bbd3561-dirty, on the extracted core with the schematic bias, level shifter and buffer. It runs the trim bench with `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 9 -j 3 --out build/trim-compare/tt` and `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other`, then runs every trim code of tt sample 1, tt sample 3, tt sample 9, slow_cold sample 4, fast_hot sample 4 on its own fresh transient of 3 ns at 1 ps steps (f0 over the last 10 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The slow_cold and fast_hot samples use those corners' process, resistor, capacitor and HBT models. The SAR passes when its code lies within one code of the code with the smallest f0.
+Made by `make trim-compare` (`python3 benches/trim_compare.py`) at commit 968cc12-dirty, on the extracted core with the schematic bias, level shifter and buffer. It runs the trim bench with `signoff sim signoff/enkdoubler20.toml trim --corner tt --samples 9 -j 3 --out build/trim-compare/tt` and `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other`, then runs every trim code of tt sample 1, tt sample 3, tt sample 9, slow_cold sample 4, fast_hot sample 4 on its own fresh transient of 3 ns at 1 ps steps (f0 over the last 10 cycles) at 27 C and 3.3 V, on the header and cells that signoff wrote for each sample. The slow_cold and fast_hot samples use those corners' process, resistor, capacitor and HBT models. The SAR passes when its code lies within one code of the code with the smallest f0.
 
 | Models | Sample | SAR code | Best code | Apart | f0 at SAR code (dBc) | f0 at best code (dBc) | f0 at code 16 (dBc) | Bench, held (dBc) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 16 | 16 | 0 | 68.8 | 68.8 | 68.8 | 68.7 | pass |
-| tt | 9 | 17 | 17 | 0 | 59.1 | 59.1 | 58.2 | 58.9 | pass |
-| slow_cold | 4 | 25 | 25 | 0 | 70.4 | 70.4 | 50.4 | 70.5 | pass |
+| tt | 1 | 15 | 15 | 0 | 64.9 | 64.9 | 61.8 | 64.9 | pass |
+| tt | 3 | 1 | 2 | 1 | 69.7 | 71.2 | 45.4 | 71.8 | pass |
+| tt | 9 | 16 | 15 | 1 | 54.4 | 54.5 | 54.4 | 53.9 | pass |
+| slow_cold | 4 | 19 | 19 | 0 | 75.1 | 75.1 | 58.5 | 74.0 | pass |
+| fast_hot | 4 | 20 | 20 | 0 | 79.5 | 79.5 | 56.0 | 82.7 | pass |
 
 The bench's decisions, as code and the way the bit went:
 
-- tt sample 1: 16:up, 24:down, 20:down, 18:down, 17:down
-- tt sample 9: 16:up, 24:down, 20:down, 18:down, 17:up
-- slow_cold sample 4: 16:up, 24:up, 28:down, 26:down, 25:up
+- tt sample 1: 16:down, 8:up, 12:up, 14:up, 15:down
+- tt sample 3: 16:down, 8:down, 4:down, 2:down, 1:down, 0:up
+- tt sample 9: 16:down, 8:up, 12:up, 14:up, 15:up
+- slow_cold sample 4: 16:up, 24:down, 20:down, 18:up, 19:up
+- fast_hot sample 4: 16:up, 24:down, 20:down, 18:up, 19:up
 
 f0 by code on the full-length runs, as its magnitude and its part along the trim axis (f0 at code 31 less f0 at code 0), in mV:
 
-| Code | tt 1 | along | tt 9 | along | slow_cold 4 | along |
-|---|---|---|---|---|---|---|
-| 0 | 3.561 | -3.555 | 3.962 | -3.907 | 5.197 | -5.194 |
-| 1 | 3.348 | -3.342 | 3.747 | -3.690 | 4.995 | -4.992 |
-| 2 | 3.124 | -3.119 | 3.526 | -3.465 | 4.786 | -4.783 |
-| 3 | 2.911 | -2.905 | 3.311 | -3.248 | 4.583 | -4.581 |
-| 4 | 2.682 | -2.675 | 3.088 | -3.017 | 4.367 | -4.364 |
-| 5 | 2.469 | -2.462 | 2.874 | -2.800 | 4.165 | -4.162 |
-| 6 | 2.246 | -2.238 | 2.656 | -2.575 | 3.956 | -3.952 |
-| 7 | 2.032 | -2.025 | 2.443 | -2.358 | 3.753 | -3.750 |
-| 8 | 1.797 | -1.786 | 2.219 | -2.118 | 3.535 | -3.530 |
-| 9 | 1.584 | -1.573 | 2.010 | -1.901 | 3.332 | -3.328 |
-| 10 | 1.363 | -1.349 | 1.799 | -1.676 | 3.123 | -3.118 |
-| 11 | 1.150 | -1.136 | 1.595 | -1.459 | 2.920 | -2.916 |
-| 12 | 0.926 | -0.905 | 1.393 | -1.228 | 2.705 | -2.699 |
-| 13 | 0.717 | -0.692 | 1.201 | -1.011 | 2.502 | -2.497 |
-| 14 | 0.505 | -0.468 | 1.020 | -0.786 | 2.293 | -2.287 |
-| 15 | 0.312 | -0.255 | 0.857 | -0.569 | 2.091 | -2.085 |
-| 16 | 0.214 | -0.008 | 0.748 | -0.318 | 1.865 | -1.855 |
-| 17 | 0.291 | +0.206 | 0.675 | -0.101 | 1.663 | -1.653 |
-| 18 | 0.477 | +0.430 | 0.681 | +0.124 | 1.455 | -1.443 |
-| 19 | 0.673 | +0.643 | 0.743 | +0.341 | 1.253 | -1.241 |
-| 20 | 0.898 | +0.873 | 0.883 | +0.572 | 1.041 | -1.024 |
-| 21 | 1.105 | +1.087 | 1.031 | +0.789 | 0.841 | -0.822 |
-| 22 | 1.326 | +1.310 | 1.212 | +1.014 | 0.638 | -0.612 |
-| 23 | 1.536 | +1.524 | 1.395 | +1.231 | 0.443 | -0.410 |
-| 24 | 1.776 | +1.763 | 1.621 | +1.471 | 0.272 | -0.190 |
-| 25 | 1.987 | +1.976 | 1.817 | +1.688 | 0.185 | +0.012 |
-| 26 | 2.210 | +2.200 | 2.028 | +1.913 | 0.290 | +0.222 |
-| 27 | 2.421 | +2.413 | 2.231 | +2.130 | 0.459 | +0.424 |
-| 28 | 2.652 | +2.644 | 2.456 | +2.361 | 0.669 | +0.641 |
-| 29 | 2.864 | +2.857 | 2.663 | +2.578 | 0.862 | +0.843 |
-| 30 | 3.088 | +3.081 | 2.882 | +2.803 | 1.068 | +1.053 |
-| 31 | 3.300 | +3.294 | 3.091 | +3.020 | 1.267 | +1.255 |
-
-## Failures
-
-- `signoff sim signoff/enkdoubler20.toml trim --corner slow_cold,fast_hot --samples 4 --at temp=27 --at vdd=3.3 -j 4 --out build/trim-compare/other` exited with status 1 (see build/trim-compare/other.log)
-- tt sample 3: ngspice reported 'Note: Transient op started', see build/trim-compare/tt_sample_3/sweep.log
-- fast_hot sample 4: build/trim-compare/other/spec/trim/fast_hot_temp_27.0_vdd_3.3_sample_4/command.log prints code 0 times, not once
+| Code | tt 1 | along | tt 3 | along | tt 9 | along | slow_cold 4 | along | fast_hot 4 | along |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 3.213 | -3.195 | 0.380 | -0.351 | 3.678 | -3.505 | 4.174 | -4.174 | 4.302 | -4.302 |
+| 1 | 3.003 | -2.985 | 0.195 | -0.137 | 3.474 | -3.292 | 3.965 | -3.965 | 4.092 | -4.092 |
+| 2 | 2.784 | -2.764 | 0.163 | +0.086 | 3.267 | -3.072 | 3.750 | -3.750 | 3.874 | -3.873 |
+| 3 | 2.574 | -2.554 | 0.327 | +0.299 | 3.064 | -2.860 | 3.540 | -3.540 | 3.663 | -3.663 |
+| 4 | 2.350 | -2.326 | 0.551 | +0.533 | 2.862 | -2.636 | 3.319 | -3.319 | 3.438 | -3.437 |
+| 5 | 2.141 | -2.116 | 0.758 | +0.746 | 2.663 | -2.424 | 3.110 | -3.110 | 3.227 | -3.227 |
+| 6 | 1.923 | -1.894 | 0.979 | +0.969 | 2.466 | -2.204 | 2.894 | -2.894 | 3.009 | -3.009 |
+| 7 | 1.715 | -1.684 | 1.190 | +1.183 | 2.273 | -1.992 | 2.685 | -2.685 | 2.798 | -2.798 |
+| 8 | 1.489 | -1.449 | 1.428 | +1.421 | 2.083 | -1.756 | 2.460 | -2.459 | 2.569 | -2.569 |
+| 9 | 1.283 | -1.239 | 1.640 | +1.634 | 1.902 | -1.544 | 2.250 | -2.250 | 2.359 | -2.359 |
+| 10 | 1.071 | -1.017 | 1.863 | +1.858 | 1.729 | -1.324 | 2.035 | -2.034 | 2.140 | -2.140 |
+| 11 | 0.871 | -0.807 | 2.075 | +2.071 | 1.566 | -1.112 | 1.825 | -1.825 | 1.930 | -1.930 |
+| 12 | 0.671 | -0.580 | 2.309 | +2.304 | 1.426 | -0.888 | 1.604 | -1.604 | 1.704 | -1.704 |
+| 13 | 0.495 | -0.370 | 2.522 | +2.518 | 1.296 | -0.675 | 1.395 | -1.395 | 1.494 | -1.494 |
+| 14 | 0.363 | -0.148 | 2.745 | +2.741 | 1.198 | -0.455 | 1.179 | -1.179 | 1.275 | -1.275 |
+| 15 | 0.329 | +0.062 | 2.958 | +2.955 | 1.126 | -0.243 | 0.970 | -0.970 | 1.065 | -1.065 |
+| 16 | 0.470 | +0.308 | 3.203 | +3.199 | 1.135 | -0.003 | 0.741 | -0.739 | 0.830 | -0.828 |
+| 17 | 0.623 | +0.518 | 3.416 | +3.413 | 1.145 | +0.210 | 0.531 | -0.530 | 0.619 | -0.618 |
+| 18 | 0.817 | +0.739 | 3.639 | +3.636 | 1.206 | +0.430 | 0.317 | -0.315 | 0.402 | -0.400 |
+| 19 | 1.009 | +0.949 | 3.852 | +3.850 | 1.289 | +0.642 | 0.110 | -0.105 | 0.192 | -0.189 |
+| 20 | 1.228 | +1.177 | 4.086 | +4.083 | 1.424 | +0.866 | 0.125 | +0.116 | 0.056 | +0.036 |
+| 21 | 1.429 | +1.387 | 4.299 | +4.296 | 1.556 | +1.079 | 0.327 | +0.325 | 0.250 | +0.247 |
+| 22 | 1.645 | +1.608 | 4.522 | +4.519 | 1.717 | +1.299 | 0.542 | +0.541 | 0.467 | +0.465 |
+| 23 | 1.849 | +1.819 | 4.735 | +4.733 | 1.877 | +1.511 | 0.751 | +0.750 | 0.676 | +0.676 |
+| 24 | 2.085 | +2.054 | 4.973 | +4.971 | 2.084 | +1.747 | 0.977 | +0.976 | 0.906 | +0.905 |
+| 25 | 2.291 | +2.264 | 5.186 | +5.184 | 2.260 | +1.959 | 1.186 | +1.185 | 1.116 | +1.115 |
+| 26 | 2.510 | +2.485 | 5.409 | +5.407 | 2.454 | +2.179 | 1.401 | +1.401 | 1.334 | +1.334 |
+| 27 | 2.717 | +2.695 | 5.623 | +5.621 | 2.641 | +2.391 | 1.610 | +1.610 | 1.544 | +1.544 |
+| 28 | 2.944 | +2.923 | 5.856 | +5.854 | 2.850 | +2.615 | 1.832 | +1.831 | 1.770 | +1.770 |
+| 29 | 3.152 | +3.133 | 6.069 | +6.067 | 3.043 | +2.827 | 2.041 | +2.040 | 1.980 | +1.980 |
+| 30 | 3.372 | +3.354 | 6.292 | +6.290 | 3.249 | +3.047 | 2.256 | +2.256 | 2.198 | +2.198 |
+| 31 | 3.580 | +3.564 | 6.505 | +6.504 | 3.445 | +3.259 | 2.465 | +2.465 | 2.409 | +2.408 |
