@@ -27,6 +27,13 @@ def test_step_device_sits_before_the_top_level_ends(tmp_path, monkeypatch):
     assert (tmp_path / folder / "benches" / "top.sp").is_file()
 
 
+def run_folder(root, monkeypatch, bench, name):
+    monkeypatch.setattr(rf_pair, "ROOT", root)
+    folder = root / "runs" / "spec" / bench / name
+    folder.mkdir(parents=True)
+    return folder
+
+
 def test_missing_run_is_a_reason_not_a_number(tmp_path, monkeypatch):
     monkeypatch.setattr(rf_pair, "ROOT", tmp_path)
     found = rf_pair.reading(Path("runs"), "rfpair_p", "tt")
@@ -34,18 +41,14 @@ def test_missing_run_is_a_reason_not_a_number(tmp_path, monkeypatch):
 
 
 def test_unreadable_record_is_a_reason(tmp_path, monkeypatch):
-    monkeypatch.setattr(rf_pair, "ROOT", tmp_path)
-    folder = tmp_path / "runs" / "spec" / "rfpair_p" / "tt"
-    folder.mkdir(parents=True)
+    folder = run_folder(tmp_path, monkeypatch, "rfpair_p", "tt")
     (folder / "top.dat").write_text("time v(outp)\n0 nan\n")
     found = rf_pair.reading(Path("runs"), "rfpair_p", "tt")
     assert isinstance(found, str) and "top.dat" in found
 
 
 def test_phasor_and_lo_offset_read_back(tmp_path, monkeypatch):
-    monkeypatch.setattr(rf_pair, "ROOT", tmp_path)
-    folder = tmp_path / "runs" / "spec" / "rfpair_base" / "tt_code3_1.0"
-    folder.mkdir(parents=True)
+    folder = run_folder(tmp_path, monkeypatch, "rfpair_base", "tt_code3_1.0")
     time = np.arange(0, 4e-9 + 0.5e-12, 1e-12)
     f0 = rf_pair.F0
     out = 2e-3 * np.cos(2 * math.pi * f0 * time + 0.3)
