@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""The RF pair's mismatch factor d along and across the trim axis, written to doc/rf-pair.md.
-
-The kit draws npn13G2 mismatch as each unit's emitter area. Between two sides with sinks of
-their own an area difference moves no DC current, so it is not a voltage in series with a
-base; it acts through the side's Is, capacitances and resistances. We add it as one more
-npn13G2 of Nx = 0.02 times the side's units, in parallel with one side at the top level, once on
-P and once on N, so the area ratio is 1.02 one way and the other. Its static equivalent is
-Vos = V_T ln 1.02, the measure the model record's sigma uses, and
-
-    d = (f0(P larger) - f0(N larger)) / (2 Vos) / ((f0(24) - f0(16)) / (V_LO(24) - V_LO(16)))
-
-where f0 is the output's f0 phasor at code 16 and V_LO the DC of V(LOP, LON); k_LO, V_LO's
-swing, the tank and 2f0 drop out (model.rf_pair_factor, with V_step the DC move over 8 codes).
-"""
+"""The RF pair's mismatch factor d along and across the trim axis, into doc/rf-pair.md."""
 
 import argparse
 import math
@@ -72,6 +59,9 @@ def write_variant(name, line):
 
 
 def write_config(units):
+    # With a sink on each side an area difference moves no DC current, so a voltage in series
+    # with a base would measure nothing. The step is an extra unit of 2% of the side's area on P,
+    # then on N, whose static equivalent is V_T ln 1.02
     nx = RATIO * units
     lines = ["# RF pair area steps, written by benches/rf_pair.py", 'include = "signoff/enkdoubler20.toml"', "",
              "[[bench]]", 'name = "rfpair_base"', 'deck = "benches/top.sp"', 'post = "python3 benches/post.py top"', ""]

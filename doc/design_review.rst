@@ -29,7 +29,7 @@ Findings on the plan
        The resonance formula gave far more inductance than the large signal
        wants, so L_E is set from the band bench on the large-signal error
        itself, 0.85 nH on the drawn core. In small signal the current passes
-       -90 deg at 9.2 to 9.7 GHz, and the row reads 7.7 deg at worst on the
+       -90 deg at 9.2 to 9.7 GHz, and the row reads 7.6 deg at worst on the
        extracted core (note on quadrature over the corners).
      - pole bench (q, pole_quadrature at 10 GHz), band bench
        (quad_err_max_deg) at every corner
@@ -272,7 +272,7 @@ covers each on that design.
        design, confirmed the RF devices' own hbt corner, the bias's 1/R and
        the cap corner as the largest shares. The RF pair became 30 units a
        side at the same current on a redrawn array, with less capacitance on
-       node X, a 15/8 um divider and L_E of 0.85 nH, and the row reads 7.7
+       node X, a 15/8 um divider and L_E of 0.85 nH, and the row reads 7.6
        deg at worst on the extracted core (design note on quadrature over
        the corners).
      - ``make phase-budget`` (doc/phase-budget.md) on the landed and final

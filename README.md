@@ -14,35 +14,33 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-21 at commit b8581fd, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. The runs at ce82a36 and 5a84f3b, on the same design, gave the same figures. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from `.ci/run` (`make check`) on 2026-12-21 at commit 2e4dc13, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, 2f0 at 10 GHz | -4 dBm min | +2.43 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | +0.89 dBm | fast_hot | met |
-| p2f0, worst over the band | -4 dBm min | +0.60 dBm | fast_hot, 10.5 GHz | met |
-| p2f0_flatness | 2 dB max | 0.38 dB | slow_cold | met |
-| f3_suppression | 30 dBc min | 49.5 dBc | fast_hot, 9.5 GHz | met |
-| quadrature_error | 10 deg max | 7.7 deg | fast_hot, 9.5 GHz | met |
-| f0_suppression, trimmed and held | 35 dBc min | 56.1 dBc at tt (10 of 10 samples) | slow_cold and fast_hot not measured in 19 of 20 samples | pending |
-| f0 before trim (printed) | | 44.9 dBc | tt | |
-| trim_range | 5 mV min | 5.22 mV | slow_cold | fast_hot not measured, pending |
-| trim_step | 0.4 mV max | 0.367 mV | tt | fast_hot not measured, pending |
+| function_tt, 2f0 at 10 GHz | -4 dBm min | +2.37 dBm | tt | met |
+| function, 2f0 at 10 GHz | -4 dBm min | +0.82 dBm | fast_hot | met |
+| p2f0, worst over the band | -4 dBm min | +0.52 dBm | fast_hot, 10.5 GHz | met |
+| p2f0_flatness | 2 dB max | 0.39 dB | slow_cold | met |
+| f3_suppression | 30 dBc min | 49.0 dBc | fast_hot, 9.5 GHz | met |
+| quadrature_error | 10 deg max | 7.6 deg | fast_hot 9.5 GHz, slow_cold 10.5 GHz | met |
+| f0_suppression, trimmed and held | 35 dBc min | 52.5 dBc | fast_hot sample 5 | met |
+| f0 before trim (printed) | | 42.9 dBc | fast_hot sample 3 | |
+| trim_range | 5 mV min | 5.21 mV | slow_cold sample 7 | met |
+| trim_step | 0.4 mV max | 0.377 mV | fast_hot sample 8 | met |
 | supply_current | 35 mA max | 25.1 mA | tt | met |
-| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.270 V | ff process, -40 C | met |
+| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.271 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.38 | fast_hot | met |
 | kick | 1 ns max | 0.49 ns | slow_cold | met |
-| model_agreement, model against transistors | 1 dB max | 0.21 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 56.1 dBc at tt | slow_cold and fast_hot not measured | stretch |
-| p2f0_stretch | -1 dBm min | +0.60 dBm | fast_hot | met (stretch) |
+| model_agreement, model against transistors | 1 dB max | 0.20 dB | tt | met |
+| f0_suppression_stretch | 40 dBc min | 52.5 dBc | fast_hot sample 5 | met (stretch) |
+| p2f0_stretch | -1 dBm min | +0.52 dBm | fast_hot | met (stretch) |
 | band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.272 V | fast_hot's models, -40 C | met |
 | pole_quadrature (own row) | -105 to -75 deg | -93.2 deg | slow_cold | met |
 
-The trim rows are not measured at slow_cold and fast_hot. The trim search chooses its code at 27 C on those corners' models, and there, as in the dac bench's mismatch samples at fast_hot, the operating point of the whole top level fails on a singular matrix at one of the core's 30 dummy npn13G2 units, which carry no current. Diode-connected dummies fed a few uA from VCC made the failing run deck converge, but that bias is not drawn yet (design note *Operating point at 27 C with the dummies at zero power*). Every other row holds, and the core's own configuration (DRC, LVS, extraction, its trim reach row and its planted fault) ends SIGNOFF PASS. The models configuration caught both of its planted faults.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught both of its planted faults. The run exited 0 in 21 min 12 s of wall time and 128 CPU minutes (user time of `time .ci/run`), alone on the machine. The trim rows now run in every sample, which costs 40 CPU minutes more than the run at b8581fd, whose trim searches at slow_cold and fast_hot stopped on a failed operating point (design notes *Operating point at 27 C with the dummies at zero power* and *Operating point with self-heated diodes on the supply*). The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.5 deg at worst.
 
-The run at b8581fd exited 0, ending SIGNOFF OPEN on the three trim rows alone, in 18 min 29 s of wall time and 88 CPU minutes (user time of `time .ci/run`), alone on the machine. The run at ce82a36 took 19 min 27 s and 95 CPU minutes and ended SIGNOFF FAIL, because the pending list did not yet name those rows. The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.6 deg at worst.
-
-Only a run whose last line is SIGNOFF PASS is signed off. While the trim rows are not measured at slow_cold and fast_hot, the models configuration ends SIGNOFF OPEN, and `signoff/pending` lists every item that is not met, with its reason. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
+Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
 ```
 make top      # the top bench at tt, with its spur table
@@ -86,7 +84,7 @@ L_E was chosen on the large-signal error at the quad. With the LO switching, nod
 
 The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
-The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight diode-connected units, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design note *Tank centre one Vbe under VCC*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
+The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
 Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
 
@@ -107,7 +105,7 @@ Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail
 
 Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0.
 
-In the CI run each ngspice run had one thread on 8 cores. From the run folders' file times, the top bench took 74 s at tt, a trim sample 118 to 154 s at tt (1.69 top runs, against an aim of 1.6) and a dac sample 10 to 17 s.
+In the CI run each ngspice run had one thread on 8 cores. From the run folders' file times, the top bench took 78 s at tt, a trim sample 111 to 166 s at tt (138 s median, 1.77 top runs, against an aim of 1.6) and 119 to 181 s at the other corners, and a dac sample 22 to 29 s.
 
 ## Model
 
@@ -118,24 +116,24 @@ In the CI run each ngspice run had one thread on 8 cores. From the run folders' 
 | 2f0 power | P = (c abs(i_RF) abs(Z_T(2f0)))^2 / 2R_L | i_RF at f0 from AC of the top level at rest, the quad's conversion c from a quad run fed with that current, Z_T from a test current across the tank |
 | quad switching | tanh(v_LO cos theta / 2V_T) = a1 cos theta + a3 cos 3 theta | V_LO from AC, V_T at the corner |
 | quadrature error | i_dc = (a1/2) Re(i_RF), i_2f0 = (a1 i_RF + a3 i_RF*) / 2, solved for the angle | the tank inductors' DC current and the tank's 2f0 voltage in the top transient |
-| f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16; the RF pair's factor d (LO-referred) is a named input of the record, which no run gives yet |
+| f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16; the RF pair's factor d (LO-referred) from top runs with 2% more area on one side (`make rf-pair`) |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
 
-At tt the model reads +2.64 dBm against +2.43 dBm from the top transient (model_agreement, 0.21 dB, CI run). The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
+At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_agreement, 0.20 dB, CI run). The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
 
 ## Drawn core
 
-`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps and the base resistors are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
+`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps, the base resistors and the dummies' rhigh are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 
 | Array | Placement |
 |---|---|
-| RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end; odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines |
+| RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end (every dummy a diode on about 1 uA from VCC through an 80 kohm rhigh, emitter on VEE by metal); odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines |
 | tail sinks, cascodes | one row below the array, each device drawn as two halves mirrored about the axis (sinks in 100 um fingers in the middle, cascodes in 110 um fingers at the ends), P and N interleaved |
 | C_T | two antiparallel halves below the sinks, so that each tail carries one bottom plate |
 | quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies; collector spines innermost and set apart, every LO and emitter track across both collector spines, TKP and TKN changing slots from one collector channel to the next; 0.8 um emitter tracks onto spines doubled on Metal5 and TopMetal1 |
-| divider, R_B | beside the RF array, mirrored |
+| divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis |
 
 The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 0.58 ohm on its RF collectors and 1.7 ohm on the quad's emitters, and with those in series the band bench moves by at most 0.6 deg and 0.09 dB (`make rc-record`). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).

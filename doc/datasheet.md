@@ -36,35 +36,35 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run at commit b8581fd (the same as at ce82a36 and 5a84f3b), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the fixed-seed mismatch samples that ran.
+The figures below come from the CI run at commit 2e4dc13, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 2f0 power at 10 GHz (dBm) | -4 min | +2.43 | +3.03 | +0.89 | extracted core |
-| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +2.14 | +2.65 | +0.60 | extracted core |
-| 2f0 flatness over the band (dB) | 2 max | 0.29 | 0.38 | 0.29 | extracted core |
-| 3f0 suppression, worst over the band (dBc) | 30 min | 50.7 | 52.9 | 49.5 | extracted core |
-| Quadrature error, worst over the band (deg) | 10 max | 2.8 | 7.6 | 7.7 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 56.1 to 79.4 | 62.5 (1 of 10 samples ran) | not measured | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 44.9 to 68.6 | 54.0 (1 of 10) | not measured | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.36 to 5.65 | 5.22 to 5.55 | not measured | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.350 to 0.367 | 0.342 to 0.360 | not measured | extracted core, 10 samples |
+| 2f0 power at 10 GHz (dBm) | -4 min | +2.37 | +2.98 | +0.82 | extracted core |
+| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +2.07 | +2.58 | +0.52 | extracted core |
+| 2f0 flatness over the band (dB) | 2 max | 0.30 | 0.39 | 0.30 | extracted core |
+| 3f0 suppression, worst over the band (dBc) | 30 min | 50.1 | 52.5 | 49.0 | extracted core |
+| Quadrature error, worst over the band (deg) | 10 max | 2.8 | 7.6 | 7.6 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 53.9 to 85.1 | 58.0 to 71.7 | 52.5 to 70.6 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 45.3 to 62.0 | 47.5 to 66.7 | 42.9 to 58.2 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.34 to 5.68 | 5.21 to 5.58 | 5.52 to 5.79 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.350 to 0.369 | 0.341 to 0.362 | 0.360 to 0.377 | extracted core, 10 samples |
 | Supply current (mA) | 35 max | 25.1 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.233 | 1.245 | 1.270 | extracted core |
+| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.233 | 1.241 | 1.271 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C (V) | 1.6 max | | | 1.272 | extracted core |
-| Largest quad base-collector forward bias over the band (V) | | 0.63 | 0.67 | 0.56 | extracted core |
+| Largest quad base-collector forward bias over the band (V) | | 0.63 | 0.67 | 0.55 | extracted core |
 | RF pole Q | 0.7 max | 0.34 | 0.32 | 0.38 | extracted core |
 | RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -92.1 | -93.2 | -91.3 | extracted core |
 | Kick settling (ns) | 1 max | 0.48 | 0.49 | 0.47 | extracted core |
-| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.21 | | | model |
+| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.20 | | | model |
 
-The trim rows are not measured at slow_cold and fast_hot. The trim search chooses its code at 27 C on those corners' models, and there, as in the dac bench's samples at fast_hot, the operating point fails on a singular matrix at one of the core's dummy npn13G2 units, which carry no current. The row stands on the project's pending list with the fix (design note *Operating point at 27 C with the dummies at zero power*). The stretch rows read +0.60 dBm of 2f0 at worst (met) and 56.1 dBc of f0 at tt.
+The stretch rows read +0.52 dBm of 2f0 and 52.5 dBc of f0 after trim at worst, both met.
 
-At the five crossings of the ranges (`make crossings`, doc/crossings.md) every row holds: quadrature error 7.6 deg, flatness 1.28 dB (ss_hot), 2f0 +0.53 dBm and vce_max 1.272 V at worst.
+At the five crossings of the ranges (`make crossings`, doc/crossings.md) every row holds: quadrature error 7.5 deg, flatness 1.32 dB (ss_hot), 2f0 +0.45 dBm and vce_max 1.274 V at worst.
 
 ## DC plan
 
-The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot` (the core's DC levels do not depend on its extracted capacitance).
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit 2e4dc13, on the extracted core.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
@@ -74,16 +74,36 @@ The operating point with the input off and code 16, from `signoff sim signoff/en
 | RF base | 1.368 | 1.589 | 1.842 |
 | RF emitter | 0.517 | 0.808 | 1.170 |
 | tail node | 0.506 | 0.796 | 1.157 |
-| tank centre | 2.226 | 2.451 | 2.708 |
-| output (OUTP) | 1.272 | 1.552 | 1.892 |
-| quad resting Vce | 0.84 | 0.78 | 0.67 |
-| idle supply current (mA) | 21.7 | 25.1 | 29.1 |
+| tank centre | 2.225 | 2.451 | 2.708 |
+| output (OUTP) | 1.275 | 1.554 | 1.895 |
+| quad resting Vce | 0.84 | 0.77 | 0.67 |
+| idle supply current (mA) | 21.8 | 25.1 | 29.2 |
 
-The tank centre and the output followers' collectors hang one Vbe under VCC, so the quad's resting Vce follows one Vbe over temperature. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
+The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
 
 ## Curves
 
-The band, trim, kick and spectrum curves are drawn by `make datasheet-plots` from a whole sign-off run, and doc/plots.py refuses a run with a row missing. In the CI run the trim rows have no value at slow_cold and fast_hot (see Results), so the curves were not redrawn for this design, and those of the previous design have been taken out rather than shown against the new figures. The tables above hold the figures by corner.
+Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at 2e4dc13 and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+
+![2f0 power against input frequency](img/band_p2f0.png)
+
+![Quadrature error against input frequency](img/band_quadrature.png)
+
+f0 suppression over the mismatch samples at each corner, at code 16 and after the production trim at 27 C and 3.3 V with the code held at the corner (extracted core):
+
+![f0 suppression before and after trim](img/f0_trim.png)
+
+The trim transfer, V(LOP, LON) against code with the LO off, every sample at the three corners (extracted core):
+
+![Trim transfer](img/trim_transfer.png)
+
+The response to a 1 mA, 10 ps differential kick at the input with the input source at zero (extracted core):
+
+![Kick response](img/kick.png)
+
+The output spectrum at tt, 10 GHz input and code 16 (extracted core):
+
+![Output spectrum](img/spectrum_tt.png)
 
 ## Trim
 
@@ -91,11 +111,11 @@ The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_s
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0.
 
-On the extracted core the search ends on the best code of full-length runs in tt samples 1 and 9 and slow_cold sample 4 at 27 C and 3.3 V (doc/trim-compare.md). In tt sample 3 one code of the full sweep and in fast_hot sample 4 the search itself lost the operating point on the core's zero-power dummies. For the same reason the model's trim yield of 10,000 dies a corner could not be drawn on this design (doc/trim-yield.md). At tt the model bench reads k_LO = 1.36 from the trim axis of the transistors, and the part of the f0 leak across the axis leaves 60.5 dBc at code 16 (model records, tt).
+On the extracted core the search ends on the best code of full-length runs in tt sample 1, slow_cold sample 4 and fast_hot sample 4, and one code from it in tt samples 3 and 9, at 27 C and 3.3 V (`make trim-compare`, doc/trim-compare.md); every one passes. tt sample 3 ends on code 1, one code from the rail, where its f0 reads 69.7 dBc. Over 10,000 model dies a corner, trimmed by the same search (`make model-records`, doc/trim-yield.md), none reads below 35 dBc after trim; the worst reads 37.9 dBc at fast_hot with the block statistics. 11.5 to 13.2% of the dies end on a rail with the block statistics and 1.8 to 2.1% with the spread of the sign-off samples, against an aim of 1%. The quad's mismatch, at 2.3 times its static offset at 10 GHz, is most of the null's 3.23 mV spread at 1 sigma; the RF pair adds 0.39 mV along the axis (`make rf-pair`, doc/rf-pair.md). At tt the model bench reads k_LO = 1.35 from the trim axis of the transistors, and the f0 leak at code 16 leaves 59.6 dBc (model records, tt).
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.6 dBc/Hz (-146.3 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at ce82a36. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.5 dBc/Hz (-146.2 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at 2e4dc13. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
 
 ## Driving the next stage
 
@@ -103,10 +123,10 @@ The output is a differential pair of emitter followers. Its common mode sits two
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Output common mode at rest (V) | 1.55 | 1.28 | 1.90 | model bench, operating point (`make model-records`) |
+| Output common mode at rest (V) | 1.55 | 1.27 | 1.89 | model bench, operating point (`make model-records`) |
 | Differential source impedance at 20 GHz (ohm) | 15 + j22 | 19 + j24 | 13 + j20 | model bench, AC (`make model-records`) |
-| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +2.43 | +3.03 | +0.89 | extracted core, top bench of the CI run |
-| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +2.14 | +2.65 | +0.60 | extracted core, band bench of the CI run |
+| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +2.37 | +2.98 | +0.82 | extracted core, top bench of the CI run |
+| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +2.07 | +2.58 | +0.52 | extracted core, band bench of the CI run |
 
 The source impedance is inductive, as usual for emitter followers at this frequency.
 

@@ -1,10 +1,21 @@
-# Model records
+# Trim yield over 10,000 model dies
 
-The record did not complete. `make model-records`, beside the sign-off run (`signoff run signoff/enkdoubler20.toml`, in `build/signoff/enkdoubler20`), ran `signoff sim signoff/enkdoubler20.toml model --corner slow_cold,fast_hot --out build/records/trim -j 2 --at temp=27 --at vdd=3.3`, which printed:
+Each die is trimmed by the SAR on the model at 27 C and 3.3 V and its code is held at the corner (`make model-records`, seed 2026). The model's k_LO, V_LO, DAC step, tank rejection and the drawn core's own offset come from the model bench at each corner (signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot --out build/records/corner -j 3) and at 27 C and 3.3 V for each process (signoff sim signoff/enkdoubler20.toml model --corner slow_cold,fast_hot --out build/records/trim -j 2 --at temp=27 --at vdd=3.3).
 
-```
-model slow_cold temp=27.0 vdd=3.3: p2f0_model_dbm=3.5011, p2f0_transistors_dbm=2.9292, p2f0_error_db=0.57191, quad_err_ac_model_deg=7.2384, quad_err_dc_model_deg=11.79, quad_err_transistors_deg=4.6372, quad_err_quad_run_model_deg=0.67753, k_lo_model=1.3786, vos_model_mv=-0.93904, f1_untrimmed_model_dbc=61.744, f1_untrimmed_transistors_dbc=61.744, trim_code_model=18, f1_model_dbc=69.674, f1_transistors_dbc=65.963, noise_floor_model_dbc_hz=-145.05, noise_input_model_dbc_hz=-170.97, noise_total_model_dbc_hz=-145.04, out_cm_v=1.5391, out_source_re_ohm=21.852, out_source_im_ohm=28.003, v_lo_mv=337.82, dac_step_mv=0.34263, tank_rejection_db=12.375
-model fast_hot temp=27.0 vdd=3.3: the command of bench model exited with 1: model.py: ngspice reported 'Note: Transient op started', see build/records/trim/spec/model/fast_hot_temp_27.0_vdd_3.3/blocks.log; see build/records/trim/spec/model/fast_hot_temp_27.0_vdd_3.3/command.log
-row model_agreement, not measured: 1 of 2 runs gave no value: at fast_hot temp=27.0 vdd=3.3, the command of bench model exited with 1: model.py: ngspice reported 'Note: Transient op started', see build/records/trim/spec/model/fast_hot_temp_27.0_vdd_3.3/blocks.log; see build/records/trim/spec/model/fast_hot_temp_27.0_vdd_3.3/command.log
-Not a sign-off. Schematic of bias, loshift, outbuf; runs in build/records/trim/spec
-```
+A die's random offset along the trim axis is normal with 3.23 mV at 1 sigma at 27 C, LO-referred, and it scales with V_T to the corner. The npn13G2's 10% area mismatch gives it three parts, counted in the netlists: the quad (4 units a device) at 2.3 times its static offset, the followers (16 units a side) at 1.3 times, and the RF pair (30 units a side) at 0.59 times. The same RF pair offset also leaks across the axis at 0.51 times, and no code reaches that part. Both come from `make rf-pair` (doc/rf-pair.md), top runs on the extracted core with 2% more emitter area on one side of the RF pair and then the other: 0.59 is the largest part along the axis over tt, slow_cold and fast_hot (slow_cold) and 0.51 the largest across it (tt).
+
+The rest of the part across the axis has no block-level origin that we have isolated, so its spread is the RMS over the trim samples of the sign-off run (`signoff run signoff/enkdoubler20.toml`, in `build/signoff/enkdoubler20`) at the same corner. Those samples already hold the RF pair's own part across the axis, so the block statistics count it twice.
+
+Because that offset model rests on dynamic factors measured on three samples, each corner is also run with the offset spread of the sign-off samples themselves (standard deviation of their f0 null).
+
+| Corner | Offsets from | Null spread (mV, 1 sigma) | Quad (mV) | Followers (mV) | RF pair along (mV) | RF pair across (dBc, 1 sigma) | Untrimmed spread of the samples (dBc, RMS) | k_LO | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 69.1 | 61.0 (10 samples) | 1.35 | 1221 (12.2%) | 37.3 | 41.7 | 45.1 | 0 |
+| tt | sign-off samples | 2.01 | in the null | in the null | in the null | in the samples | 61.0 (10 samples) | 1.35 | 209 (2.1%) | 40.8 | 48.4 | 50.7 | 0 |
+| slow_cold | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 71.4 | 62.4 (10 samples) | 1.47 | 1318 (13.2%) | 39.7 | 46.3 | 49.5 | 0 |
+| slow_cold | sign-off samples | 1.97 | in the null | in the null | in the null | in the samples | 62.4 (10 samples) | 1.47 | 206 (2.1%) | 44.5 | 50.1 | 52.0 | 0 |
+| fast_hot | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 65.7 | 58.7 (10 samples) | 1.35 | 1149 (11.5%) | 34.5 | 37.9 | 40.4 | 0 |
+| fast_hot | sign-off samples | 2.05 | in the null | in the null | in the null | in the samples | 58.7 (10 samples) | 1.35 | 184 (1.8%) | 38.4 | 44.7 | 47.5 | 0 |
+
+No model die may read below 35 dBc at any corner. Met.
+At most 1% of the dies should end on a rail. Missed: 12.2% at tt (block statistics), 2.1% at tt (sign-off samples), 13.2% at slow_cold (block statistics), 2.1% at slow_cold (sign-off samples), 11.5% at fast_hot (block statistics), 1.8% at fast_hot (sign-off samples).
