@@ -160,23 +160,29 @@ def mim_area_um2(netlist, first, second):
 
 # generated copies
 
-def write_variant(name, top_lines=(), iref_scale=None):
-    """A copy of the benches and top level under build, with lines added or the IREF resistor scaled."""
-    folder = OUT / "variants" / name
-    if (ROOT / folder).exists():
-        shutil.rmtree(ROOT / folder)
-    for source in (*DECKS.values(), SOURCE, Path("benches/code.inc"), TOP_LEVEL, Path("spice/inductor.spice")):
-        (ROOT / folder / source).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / source, ROOT / folder / source)
+def copy_with_lines(folder, sources, top_lines, heading, root=ROOT):
+    """Fresh copies of sources under folder, with lines added at the end of the top level's subckt."""
+    if (root / folder).exists():
+        shutil.rmtree(root / folder)
+    for source in sources:
+        (root / folder / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / source, root / folder / source)
 
     if top_lines:
-        path = ROOT / folder / TOP_LEVEL
+        path = root / folder / TOP_LEVEL
         text = path.read_text()
         ends = re.search(r"(?im)^\.ends\s+enkdoubler20\b", text)
         if not ends:
             raise BudgetError(f"{TOP_LEVEL} has no .ends enkdoubler20")
-        added = "* phase budget step\n" + "\n".join(top_lines) + "\n"
+        added = f"* {heading}\n" + "\n".join(top_lines) + "\n"
         path.write_text(text[:ends.start()] + added + text[ends.start():])
+    return folder
+
+
+def write_variant(name, top_lines=(), iref_scale=None):
+    """A copy of the benches and top level under build, with lines added or the IREF resistor scaled."""
+    sources = (*DECKS.values(), SOURCE, Path("benches/code.inc"), TOP_LEVEL, Path("spice/inductor.spice"))
+    folder = copy_with_lines(OUT / "variants" / name, sources, top_lines, "phase budget step")
 
     if iref_scale is not None:
         path = ROOT / folder / SOURCE

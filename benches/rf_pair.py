@@ -4,7 +4,6 @@
 import argparse
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from enkdoubler20 import model, spectrum, waveform  # noqa: E402
+import phase_budget  # noqa: E402
 import post  # noqa: E402
 
 OUT = Path("build/rf-pair")
@@ -43,19 +43,7 @@ def side_units():
 
 
 def write_variant(name, line):
-    folder = OUT / "variants" / name
-    if (ROOT / folder).exists():
-        shutil.rmtree(ROOT / folder)
-    for source in COPIED:
-        (ROOT / folder / source).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / source, ROOT / folder / source)
-    path = ROOT / folder / TOP_LEVEL
-    text = path.read_text()
-    ends = re.search(r"(?im)^\.ends\s+enkdoubler20\b", text)
-    if not ends:
-        raise PairError(f"{TOP_LEVEL} has no .ends enkdoubler20")
-    path.write_text(text[:ends.start()] + "* RF pair area step\n" + line + "\n" + text[ends.start():])
-    return folder
+    return phase_budget.copy_with_lines(OUT / "variants" / name, COPIED, [line], "RF pair area step", root=ROOT)
 
 
 def write_config(units):

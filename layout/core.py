@@ -694,9 +694,8 @@ def build():
     # ground return there, not through the substrate
     vee_y = rf_y0 - 1.7
     hop_y = link_y + 1.6
-    sink_vee = mos_vee
-    stack(0.0, sink_vee, 4, 5)
-    vline(5, 0.0, sink_vee, vee_y + 0.5, 1.0)
+    stack(0.0, mos_vee, 4, 5)
+    vline(5, 0.0, mos_vee, vee_y + 0.5, 1.0)
     for end in ("a", "b"):
         rtaps, qtaps = rf_dummies[end]["taps"], quad_dummies[end]["taps"]
         tx, qtx = rtaps[0][0], qtaps[0][0]
