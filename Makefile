@@ -107,6 +107,13 @@ trim-compare: setup $(GDS)
 rf-pair: setup $(GDS)
 	$(PYTHON) benches/rf_pair.py --jobs 3
 
+# power-down records too long for CI, into doc/power-down.md: the LO-on off current, a power-down
+# and wake-up in the middle of a trimmed run, slow and glitching EN edges, start-up, and the
+# off state without self-heating
+.PHONY: power-records
+power-records: setup $(GDS)
+	$(PYTHON) benches/power_records.py --jobs 6
+
 # band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run, into doc/rc-record.md
 .PHONY: rc-record
 rc-record: setup $(GDS)

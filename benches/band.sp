@@ -8,7 +8,7 @@ enkdoubler20 band: 9.5, 10 and 10.5 GHz at 0 dBm, trim code 16
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf) )
++ v(xdut.tkp) v(xdut.tkn) v(xdut.emp) v(xdut.emn) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf) )
 save $probes
 
 alterparam fin=9.5g

@@ -9,9 +9,9 @@ core trim reach: the DAC steering into the quad bases, LO nodes fed through R_LS
 vref rp 0 1.2
 xrref rp ra 0 rppd w=1u l=46.2u
 vamref ra 0 0
-fref 0 NBT vamref 1
+fref 0 IREF vamref 1
 vvcc VCC 0 dc {vdd}
-xbias NBT NBE NBEC NBC VBRF IDAC VCC 0 bias
+xbias IREF NBT NBE NBEC NBC VBRF IDAC VDUM VCC VCC 0 bias
 
 * LO nodes from the level shifter's DC level through resistors the size of R_LS. vlo is
 * LOP's level in each corner's DC plan and comes from the corner's params in core.toml

@@ -10,12 +10,12 @@ let lo_base_v = v(xdut.xlo.bp)
 let quad_base_v = v(xdut.lop)
 let quad_emitter_v = v(xdut.xpq)
 let rf_base_v = v(xdut.bp)
-let rf_emitter_v = v(xdut.ep)
+let rf_emitter_v = v(xdut.emp)
 let tail_v = v(xdut.tp)
 let tank_centre_v = v(xdut.tc)
 let outbuf_emitter_v = v(outp)
 let vbrf_v = v(xdut.vbrf)
-let rf_vbe_v = v(xdut.bp) - v(xdut.ep)
+let rf_vbe_v = v(xdut.bp) - v(xdut.emp)
 let quad_vbe_v = v(xdut.lop) - v(xdut.xpq)
 let lo_vbe_v = v(xdut.xlo.bp) - v(xdut.xlo.ep)
 let idle_ma = -i(vcc)*1000

@@ -43,6 +43,9 @@ QUAD_SETTLE = 1.0e-9
 QUAD_CYCLES = 6
 
 TANK_PROBE = "itankprobe"
+LINE_PROBES = {"iprobenbt": "NBT", "iprobeidac": "IDAC"}
+# a line's admittance at LINE_LOW gives its settling, at LINE_HIGH the capacitance that its feed slews
+LINE_LOW, LINE_HIGH = 10e3, 100e6
 # test currents at the output pins and into a copy of the next stage's load, off until used
 OUTPUT_PROBE = """ioutput outn outp dc 0 ac 0
 xrloadcopy lcp lcn 0 rppd w=2u l=0.5u
@@ -91,6 +94,13 @@ def with_tank_probe(text):
     """A test current source across the tank, off until a run turns it on."""
     end = ".ends enkdoubler20"
     return replace_once(text, end, f"* tank test current of the model bench\n{TANK_PROBE} TKN TKP dc 0 ac 0\n{end}")
+
+
+def with_line_probes(text):
+    """The tank's test current and a test current into each bias line that sets the wake-up."""
+    end = ".ends enkdoubler20"
+    probes = "".join(f"{name} VEE {net} dc 0 ac 0\n" for name, net in LINE_PROBES.items())
+    return replace_once(with_tank_probe(text), end, f"* bias line test currents of the model bench\n{probes}{end}")
 
 
 def with_quad_drive(text):
@@ -155,7 +165,7 @@ def noise_spectrum(ngspice, command, folder, name):
 
 def blocks(folder, temp, vdd):
     """Operating point, AC and .noise of the doubler at rest, with the LO off."""
-    top_level = top_level_copy(folder, "tank", with_tank_probe)
+    top_level = top_level_copy(folder, "tank", with_line_probes)
     (folder / "blocks.sp").write_text(deck("blocks", top_level, temp, vdd, 0, UNTRIMMED,
                                            f"iinput inn inp dc 0 ac {2 * AIN / SOURCE_OHMS:.6g}\n{OUTPUT_PROBE}"))
     figures = {}
@@ -196,12 +206,34 @@ def blocks(folder, temp, vdd):
                                    folder, "noise_out.dat")
         noise_rf = noise_spectrum(ngspice, f"noise v(xdut.xpq,xdut.xpr) iinput lin 3 {F0:g} {3 * F0:g}", folder, "noise_rf.dat")
 
+        # bias lines at rest: levels and feeds, then each line's admittance from its test current
+        ngspice.run(["op"])
+        levels = {"nbt_v": "v(xdut.nbt)", "iref_a": "i(viref)", "idac_v": "v(xdut.idac)",
+                  "idac_a": "@n.xdut.xbias.xmpic.nsg13_hv_pmos[ids]",
+                  "precharge_v": "v(xdut.xbias.pg)-@n.xdut.xbias.xmpre.nsg13_hv_nmos[vth]"}
+        text = ngspice.run([f"let {name} = {expression}" for name, expression in levels.items()]
+                           + [f"print {name}" for name in levels])
+        lines = session.printed_values(text, list(levels))
+        for probe, net in LINE_PROBES.items():
+            ngspice.run([f"alter @i.xdut.{probe}[acmag]=1", f"ac lin 2 {LINE_LOW:g} {LINE_HIGH:g}"]
+                        + write_complex({"y": f"1/v(xdut.{net.lower()})"}, f"line_{net.lower()}.dat")
+                        + [f"alter @i.xdut.{probe}[acmag]=0"])
+            frequency, admittance = complex_table(folder / f"line_{net.lower()}.dat", ["y"])
+            omega = 2 * math.pi * frequency
+            lines[f"{net.lower()}_g"] = float(admittance["y"][0].real)
+            lines[f"{net.lower()}_c_low"] = float(admittance["y"][0].imag / omega[0])
+            lines[f"{net.lower()}_c_high"] = float(admittance["y"][1].imag / omega[1])
+
         # DAC levels with the LO off
         dac = {}
         for code in (0, 16, 31):
             text = ngspice.run([f"alter vt{bit} dc={vdd * ((code >> bit) & 1):g}" for bit in range(5)]
                                + ["op", "let lo_dc = v(xdut.lop)-v(xdut.lon)", "print lo_dc"])
             dac[code] = session.printed_values(text, ["lo_dc"])["lo_dc"]
+
+        # EN low: the operating point gives the current once every node has charged
+        text = ngspice.run(["alter @ven[pwl] = [ 0 0 1 0 ]", "op", "let off_a = -i(vcc)+i(viref)", "print off_a"])
+        lines["off_a"] = session.printed_values(text, ["off_a"])["off_a"]
 
     frequency, rf = complex_table(folder / "rf.dat", ["irf", "vlo"])
     _, tank_f0 = complex_table(folder / "tank_f0.dat", ["ztk", "zout", "share"])
@@ -214,7 +246,7 @@ def blocks(folder, temp, vdd):
         "frequency_2f0": frequency_2f0, "ztk_2f0": tank_2f0["ztk"] / 2, "z_2f0": tank_2f0["zout"] / 2,
         "share_dc": tank_dc["share"][0] / 2, "noise_2f0": noise_2f0,
         "z_pins": output["zpins"], "z_load": output["zload"],
-        "noise_rf": noise_rf, "dac": dac,
+        "noise_rf": noise_rf, "dac": dac, "lines": lines,
     }
 
 
@@ -439,6 +471,22 @@ def main():
     report("v_lo_mv", figures["v_lo"] * 1e3, "block run, LO amplitude at the quad bases at rest (AC)")
     report("dac_step_mv", v_step * 1e3, "block run, mean DAC step, V(31) - V(0) over 31 codes with the LO off")
     report("tank_rejection_db", -20 * math.log10(figures["rejection"]), "block run, |Z_T(2f0)| over |Z_T(f0)|")
+
+    # wake-up from power-down, and the current with EN low
+    lines = runs["lines"]
+    reference = {"capacitance": lines["nbt_c_high"], "settle_capacitance": lines["nbt_c_low"],
+                 "conductance": lines["nbt_g"], "level": lines["nbt_v"], "current": lines["iref_a"]}
+    dac = {"capacitance": lines["idac_c_high"], "settle_capacitance": lines["idac_c_low"],
+           "conductance": lines["idac_g"], "level": lines["idac_v"], "start": lines["precharge_v"],
+           "current": lines["idac_a"]}
+    print(f"* bias lines: NBT {lines['nbt_v']:.3f} V on {lines['iref_a'] * 1e6:.1f} uA, "
+          f"{lines['nbt_c_high'] * 1e12:.2f} pF at {LINE_HIGH / 1e6:g} MHz, {lines['nbt_c_low'] * 1e12:.2f} pF and "
+          f"{lines['nbt_g'] * 1e3:.3f} mS at {LINE_LOW / 1e3:g} kHz; IDAC {lines['idac_v']:.3f} V from "
+          f"{lines['precharge_v']:.3f} V on {lines['idac_a'] * 1e6:.2f} uA, {lines['idac_c_high'] * 1e12:.2f} pF, "
+          f"{lines['idac_c_low'] * 1e12:.2f} pF and {lines['idac_g'] * 1e6:.2f} uS")
+    report("wake_model_ns", model.wake_up_s(reference, dac) * 1e9,
+           "model, the bias lines' slew and first-order settling from the block runs")
+    report("off_block_ua", lines["off_a"] * 1e6, "block run, current into VCC and IREF at the operating point with EN low")
 
     # The model across the band. The quad's conversion is held at its 10 GHz value, and the
     # RF current's phase to the LO moves with the AC run from the large-signal phase of the

@@ -114,8 +114,8 @@ def rf_currents(data):
 def vce_pairs(data):
     """Collector and emitter nets of every npn13G2 group."""
     return {
-        "rfpair_p": ("v(xdut.xpr)", "v(xdut.ep)"),
-        "rfpair_n": ("v(xdut.xnr)", "v(xdut.en)"),
+        "rfpair_p": ("v(xdut.xpr)", "v(xdut.emp)"),
+        "rfpair_n": ("v(xdut.xnr)", "v(xdut.emn)"),
         "quad_1": ("v(xdut.tkp)", "v(xdut.xpq)"),
         "quad_2": ("v(xdut.tkn)", "v(xdut.xpq)"),
         "quad_3": ("v(xdut.tkp)", "v(xdut.xnq)"),
@@ -291,8 +291,78 @@ def pole():
     }
 
 
+# power bench: EN's edges are found in the record; the off current is the time average over
+# OFF_SPAN ending EDGE_GUARD before the rising edge, and every level after the edge is taken
+# against its time average over the record's last FINAL_SPAN
+OFF_SPAN = 100e-9
+EDGE_GUARD = 10e-9
+FINAL_SPAN = 100e-9
+HOLD = 300e-9
+BAND = 0.01
+DAC_BAND_STEPS = 0.1
+DAC_CODE = 31
+POWER_CURRENTS = {
+    "tail_p": "i(l.xdut.xlep.lcoil)",
+    "tail_n": "i(l.xdut.xlen.lcoil)",
+    "tank_p": "i(l.xdut.xlt.lhalfa)",
+    "tank_n": "i(l.xdut.xlt.lhalfb)",
+    "loshift_p": "@n.xdut.xlo.xmsp.nsg13_hv_nmos[ids]",
+    "loshift_n": "@n.xdut.xlo.xmsn.nsg13_hv_nmos[ids]",
+    "outbuf_p": "@n.xdut.xbuf.xmsp.nsg13_hv_nmos[ids]",
+    "outbuf_n": "@n.xdut.xbuf.xmsn.nsg13_hv_nmos[ids]",
+    "dac_reference": "@n.xdut.xbias.xmpic.nsg13_hv_pmos[ids]",
+    "vbrf": "v(xdut.vbrf)",
+}
+
+
+def edges(time, enable, source):
+    """Times at which EN falls through and then rises through half its high level, once each."""
+    half = 0.5 * float(np.max(enable))
+    high = enable > half
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if changes.size != 2 or high[changes[0]] == high[changes[0] + 1] or not high[changes[0]]:
+        raise waveform.WaveformError(f"{source}: EN does not fall once and rise once ({changes.size} crossings)")
+    crossings = []
+    for index in changes:
+        share = (enable[index] - half) / (enable[index] - enable[index + 1])
+        crossings.append(float(time[index] + share * (time[index + 1] - time[index])))
+    return crossings
+
+
+def power():
+    """Current with EN low, and the wake-up: the slowest of the bias currents, VBRF and the DAC."""
+    path = run_folder() / "power.dat"
+    data = waveform.read(path)
+    time = data["time"]
+    down, up = edges(time, data["v(en)"], data.source("v(en)"))
+    if up - down < 10 * OFF_SPAN:
+        raise waveform.WaveformError(f"{path}: EN is low for {up - down:.3e} s, too short to read the off current")
+    span = (up - EDGE_GUARD - OFF_SPAN, up - EDGE_GUARD)
+    supply_ua = -settle.time_average(time, data["i(vcc)"], *span, data.source("i(vcc)")) * 1e6
+    iref_ua = settle.time_average(time, data["i(viref)"], *span, data.source("i(viref)")) * 1e6
+    print(f"* EN low: {supply_ua:.4f} uA from VCC, {iref_ua:.4f} uA into IREF")
+
+    end = (time[-1] - FINAL_SPAN, time[-1])
+    wake = {}
+    for name, vector in POWER_CURRENTS.items():
+        values = data[vector]
+        final = settle.time_average(time, values, *end, data.source(vector))
+        wake[name] = settle.band_entry(time, values, up, BAND * abs(final), FINAL_SPAN, HOLD, data.source(vector))
+    difference = (data["v(xdut.xlo.ep)"] - data["v(xdut.lop)"]) - (data["v(xdut.xlo.en)"] - data["v(xdut.lon)"])
+    final = settle.time_average(time, difference, *end, f"{path}: DAC output difference")
+    step = 2 * abs(final) / DAC_CODE
+    wake["dac_difference"] = settle.band_entry(time, difference, up, DAC_BAND_STEPS * step, FINAL_SPAN, HOLD,
+                                               f"{path}: DAC output difference")
+    for name, value in wake.items():
+        print(f"* {name} settles {value * 1e9:.1f} ns after EN rises")
+    name, value = settle.worst(wake)
+    print(f"* slowest: {name}; DAC output difference {final * 1e3:.4f} mV at code {DAC_CODE}")
+    return {"off_ua": supply_ua + iref_ua, "off_supply_ua": supply_ua, "off_iref_ua": iref_ua,
+            "wake_ns": value * 1e9, "on_ma": -settle.time_average(time, data["i(vcc)"], *end) * 1e3}
+
+
 def main(argv):
-    benches = {"top": top, "band": band, "dac": dac, "kick": kick, "pole": pole}
+    benches = {"top": top, "band": band, "dac": dac, "kick": kick, "pole": pole, "power": power}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: post.py {{{'|'.join(benches)}}}")
     try:

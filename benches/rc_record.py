@@ -59,18 +59,31 @@ def resistors_on(netlist, nets=RF_NETS):
     return found
 
 
-def with_track_resistance(text, estimates=ESTIMATES):
-    """The top level with each estimated resistance in series between the core's pin and its net."""
+def core_ports(path=ROOT / "spice" / "core.spice"):
+    """The core's pins in the order of its .subckt line."""
+    found = re.search(r"(?im)^\.subckt\s+core\s+(.*(?:\n\+.*)*)", path.read_text())
+    if not found:
+        raise RecordError(f"{path.name} has no .subckt core line")
+    return found.group(1).replace("\n+", " ").upper().split()
+
+
+def with_track_resistance(text, estimates=ESTIMATES, ports=None):
+    """The top level with each estimated resistance in series between a core pin and the net on it."""
+    ports = core_ports() if ports is None else ports
     line = re.search(r"(?m)^xcore .*(?:\n\+.*)*", text)
     if not line:
         raise RecordError(f"{TOP_LEVEL} has no xcore instance")
     fields = line.group(0).replace("\n+", " ").split()
+    if len(fields) != len(ports) + 2:
+        raise RecordError(f"xcore in {TOP_LEVEL} has {len(fields) - 2} connections for the core's {len(ports)} pins")
     added = []
-    for net, ohms in estimates.items():
-        if fields.count(net) != 1:
-            raise RecordError(f"xcore in {TOP_LEVEL} connects {net} {fields.count(net)} times, not once")
-        fields[fields.index(net)] = f"{net}_PIN"
-        added.append(f"rtrack{net.lower()} {net}_PIN {net} {ohms:g}")
+    for pin, ohms in estimates.items():
+        if pin not in ports:
+            raise RecordError(f"the core has no pin {pin}")
+        index = ports.index(pin) + 1
+        net = fields[index]
+        fields[index] = f"{net}_PIN"
+        added.append(f"rtrack{pin.lower()} {net}_PIN {net} {ohms:g}")
     ends = re.search(r"(?im)^\.ends\s+enkdoubler20\b", text)
     if not ends:
         raise RecordError(f"{TOP_LEVEL} has no .ends enkdoubler20")

@@ -7,7 +7,7 @@ enkdoubler20 top: 10 GHz, 0 dBm, trim code 16
 .options method=gear reltol=1e-4
 .control
 set probes = ( v(outp) v(outn) v(vcc) i(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
-+ v(xdut.tkp) v(xdut.tkn) v(xdut.ep) v(xdut.en) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf) )
++ v(xdut.tkp) v(xdut.tkn) v(xdut.emp) v(xdut.emn) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf) )
 save $probes
 tran 1p 4n 0 1p
 set wr_singlescale

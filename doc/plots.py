@@ -294,6 +294,29 @@ def output_spectrum(run):
     return (frequencies[keep], power, levels), run.caption([folder])
 
 
+def wake_responses(run):
+    """Tail current, DAC reference current and DAC output difference after EN rises, each over its
+    settled level, as post.py's power() reads them."""
+    responses, folders = {}, []
+    for corner in run.corners:
+        folder = run.bench("power", corner)
+        data = waveform.read(folder / "power.dat")
+        time = data["time"]
+        _, up = post.edges(time, data["v(en)"], data.source("v(en)"))
+        late = time >= time[-1] - post.FINAL_SPAN
+        difference = (data["v(xdut.xlo.ep)"] - data["v(xdut.lop)"]) - (data["v(xdut.xlo.en)"] - data["v(xdut.lon)"])
+        signals = {"tail": data[post.POWER_CURRENTS["tail_p"]], "dac_reference": data[post.POWER_CURRENTS["dac_reference"]],
+                   "dac_difference": difference}
+        responses[corner] = {"time": (time - up) * 1e9}
+        for name, values in signals.items():
+            final = float(np.mean(values[late]))
+            if final == 0:
+                raise PlotError(f"{folder}: {name} settles at zero")
+            responses[corner][name] = values / final
+        folders.append(folder)
+    return responses, run.caption(folders)
+
+
 def check_png(path):
     path = Path(path)
     if not path.is_file():
@@ -397,18 +420,25 @@ def draw_trim_transfer(run, out, transfers, caption):
     return save(fig, out, "trim_transfer.png")
 
 
-def draw_kick(run, out, responses, caption):
-    signals = (("v(outp,outn)", "V(OUTP, OUTN)\n(mV)"), ("v(lop,lon)", "V(LOP, LON)\n(mV)"), ("i_rf", "i_RF\n(mA)"))
-    fig, axes = figure("Response to a 1 mA, 10 ps differential kick at the input, LO off", caption,
-                       rows=len(signals), sharex=True)
+def stacked(run, title, caption, responses, signals):
+    """One row a signal against time, every corner in each row."""
+    fig, axes = figure(title, caption, rows=len(signals), sharex=True)
     for row, (name, label) in zip(axes, signals):
         for index, corner in enumerate(run.corners):
             response = responses[corner]
             row.plot(response["time"], response[name], color=colour(index), linewidth=0.9, label=corner)
-        row.axvline(post.KICK_AT * 1e9, color="black", linestyle=":", linewidth=0.8)
         row.set_ylabel(label, fontsize=8)
         row.tick_params(labelsize=8)
         row.grid(alpha=0.3)
+    return fig, axes
+
+
+def draw_kick(run, out, responses, caption):
+    signals = (("v(outp,outn)", "V(OUTP, OUTN)\n(mV)"), ("v(lop,lon)", "V(LOP, LON)\n(mV)"), ("i_rf", "i_RF\n(mA)"))
+    fig, axes = stacked(run, "Response to a 1 mA, 10 ps differential kick at the input, LO off", caption,
+                        responses, signals)
+    for row in axes:
+        row.axvline(post.KICK_AT * 1e9, color="black", linestyle=":", linewidth=0.8)
     axes[0].legend(fontsize=7, ncols=len(run.corners), loc="upper right")
     axes[-1].set_xlabel("time (ns)")
     axes[-1].set_xlim(post.KICK_AT * 1e9 - 0.2, post.KICK_AT * 1e9 + 1.5)
@@ -434,6 +464,20 @@ def draw_spectrum(run, out, result, caption):
     return save(fig, out, "spectrum_tt.png")
 
 
+def draw_wake(run, out, responses, caption):
+    signals = (("tail", "RF tail\ncurrent"), ("dac_reference", "DAC reference\ncurrent"),
+               ("dac_difference", "DAC output\ndifference"))
+    fig, axes = stacked(run, "Wake-up after EN rises, code 31, LO off, each over its settled level", caption,
+                        responses, signals)
+    for row in axes:
+        row.axhline(1.0, color="black", linestyle=":", linewidth=0.8)
+        row.set_ylim(-0.1, 1.5)
+    axes[0].legend(fontsize=7, ncols=len(run.corners), loc="lower right")
+    axes[-1].set_xlabel("time after EN rises (ns)")
+    axes[-1].set_xlim(-50, 1000)
+    return save(fig, out, "wake_up.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from one sign-off run.")
     parser.add_argument("run", help="run folder, such as build/signoff/enkdoubler20")
@@ -455,6 +499,7 @@ def main(argv=None):
         transfers = trim_transfers(run)
         kicks = kick_responses(run)
         output = output_spectrum(run)
+        wakes = wake_responses(run)
 
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
@@ -463,6 +508,7 @@ def main(argv=None):
         paths.append(draw_trim_transfer(run, out, *transfers))
         paths.append(draw_kick(run, out, *kicks))
         paths.append(draw_spectrum(run, out, *output))
+        paths.append(draw_wake(run, out, *wakes))
     except (PlotError, waveform.WaveformError, ValueError) as error:
         sys.exit(f"plots.py: {error}")
     for path in paths:

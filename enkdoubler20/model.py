@@ -1,4 +1,5 @@
-"""Model of the doubler from its block figures: 2f0 power, quadrature error, f0 leakage and noise floor.
+"""Model of the doubler from its block figures: 2f0 power, quadrature error, f0 leakage, noise floor
+and the wake-up from power-down.
 
 Phasors are peak values referred to the LO, so the LO at the quad bases is v_lo cos(theta) with
 v_lo real and positive, and the differential RF current into the quad is Re(i_rf exp(j theta)).
@@ -280,3 +281,44 @@ def doubled_input_floor_dbc_hz(p_in_dbm):
 def add_dbc(*levels):
     """Power sum of levels in dBc/Hz."""
     return 10 * math.log10(sum(10 ** (real_figure("noise level", level) / 10) for level in levels))
+
+
+
+def line_slew_s(capacitance, swing, current):
+    """Time for a bias line's feed current to carry its capacitance through swing volts."""
+    capacitance = real_figure("line capacitance", capacitance, +1)
+    current = real_figure("line feed current", current, +1)
+    return capacitance * max(real_figure("line swing", swing), 0.0) / current
+
+
+def line_settle_s(capacitance, conductance, share):
+    """First-order settling with tau = C / g, from the end of the slew to share of the feed current.
+
+    The slew ends once the line's own conductance takes the whole feed current, which leaves
+    it I / g from its level, so the time to an error of share I / g is tau ln(1 / share).
+    """
+    capacitance = real_figure("line capacitance", capacitance, +1)
+    conductance = real_figure("line conductance", conductance, +1)
+    share = real_figure("line share", share, +1)
+    if share >= 1:
+        return 0.0
+    return capacitance / conductance * math.log(1 / share)
+
+
+TAIL_SHARE = 0.01
+DAC_SHARE = 0.1 * 2 / 31
+
+
+def wake_up_s(reference, dac):
+    """Wake-up time from the two lines that set it, each a dict of block figures.
+
+    The reference line NBT slews from VEE on the IREF current (its capacitance at 100 MHz),
+    then settles with its low-frequency capacitance and conductance to 1% of its current. The
+    DAC reference IDAC starts from its precharge level once NBT has slewed, slews on its own
+    feed, and settles to 0.1 code at code 31, which is 0.2 / 31 of its current.
+    """
+    nbt_slew = line_slew_s(reference["capacitance"], reference["level"], reference["current"])
+    nbt = nbt_slew + line_settle_s(reference["settle_capacitance"], reference["conductance"], TAIL_SHARE)
+    idac = (nbt_slew + line_slew_s(dac["capacitance"], dac["level"] - dac["start"], dac["current"])
+            + line_settle_s(dac["settle_capacitance"], dac["conductance"], DAC_SHARE))
+    return max(nbt, idac)

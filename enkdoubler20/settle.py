@@ -55,6 +55,52 @@ def settle_time(time, values, start=0.0, fraction=0.02, baseline=0.0, hold=None,
     return float(crossing - start)
 
 
+def time_average(time, values, begin, end, source=None):
+    """Mean of values over begin to end, weighted by time, so that fine steps near an edge count
+    no more than coarse ones."""
+    where = source or "waveform"
+    time, values = check_record(time, values, source)
+    if not time[0] <= begin < end <= time[-1]:
+        raise WaveformError(f"{where}: {begin:.6e} to {end:.6e} s lies outside the record "
+                            f"({time[0]:.6e} to {time[-1]:.6e} s)")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    levels = np.interp(points, time, values)
+    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(points)) / (end - begin))
+
+
+def band_entry(time, values, start, band, final_span, hold, source=None):
+    """Time from start after which values stay within band of their final level.
+
+    The final level is the time average over the last final_span seconds. The record must
+    sit inside the band for at least hold seconds at its end, or the entry is not shown.
+    A signal that never leaves the band after start gives 0.
+    """
+    where = source or "waveform"
+    time, values = check_record(time, values, source)
+    if not band > 0.0:
+        raise ValueError(f"{where}: band must be positive, got {band}")
+    if time[-1] - start <= final_span + hold:
+        raise WaveformError(f"{where}: the record ends {time[-1] - start:.3e} s after start, too soon "
+                            f"for a final level over {final_span:.3e} s and a hold of {hold:.3e} s")
+    final = time_average(time, values, time[-1] - final_span, time[-1], source)
+    after = time >= start
+    deviation = np.abs(values[after] - final)
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    times = time[after]
+    if last == times.size - 1:
+        raise WaveformError(f"{where}: outside its band of {band:.4g} at the record end {times[-1]:.6e} s")
+    share = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+    entry = times[last] + share * (times[last + 1] - times[last])
+    if times[-1] - entry < hold:
+        raise WaveformError(f"{where}: entered its band at {entry:.6e} s, within {hold:.3e} s of the "
+                            f"record end, so the level is not shown to hold")
+    return float(entry - start)
+
+
 def worst(named_values):
     """The (name, value) pair with the largest value, from a mapping or pairs."""
     items = list(named_values.items() if hasattr(named_values, "items") else named_values)

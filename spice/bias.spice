@@ -1,20 +1,45 @@
 * bias: IREF mirrors, sink gate lines, RF base reference, trim DAC reference
-.subckt bias IREF NBE NBEC NBC VBRF IDAC VCC VEE
+.subckt bias IREF NBT NBE NBEC NBC VBRF IDAC VDUM EN VCC VEE
 
-* reference, low-voltage cascode: the IREF pin is also the RF tail gate line (NBT). Every
-* l=1u copy uses the tail sinks' 100 um finger, since the current a um depends on the finger
-xmrc IREF NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=1
-xmref nr IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
+* enable: a floating EN reads low. The Schmitt trigger's thresholds sit near 0.4 and 0.6 of
+* VCC, so a slow edge switches the bias once
+xmpull EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u ng=1
+xsp1 s1 EN VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+xsp2 off EN s1 VCC sg13_hv_pmos w=2u l=0.5u ng=1
+xsn2 off EN s2 VEE sg13_hv_nmos w=1u l=0.5u ng=1
+xsn1 s2 EN VEE VEE sg13_hv_nmos w=1u l=0.5u ng=1
+xsfn VCC off s2 VEE sg13_hv_nmos w=1u l=0.5u ng=1
+xsfp VEE off s1 VCC sg13_hv_pmos w=1u l=0.5u ng=1
+xion on off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xiop on off VCC VCC sg13_hv_pmos w=4u l=0.5u ng=1
+
+* IREF pin to the tail gate line through a switch, so that no reference current flows when
+* off; every line is then held at its rail
+xmsw IREF on NBT VEE sg13_hv_nmos w=20u l=0.5u ng=2
+xmoft NBT off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xmofc NBC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xmofe NBE off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xmofec NBEC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xmofd IDAC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
+xmonpd pd on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+xmonpb pb on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+xmonpc PBC on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+xmdum VDUM off VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+
+* reference, low-voltage cascode; NBT is the RF tail gate line. Every l=1u copy uses the tail
+* sinks' 100 um finger, since the current a um depends on the finger
+xmrc NBT NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=1
+xmref nr NBT VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 
 * NBC: a cascode-density diode on 0.2 V of rppd, so every l=1u mirror drain sits near 0.25 V.
 * IREF goes as 1/R_rppd, so that drop holds over process and temperature
-xmnd NBC NBC ns VEE sg13_hv_nmos w=5u l=0.5u ng=1
-xrnd ns VEE VEE rppd w=1u l=77u
+xmnd NBC NBC ns VEE sg13_hv_nmos w=20u l=0.5u ng=1
+xrnd ns VEE VEE rppd w=4u l=77u
 
 * 100 uA copies for the PMOS mirror and the VBRF drop
-xmcp pc IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
+xmcp pc NBT VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 xmcpc pd NBC pc VEE sg13_hv_nmos w=50u l=0.5u ng=1
-xmca ac IREF VEE VEE sg13_hv_nmos w=100u l=1u ng=1
+xmca ac NBT VEE VEE sg13_hv_nmos w=100u l=1u ng=1
 xmcac va NBC ac VEE sg13_hv_nmos w=50u l=0.5u ng=1
 * PMOS mirror, 2 um long for output resistance at the 23:1 DAC copy, low-voltage cascode
 xmpd pm pd VCC VCC sg13_hv_pmos w=100u l=2u ng=10
@@ -44,16 +69,23 @@ xmpi31 pi32 pd pi31 VCC sg13_hv_pmos w=4.34u l=2u ng=1
 xmpi32 pi33 pd pi32 VCC sg13_hv_pmos w=4.34u l=2u ng=1
 xmpi33 pi pd pi33 VCC sg13_hv_pmos w=4.34u l=2u ng=1
 xmpic IDAC PBC pi VCC sg13_hv_pmos w=1.1u l=0.5u ng=1
-* cascode lines from plain 10 uA copies, so that neither line waits on the other at power-up
-* and no start-up circuit is needed; 20% on a 10 uA copy moves a line by about 50 mV
-xmnb PBC IREF VEE VEE sg13_hv_nmos w=10u l=1u ng=1
-xmnn pb IREF VEE VEE sg13_hv_nmos w=10u l=1u ng=1
-xmpb pb pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
-xmpn NBC pb VCC VCC sg13_hv_pmos w=10u l=2u ng=1
+* IDAC precharge at wake-up: a follower from 0.59 VCC lifts the node to 1.0 to 1.5 V, so the
+* 4.4 uA slews only the rest. Once the DAC reference runs, IDAC sits 0.45 V or more above
+* the follower's source level and the follower is off
+xrpa on pg VEE rhigh w=0.5u l=18u
+xrpb pg VEE VEE rhigh w=0.5u l=26u
+xmpre VCC pg IDAC VEE sg13_hv_nmos w=2u l=0.5u ng=1
+* cascode lines from plain 40 uA copies, so that neither line waits on the other at power-up
+* and no start-up circuit is needed; 20% on a copy moves a line by about 50 mV. At 10 uA, NBC
+* came up 40 ns after NBT at wake-up, and the tails overshot to three times their current
+xmnb PBC NBT VEE VEE sg13_hv_nmos w=40u l=1u ng=1
+xmnn pb NBT VEE VEE sg13_hv_nmos w=40u l=1u ng=1
+xmpb pb pb VCC VCC sg13_hv_pmos w=40u l=2u ng=4
+xmpn NBC pb VCC VCC sg13_hv_pmos w=40u l=2u ng=4
 
 * PBC: the same 0.25 V of rppd below VCC
-xrpd VCC ps VEE rppd w=1u l=96u
-xmpbd PBC PBC ps VCC sg13_hv_pmos w=2.5u l=0.5u ng=1
+xrpd VCC ps VEE rppd w=4u l=96u
+xmpbd PBC PBC ps VCC sg13_hv_pmos w=10u l=0.5u ng=1
 
 * follower and buffer sink lines, low-voltage cascode. The sinks run at 10 uA a square
 * (Vdsat 0.3 V) with their drains held 0.4 V up, under cascodes at 31 uA a square that

@@ -1,5 +1,5 @@
 * enkdoubler20 top level: blocks, termination, emitter inductors, tank, decoupling
-.subckt enkdoubler20 INP INN OUTP OUTN IREF T4 T3 T2 T1 T0 VCC VEE
+.subckt enkdoubler20 INP INN OUTP OUTN IREF EN T4 T3 T2 T1 T0 VCC VEE
 
 * input termination, 2 x 50 ohm to a decoupled centre tap
 xrtp INP TAP VEE rppd w=4u l=0.5u
@@ -8,15 +8,15 @@ xctap TAP VEE cap_cmim w=40u l=40u
 xrtap TAP VEE VEE rppd w=1u l=39u
 
 * blocks
-xbias IREF NBE NBEC NBC VBRF IDAC VCC VEE bias
-xcore INRP INRN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
-+ T4 T3 T2 T1 T0 VCC VEE core
+xbias IREF NBT NBE NBEC NBC VBRF IDAC VDUM EN VCC VEE bias
+xcore INRP INRN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EMP EMN TP TN VBRF NBT NBC IDAC
++ T4 T3 T2 T1 T0 VDUM VCC VEE core
 xlo INLP INLN LOP LON NBE NBEC VCC VEE loshift
 xbuf TKP TKN OUTBP OUTBN NBE NBEC VCC VEE outbuf
 
 * emitter inductors, off core
-xlep EP TP inductor l=0.85n q=10 f=10g
-xlen EN TN inductor l=0.85n q=10 f=10g
+xlep EMP TP inductor l=0.85n q=10 f=10g
+xlen EMN TN inductor l=0.85n q=10 f=10g
 
 * tank, resonant above the band with the collector node capacitance, so that its rise
 * offsets the RF current's fall towards 10.5 GHz; the coupled centre-tapped spiral shorts
@@ -57,8 +57,8 @@ cwln LON VEE 3f
 cwtp TKP VEE 8f
 cwtn TKN VEE 8f
 * emitters to the inductor pads, 100 um
-cwep EP VEE 10f
-cwen EN VEE 10f
+cwep EMP VEE 10f
+cwen EMN VEE 10f
 * termination to C_LO and to the core's divider, 100 um each and matched, 2 um Metal5
 rwlp INP INLP 0.5
 rwln INN INLN 0.5

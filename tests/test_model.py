@@ -342,3 +342,31 @@ def test_bad_leak_figures_are_refused():
 def test_bad_temperature_is_refused():
     with pytest.raises(model.ModelError, match="below absolute zero"):
         model.thermal_voltage(-300)
+
+
+# wake-up from power-down
+
+REFERENCE = {"capacitance": 20e-12, "settle_capacitance": 8e-12, "conductance": 1.2e-3, "level": 0.8,
+             "current": 100e-6}
+DAC = {"capacitance": 1e-12, "settle_capacitance": 0.4e-12, "conductance": 13e-6, "level": 2.1, "start": 1.0,
+       "current": 4.4e-6}
+
+
+def test_wake_up_is_the_slew_of_both_lines_then_the_dac_settling():
+    nbt_slew = 20e-12 * 0.8 / 100e-6
+    idac = nbt_slew + 1e-12 * 1.1 / 4.4e-6 + 0.4e-12 / 13e-6 * math.log(31 / 0.2)
+    assert model.wake_up_s(REFERENCE, DAC) == pytest.approx(idac)
+
+
+def test_wake_up_set_by_the_reference_line_when_the_dac_starts_high():
+    dac = dict(DAC, start=2.1)
+    nbt = 20e-12 * 0.8 / 100e-6 + 8e-12 / 1.2e-3 * math.log(100)
+    assert model.wake_up_s(REFERENCE, dac) == pytest.approx(max(nbt, 20e-12 * 0.8 / 100e-6
+                                                                + 0.4e-12 / 13e-6 * math.log(31 / 0.2)))
+
+
+@pytest.mark.parametrize("name, value", [("current", 0.0), ("conductance", -1e-3), ("capacitance", float("nan")),
+                                         ("level", None)])
+def test_wake_up_refuses_a_bad_figure(name, value):
+    with pytest.raises(model.ModelError):
+        model.wake_up_s(dict(REFERENCE, **{name: value}), DAC)

@@ -10,17 +10,34 @@ from enkdoubler20 import spectrum, waveform
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 PICTURES = ["band_p2f0.png", "band_quadrature.png", "f0_trim.png", "trim_transfer.png", "kick.png",
-            "spectrum_tt.png"]
+            "spectrum_tt.png", "wake_up.png"]
+POWER_VECTORS = ["time", "v(en)", "@n.xdut.xbias.xmpic.nsg13_hv_pmos[ids]", "i(l.xdut.xlep.lcoil)", "v(xdut.lop)",
+                 "v(xdut.lon)", "v(xdut.xlo.ep)", "v(xdut.xlo.en)"]
 
 _spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
 plots = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(plots)
 
 
+def write_power(folder):
+    """A power bench record: EN low from 0.1 to 3.1 us, then every level back over about 100 ns."""
+    folder.mkdir(parents=True)
+    shutil.copy(folder.parents[1] / "kick" / folder.name / "cells.spice", folder)
+    rows = []
+    for time in [0, 0.1e-6, 0.101e-6, 1e-6, 3.1e-6, 3.101e-6, 3.15e-6, 3.2e-6, 3.3e-6, 3.5e-6, 4e-6, 4.5e-6, 4.6e-6]:
+        off = 0.1e-6 < time < 3.1e-6
+        back = 1.0 if time < 0.1e-6 else min(1.0, max(0.0, (time - 3.1e-6) / 100e-9)) if not off else 0.0
+        rows.append([time, 0.0 if off else 3.3, 4.4e-6 * back, 2.2e-3 * back, 2.5, 2.5, 2.5 + 6e-3 * back, 2.5])
+    text = " ".join(POWER_VECTORS) + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows)
+    (folder / "power.dat").write_text(text + "\n")
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "plots_run", folder)
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        write_power(folder / "spec" / "power" / corner)
     return folder
 
 

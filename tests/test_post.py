@@ -29,7 +29,7 @@ I_PEAK = 1.0e-3
 ICC = 25e-3
 SETTLE = 1.95e-9
 NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.xpr)",
-         "v(xdut.xpq)", "v(xdut.xnr)", "v(xdut.xnq)", "v(xdut.tkp)", "v(xdut.tkn)", "v(xdut.ep)", "v(xdut.en)",
+         "v(xdut.xpq)", "v(xdut.xnr)", "v(xdut.xnq)", "v(xdut.tkp)", "v(xdut.tkn)", "v(xdut.emp)", "v(xdut.emn)",
          "v(xdut.xlo.ep)", "v(xdut.xlo.en)", "v(xdut.xbuf.cb)", "v(xdut.xbias.cb)", "v(xdut.vbrf)"]
 
 
@@ -59,7 +59,7 @@ def top_record(f0, stop=4e-9, seed=7):
         "v(xdut.lop)": 2.48 + lo / 2, "v(xdut.lon)": 2.48 - lo / 2,
         "v(xdut.xpr)": xpr, "v(xdut.xpq)": xpr + post.WIRE_OHMS * (I_BIAS + i_rf / 2),
         "v(xdut.xnr)": xnr, "v(xdut.xnq)": xnr + post.WIRE_OHMS * (I_BIAS - i_rf / 2),
-        "v(xdut.tkp)": 2.45 * flat, "v(xdut.tkn)": 2.45 * flat, "v(xdut.ep)": 0.85 * flat, "v(xdut.en)": 0.85 * flat,
+        "v(xdut.tkp)": 2.45 * flat, "v(xdut.tkn)": 2.45 * flat, "v(xdut.emp)": 0.85 * flat, "v(xdut.emn)": 0.85 * flat,
         "v(xdut.xlo.ep)": 2.5 * flat, "v(xdut.xlo.en)": 2.5 * flat, "v(xdut.xbuf.cb)": 2.9 * flat,
         "v(xdut.xbias.cb)": 1.7 * flat, "v(xdut.vbrf)": 1.6 * flat,
     }
@@ -265,3 +265,56 @@ def test_band_with_a_missing_record_fails(run):
     write_table(run / "band_100.dat", top_record(10e9))
     with pytest.raises(SystemExit):
         post.main(["post.py", "band"])
+
+
+# power bench
+
+POWER_DOWN, POWER_UP, POWER_STOP = 0.1e-6, 3.1e-6, 4.6e-6
+OFF_SUPPLY, OFF_IREF = 2.0e-6, 0.5e-6
+
+
+def power_record(tau_dac=60e-9, rises=1):
+    """EN low from 0.1 to 3.1 us; every level back with its own first-order rise, the DAC's slowest."""
+    time = np.union1d(np.linspace(0, POWER_STOP, 4601), POWER_UP + np.geomspace(1e-12, 1e-9, 50))
+    enable = np.where((time > POWER_DOWN) & (time < POWER_UP), 0.0, 3.3)
+    if rises > 1:
+        enable = np.where((time > 3.5e-6) & (time < 3.51e-6), 0.0, enable)
+
+    def level(on, off, tau):
+        back = off + (on - off) * (1 - np.exp(-np.clip(time - POWER_UP, 0, None) / tau))
+        return np.where(time < POWER_DOWN, on, np.where(time < POWER_UP, off, back))
+
+    vectors = {"time": time, "v(en)": enable,
+               "i(vcc)": level(-25e-3, -OFF_SUPPLY, 40e-9), "i(viref)": level(100e-6, OFF_IREF, 20e-9),
+               "v(xdut.vbrf)": level(1.6, 2.8, 40e-9)}
+    for name, vector in post.POWER_CURRENTS.items():
+        if name != "vbrf":
+            vectors[vector] = level(2e-3, 0.0, 40e-9)
+    lop = level(2.5, 2.9, 40e-9)
+    vectors.update({"v(xdut.lop)": lop, "v(xdut.lon)": lop, "v(xdut.xlo.en)": lop,
+                    "v(xdut.xlo.ep)": lop + level(6e-3, 0.0, tau_dac)})
+    return vectors
+
+
+def test_power_reads_the_off_current_and_the_slowest_level(run, capsys):
+    vectors = power_record()
+    write_table(run / "power.dat", vectors, list(vectors))
+    figures = post.power()
+    assert figures["off_ua"] == pytest.approx((OFF_SUPPLY + OFF_IREF) * 1e6, rel=1e-6)
+    # the DAC difference is the slowest, to 0.1 code of 31 units
+    assert figures["wake_ns"] == pytest.approx(60 * math.log(6e-3 / (0.1 * 2 * 6e-3 / 31)), rel=0.02)
+    assert "slowest: dac_difference" in capsys.readouterr().out
+
+
+def test_power_with_a_second_en_edge_fails(run):
+    vectors = power_record(rises=2)
+    write_table(run / "power.dat", vectors, list(vectors))
+    with pytest.raises(post.waveform.WaveformError):
+        post.power()
+
+
+def test_power_that_has_not_settled_fails(run):
+    vectors = power_record(tau_dac=400e-9)
+    write_table(run / "power.dat", vectors, list(vectors))
+    with pytest.raises(post.waveform.WaveformError):
+        post.power()

@@ -38,8 +38,8 @@ def test_configuration_without_the_core_fails():
 def test_each_estimate_sits_between_pin_and_net():
     text = rc_record.with_track_resistance((ROOT / rc_record.TOP_LEVEL).read_text(), {"EP": 0.5, "XNQ": 2.0})
     core = next(line for line in text.splitlines() if line.startswith("xcore"))
-    assert " EP_PIN " in core and " XNQ_PIN " in core and " EP " not in core and " XNQ " not in core
-    assert "rtrackep EP_PIN EP 0.5" in text and "rtrackxnq XNQ_PIN XNQ 2" in text
+    assert " EMP_PIN " in core and " XNQ_PIN " in core and " EMP " not in core and " XNQ " not in core
+    assert "rtrackep EMP_PIN EMP 0.5" in text and "rtrackxnq XNQ_PIN XNQ 2" in text
     assert text.index("rtrackep") < text.lower().index(".ends enkdoubler20")
 
 

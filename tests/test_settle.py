@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkdoubler20.settle import settle_time, worst
+from enkdoubler20.settle import band_entry, settle_time, time_average, worst
 from enkdoubler20.waveform import WaveformError
 
 TAU = 0.2e-9
@@ -85,3 +85,39 @@ def test_worst_with_a_missing_figure_fails():
         worst({"i_rf": float("nan"), "v(outp,outn)": 0.16})
     with pytest.raises(ValueError):
         worst({})
+
+
+# time averages and band entry for the power bench
+
+def test_time_average_weights_fine_steps_no_more_than_coarse_ones():
+    time = np.concatenate((np.linspace(0, 1e-6, 11), np.linspace(1.0001e-6, 1.001e-6, 1000)))
+    values = np.where(time > 1e-6, 5.0, 1.0)
+    assert time_average(time, values, 0.0, 1e-6) == pytest.approx(1.0)
+    assert time_average(time, values, 0.0, 1.001e-6) == pytest.approx(1.0 + 4.0 * 1e-9 / 1.001e-6, rel=1e-3)
+
+
+def test_time_average_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(WaveformError):
+        time_average(time, np.ones_like(time), 0.5e-6, 2e-6)
+
+
+def test_band_entry_of_a_first_order_rise():
+    time = np.linspace(0, 3e-6, 30001)
+    start, tau = 0.5e-6, 100e-9
+    values = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    entry = band_entry(time, values, start, 0.01, 100e-9, 300e-9)
+    assert entry == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_band_entry_of_a_level_that_never_leaves_is_zero():
+    time = np.linspace(0, 3e-6, 301)
+    assert band_entry(time, np.ones_like(time), 1e-6, 0.01, 100e-9, 300e-9) == 0.0
+
+
+@pytest.mark.parametrize("tau", [0.28e-6, 1.0e-6])
+def test_band_entry_too_near_the_end_fails(tau):
+    time = np.linspace(0, 3e-6, 30001)
+    values = np.where(time > 0.5e-6, 1 - np.exp(-(time - 0.5e-6) / tau), 0.0)
+    with pytest.raises(WaveformError):
+        band_entry(time, values, 0.5e-6, 1e-4, 100e-9, 300e-9)

@@ -7,7 +7,8 @@ enkdoubler20 is a frequency-doubler hard macro on IHP SG13G2 for an automotive r
 INP, INN -> term                     |  L_E, off core        ^ LOP, LON
               +-- C_LO --> loshift --+-----------------------+
                                      trimdac (sinks through R_LS)  <-- TRIM[4:0]
-IREF -> bias -> tail sinks, follower sinks, VBRF, trim DAC reference
+IREF -> bias -> tail sinks, follower sinks, VBRF, trim DAC reference, dummy feed
+EN ---> bias (Schmitt trigger; low takes every line to its rail and opens IREF)
 ```
 
 The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every row below runs on its extracted netlist with the bias, level shifter and output buffer as schematic SPICE on kit devices. The inductors are lumped models outside the core.
@@ -63,6 +64,7 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 | `make rc-record` | doc/rc-record.md | the band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run |
 | `make rf-pair` | doc/rf-pair.md | the RF pair's mismatch factor along and across the trim axis for the model record, from top runs with 2% more area on one side |
 | `make model-records` | doc/model-band.md, doc/trim-yield.md | the model over 9 to 11 GHz and the trim yield of 10,000 model dies, beside a whole sign-off run (RUN) |
+| `make power-records` | doc/power-down.md | the off current with the LO on, a power-down and wake-up in the middle of trimmed runs, slow and glitching EN edges, start-up, and the off state without self-heating |
 | `make datasheet-plots` | doc/img | the datasheet's curves from the same run |
 
 ## Ports
@@ -71,8 +73,9 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 |---|---|---|
 | INP, INN | in | LO input, 0 dBm from 100 ohm differential, on-chip 100 ohm termination |
 | OUTP, OUTN | out | 2f0 output into 100 ohm differential and 60 fF a side, common mode about VCC - 1.75 V |
-| IREF | in | 100 uA sunk by the macro, from a bandgap voltage over an rppd resistor |
-| TRIM[4:0] | in | trim code, 3.3 V CMOS levels, static; 16 is the DAC midpoint |
+| IREF | in | 100 uA sunk by the macro, from a bandgap voltage over an rppd resistor; with EN low the pin is open and sinks only leakage |
+| EN | in | enable, 3.3 V CMOS: high (over 0.7 VCC) runs the macro, low (under 0.3 VCC) or floating powers it down; Schmitt trigger, weak pull-down |
+| TRIM[4:0] | in | trim code, 3.3 V CMOS levels, static; 16 is the DAC midpoint; hold it while EN is low |
 | VCC | supply | 3.135 to 3.465 V |
 | VEE | supply | ground and substrate |
 
@@ -86,7 +89,9 @@ The LO reaches the quad through emitter followers (sixteen drawn units a side, 2
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
-Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 10 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
+Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 40 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
+
+EN powers the macro down. A Schmitt trigger with thresholds near 0.37 and 0.63 of VCC and a weak pull-down reads it, so a floating pin reads low and a slow edge switches the bias once. With EN low a switch opens the IREF pin, the NMOS gate lines (NBT, NBC, NBE, NBEC, IDAC) are pulled to VEE and the PMOS lines to VCC, and the core's dummy diodes lose their feed (VDUM). Every current then stops at its root, and the followers' emitters, VBRF and the tank centre are left to their own followers, which hold them a few hundred mV under VCC. At wake-up the lines charge from IREF and their copies. The trim DAC's gate line holds about 30 pF and, fed by the DAC's 4.4 uA alone, took about 10 us to settle, so a follower inside the DAC drives it from a sense node on the reference units' drains, and a precharge follower lifts IDAC to 1.0 to 1.5 V at the edge (design note *Wake-up from power-down*). The trim code stays on its pins while the macro is off.
 
 ## Benches
 
@@ -102,6 +107,7 @@ Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail
 | dacblock | trim DAC alone, 32 codes with LOP and LON held |
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code |
+| power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up |
 
 Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0.
 

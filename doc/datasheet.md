@@ -7,7 +7,8 @@ enkdoubler20 is a frequency-doubler hard macro on IHP SG13G2 for an automotive r
 INP, INN -> term                     |  L_E, off core        ^ LOP, LON
               +-- C_LO --> loshift --+-----------------------+
                                      trimdac (sinks through R_LS)  <-- TRIM[4:0]
-IREF -> bias -> tail sinks, follower sinks, VBRF, trim DAC reference
+IREF -> bias -> tail sinks, follower sinks, VBRF, trim DAC reference, dummy feed
+EN ---> bias (Schmitt trigger; low takes every line to its rail and opens IREF)
 ```
 
 The macro contains no logic. The trim code is static on its pins, and the successive-approximation search that picks it belongs to the production test.
@@ -29,8 +30,9 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 |---|---|---|---|
 | INP, INN | in | LO input, on-chip 100 ohm termination to a decoupled centre tap | 0 dBm from 100 ohm differential |
 | OUTP, OUTN | out | 2f0 output from emitter followers with 8 mA sinks | 100 ohm differential load, 60 fF a side |
-| IREF | in | bias reference, sunk by the macro | 100 uA from a bandgap voltage over an rppd resistor, so that the trim step tracks R_LS |
-| T4 to T0 (TRIM[4:0]) | in | trim code, static | 3.3 V CMOS levels; code 16 is the DAC midpoint |
+| IREF | in | bias reference, sunk by the macro; open with EN low | 100 uA from a bandgap voltage over an rppd resistor, so that the trim step tracks R_LS |
+| EN | in | enable, Schmitt trigger with a weak pull-down; floating reads low | 3.3 V CMOS levels, VEE - 0.3 V to VCC + 0.3 V |
+| T4 to T0 (TRIM[4:0]) | in | trim code, static, held through power-down | 3.3 V CMOS levels; code 16 is the DAC midpoint |
 | VCC | supply | | 3.135 to 3.465 V, 25 mA typical |
 | VEE | supply | ground and substrate | |
 
