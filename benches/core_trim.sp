@@ -38,7 +38,7 @@ vbit1 T1 0 dc 0
 vbit0 T0 0 dc 0
 
 xdut INP INN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF NBT NBC IDAC
-+ T4 T3 T2 T1 T0 VCC 0 core
++ T4 T3 T2 T1 T0 VCC VCC 0 core
 
 * Extraction leaves each rppd body as a node held only by capacitance and a 1e15 ohm
 * resistor, and the cold operating point then stalls in gmin stepping. 1e12 ohm to ground

@@ -26,7 +26,7 @@ C_DRIVE = 15.0                                   # INP to BP, um square
 C_GROUND = 8.0                                   # BP to VEE
 C_TAIL = 31.6                                    # TP to TN and TN to TP, um square
 R_BASE = dict(w=1.0, l=7.5)                      # VBRF to BP
-R_DUMMY = dict(w=0.5, l=27.0)                    # VCC to DUM, rhigh
+R_DUMMY = dict(w=0.5, l=27.0)                    # VDUM to DUM, rhigh
 
 PCELLS = {
     "tail": ("nmosHV", dict(w=f"{TAIL['w']}u", l=f"{TAIL['l']}u", ng=TAIL["ng"])),
@@ -678,7 +678,7 @@ def build():
     label("VBRF", 3, 0.0, vbrf_y)
 
     # dummy bias: every dummy npn13G2 is a diode on DUM (collector on base, emitter on VEE) and
-    # carries about 1 uA from VCC through R_DUMMY, since a unit with no current at all stops the
+    # carries about 1 uA from VDUM through R_DUMMY, since a unit with no current at all stops the
     # operating point. The RF array's dummy columns reach the quad's ring by mirrored links
     link_y = (rf_y1 + quad_bottom) / 2
     for end in ("a", "b"):
@@ -711,14 +711,16 @@ def build():
     # trim DAC above the quad, its LOP and LON edge facing down
     dac_right, dac_bottom = place_dac(library, quad_spines, quad_y1)
 
-    # R_DUMMY beside the DAC's VCC edge: its top head onto that strap on Metal5, its bottom head
-    # down to the quad ring's top bar
+    # R_DUMMY beside the DAC's VCC edge: its top head out to the VDUM pin on Metal5, at the core's
+    # edge beside the DAC's pins, so that the bias block can switch the dummies' feed off; its
+    # bottom head down to the quad ring's top bar
     r_x = dac_right + 3.75
     r_y = dac_bottom + 2.0
     place(devices["rdummy"], r_x - R_DUMMY["w"] / 2, r_y)
     head = r_y + R_DUMMY["l"] + 0.28
     stack(r_x, head, 1, 5)
-    hline(5, head, dac_right - 1.0, r_x + 0.3, 1.0)
+    hline(5, head, r_x - 0.3, r_x + 2.5, 1.0)
+    label("VDUM", 5, r_x + 2.0, head)
     qx, _, qy1 = quad_dummies["b"]["line"]
     vline(1, r_x, qy1 - 0.24, r_y - 0.15, 0.3)
     hline(1, qy1 - 0.12, qx, r_x + 0.15, 0.24)

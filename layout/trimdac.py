@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim DAC cell: unit array, cascodes, steering pairs and switch drivers.
+"""Trim DAC cell: unit array, cascodes, steering pairs, switch drivers and gate line follower.
 
 usage: python3 layout/trimdac.py [OUT.gds]   (default build/gds/trimdac.gds)
 """
@@ -18,13 +18,14 @@ DEVICES = ROOT / "build" / "trimdac"
 
 # layers
 ACTIV, POLY, CONT, NWELL, TGO = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+MIM, POLYRES = (36, 0), (128, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 # source and drain strip centres, in x from the Activ's left edge
 STRIP = {"unit": (0.15, 50.53), "cas": (0.15, 1.53), "nsw": (0.15, 0.98), "ndrv": (0.15, 0.98),
-         "pdrv": (0.15, 0.98)}
+         "pdrv": (0.15, 0.98), "fol": (0.15, 1.03)}
 
 # unit array, west column from the bottom, with the east column its point mirror
 # (R reference, 0 to 4 bits, and a dummy in bit 0's mirror slot)
@@ -33,9 +34,11 @@ ROW = 5.0
 XW, XE = 3.5, 64.38
 UNIT_GATE = {"west": 49.8, "east": 0.88}
 
-# channel buses on Metal4, west to east
-CHANNEL = ["drain4", "drain3", "drain2", "drain1", "drain0", "bias", "drain1", "drain2", "drain3", "drain4"]
-CHANNEL_X0, PITCH = 55.23, 0.9
+# channel buses on Metal4, west to east: the gate line (bias) and the reference drains (refd)
+# in the middle, the same bus serving both halves
+CHANNEL = ["drain4", "drain3", "drain2", "drain1", "drain0", "bias", "refd",
+           "drain1", "drain2", "drain3", "drain4"]
+CHANNEL_X0, PITCH = 54.78, 0.9
 
 # cascode row, west to east, one finger each
 CASCODES = "44444444333322" + "1RR0RR1" + "22333344444444"
@@ -65,7 +68,7 @@ BUS_PITCH = 1.1
 SHIELDED = (1, 4)
 BITS = range(4, -1, -1)
 BANDS = [
-    (-2.0, ["drain4", "drain3", "drain2", "drain1", "drain0", "bias"]),
+    (-2.0, ["drain4", "drain3", "drain2", "drain1", "drain0", "bias", "refd"]),
     (-13.0, ["IDAC"] + [f"steer{k}" for k in BITS] + [f"clear{k}" for k in reversed(BITS)]
      + [f"set{k}" for k in BITS]),
     (LOP_Y, ["LOP"]),
@@ -95,7 +98,19 @@ for index, bit in enumerate(BITS):
             (pcell, x + 2.6, SWITCH_Y, 0.15, (rail, "down"), (f"set{bit}", "up"), (f"clear{bit}", "up")),
         ]
 
-# kit PCells: PCell, parameters, drawn Activ size (x, y), with taps upright
+# gate line follower (drain VCC, gate IDAC, source bias), its rppd sink and the loop's
+# compensation cap, as in spice/trimdac.spice, in the free corner east of the drivers. The
+# cap's Metal5 plate (VEE) lies under its TopMetal1 plate (IDAC), over the follower's
+# corner, whose wires stay below Metal5
+FOLLOWER_X, FOLLOWER_Y = 99.0, -25.6
+SINK_X, SINK_Y = 110.0, -27.0
+C_FOL = (26.0, 32.4)
+CAP_X, CAP_Y = 116.0 - C_FOL[0], -51.8
+CAP_TAP_X = 113.5
+VCC_DROP_X = 87.8
+
+# kit PCells: PCell, parameters, drawn body size (x, y): Activ for devices and taps upright,
+# the resistor's body for rppd, the MIM for cmim
 TAPS = {"ptap_west": TAP_TOP - TAP_BOTTOM, "ptap_east": TAP_TOP - PTAP_Y,
         "ptap_row": 113.9, "ptap_rail": 28.0, "ntap_rail": 25.0}
 KIT = {
@@ -104,7 +119,11 @@ KIT = {
     "nsw": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}, (1.13, 1.0)),
     "ndrv": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}, (1.13, 2.0)),
     "pdrv": ("pmosHV", {"w": "4u", "l": "0.45u", "ng": 1}, (1.13, 4.0)),
+    "fol": ("nmosHV", {"w": "80u", "l": "0.5u", "ng": 8}, (7.34, 10.0)),
+    "rfol": ("rppd", {"w": "1u", "l": "16u", "b": 0}, (1.0, 16.0)),
+    "cfol": ("cmim", {"w": f"{C_FOL[0]:g}u", "l": f"{C_FOL[1]:g}u"}, C_FOL),
 }
+BODY = {"rppd": POLYRES, "cmim": MIM}
 for name, length in TAPS.items():
     KIT[name] = (name[:4] + "1", {"w": "1u", "l": f"{length:g}u"}, (1.0, length))
 
@@ -156,13 +175,14 @@ def kit_devices():
         # only the cell's pins name nets.
         cell.remove(*cell.labels)
         cell.remove(*[shape for shape in cell.polygons if shape.datatype == 2])
+        body = BODY.get(pcell, ACTIV)
         boxes = [shape.bounding_box() for shape in cell.polygons
-                 if (shape.layer, shape.datatype) == ACTIV]
+                 if (shape.layer, shape.datatype) == body]
         if not boxes:
-            stop(f"PCell {pcell} {params} drew no Activ")
+            stop(f"PCell {pcell} {params} drew nothing on layer {body[0]}/{body[1]}")
         (x0, y0), (x1, y1) = max(boxes, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
         if abs(x1 - x0 - width) > 0.005 or abs(y1 - y0 - height) > 0.005:
-            stop(f"PCell {pcell} {params} drew Activ {x1 - x0:.3f} x {y1 - y0:.3f} um, "
+            stop(f"PCell {pcell} {params} drew a body of {x1 - x0:.3f} x {y1 - y0:.3f} um, "
                  f"not {width} x {height}")
         cells[name] = cell
     return cells
@@ -220,8 +240,8 @@ def draw_array(top, cells, ends):
             continue
 
         # drain and gate stubs into the channel
-        net = "bias" if kind == "R" else f"drain{kind}"
-        half = range(0, 6) if side == "west" else range(5, 10)
+        net = "refd" if kind == "R" else f"drain{kind}"
+        half = range(0, 7) if side == "west" else range(5, 11)
         bus = next(channel_x[i] for i in half if CHANNEL[i] == net)
         for x, y, end in ((x0 + inner, y0 + 2.0, bus), (gate, y0 + 4.22, bias)):
             stack(top, x, y, 1, 2)
@@ -243,7 +263,7 @@ def draw_cascodes(top, cells, ends):
     for x, kind in zip(xs, CASCODES):
         top.add(gdstk.Reference(cells["cas"], (x, CASCODE_Y)))
         rect(top, POLY, x + 0.34, CASCODE_Y - 0.4, x + 1.34, CASCODE_Y)
-        source = "bias" if kind == "R" else f"drain{kind}"
+        source = "refd" if kind == "R" else f"drain{kind}"
         drain = "IDAC" if kind == "R" else f"steer{kind}"
         left, right = STRIP["cas"]
         stack(top, x + left, CASCODE_Y + 0.75, 1, 2)
@@ -300,6 +320,69 @@ def draw_switches(top, cells, ends):
         stack(top, shield_x, RAIL_Y + 0.5, 1, 2)
 
 
+def draw_follower(top, cells, ends):
+    """Follower, its sink and the compensation cap, wired to IDAC, bias, VCC and VEE."""
+    x0, y0 = FOLLOWER_X, FOLLOWER_Y
+    width, height = KIT["fol"][2]
+    top.add(gdstk.Reference(cells["fol"], (x0, y0)))
+    strips = [x0 + STRIP["fol"][0] + 0.88 * k for k in range(9)]
+    sources, drains = strips[0::2], strips[1::2]
+    fingers = [x0 + 0.59 + 0.88 * k for k in range(8)]
+
+    # gate bar over the finger tops, up to the IDAC bus
+    top_y = y0 + height
+    rect(top, POLY, fingers[0] - 0.25, top_y + 0.18, fingers[-1] + 0.25, top_y + 0.58)
+    for x in fingers:
+        square(top, CONT, x, top_y + 0.38, 0.16)
+    rect(top, METAL[1], fingers[0] - 0.25, top_y + 0.24, fingers[-1] + 0.25, top_y + 0.52)
+    gate_x = fingers[-1] + 0.05
+    stack(top, gate_x, top_y + 0.38, 1, 2)
+    connect(top, ends, "IDAC", gate_x, top_y + 0.38, True)
+
+    # sources (bias) down to a Metal1 bar, then up to the bias bus east of the cascodes
+    source_y = y0 - 0.85
+    for x in sources:
+        rect(top, METAL[1], x - 0.08, source_y - 0.25, x + 0.08, y0)
+    rise_x = x0 + width + 1.15
+    rect(top, METAL[1], sources[0] - 0.08, source_y - 0.25, rise_x + 0.2, source_y + 0.25)
+    stack(top, rise_x, source_y, 1, 2)
+    connect(top, ends, "bias", rise_x, source_y, True)
+
+    # drains (VCC) on Metal2 down to a bar under the sources, west to the VCC strap
+    drain_y = y0 - 1.75
+    for x in drains:
+        rect(top, METAL[1], x - 0.13, y0, x + 0.13, top_y)
+        rect(top, METAL[2], x - 0.13, drain_y, x + 0.13, y0 + 0.8 * height + 0.3)
+        for fraction in (0.2, 0.4, 0.6, 0.8):
+            square(top, VIA[1], x, y0 + height * fraction, 0.19)
+    hwire(top, 2, drain_y, VCC_DROP_X - 0.2, drains[-1] + 0.13, 0.5)
+    stack(top, VCC_DROP_X, drain_y, 2, 5)
+    rect(top, METAL[5], VCC_DROP_X - 0.3, RAIL_Y + 0.5, VCC_DROP_X + 0.3, drain_y + 0.25)
+
+    # sink: top head to the rising bias wire, bottom head east to the VEE rail
+    top.add(gdstk.Reference(cells["rfol"], (SINK_X, SINK_Y)))
+    sink_x = SINK_X + 0.5
+    head = SINK_Y + KIT["rfol"][2][1] + 0.28
+    stack(top, sink_x, head, 1, 2)
+    hwire(top, 2, head, rise_x - 0.15, sink_x, 0.3)
+    foot = SINK_Y - 0.28
+    hwire(top, 1, foot, sink_x, 118.1, 0.3)
+
+    # cap: TopMetal1 plate up to a stack on the IDAC bus, Metal5 plate east to the VEE rail
+    top.add(gdstk.Reference(cells["cfol"], (CAP_X, CAP_Y)))
+    idac = bus_y("IDAC")
+    stack(top, CAP_TAP_X, idac, 3, 5)
+    ends[("IDAC", idac)].append(CAP_TAP_X)
+    square(top, METAL[5], CAP_TAP_X, idac, 0.7)
+    square(top, VIA[5], CAP_TAP_X, idac, 0.42)
+    plate_top = CAP_Y + C_FOL[1] - 0.4
+    vwire(top, 6, CAP_TAP_X, plate_top - 1.0, idac + 0.82, 1.64)
+    vee_y = CAP_Y + C_FOL[1] / 2
+    rect(top, METAL[5], CAP_X + C_FOL[0], vee_y - 2.0, 118.1, vee_y + 2.0)
+    for dy in (-1.0, 1.0):
+        stack(top, 117.5, vee_y + dy, 1, 5)
+
+
 def draw_shields(top, ends):
     """VEE tracks beside every steer and IDAC bus of the steering bands, tied to the west rail.
 
@@ -326,7 +409,7 @@ def draw_supplies(top, cells, height):
     top.add(gdstk.Reference(cells["ptap_row"], (116.2, PTAP_Y), rotation=quarter))
     top.add(gdstk.Reference(cells["ptap_rail"], (58.5, RAIL_Y), rotation=quarter))
     rect(top, METAL[1], 0.4, BOTTOM + 1.0, 1.6, height)
-    rect(top, METAL[1], 116.9, PTAP_Y - 0.1, 118.1, height)
+    rect(top, METAL[1], 116.9, CAP_Y, 118.1, height)
     rect(top, METAL[1], 0.4, PTAP_Y - 0.1, 118.1, PTAP_Y + 1.1)
     rect(top, METAL[1], 12.3, RAIL_Y - 0.1, 58.8, RAIL_Y + 1.1)
     rect(top, METAL[1], 12.3, RAIL_Y, 12.8, PTAP_Y)
@@ -359,6 +442,7 @@ def build():
     draw_array(top, cells, ends)
     draw_cascodes(top, cells, ends)
     draw_switches(top, cells, ends)
+    draw_follower(top, cells, ends)
 
     # code and reference pins reach the south edge on Metal2
     for net in ("T4", "T3", "T2", "T1", "T0"):

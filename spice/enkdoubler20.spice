@@ -10,7 +10,7 @@ xrtap TAP VEE VEE rppd w=1u l=39u
 * blocks
 xbias IREF NBE NBEC NBC VBRF IDAC VCC VEE bias
 xcore INRP INRN LOP LON XPR XNR XPQ XNQ BP BN TKP TKN EP EN TP TN VBRF IREF NBC IDAC
-+ T4 T3 T2 T1 T0 VCC VEE core
++ T4 T3 T2 T1 T0 VCC VCC VEE core
 xlo INLP INLN LOP LON NBE NBEC VCC VEE loshift
 xbuf TKP TKN OUTBP OUTBN NBE NBEC VCC VEE outbuf
 

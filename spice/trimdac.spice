@@ -2,14 +2,30 @@
 
 .subckt trimdac LOP LON T4 T3 T2 T1 T0 IDAC VCC VEE
 
-* reference, four units under one cascode finger each
-* IDAC sits two diode drops up, 1.95 V fast hot to 2.25 V slow cold. The bias
-* mirror feeding it must stay saturated there, with 0.9 V left at 3.135 V.
-xrefcas IDAC IDAC bias VEE sg13_hv_nmos w=1u l=1u m=4
-xref1 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref2 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref3 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref4 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
+* reference, four units under one cascode finger each, their drains on refd
+* IDAC sits a follower Vgs over the gate line and a cascode Vgs over refd, 1.94 V fast hot
+* to 2.27 V slow cold. The bias mirror feeding it must stay saturated there, with 0.87 V
+* left at 3.135 V.
+xrefcas IDAC IDAC refd VEE sg13_hv_nmos w=1u l=1u m=4
+xref1 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref2 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref3 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref4 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+
+* follower on the gate line, whose 35 unit gates hold about 21 pF when biased: 4.4 uA
+* alone took 10 us to charge it. IDAC integrates the difference between its feed and
+* the reference units' current and drives the line through the follower. About 270 uA
+* at tt, so that the line's pole (24 MHz) sits well above the loop's crossover; at that
+* density its Vgs is near the cascodes', and IDAC moves by 20 mV at most
+xfol VCC IDAC bias VEE sg13_hv_nmos w=80u l=0.5u ng=8
+* the follower's sink, 4.2 kohm
+xrfol bias VEE VEE rppd w=1u l=16u
+* loop compensation, 1.27 pF on IDAC. The reference units' drains take a current through
+* their gate-drain charge that follows the line, against the current of their gm: a
+* right-half-plane zero near 3 MHz, so the loop must cross well below it. On the extracted
+* core 1.27 pF crosses at 1.6 to 1.7 MHz with 54 to 60 degrees and at most one overshoot
+* at wake; 1.02 pF rang at fast_hot, and each pF adds about 0.45 us to the wake
+xcfol IDAC VEE cap_cmim w=26u l=32.4u
 
 * unit arrays, 4 by 50 um (200 um2 at 0.5 V overdrive, 0.2% sigma)
 * Keep every unit a separate instance, one for each cell of the common-centroid

@@ -82,7 +82,7 @@ The RF pair runs 30 emitters a side at 73 uA an emitter. Each emitter is one of 
 
 L_E was chosen on the large-signal error at the quad. With the LO switching, node X presents about 20 ohm a side, and its capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. How much this lag and the emitter loop move with the corner sets the quadrature row. A phase budget by corner flag and element found the largest shares in the RF devices themselves, the bias's 1/R and the cap corner, and the pair of 30 units (60 before) halves both the RF devices' drift and their collector capacitance on node X (design note *Quadrature over corners on the drawn core*). The emitter nets' own wiring capacitance (about 105 fF a side) resonates with L_E near 17 GHz, so it raises the effective inductance at f0, and the 15/8 um divider pays that back in base swing (design note *Emitter node capacitance against a larger L_E*).
 
-The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
+The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). A source follower drives the DAC's gate line from IDAC, with the reference units' drains as the sense node, so that the line comes up from empty in 0.73 to 0.90 us rather than 10 us (design note *Compensation of the DAC's reference follower*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
@@ -129,12 +129,12 @@ At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_
 
 | Array | Placement |
 |---|---|
-| RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end (every dummy a diode on about 1 uA from VCC through an 80 kohm rhigh, emitter on VEE by metal); odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines |
+| RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end (every dummy a diode on about 1 uA from the VDUM pin through an 80 kohm rhigh, emitter on VEE by metal; the top level ties VDUM to VCC for now); odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines |
 | tail sinks, cascodes | one row below the array, each device drawn as two halves mirrored about the axis (sinks in 100 um fingers in the middle, cascodes in 110 um fingers at the ends), P and N interleaved |
 | C_T | two antiparallel halves below the sinks, so that each tail carries one bottom plate |
 | quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies; collector spines innermost and set apart, every LO and emitter track across both collector spines, TKP and TKN changing slots from one collector channel to the next; 0.8 um emitter tracks onto spines doubled on Metal5 and TopMetal1 |
 | divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
-| trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis |
+| trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
 
 The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 0.58 ohm on its RF collectors and 1.7 ohm on the quad's emitters, and with those in series the band bench moves by at most 0.6 deg and 0.09 dB (`make rc-record`). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
 
