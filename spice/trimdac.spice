@@ -2,14 +2,23 @@
 
 .subckt trimdac LOP LON T4 T3 T2 T1 T0 IDAC VCC VEE
 
-* reference, four units under one cascode finger each
-* IDAC sits two diode drops up, 1.95 V fast hot to 2.25 V slow cold. The bias
-* mirror feeding it must stay saturated there, with 0.9 V left at 3.135 V.
-xrefcas IDAC IDAC bias VEE sg13_hv_nmos w=1u l=1u m=4
-xref1 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref2 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref3 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
-xref4 bias bias VEE VEE sg13_hv_nmos w=4u l=50u
+* reference, four units under one cascode finger each, their drains on refd
+* IDAC sits a follower Vgs over the gate line and a cascode Vgs over refd, 1.94 V fast hot
+* to 2.27 V slow cold, which leaves the bias mirror feeding it 0.87 V at 3.135 V
+xrefcas IDAC IDAC refd VEE sg13_hv_nmos w=1u l=1u m=4
+xref1 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref2 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref3 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+xref4 refd bias VEE VEE sg13_hv_nmos w=4u l=50u
+
+* gate line follower and its 4.2 kohm sink. The 35 unit gates hold about 21 pF, which the
+* 4.4 uA alone took 10 us to charge after power-down; about 270 uA puts the line's pole
+* near 24 MHz, well above the loop's crossover
+xfol VCC IDAC bias VEE sg13_hv_nmos w=80u l=0.5u ng=8
+xrfol bias VEE VEE rppd w=1u l=16u
+* loop compensation, 1.27 pF. The units' gate-drain charge puts a right-half-plane zero
+* near 3 MHz, so the loop must cross well below it; 1.02 pF rang at fast_hot
+xcfol IDAC VEE cap_cmim w=26u l=32.4u
 
 * unit arrays, 4 by 50 um (200 um2 at 0.5 V overdrive, 0.2% sigma)
 * Keep every unit a separate instance, one for each cell of the common-centroid

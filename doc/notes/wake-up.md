@@ -6,7 +6,7 @@ With EN low the bias block pulls every NMOS gate line to VEE and every PMOS line
 
 The first cut gated IDAC and left the trim DAC as it was. The DAC's gate line holds the gates of 35 units of 4 by 50 um, about 30 pF, and only the 4.4 uA into IDAC charges it. From an empty line it took 9.5 us to bring the output difference within 0.1 code of its settled value at code 31, and the line was within 1% after 7.0 us. Once near its level the line settles with C over the gm of the four reference units, about 1.7 us, so no boost of the charging current alone can bring it within 0.1 code in a microsecond.
 
-The reference units' drains now sense the current on their own node (refd, under the reference cascode), and an NMOS follower from VCC drives the gate line, with an rppd sink. The loop needs about 1 pF on IDAC. With 0.5 pF it ran into a limit cycle at start-up in every corner, because the follower can only pull the line up and the sink pulls it down slowly. The settled output difference is the same as before to five figures at tt.
+The reference units' drains now sense the current on their own node (refd, under the reference cascode), and an NMOS follower from VCC drives the gate line, with an rppd sink. In the schematic trial the loop needed about 1 pF on IDAC. With 0.5 pF it ran into a limit cycle at start-up in every corner, because the follower can only pull the line up and the sink pulls it down slowly. On the extracted core it takes 1.27 pF (design note *Compensation of the DAC's reference follower*). The settled output difference is the same as before to five figures.
 
 ## The order of the lines
 
@@ -18,12 +18,12 @@ Even with the follower, IDAC has to rise about 2.1 V on 4.4 uA into its 1 pF, wh
 
 ## Results
 
-| Corner | DAC on IREF alone | With the follower, 10 uA cascode copies | Final (40 uA copies, precharge) |
-|---|---|---|---|
-| tt | not run | 710 ns | 430 ns |
-| slow_cold | not run | 806 ns | 539 ns |
-| fast_hot | not run | 617 ns | 385 ns |
+| Corner | Follower, 10 uA cascode copies | 40 uA copies and the precharge |
+|---|---|---|
+| tt | 710 ns | 430 ns |
+| slow_cold | 806 ns | 539 ns |
+| fast_hot | 617 ns | 385 ns |
 
-Figures are the time from EN rising to the last of the tail currents, VBRF, the DAC reference within 1% and the DAC output difference within 0.1 code. The DAC on IREF alone was run on the DAC block only, with its 4.4 uA switched on at once (9.5 us at tt).
+Figures are the time from EN rising to the last of the tail currents, VBRF, the DAC reference within 1% and the DAC output difference within 0.1 code, with 1 pF on IDAC. The DAC without the follower was run on the DAC block alone, with its 4.4 uA switched on at once (9.5 us at tt).
 
-Runs: ngspice on the top level with the schematic core and the schematic trim DAC with the follower, LO off, code 31, EN low from the operating point and rising after 2 us (not the power bench, whose figures come from the extracted core and are in the README).
+Runs: ngspice on the top level with the schematic core and a schematic trim DAC with the follower, LO off, code 31, EN low from the operating point and rising after 2 us. The power bench's figures on the extracted core are in the README.
