@@ -215,14 +215,14 @@ def blocks(folder, temp, vdd):
                            + [f"print {name}" for name in levels])
         lines = session.printed_values(text, list(levels))
         for probe, net in LINE_PROBES.items():
-            ngspice.run([f"alter @i.xdut.{probe}[acmag]=1", f"ac lin 2 {LINE_LOW:g} {LINE_HIGH:g}"]
+            ngspice.run([f"alter @i.xdut.{probe}[acmag]=1", f"ac dec 1 {LINE_LOW:g} {LINE_HIGH:g}"]
                         + write_complex({"y": f"1/v(xdut.{net.lower()})"}, f"line_{net.lower()}.dat")
                         + [f"alter @i.xdut.{probe}[acmag]=0"])
             frequency, admittance = complex_table(folder / f"line_{net.lower()}.dat", ["y"])
-            omega = 2 * math.pi * frequency
-            lines[f"{net.lower()}_g"] = float(admittance["y"][0].real)
-            lines[f"{net.lower()}_c_low"] = float(admittance["y"][0].imag / omega[0])
-            lines[f"{net.lower()}_c_high"] = float(admittance["y"][1].imag / omega[1])
+            low, high = at(frequency, admittance["y"], LINE_LOW), at(frequency, admittance["y"], LINE_HIGH)
+            lines[f"{net.lower()}_g"] = float(low.real)
+            lines[f"{net.lower()}_c_low"] = float(low.imag / (2 * math.pi * LINE_LOW))
+            lines[f"{net.lower()}_c_high"] = float(high.imag / (2 * math.pi * LINE_HIGH))
 
         # DAC levels with the LO off
         dac = {}

@@ -323,7 +323,7 @@ Review of the work on quadrature and what follows it
 
 A reading of the planned work on quadrature, the power-down mode and the
 whole macro's layout against the landed design found ten cases. W6, W7 and W9
-belong to the power-down mode, which is not built yet.
+belong to the power-down mode.
 
 .. list-table::
    :header-rows: 1
@@ -371,16 +371,28 @@ belong to the power-down mode, which is not built yet.
    * - W6
      - A wake-up that the bias lines' charge cannot meet.
      - blocks the power-down mode
-     - Not built (pending row review-W6).
-     - not yet run
+     - The tail gate line holds 19.5 pF (at 100 MHz) and charges from the
+       IREF pin's 100 uA in about 150 ns. The cascode lines come from 40 uA
+       copies, so they are up as soon as NBT is. The line that bound was one
+       the case did not count, the trim DAC's 30 pF gate line on its 4.4 uA,
+       which took about 10 us; a follower now drives it from a sense node on
+       the reference units' drains, and a precharge follower lifts IDAC at
+       the edge. With EN low the IREF pin is opened by a switch, so the off
+       current counts IREF's current and meets the budget without asking the
+       system to switch its reference. The 200 ns aim is missed (pending row
+       wake-up-aim).
+     - rows power_down_current and wake_up (power bench); the model bench's
+       wake_model_ns
    * - W7
      - Mode benches that break CI's budget. Its part for this work, the
        band's vce_max, takes one added band run at 3.465 V and -40 C.
      - erodes CI time
      - The band row at -40 C runs at fast_hot's models alone, and fast_hot's
-       own band run covers 125 C. The mode benches are not built (pending
-       row review-W7).
-     - rows band_vce_max_hot and band_vce_max_cold
+       own band run covers 125 C. The mode's CI bench is one LO-off
+       transient a corner at 2 ns steps (54 to 67 s, under one top run),
+       and the LO-on runs are records.
+     - rows band_vce_max_hot and band_vce_max_cold; the power bench;
+       ``make power-records`` (doc/power-down.md)
    * - W8
      - Scaling the RF tail current in the switching run also moves the
        quad's emitter resistance, and the gm-flat point of the emitter loop
@@ -394,8 +406,12 @@ belong to the power-down mode, which is not built yet.
    * - W9
      - Off-state figures read from a transient with the LO on.
      - misleads the power-down rows
-     - Not built (pending row review-W9).
-     - not yet run
+     - The off current row is read with the LO off over the 100 ns that end
+       3 us after EN falls. The LO-on current is a record over 1 us, and the
+       wake-up in the middle of a trimmed run is judged on 2f0 within 1 dB,
+       f0 at least 35 dBc and f0's part along the trim axis within 0.1 code,
+       not on f0 within 1 dB.
+     - row power_down_current; ``make power-records`` (doc/power-down.md)
    * - W10
      - An order of work that redraws the core twice and sets the phase
        before the elements that move it.
