@@ -1,8 +1,9 @@
 * bias: IREF mirrors, sink gate lines, RF base reference, trim DAC reference
 .subckt bias IREF NBT NBE NBEC NBC VBRF IDAC VDUM EN VCC VEE
 
-* enable: a floating EN reads low. The Schmitt trigger's thresholds sit near 0.4 and 0.6 of
-* VCC, so a slow edge switches the bias once
+* enable: a floating EN reads low, and the pull-down takes about 4 uA from a driver holding it
+* high. The Schmitt trigger's thresholds sit near 0.37 and 0.63 of VCC, so a slow edge
+* switches the bias once
 xmpull EN VCC VEE VEE sg13_hv_nmos w=0.5u l=40u ng=1
 xsp1 s1 EN VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 xsp2 off EN s1 VCC sg13_hv_pmos w=2u l=0.5u ng=1
