@@ -471,7 +471,7 @@ def draw_wake(run, out, responses, caption):
                         responses, signals)
     for row in axes:
         row.axhline(1.0, color="black", linestyle=":", linewidth=0.8)
-        row.set_ylim(-0.1, 1.5)
+        row.set_ylim(bottom=-0.1)
     axes[0].legend(fontsize=7, ncols=len(run.corners), loc="lower right")
     axes[-1].set_xlabel("time after EN rises (ns)")
     axes[-1].set_xlim(-50, 1000)

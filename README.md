@@ -15,31 +15,33 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-21 at commit 2e4dc13, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from `.ci/run` (`make check`) on 2026-12-21 at commit a82b2c5, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, 2f0 at 10 GHz | -4 dBm min | +2.37 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | +0.82 dBm | fast_hot | met |
+| function, 2f0 at 10 GHz | -4 dBm min | +0.83 dBm | fast_hot | met |
 | p2f0, worst over the band | -4 dBm min | +0.52 dBm | fast_hot, 10.5 GHz | met |
 | p2f0_flatness | 2 dB max | 0.39 dB | slow_cold | met |
 | f3_suppression | 30 dBc min | 49.0 dBc | fast_hot, 9.5 GHz | met |
-| quadrature_error | 10 deg max | 7.6 deg | fast_hot 9.5 GHz, slow_cold 10.5 GHz | met |
-| f0_suppression, trimmed and held | 35 dBc min | 52.5 dBc | fast_hot sample 5 | met |
-| f0 before trim (printed) | | 42.9 dBc | fast_hot sample 3 | |
-| trim_range | 5 mV min | 5.21 mV | slow_cold sample 7 | met |
-| trim_step | 0.4 mV max | 0.377 mV | fast_hot sample 8 | met |
-| supply_current | 35 mA max | 25.1 mA | tt | met |
+| quadrature_error | 10 deg max | 7.6 deg | slow_cold and fast_hot | met |
+| f0_suppression, trimmed and held | 35 dBc min | 51.7 dBc | fast_hot sample 3 | met |
+| f0 before trim (printed) | | 41.5 dBc | fast_hot sample 3 | |
+| trim_range | 5 mV min | 5.28 mV | slow_cold sample 4 | met |
+| trim_step | 0.4 mV max | 0.383 mV | fast_hot sample 1 | met |
+| supply_current | 35 mA max | 25.5 mA | tt | met |
 | vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.271 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.38 | fast_hot | met |
 | kick | 1 ns max | 0.49 ns | slow_cold | met |
 | model_agreement, model against transistors | 1 dB max | 0.20 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 52.5 dBc | fast_hot sample 5 | met (stretch) |
+| f0_suppression_stretch | 40 dBc min | 51.7 dBc | fast_hot sample 3 | met (stretch) |
 | p2f0_stretch | -1 dBm min | +0.52 dBm | fast_hot | met (stretch) |
 | band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.272 V | fast_hot's models, -40 C | met |
 | pole_quadrature (own row) | -105 to -75 deg | -93.2 deg | slow_cold | met |
+| power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
+| wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught both of its planted faults. The run exited 0 in 21 min 12 s of wall time and 128 CPU minutes (user time of `time .ci/run`), alone on the machine. The trim rows now run in every sample, which costs 40 CPU minutes more than the run at b8581fd, whose trim searches at slow_cold and fast_hot stopped on a failed operating point (design notes *Operating point at 27 C with the dummies at zero power* and *Operating point with self-heated diodes on the supply*). The five crossings of the ranges hold every row (`make crossings`, doc/crossings.md), the quadrature error there at 7.5 deg at worst.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 41 min 31 s of wall time and 162.9 CPU minutes (user time of `time .ci/run`), but not alone: six LO-on record runs of `make power-records` shared the 8 cores at nice 19 throughout, and every bench took about twice its wall time of the run at 2e4dc13 (the top bench 174 s against 78 s). That run took 128 CPU minutes alone, and the power bench and its fault add six runs of 54 to 67 s each, so the budget of 150 CPU minutes is not shown by this run (pending row ci-cpu). The five crossings of the ranges were last run on the design before the enable (`make crossings`, doc/crossings.md).
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
@@ -93,6 +95,8 @@ Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail
 
 EN powers the macro down. A Schmitt trigger with thresholds near 0.37 and 0.63 of VCC and a weak pull-down reads it, so a floating pin reads low and a slow edge switches the bias once. With EN low a switch opens the IREF pin, the NMOS gate lines (NBT, NBC, NBE, NBEC, IDAC) are pulled to VEE and the PMOS lines to VCC, and the core's dummy diodes lose their feed (VDUM). Every current then stops at its root, and the followers' emitters, VBRF and the tank centre are left to their own followers, which hold them a few hundred mV under VCC. At wake-up the lines charge from IREF and their copies. The trim DAC's gate line holds about 30 pF and, fed by the DAC's 4.4 uA alone, took about 10 us to settle, so a follower inside the DAC drives it from a sense node on the reference units' drains, and a precharge follower lifts IDAC to 1.0 to 1.5 V at the edge (design note *Wake-up from power-down*). The trim code stays on its pins while the macro is off.
 
+With EN low every npn13G2 sits at zero current, which is where the kit's HBT self-heating is known to stall a run. The operating point with EN low converges only through dynamic gmin stepping, so the power bench starts with EN high and takes it low in the transient. The self-heating model's NaN message appears once in on-state runs as well as in off ones, and with `selft=0` on every npn13G2 the power bench gave the same off current and wake-up to five figures at tt (schematic core, before the core was extracted with the follower). `make power-records` repeats that comparison at every corner on the extracted core (doc/power-down.md). The rows keep self-heating on.
+
 ## Benches
 
 | Bench | What it runs |
@@ -111,7 +115,7 @@ EN powers the macro down. A Schmitt trigger with thresholds near 0.37 and 0.63 o
 
 Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0.
 
-In the CI run each ngspice run had one thread on 8 cores. From the run folders' file times, the top bench took 78 s at tt, a trim sample 111 to 166 s at tt (138 s median, 1.77 top runs, against an aim of 1.6) and 119 to 181 s at the other corners, and a dac sample 22 to 29 s.
+Each ngspice run has one thread. In the CI run at 2e4dc13, alone on 8 cores, the run folders' file times gave 78 s for the top bench at tt, 111 to 166 s for a trim sample at tt (138 s median, 1.77 top runs, against an aim of 1.6) and 119 to 181 s at the other corners, and 22 to 29 s for a dac sample. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five.
 
 ## Model
 
@@ -124,8 +128,10 @@ In the CI run each ngspice run had one thread on 8 cores. From the run folders' 
 | quadrature error | i_dc = (a1/2) Re(i_RF), i_2f0 = (a1 i_RF + a3 i_RF*) / 2, solved for the angle | the tank inductors' DC current and the tank's 2f0 voltage in the top transient |
 | f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16; the RF pair's factor d (LO-referred) from top runs with 2% more area on one side (`make rf-pair`) |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
+| wake-up | NBT slews C_NBT V_NBT / I_REF, then IDAC slews C_IDAC (V_IDAC - V_pre) / I_DAC and settles with tau = C / g to 0.2/31 of its current, tau ln(31 / 0.2); NBT's own settling to 1% is tau ln 100 | each line's level and feed from the operating point, C at 100 MHz for the slew and C and g at 10 kHz for the settling, from a test current into the line; V_pre is the precharge follower's gate less its threshold |
+| power-down current | the current into VCC and IREF at the operating point with EN low | operating point |
 
-At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_agreement, 0.20 dB, CI run). The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
+At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_agreement, 0.20 dB, CI run). Its wake-up reads 755, 1006 and 565 ns at tt, slow_cold and fast_hot against 450, 717 and 419 ns from the power bench (model records beside the CI run), longer because it takes the precharge follower's threshold at its on-state body bias and lets the DAC's loop settle first-order from its whole I / g. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
 
 ## Drawn core
 
@@ -146,7 +152,7 @@ The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths 
 
 ## Planted faults
 
-`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there and requires the function row to fail. `tests/faults/le_for_2f0.patch` sizes the emitter inductors for resonance at 20 GHz, a quarter of their value. The doubler still delivers 2f0, but the RF stage's -90 deg point moves to 16.5 to 18 GHz and its small-signal phase at 10 GHz to -50 to -58 deg, which the pole_quadrature row refuses, and the model's quadrature error moves with it. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail. All three were caught in the CI run above.
+`tests/faults/quad_cross_swap.patch` swaps the quad's cross-coupling in the schematic and in the layout script alike, a slip that leaves every device biased and the layout matching its schematic but cancels the 2f0 product. Sign-off applies it to a copy of the project, rebuilds the core there and requires the function row to fail. `tests/faults/le_for_2f0.patch` sizes the emitter inductors for resonance at 20 GHz, a quarter of their value. The doubler still delivers 2f0, but the RF stage's -90 deg point moves to 16.5 to 18 GHz and its small-signal phase at 10 GHz to -50 to -58 deg, which the pole_quadrature row refuses, and the model's quadrature error moves with it. `tests/faults/quad_emitter_open.patch` leaves one quad unit's emitter unconnected in the layout script, and the core's sign-off requires LVS to fail. `tests/faults/dummy_feed_on_vcc.patch` ties the core's VDUM pin to VCC, as the dummy resistor was before the enable, so the thirty dummy diodes keep about 30 uA with EN low, which the power_down_current row refuses (30.1 uA at tt, `signoff sim ... power` on a patched copy). All four were caught in the CI run above.
 
 ## Layout of the repository
 

@@ -33,59 +33,61 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 | IREF | in | bias reference, sunk by the macro; open with EN low | 100 uA from a bandgap voltage over an rppd resistor, so that the trim step tracks R_LS |
 | EN | in | enable, Schmitt trigger with a weak pull-down; floating reads low | 3.3 V CMOS levels, VEE - 0.3 V to VCC + 0.3 V |
 | T4 to T0 (TRIM[4:0]) | in | trim code, static, held through power-down | 3.3 V CMOS levels; code 16 is the DAC midpoint |
-| VCC | supply | | 3.135 to 3.465 V, 25 mA typical |
+| VCC | supply | | 3.135 to 3.465 V, 25.5 mA typical, 0.1 uA with EN low |
 | VEE | supply | ground and substrate | |
 
 ## Results
 
-The figures below come from the CI run at commit 2e4dc13, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit a82b2c5, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 2f0 power at 10 GHz (dBm) | -4 min | +2.37 | +2.98 | +0.82 | extracted core |
+| 2f0 power at 10 GHz (dBm) | -4 min | +2.37 | +2.98 | +0.83 | extracted core |
 | 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +2.07 | +2.58 | +0.52 | extracted core |
 | 2f0 flatness over the band (dB) | 2 max | 0.30 | 0.39 | 0.30 | extracted core |
 | 3f0 suppression, worst over the band (dBc) | 30 min | 50.1 | 52.5 | 49.0 | extracted core |
 | Quadrature error, worst over the band (deg) | 10 max | 2.8 | 7.6 | 7.6 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 53.9 to 85.1 | 58.0 to 71.7 | 52.5 to 70.6 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 45.3 to 62.0 | 47.5 to 66.7 | 42.9 to 58.2 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.34 to 5.68 | 5.21 to 5.58 | 5.52 to 5.79 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.350 to 0.369 | 0.341 to 0.362 | 0.360 to 0.377 | extracted core, 10 samples |
-| Supply current (mA) | 35 max | 25.1 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.233 | 1.241 | 1.271 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 53.9 to 75.3 | 56.8 to 73.9 | 51.7 to 59.7 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 42.7 to 59.8 | 45.5 to 67.1 | 41.5 to 56.3 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.40 to 5.62 | 5.28 to 5.52 | 5.54 to 5.74 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.355 to 0.370 | 0.344 to 0.362 | 0.368 to 0.383 | extracted core, 10 samples |
+| Supply current (mA) | 35 max | 25.5 | | | extracted core |
+| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.234 | 1.241 | 1.271 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C (V) | 1.6 max | | | 1.272 | extracted core |
 | Largest quad base-collector forward bias over the band (V) | | 0.63 | 0.67 | 0.55 | extracted core |
 | RF pole Q | 0.7 max | 0.34 | 0.32 | 0.38 | extracted core |
 | RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -92.1 | -93.2 | -91.3 | extracted core |
 | Kick settling (ns) | 1 max | 0.48 | 0.49 | 0.47 | extracted core |
 | 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.20 | | | model |
+| Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.19 | extracted core, own row |
+| Wake-up after EN rises (ns) | 1000 max | 450 | 717 | 419 | extracted core, own row |
 
-The stretch rows read +0.52 dBm of 2f0 and 52.5 dBc of f0 after trim at worst, both met.
+The stretch rows read +0.52 dBm of 2f0 and 51.7 dBc of f0 after trim at worst, both met. The mismatch samples are not the same dies as in the runs before the enable, because its devices take their own draws first.
 
-At the five crossings of the ranges (`make crossings`, doc/crossings.md) every row holds: quadrature error 7.5 deg, flatness 1.32 dB (ss_hot), 2f0 +0.45 dBm and vce_max 1.274 V at worst.
+At the five crossings of the ranges (`make crossings`, doc/crossings.md, run on the design before the enable) every row held: quadrature error 7.5 deg, flatness 1.32 dB (ss_hot), 2f0 +0.45 dBm and vce_max 1.274 V at worst.
 
 ## DC plan
 
-The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit 2e4dc13, on the extracted core.
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit a82b2c5, on the extracted core.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
 | follower base | 3.133 | 3.298 | 3.463 |
 | quad base (LOP) | 2.269 | 2.499 | 2.765 |
 | quad emitters (X) | 1.383 | 1.676 | 2.040 |
-| RF base | 1.368 | 1.589 | 1.842 |
-| RF emitter | 0.517 | 0.808 | 1.170 |
-| tail node | 0.506 | 0.796 | 1.157 |
+| RF base | 1.368 | 1.589 | 1.841 |
+| RF emitter | 0.517 | 0.807 | 1.169 |
+| tail node | 0.506 | 0.796 | 1.156 |
 | tank centre | 2.225 | 2.451 | 2.708 |
 | output (OUTP) | 1.275 | 1.554 | 1.895 |
 | quad resting Vce | 0.84 | 0.77 | 0.67 |
-| idle supply current (mA) | 21.8 | 25.1 | 29.2 |
+| idle supply current (mA) | 22.1 | 25.5 | 29.6 |
 
-The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
+The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM, and the trim DAC's gate line follower about 270 uA. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
 
 ## Curves
 
-Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at 2e4dc13 and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at a82b2c5 and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
 
 ![2f0 power against input frequency](img/band_p2f0.png)
 
@@ -113,11 +115,11 @@ The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_s
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0.
 
-On the extracted core the search ends on the best code of full-length runs in tt sample 1, slow_cold sample 4 and fast_hot sample 4, and one code from it in tt samples 3 and 9, at 27 C and 3.3 V (`make trim-compare`, doc/trim-compare.md); every one passes. tt sample 3 ends on code 1, one code from the rail, where its f0 reads 69.7 dBc. Over 10,000 model dies a corner, trimmed by the same search (`make model-records`, doc/trim-yield.md), none reads below 35 dBc after trim; the worst reads 37.9 dBc at fast_hot with the block statistics. 11.5 to 13.2% of the dies end on a rail with the block statistics and 1.8 to 2.1% with the spread of the sign-off samples, against an aim of 1%. The quad's mismatch, at 2.3 times its static offset at 10 GHz, is most of the null's 3.23 mV spread at 1 sigma; the RF pair adds 0.39 mV along the axis (`make rf-pair`, doc/rf-pair.md). At tt the model bench reads k_LO = 1.35 from the trim axis of the transistors, and the f0 leak at code 16 leaves 59.6 dBc (model records, tt).
+On the extracted core the search ends on the best code of full-length runs in tt sample 1, slow_cold sample 4 and fast_hot sample 4, and one code from it in tt samples 3 and 9, at 27 C and 3.3 V (`make trim-compare`, doc/trim-compare.md); every one passes. tt sample 3 ends on code 1, one code from the rail, where its f0 reads 69.7 dBc. Over 10,000 model dies a corner, trimmed by the same search (`make model-records`, doc/trim-yield.md), none reads below 35 dBc after trim; the worst reads 37.9 dBc at fast_hot with the block statistics. 11.5 to 13.2% of the dies end on a rail with the block statistics and 10.2 to 11.8% with the spread of the sign-off samples, against an aim of 1%. The samples' null spread is now 2.99 to 3.17 mV against 2.0 mV in the samples before the enable, whose devices moved every sample's draws, and it sits close to the 3.23 mV of the block statistics. The quad's mismatch, at 2.3 times its static offset at 10 GHz, is most of the null's 3.23 mV spread at 1 sigma; the RF pair adds 0.39 mV along the axis (`make rf-pair`, doc/rf-pair.md). At tt the model bench reads k_LO = 1.35 from the trim axis of the transistors, and the f0 leak at code 16 leaves 59.6 dBc (model records, tt).
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.5 dBc/Hz (-146.2 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at 2e4dc13. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.5 dBc/Hz (-146.2 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at a82b2c5. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
 
 ## Driving the next stage
 
@@ -131,6 +133,32 @@ The output is a differential pair of emitter followers. Its common mode sits two
 | 2f0, worst over 9.5 to 10.5 GHz (dBm) | +2.07 | +2.58 | +0.52 | extracted core, band bench of the CI run |
 
 The source impedance is inductive, as usual for emitter followers at this frequency.
+
+## Power-down mode
+
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins, and after the wake-up the held code gives the same f0 suppression as before (`make power-records`, doc/power-down.md).
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Current into VCC and IREF, EN low, 3 us after EN falls (uA) | 0.11 | 0.09 | 0.19 | power bench, LO off (row power_down_current, 10 uA max) |
+| Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 450 | 717 | 419 | power bench, code 31, LO off (row wake_up, 1 us max) |
+| Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.072 | model bench, operating point with EN low (`make model-records`) |
+| Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
+| Peak supply current during the wake-up (mA) | 42.6 | 36.6 | 48.8 | power bench, about 20 ns long while the tails overshoot to 2.6 to 3.2 times their current |
+
+| EN | Min | Max | Note |
+|---|---|---|---|
+| High, macro on | 0.7 VCC | VCC + 0.3 V | the trigger switches on near 0.63 VCC |
+| Low, macro off | VEE - 0.3 V | 0.3 VCC | the trigger switches off near 0.37 VCC; a floating pin reads low |
+| Input current, EN high | | 4.1 uA | the weak pull-down (operating point of the bias block, slow_cold) |
+
+EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). While EN sits between the thresholds, for example during a slow edge, the supply current is recorded in doc/power-down.md. The RF and LO inputs may carry the LO while the macro is off.
+
+The power bench figures come from the CI run at a82b2c5 on the extracted core, and the model's from the model records beside it. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
+
+The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 200 to 255 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
+
+![Wake-up after EN rises](img/wake_up.png)
 
 ## Layout
 

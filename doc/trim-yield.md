@@ -10,12 +10,12 @@ Because that offset model rests on dynamic factors measured on three samples, ea
 
 | Corner | Offsets from | Null spread (mV, 1 sigma) | Quad (mV) | Followers (mV) | RF pair along (mV) | RF pair across (dBc, 1 sigma) | Untrimmed spread of the samples (dBc, RMS) | k_LO | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 69.1 | 61.0 (10 samples) | 1.35 | 1221 (12.2%) | 37.3 | 41.7 | 45.1 | 0 |
-| tt | sign-off samples | 2.01 | in the null | in the null | in the null | in the samples | 61.0 (10 samples) | 1.35 | 209 (2.1%) | 40.8 | 48.4 | 50.7 | 0 |
-| slow_cold | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 71.4 | 62.4 (10 samples) | 1.47 | 1318 (13.2%) | 39.7 | 46.3 | 49.5 | 0 |
-| slow_cold | sign-off samples | 1.97 | in the null | in the null | in the null | in the samples | 62.4 (10 samples) | 1.47 | 206 (2.1%) | 44.5 | 50.1 | 52.0 | 0 |
-| fast_hot | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 65.7 | 58.7 (10 samples) | 1.35 | 1149 (11.5%) | 34.5 | 37.9 | 40.4 | 0 |
-| fast_hot | sign-off samples | 2.05 | in the null | in the null | in the null | in the samples | 58.7 (10 samples) | 1.35 | 184 (1.8%) | 38.4 | 44.7 | 47.5 | 0 |
+| tt | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 69.1 | 62.0 (10 samples) | 1.35 | 1219 (12.2%) | 37.3 | 41.7 | 45.1 | 0 |
+| tt | sign-off samples | 3.17 | in the null | in the null | in the null | in the samples | 62.0 (10 samples) | 1.35 | 1179 (11.8%) | 37.1 | 41.4 | 45.7 | 0 |
+| slow_cold | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 71.4 | 62.9 (10 samples) | 1.47 | 1317 (13.2%) | 39.7 | 46.3 | 49.6 | 0 |
+| slow_cold | sign-off samples | 2.99 | in the null | in the null | in the null | in the samples | 62.9 (10 samples) | 1.47 | 1049 (10.5%) | 40.6 | 48.5 | 51.2 | 0 |
+| fast_hot | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 65.7 | 58.6 (10 samples) | 1.36 | 1148 (11.5%) | 34.5 | 37.9 | 40.4 | 0 |
+| fast_hot | sign-off samples | 3.09 | in the null | in the null | in the null | in the samples | 58.6 (10 samples) | 1.36 | 1017 (10.2%) | 34.7 | 38.5 | 41.1 | 0 |
 
 No model die may read below 35 dBc at any corner. Met.
-At most 1% of the dies should end on a rail. Missed: 12.2% at tt (block statistics), 2.1% at tt (sign-off samples), 13.2% at slow_cold (block statistics), 2.1% at slow_cold (sign-off samples), 11.5% at fast_hot (block statistics), 1.8% at fast_hot (sign-off samples).
+At most 1% of the dies should end on a rail. Missed: 12.2% at tt (block statistics), 11.8% at tt (sign-off samples), 13.2% at slow_cold (block statistics), 10.5% at slow_cold (sign-off samples), 11.5% at fast_hot (block statistics), 10.2% at fast_hot (sign-off samples).
