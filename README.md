@@ -41,6 +41,8 @@ Figures from `.ci/run` (`make check`) on 2026-12-21 at commit a82b2c5, in a fres
 | power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
 | wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
 
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns.
+
 Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 41 min 31 s of wall time and 162.9 CPU minutes (user time of `time .ci/run`), but not alone: six LO-on record runs of `make power-records` shared the 8 cores at nice 19 throughout, and every bench took about twice its wall time of the run at 2e4dc13 (the top bench 174 s against 78 s). That run took 128 CPU minutes alone, and the power bench and its fault add six runs of 54 to 67 s each, so the budget of 150 CPU minutes is not shown by this run (pending row ci-cpu). The five crossings of the ranges were last run on the design before the enable (`make crossings`, doc/crossings.md).
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
