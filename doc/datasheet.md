@@ -136,7 +136,7 @@ The source impedance is inductive, as usual for emitter followers at this freque
 
 ## Power-down mode
 
-EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins, and after the wake-up the held code gives the same f0 suppression as before (`make power-records`, doc/power-down.md).
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis returned within 0.1 step in one of them (`make power-records`, doc/power-down.md).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -152,7 +152,9 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | Low, macro off | VEE - 0.3 V | 0.3 VCC | the trigger switches off near 0.37 VCC; a floating pin reads low |
 | Input current, EN high | | 4.1 uA | the weak pull-down (operating point of the bias block, slow_cold) |
 
-EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). While EN sits between the thresholds, for example during a slow edge, the supply current is recorded in doc/power-down.md. The RF and LO inputs may carry the LO while the macro is off.
+EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). EN held at half of VCC leaves the macro in a defined state, off when EN came from below and on when it came from above, and with EN at half VCC from below it draws 0.11 to 0.12 mA through the trigger's input stage. A 1 us edge switches the bias exactly once, and a 3 ns glitch either way returns the bias to its prior state (`make power-records`, doc/power-down.md).
+
+The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from about 110 to 140 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.52 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.60 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower from VCC (design note *RF pair's base-collector junction with EN low*; not yet fixed).
 
 The power bench figures come from the CI run at a82b2c5 on the extracted core, and the model's from the model records beside it. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 
