@@ -43,7 +43,7 @@ Figures from `.ci/run` (`make check`) on 2026-12-21 at commit a82b2c5, in a fres
 
 The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns.
 
-`make power-records` (doc/power-down.md) ran on this design beside the CI run. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis returns within 0.1 step in tt sample 1 but reads 0.225 step off in tt sample 2, and at fast_hot the 4 ps step does not resolve 0.1 step (pending row wake-lo-on).
+`make power-records` (doc/power-down.md) ran on this design beside the CI run. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
 Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 41 min 31 s of wall time and 162.9 CPU minutes (user time of `time .ci/run`), but not alone: six LO-on record runs of `make power-records` shared the 8 cores at nice 19 throughout, and every bench took about twice its wall time of the run at 2e4dc13 (the top bench 174 s against 78 s). That run took 128 CPU minutes alone, and the power bench and its fault add six runs of 54 to 67 s each, so the budget of 150 CPU minutes is not shown by this run (pending row ci-cpu). The five crossings of the ranges were last run on the design before the enable (`make crossings`, doc/crossings.md).
 

@@ -136,7 +136,7 @@ The source impedance is inductive, as usual for emitter followers at this freque
 
 ## Power-down mode
 
-EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis returned within 0.1 step in one of them (`make power-records`, doc/power-down.md).
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records`, doc/power-down.md).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
