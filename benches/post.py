@@ -318,15 +318,10 @@ POWER_CURRENTS = {
 def edges(time, enable, source):
     """Times at which EN falls through and then rises through half its high level, once each."""
     half = 0.5 * float(np.max(enable))
-    high = enable > half
-    changes = np.flatnonzero(high[1:] != high[:-1])
-    if changes.size != 2 or high[changes[0]] == high[changes[0] + 1] or not high[changes[0]]:
-        raise waveform.WaveformError(f"{source}: EN does not fall once and rise once ({changes.size} crossings)")
-    crossings = []
-    for index in changes:
-        share = (enable[index] - half) / (enable[index] - enable[index + 1])
-        crossings.append(float(time[index] + share * (time[index + 1] - time[index])))
-    return crossings
+    found = settle.crossings(time, enable, half)
+    if found.size != 2 or not enable[0] > half:
+        raise waveform.WaveformError(f"{source}: EN does not fall once and rise once ({found.size} crossings)")
+    return [float(found[0]), float(found[1])]
 
 
 def power():

@@ -238,14 +238,6 @@ def supply_trace(data):
     return data["i(viref)"] - data["i(vcc)"]
 
 
-def crossings(time, values, level):
-    """Times at which values pass through level, interpolated, in either direction."""
-    above = values > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    share = (values[index] - level) / (values[index] - values[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def largest(values, inside):
     if not np.any(inside):
         raise RecordError("EN never lies between 0.3 and 0.7 of VCC on one of its edges")
@@ -254,21 +246,6 @@ def largest(values, inside):
 
 def count_between(times, begin, end):
     return int(np.count_nonzero((times >= begin) & (times < end)))
-
-
-def entry(time, values, start, target, band):
-    """Time after start from which values stay within band of target; None when the record ends outside."""
-    after = time >= start
-    outside = np.flatnonzero(np.abs(values[after] - target) > band)
-    times = time[after]
-    if outside.size == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last == times.size - 1:
-        return None
-    deviation = np.abs(values[after] - target)
-    share = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
-    return float(times[last] + share * (times[last + 1] - times[last]) - start)
 
 
 def junction_peaks(data, begin, end):
@@ -505,7 +482,7 @@ class Records:
         data = simulate(folder, "slow_edges", deck, self.reuse)
         time = data["time"]
         stop = float(time[-1])
-        flips = crossings(time, data[SCHMITT], vdd / 2)
+        flips = settle.crossings(time, data[SCHMITT], vdd / 2)
         en = data["v(en)"]
         middle = (en >= 0.3 * vdd) & (en <= 0.7 * vdd)
         current = supply_trace(data)
@@ -516,7 +493,7 @@ class Records:
                 "flips": (count_between(flips, 0, rise), count_between(flips, rise, stop + 1)),
                 "peak_ma": (largest(current, middle & (time < rise)) * 1e3, largest(current, middle & (time >= rise)) * 1e3),
                 "tail_on": on, "tail_low": low, "tail_final": final,
-                "tail_entry": entry(time, data[TAIL], rise + SLOW_EDGE, on, BAND * abs(on))}
+                "tail_entry": settle.band_exit(time, data[TAIL], rise + SLOW_EDGE, on, BAND * abs(on))}
 
     # record 4
 
@@ -539,13 +516,13 @@ class Records:
         data = simulate(folder, name, deck, self.reuse)
         time = data["time"]
         stop = float(time[-1])
-        flips = crossings(time, data[SCHMITT], vdd / 2)
+        flips = settle.crossings(time, data[SCHMITT], vdd / 2)
         figures = {"run": folder, "vdd": vdd, "flips": count_between(flips, at, stop + 1)}
         if start_on:
             on = settle.time_average(time, data[TAIL], at - AVERAGE_SPAN, at - GUARD, data.source(TAIL))
             final = settle.time_average(time, data[TAIL], stop - AVERAGE_SPAN, stop, data.source(TAIL))
             figures.update(tail_on=on, tail_final=final,
-                           tail_entry=entry(time, data[TAIL], at + GLITCH + GLITCH_EDGE, on, BAND * abs(on)))
+                           tail_entry=settle.band_exit(time, data[TAIL], at + GLITCH + GLITCH_EDGE, on, BAND * abs(on)))
         else:
             figures.update(before_ua=supply_ua(data, at - GUARD - AVERAGE_SPAN, at - GUARD),
                            final_ua=supply_ua(data, stop - AVERAGE_SPAN, stop),
@@ -605,7 +582,7 @@ class Records:
             target = reference[label]
             final = settle.time_average(time, data[vector], stop - AVERAGE_SPAN, stop, data.source(vector))
             figures["signals"][label] = {"target": target, "final": final,
-                                         "entry": entry(time, data[vector], start, target, BAND * abs(target))}
+                                         "entry": settle.band_exit(time, data[vector], start, target, BAND * abs(target))}
         return figures
 
     def settled_on(self, corner):

@@ -69,6 +69,30 @@ def time_average(time, values, begin, end, source=None):
     return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(points)) / (end - begin))
 
 
+def crossings(time, values, level):
+    """Times at which values pass through level, interpolated, in either direction."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    share = (values[index] - level) / (values[index] - values[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def band_exit(time, values, start, target, band):
+    """Time after start from which values stay within band of target, interpolated; 0 when they
+    never leave it, None when the record ends outside it."""
+    after = time >= start
+    times = time[after]
+    deviation = np.abs(values[after] - target)
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == times.size - 1:
+        return None
+    share = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
 def band_entry(time, values, start, band, final_span, hold, source=None):
     """Time from start after which values stay within band of their final level.
 
@@ -84,21 +108,13 @@ def band_entry(time, values, start, band, final_span, hold, source=None):
         raise WaveformError(f"{where}: the record ends {time[-1] - start:.3e} s after start, too soon "
                             f"for a final level over {final_span:.3e} s and a hold of {hold:.3e} s")
     final = time_average(time, values, time[-1] - final_span, time[-1], source)
-    after = time >= start
-    deviation = np.abs(values[after] - final)
-    outside = np.flatnonzero(deviation > band)
-    if outside.size == 0:
-        return 0.0
-    last = int(outside[-1])
-    times = time[after]
-    if last == times.size - 1:
-        raise WaveformError(f"{where}: outside its band of {band:.4g} at the record end {times[-1]:.6e} s")
-    share = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
-    entry = times[last] + share * (times[last + 1] - times[last])
-    if times[-1] - entry < hold:
-        raise WaveformError(f"{where}: entered its band at {entry:.6e} s, within {hold:.3e} s of the "
+    entry = band_exit(time, values, start, final, band)
+    if entry is None:
+        raise WaveformError(f"{where}: outside its band of {band:.4g} at the record end {time[-1]:.6e} s")
+    if time[-1] - (start + entry) < hold:
+        raise WaveformError(f"{where}: entered its band at {start + entry:.6e} s, within {hold:.3e} s of the "
                             f"record end, so the level is not shown to hold")
-    return float(entry - start)
+    return entry
 
 
 def worst(named_values):

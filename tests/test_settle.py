@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkdoubler20.settle import band_entry, settle_time, time_average, worst
+from enkdoubler20.settle import band_entry, band_exit, crossings, settle_time, time_average, worst
 from enkdoubler20.waveform import WaveformError
 
 TAU = 0.2e-9
@@ -121,3 +121,19 @@ def test_band_entry_too_near_the_end_fails(tau):
     values = np.where(time > 0.5e-6, 1 - np.exp(-(time - 0.5e-6) / tau), 0.0)
     with pytest.raises(WaveformError):
         band_entry(time, values, 0.5e-6, 1e-4, 100e-9, 300e-9)
+
+
+def test_crossings_of_a_ringing_output():
+    time = np.linspace(0, 10, 1001)
+    values = np.where(time < 3, 0.0, 3.3) + np.where((time > 6) & (time < 6.5), -3.3, 0.0)
+    flips = crossings(time, values, 1.65)
+    assert flips.size == 3
+    assert flips[0] == pytest.approx(2.995, abs=0.01)
+
+
+def test_band_exit_and_none_when_the_record_ends_outside():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 2e-3 * (1 - np.exp(-time / 1e-6))
+    assert band_exit(time, values, 0.0, 2e-3, 0.01 * 2e-3) == pytest.approx(1e-6 * np.log(100), rel=1e-3)
+    assert band_exit(time, values, 0.0, 2.1e-3, 0.01 * 2.1e-3) is None
+    assert band_exit(time, np.full(time.size, 2e-3), 1e-6, 2e-3, 1e-6) == 0.0
