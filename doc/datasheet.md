@@ -149,8 +149,10 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | EN | Min | Max | Note |
 |---|---|---|---|
 | High, macro on | 0.7 VCC | VCC + 0.3 V | the trigger switches on near 0.63 VCC |
-| Low, macro off | VEE - 0.3 V | 0.3 VCC | the trigger switches off near 0.37 VCC; a floating pin reads low |
-| Input current, EN high | | 4.1 uA | the weak pull-down (operating point of the bias block, slow_cold) |
+| Low, macro off | VEE - 0.3 V | 0.3 VCC | the trigger switches off near 0.37 VCC; a floating pin reads low, and so does one leaking to VCC through 1 Mohm (0.68 to 1.07 V) |
+| Input current, EN high | | 4.1 uA | the weak pull-down, 3.5 to 4.1 uA over the corners |
+
+The thresholds come from a 1 us EN ramp up and down on the schematic bias block alone, and the input currents from its operating points at the three corners (ngspice on the bias block with the corners' model headers, not a signoff bench).
 
 EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). EN held at half of VCC leaves the macro in a defined state, off when EN came from below and on when it came from above, and with EN at half VCC from below it draws 0.11 to 0.12 mA through the trigger's input stage. A 1 us edge switches the bias exactly once, and a 3 ns glitch either way returns the bias to its prior state (`make power-records`, doc/power-down.md).
 
