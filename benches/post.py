@@ -12,10 +12,15 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from enkdoubler20 import phase, session, settle, spectrum, trim, waveform
+from enkdoubler20 import model, phase, session, settle, spectrum, trim, waveform
 
 # series resistance of the RF-to-quad wires in the top level, which the benches read the RF current across
 WIRE_OHMS = 0.5
+# the tank's inductor halves (lhalfa from TKP to the centre tap, lhalfb from the tap to TKN) and
+# the bench's copy of its load resistor at TANK_COPY_VOLTS (benches/tank_load.inc)
+TANK_INDUCTORS = ("l.xdut.xlt.lhalfa#branch", "l.xdut.xlt.lhalfb#branch")
+TANK_COPY = "i(vrtankcopy)"
+TANK_COPY_VOLTS = 10e-3
 
 CYCLES = 20
 
@@ -128,7 +133,55 @@ def vce_pairs(data):
     }
 
 
-def large_signal(data, f0, cycles=CYCLES):
+def tank_resistance(data):
+    """The tank load resistor's value at the run's corner, from the bench's copy of it."""
+    current = data[TANK_COPY]
+    if not np.all(np.isfinite(current)):
+        raise waveform.WaveformError(f"{data.source(TANK_COPY)}: the tank resistor copy's current is not finite")
+    mean = abs(float(np.mean(current)))
+    if not TANK_COPY_VOLTS / 10e3 < mean < TANK_COPY_VOLTS / 10.0:
+        raise waveform.WaveformError(f"{data.source(TANK_COPY)}: the tank resistor copy reads {mean:.4g} A "
+                                     f"at {TANK_COPY_VOLTS * 1e3:g} mV")
+    return TANK_COPY_VOLTS / mean
+
+
+def quad_output_dc(data, f0, cycles):
+    """DC of the quad's differential collector current, drawn from TKP less that drawn from TKN.
+
+    Over whole cycles the tank's capacitance carries no DC, so the quad draws what the inductor
+    halves and the load resistors feed into TKP and TKN from the centre tap.
+    """
+    into_p = -data[TANK_INDUCTORS[0]]
+    into_n = data[TANK_INDUCTORS[1]]
+    resistors = (data["v(xdut.tkn)"] - data["v(xdut.tkp)"]) / tank_resistance(data)
+    return spectrum.harmonics(data["time"], into_p - into_n + resistors, f0, cycles, orders=(0,),
+                              source=data.source("quad output DC"))[0].real
+
+
+def dc_term_quadrature(i_rf, i_rf3, i_dc, v_lo, temp_c):
+    """Signed quadrature error from the quad's output DC term, in degrees.
+
+    i_rf and i_rf3 are the RF current's fundamental and third harmonic referred to the LO's
+    fundamental and its cube. With a1 and a3 of the switching function at |v_lo|,
+        sin(error) = 2 (i_dc - (a3 / 2) Re(i_rf3)) / (a1 |i_rf|)
+    The sign is positive when the current lags the quad's switching by more than 90 deg. A
+    current near -90 deg to the LO lags by more when the DC term is negative, one near +90 deg
+    (the other polarity) when it is positive.
+    """
+    for name, value in (("i_rf", i_rf), ("i_rf3", i_rf3), ("v_lo", v_lo), ("i_dc", i_dc)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite ({value})")
+    if abs(i_rf) == 0:
+        raise ValueError("the RF current has no fundamental")
+    a1, a3 = model.switching_coefficients(abs(v_lo), temp_c)
+    sine = 2 * (i_dc - model.third_harmonic_dc(i_rf3, a3)) / (a1 * abs(i_rf))
+    if abs(sine) > 1:
+        raise ValueError(f"a DC term of {i_dc:.4g} A is too large for an RF current of {abs(i_rf):.4g} A")
+    error = math.degrees(math.asin(sine))
+    return -error if i_rf.imag < 0 else error
+
+
+def large_signal(data, f0, temp_c, cycles=CYCLES):
     """Spurs, quadrature error and headroom figures over the last cycles of f0 in one transient record."""
     time = data["time"]
     start = time[-1] - cycles / f0
@@ -137,13 +190,18 @@ def large_signal(data, f0, cycles=CYCLES):
 
     figures = spectrum.spurs(time, data["v(outp)"] - data["v(outn)"], f0, cycles, source=source)
 
-    # quadrature: i_RF is the differential current into the RF collectors from the quad emitters
+    # quadrature from the output DC term; i_RF is the differential current into the RF collectors
+    # from the quad emitters. The phase of i_RF against V(LOP, LON) is printed beside it
     current_p, current_n = rf_currents(data)
-    i_rf = spectrum.harmonics(time, current_p - current_n, f0, cycles, orders=(1,), source=data.source("i_rf"))[1]
+    rf = spectrum.harmonics(time, current_p - current_n, f0, cycles, orders=(1, 3), source=data.source("i_rf"))
     v_lo = spectrum.harmonics(time, data["v(xdut.lop)"] - data["v(xdut.lon)"], f0, cycles, orders=(1,),
                               source=data.source("v(lop)-v(lon)"))[1]
-    figures["quad_err_deg"] = phase.quadrature_error_deg(i_rf, v_lo)
-    figures["quad_signed_deg"] = phase.signed_quadrature_error_deg(i_rf, v_lo)
+    lo = abs(v_lo) / v_lo
+    signed = dc_term_quadrature(rf[1] * lo, rf[3] * lo ** 3, quad_output_dc(data, f0, cycles), v_lo, temp_c)
+    figures["quad_err_deg"] = abs(signed)
+    figures["quad_signed_deg"] = signed
+    figures["quad_pin_deg"] = phase.quadrature_error_deg(rf[1], v_lo)
+    figures["quad_pin_signed_deg"] = phase.signed_quadrature_error_deg(rf[1], v_lo)
     figures["lo_mv"] = abs(v_lo) * 1e3
 
     # headroom
@@ -163,12 +221,35 @@ def quad_vbc_max(data, late):
                      for base in LO for collector in ("v(xdut.tkp)", "v(xdut.tkn)")))
 
 
+def run_temperature(folder, environ=None):
+    """Temperature of a run: SIGNOFF_TEMP where signoff set it, else the .temp line of the run's deck."""
+    environ = os.environ if environ is None else environ
+    if "SIGNOFF_TEMP" in environ:
+        text, where = environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"
+    else:
+        deck = Path(folder) / "run.sp"
+        try:
+            found = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", deck.read_text())
+        except OSError as error:
+            raise ValueError(f"SIGNOFF_TEMP is not set and {deck} cannot be read ({error})") from None
+        if len(found) != 1:
+            raise ValueError(f"SIGNOFF_TEMP is not set and {deck} sets .temp {len(found)} times, not once")
+        text, where = found[0], f"{deck}: .temp"
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where} reads {text!r}, not a temperature") from None
+    if not -273.15 < value < 1000:
+        raise ValueError(f"{where} reads {value} C")
+    return value
+
+
 def top():
     """Figures of the top bench at the run's own input frequency."""
     f0, told = run_frequency()
     data = waveform.read(run_folder() / "top.dat")
     cycles = top_window(data, f0, told)
-    figures = large_signal(data, f0, cycles)
+    figures = large_signal(data, f0, run_temperature(run_folder()), cycles)
     late = data["time"] >= data["time"][-1] - cycles / f0
     figures["icc_ma"] = -float(np.mean(data["i(vcc)"][late])) * 1e3
     groups = figures.pop("vce_groups")
@@ -179,13 +260,15 @@ def top():
 
 
 def band():
-    runs = {f0: large_signal(waveform.read(run_folder() / f"band_{round(f0 / 1e8)}.dat"), f0)
+    temp_c = run_temperature(run_folder())
+    runs = {f0: large_signal(waveform.read(run_folder() / f"band_{round(f0 / 1e8)}.dat"), f0, temp_c)
             for f0 in (9.5e9, 10e9, 10.5e9)}
     for figures in runs.values():
         figures.pop("vce_groups")
     for f0, figures in runs.items():
         print(f"* {f0 / 1e9:g} GHz: p2f0 {figures['p2_dbm']:.2f} dBm, f0 {figures['f1_dbc']:.1f} dBc, "
-              f"3f0 {figures['f3_dbc']:.1f} dBc, quadrature error {figures['quad_err_deg']:.1f} deg, "
+              f"3f0 {figures['f3_dbc']:.1f} dBc, quadrature error {figures['quad_signed_deg']:+.1f} deg from the "
+              f"DC term ({figures['quad_pin_signed_deg']:+.1f} deg at the quad's pins), "
               f"vce_max {figures['vce_max_v']:.3f} V, quad Vbc {figures['quad_vbc_max_v']:.3f} V")
     powers = [figures["p2_dbm"] for figures in runs.values()]
     return {
@@ -193,6 +276,7 @@ def band():
         "p2f0_var_db": max(powers) - min(powers),
         "f3_min_dbc": min(figures["f3_dbc"] for figures in runs.values()),
         "quad_err_max_deg": max(figures["quad_err_deg"] for figures in runs.values()),
+        "quad_pin_max_deg": max(figures["quad_pin_deg"] for figures in runs.values()),
         "vce_max_v": max(figures["vce_max_v"] for figures in runs.values()),
         "quad_vbc_max_v": max(figures["quad_vbc_max_v"] for figures in runs.values()),
     }

@@ -121,9 +121,10 @@ def band(folder):
 def transistor_band(run, corner):
     """2f0 power and quadrature error of the sign-off run's band bench at this corner, by input frequency."""
     figures = {}
+    temp_c = post.run_temperature(run / "spec" / "band" / corner, {})
     for tenths in (95, 100, 105):
         path = run / "spec" / "band" / corner / f"band_{tenths}.dat"
-        result = post.large_signal(waveform.read(path), tenths * 1e8)
+        result = post.large_signal(waveform.read(path), tenths * 1e8, temp_c)
         figures[tenths / 10] = (result["p2_dbm"], result["quad_err_deg"])
     return figures
 

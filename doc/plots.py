@@ -231,9 +231,10 @@ def band_figures(run):
     for corner in run.corners:
         folder = run.bench("band", corner)
         folders.append(folder)
+        temp_c = post.run_temperature(folder, {})
         for f0 in BAND:
             data = waveform.read(folder / f"band_{round(f0 / 1e8)}.dat")
-            figures[corner, f0] = post.large_signal(data, f0)
+            figures[corner, f0] = post.large_signal(data, f0, temp_c)
     return figures, run.caption(folders)
 
 

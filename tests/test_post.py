@@ -17,20 +17,35 @@ post = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(post)
 
 # what the synthetic doubler puts out: 2f0 at 0.3 V peak differential, f0 40 dB and 3f0 30 dB under it,
-# an LO of 0.35 V peak, and an RF current 7 deg off quadrature with it
+# an LO of 0.35 V peak, an RF current 7 deg off quadrature with it at the pins and a third harmonic,
+# and a quad output DC term that puts the error at 11 deg
 LEVEL_2 = 0.3
 F1_DBC = 40.0
 F3_DBC = 30.0
 LO_PEAK = 0.35
 LO_DEG = 37.0
 QUAD_ERR_DEG = 7.0
+DC_ERR_DEG = 11.0
 I_BIAS = 2.2e-3
 I_PEAK = 1.0e-3
+I3_PEAK = 0.3e-3
+I3_DEG = 40.0
+TEMP_C = 27.0
+TANK_OHMS = 293.0
+TANK_OFFSET = 0.2e-3
 ICC = 25e-3
 SETTLE = 1.95e-9
 NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.xpr)",
          "v(xdut.xpq)", "v(xdut.xnr)", "v(xdut.xnq)", "v(xdut.tkp)", "v(xdut.tkn)", "v(xdut.emp)", "v(xdut.emn)",
-         "v(xdut.xlo.ep)", "v(xdut.xlo.en)", "v(xdut.xbuf.cb)", "v(xdut.xbias.cb)", "v(xdut.vbrf)"]
+         "v(xdut.xlo.ep)", "v(xdut.xlo.en)", "v(xdut.xbuf.cb)", "v(xdut.xbias.cb)", "v(xdut.vbrf)",
+         "l.xdut.xlt.lhalfa#branch", "l.xdut.xlt.lhalfb#branch", "i(vrtankcopy)"]
+
+
+def quad_dc(error_deg=DC_ERR_DEG, polarity=1):
+    """The quad's output DC term that the model's equations give for an error lagging by error_deg."""
+    a1, a3 = post.model.switching_coefficients(LO_PEAK, TEMP_C)
+    third = 0.5 * a3 * polarity * I3_PEAK * math.cos(math.radians(I3_DEG))
+    return -polarity * math.sin(math.radians(error_deg)) * a1 * I_PEAK / 2 + third
 
 
 def top_record(f0, stop=4e-9, seed=7):
@@ -48,8 +63,12 @@ def top_record(f0, stop=4e-9, seed=7):
              + LEVEL_2 * 10 ** (-F1_DBC / 20) * np.cos(phase + math.radians(25))
              + LEVEL_2 * 10 ** (-F3_DBC / 20) * np.cos(3 * phase + math.radians(130)))
     lo = LO_PEAK * np.cos(phase + math.radians(LO_DEG))
-    i_rf = I_PEAK * np.cos(phase + math.radians(LO_DEG - 90 - QUAD_ERR_DEG))
+    i_rf = (I_PEAK * np.cos(phase + math.radians(LO_DEG - 90 - QUAD_ERR_DEG))
+            + I3_PEAK * np.cos(3 * phase + math.radians(3 * LO_DEG + I3_DEG)))
     flat = np.ones_like(time)
+    # the quad draws quad_dc() more from TKP than from TKN; TKN sits TANK_OFFSET over TKP, so
+    # the load resistors carry part of it, and the inductors carry a 2f0 current too
+    inductors = -(quad_dc() - TANK_OFFSET / TANK_OHMS) / 2 + 1e-3 * np.cos(2 * phase)
     xpr = 1.65 + 0.02 * np.cos(phase)
     xnr = 1.65 - 0.02 * np.cos(phase)
     vectors = {
@@ -59,9 +78,12 @@ def top_record(f0, stop=4e-9, seed=7):
         "v(xdut.lop)": 2.48 + lo / 2, "v(xdut.lon)": 2.48 - lo / 2,
         "v(xdut.xpr)": xpr, "v(xdut.xpq)": xpr + post.WIRE_OHMS * (I_BIAS + i_rf / 2),
         "v(xdut.xnr)": xnr, "v(xdut.xnq)": xnr + post.WIRE_OHMS * (I_BIAS - i_rf / 2),
-        "v(xdut.tkp)": 2.45 * flat, "v(xdut.tkn)": 2.45 * flat, "v(xdut.emp)": 0.85 * flat, "v(xdut.emn)": 0.85 * flat,
+        "v(xdut.tkp)": 2.45 * flat, "v(xdut.tkn)": (2.45 + TANK_OFFSET) * flat,
+        "v(xdut.emp)": 0.85 * flat, "v(xdut.emn)": 0.85 * flat,
         "v(xdut.xlo.ep)": 2.5 * flat, "v(xdut.xlo.en)": 2.5 * flat, "v(xdut.xbuf.cb)": 2.9 * flat,
         "v(xdut.xbias.cb)": 1.7 * flat, "v(xdut.vbrf)": 1.6 * flat,
+        "l.xdut.xlt.lhalfa#branch": inductors, "l.xdut.xlt.lhalfb#branch": inductors,
+        "i(vrtankcopy)": -post.TANK_COPY_VOLTS / TANK_OHMS * flat,
     }
     return vectors
 
@@ -78,6 +100,7 @@ def write_table(path, vectors, names=NAMES):
 def run(tmp_path, monkeypatch):
     """A run folder for the post command, with no fin set by the run."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", f"{TEMP_C:g}")
     monkeypatch.delenv("SIGNOFF_FIN", raising=False)
     return tmp_path
 
@@ -115,11 +138,16 @@ def test_top_measures_at_the_runs_frequency(run, monkeypatch, capsys, f0, fin, c
     assert figures["p1_dbm"] == pytest.approx(expected_p2_dbm() - F1_DBC, abs=0.05)
     assert figures["f1_dbc"] == pytest.approx(F1_DBC, abs=0.05)
     assert figures["f3_dbc"] == pytest.approx(F3_DBC, abs=0.05)
-    assert figures["quad_err_deg"] == pytest.approx(QUAD_ERR_DEG, abs=0.05)
+    assert figures["quad_err_deg"] == pytest.approx(DC_ERR_DEG, abs=0.05)
+    assert figures["quad_signed_deg"] == pytest.approx(DC_ERR_DEG, abs=0.05)
+    assert figures["quad_pin_deg"] == pytest.approx(QUAD_ERR_DEG, abs=0.05)
     assert figures["lo_mv"] == pytest.approx(LO_PEAK * 1e3, rel=1e-3)
     assert figures["icc_ma"] == pytest.approx(ICC * 1e3)
     assert figures["irf_bias_ma"] == pytest.approx(I_BIAS * 1e3, abs=0.01)
-    assert figures["irf_min_ma"] == pytest.approx((I_BIAS - I_PEAK / 2) * 1e3, abs=0.01)
+    theta = np.linspace(0, 2 * np.pi, 100001)
+    swing = np.max(np.abs(I_PEAK * np.cos(theta) + I3_PEAK * np.cos(3 * theta + math.radians(
+        3 * (90 + QUAD_ERR_DEG) + I3_DEG))))
+    assert figures["irf_min_ma"] == pytest.approx((I_BIAS - swing / 2) * 1e3, abs=0.01)
 
 
 def test_window_keeps_out_of_the_settling(run, monkeypatch):
@@ -129,7 +157,7 @@ def test_window_keeps_out_of_the_settling(run, monkeypatch):
     data = post.waveform.read(run / "top.dat")
 
     assert post.top_window(data, 9e9, "SIGNOFF_FIN") == 18
-    assert post.large_signal(data, 9e9, 20)["p2_dbm"] > expected_p2_dbm() + 0.1
+    assert post.large_signal(data, 9e9, TEMP_C, 20)["p2_dbm"] > expected_p2_dbm() + 0.1
     assert post.top()["p2f0_dbm"] == pytest.approx(expected_p2_dbm(), abs=0.02)
 
 
@@ -165,10 +193,15 @@ def test_time_steps_too_coarse_for_3f0_are_refused(run, monkeypatch):
     ("missing", "top.dat: waveform file not found"),
     ("empty", "top.dat: waveform file is empty"),
     ("garbled number", "top.dat, line 5: '2.4O' in v(xdut.lop) is not a number"),
-    ("short row", "top.dat, line 9: 19 fields where the header names 20"),
+    ("short row", "top.dat, line 9: 22 fields where the header names 23"),
     ("no lo", "top.dat: no vector 'v(xdut.lop)'"),
     ("dead lo", "rising zero crossings after 2 ns, too few to tell the LO's frequency"),
     ("bad fin", "SIGNOFF_FIN: 'ten GHz' is not a number"),
+    ("no tank inductor", "top.dat: no vector 'l.xdut.xlt.lhalfb#branch'"),
+    ("no tank copy", "top.dat: no vector 'i(vrtankcopy)'"),
+    ("dead tank copy", "the tank resistor copy reads"),
+    ("no temperature", "SIGNOFF_TEMP is not set and"),
+    ("bad temperature", "SIGNOFF_TEMP reads 'cold', not a temperature"),
 ])
 def test_garbled_or_missing_input_fails(run, monkeypatch, setup, message):
     vectors = top_record(10e9)
@@ -195,8 +228,58 @@ def test_garbled_or_missing_input_fails(run, monkeypatch, setup, message):
     elif setup == "bad fin":
         write_table(path, vectors)
         monkeypatch.setenv("SIGNOFF_FIN", "ten GHz")
+    elif setup.startswith("no tank"):
+        missing = "i(vrtankcopy)" if setup.endswith("copy") else "l.xdut.xlt.lhalfb#branch"
+        write_table(path, vectors, [name for name in NAMES if name != missing])
+    elif setup == "dead tank copy":
+        vectors["i(vrtankcopy)"] = 0 * vectors["i(vrtankcopy)"]
+        write_table(path, vectors)
+    elif setup == "no temperature":
+        write_table(path, vectors)
+        monkeypatch.delenv("SIGNOFF_TEMP")
+    elif setup == "bad temperature":
+        write_table(path, vectors)
+        monkeypatch.setenv("SIGNOFF_TEMP", "cold")
 
     assert message in failure()
+
+
+@pytest.mark.parametrize("error_deg", [11.0, -6.0, 0.5])
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_quadrature_from_the_dc_term(error_deg, polarity):
+    """The model's equations backwards: a lag or a lead, with the RF current of either polarity."""
+    a1, a3 = post.model.switching_coefficients(LO_PEAK, TEMP_C)
+    i_rf = polarity * I_PEAK * complex(math.cos(math.radians(-90 - QUAD_ERR_DEG)),
+                                       math.sin(math.radians(-90 - QUAD_ERR_DEG)))
+    i_rf3 = polarity * I3_PEAK * complex(math.cos(math.radians(I3_DEG)), math.sin(math.radians(I3_DEG)))
+    signed = post.dc_term_quadrature(i_rf, i_rf3, quad_dc(error_deg, polarity), LO_PEAK, TEMP_C)
+    assert signed == pytest.approx(error_deg, abs=1e-6)
+    # the third harmonic's part left in, or the DC term doubled, reads off by more than a degree
+    assert abs(post.dc_term_quadrature(i_rf, 0j, quad_dc(error_deg, polarity), LO_PEAK, TEMP_C) - error_deg) > 1
+    assert abs(post.dc_term_quadrature(i_rf, i_rf3, 2 * quad_dc(error_deg, polarity), LO_PEAK, TEMP_C)
+               - error_deg) > 1
+
+
+@pytest.mark.parametrize("i_rf, i_dc, message", [
+    (0j, 1e-4, "no fundamental"),
+    (1e-3j, 1e-3, "too large"),
+    (complex("nan"), 1e-4, "not finite"),
+    (1e-3j, float("inf"), "not finite"),
+])
+def test_quadrature_from_a_bad_dc_term_fails(i_rf, i_dc, message):
+    with pytest.raises(ValueError, match=message):
+        post.dc_term_quadrature(i_rf, 0j, i_dc, LO_PEAK, TEMP_C)
+
+
+def test_temperature_of_a_run(tmp_path):
+    assert post.run_temperature(tmp_path, {"SIGNOFF_TEMP": "-40"}) == -40
+    (tmp_path / "run.sp").write_text("* run at slow_cold\n.temp 125\n.param vdd=3.135\n")
+    assert post.run_temperature(tmp_path, {}) == 125
+    (tmp_path / "run.sp").write_text("* run\n.temp 125\n.temp 27\n")
+    with pytest.raises(ValueError, match="2 times"):
+        post.run_temperature(tmp_path, {})
+    with pytest.raises(ValueError, match="cannot be read"):
+        post.run_temperature(tmp_path / "missing", {})
 
 
 @pytest.mark.parametrize("text, value", [
@@ -253,6 +336,7 @@ def test_band_returns_the_worst_vce_and_vbc(run, hot):
         if f0 == hot:
             vectors["v(xdut.xbuf.cb)"] = vectors["v(xdut.xbuf.cb)"] + 0.2
             vectors["v(xdut.tkn)"] = vectors["v(xdut.tkn)"] - 0.1
+            vectors["v(xdut.tkp)"] = vectors["v(xdut.tkp)"] - 0.1
         write_table(run / f"band_{round(f0 / 1e8)}.dat", vectors)
     figures = post.band()
     outn_low = 1.55 - LEVEL_2 / 2 * (1 + 10 ** (-F1_DBC / 20) + 10 ** (-F3_DBC / 20))

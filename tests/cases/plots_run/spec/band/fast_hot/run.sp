@@ -1,0 +1,2 @@
+* run at fast_hot
+.temp 125

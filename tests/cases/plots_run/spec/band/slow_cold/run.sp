@@ -1,0 +1,2 @@
+* run at slow_cold
+.temp -40

@@ -1,0 +1,2 @@
+* run at tt
+.temp 27
