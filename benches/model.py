@@ -420,7 +420,10 @@ def main():
 
     p2f0_transistors = spectrum.dbm(top["v2"], LOAD_OHMS)
     third = model.third_harmonic_dc(top["i_rf3"], figures["a3"])
-    quad_dc = model.quadrature_error_from_dc(top["i_dc"] - third, top["i_2f0"], figures["a1"], figures["a3"])
+    a1_top, a3_top = model.switching_coefficients(abs(top["v_lo"]), temp)
+    quad_dc = model.quadrature_error_from_output(top["i_dc"], top["i_rf"], top["i_rf3"], a1_top, a3_top)
+    quad_pin = model.signed_quadrature_error_deg(top["i_rf"])
+    delay = model.switching_delay_s(quad_pin, quad_dc, F0)
     quad_dc_drive = model.quadrature_error_from_dc(quad["i_dc"], quad["i_2f0"], figures["a1"], figures["a3"])
     floor, s_out, s_mixed = noise_floor(runs, figures, figures["i_2f0"] * abs(figures["z_2f0"]))
     doubled_input = model.doubled_input_floor_dbc_hz(INPUT_DBM)
@@ -443,9 +446,12 @@ def main():
     report("p2f0_transistors_dbm", p2f0_transistors, "transistors, top transient on the same netlist")
     report("p2f0_error_db", abs(figures["p2f0_dbm"] - p2f0_transistors), "model against transistors")
     report("quad_err_ac_model_deg", figures["quad_err_deg"], "model, RF current against the LO in the AC block run")
-    report("quad_err_dc_model_deg", quad_dc, "model, from the output DC term of the top transient, less its 3f0 part")
-    report("quad_err_transistors_deg", model.quadrature_error_deg(top["i_rf"]),
+    report("quad_err_dc_model_deg", abs(quad_dc), "model equations on the top transient's output DC term, "
+           "less its 3f0 part, against its RF current")
+    report("quad_err_transistors_deg", abs(quad_pin),
            "transistors, RF current against the LO at the quad's pins in the top transient")
+    report("quad_delay_model_ps", delay * 1e12, "model, the quad's switching behind its base voltage, from the "
+           "top transient's DC term against its pin phase")
     report("quad_err_quad_run_model_deg", quad_dc_drive, "model, from the DC term of the quad run, whose drive is "
            f"{model.quadrature_error_deg(quad['i_rf']):.1f} deg off quadrature")
     report("k_lo_model", k_lo, f"model, f0/2f0 per Vos/V_LO at the quad from the trim axis (ideal {model.K_LO_IDEAL})")
@@ -488,21 +494,22 @@ def main():
            "model, the bias lines' slew and first-order settling from the block runs")
     report("off_block_ua", lines["off_a"] * 1e6, "block run, current into VCC and IREF at the operating point with EN low")
 
-    # The model across the band. The quad's conversion is held at its 10 GHz value, and the
-    # RF current's phase to the LO moves with the AC run from the large-signal phase of the
-    # top transient at 10 GHz, because the phase at rest misses the lag that node X adds
-    # once the LO switches.
+    # The model across the band. The quad's conversion is held at its 10 GHz value. The RF
+    # current's phase at the pins moves with the AC run from the large-signal phase of the top
+    # transient at 10 GHz, because the phase at rest misses the lag that node X adds once the LO
+    # switches, and the quad's switching delay is held as a time.
     shift = cmath.phase(top["i_rf"]) - cmath.phase(figures["i_rf"])
     with open(folder / "model_band.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["freq_ghz", "p2f0_dbm", "quad_err_deg", "quad_err_ac_deg"])
         for frequency in runs["frequency"]:
             band = prediction(runs, temp, frequency, quad["conversion"])
-            large = model.quadrature_error_deg(band["i_rf"] * cmath.exp(1j * shift))
+            pins = model.signed_quadrature_error_deg(band["i_rf"] * cmath.exp(1j * shift))
+            large = abs(pins + 360.0 * frequency * delay)
             writer.writerow([f"{frequency / 1e9:.6g}", f"{band['p2f0_dbm']:.6g}", f"{large:.6g}",
                              f"{band['quad_err_deg']:.6g}"])
     print(f"* model band written to model_band.csv, with {math.degrees(shift):.1f} deg of large-signal phase "
-          f"taken from the top transient")
+          f"taken from the top transient and the quad's {delay * 1e12:.2f} ps of switching delay")
 
 if __name__ == "__main__":
     try:

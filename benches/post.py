@@ -162,11 +162,8 @@ def dc_term_quadrature(i_rf, i_rf3, i_dc, v_lo, temp_c):
     """Signed quadrature error from the quad's output DC term, in degrees.
 
     i_rf and i_rf3 are the RF current's fundamental and third harmonic referred to the LO's
-    fundamental and its cube. With a1 and a3 of the switching function at |v_lo|,
-        sin(error) = 2 (i_dc - (a3 / 2) Re(i_rf3)) / (a1 |i_rf|)
-    The sign is positive when the current lags the quad's switching by more than 90 deg. A
-    current near -90 deg to the LO lags by more when the DC term is negative, one near +90 deg
-    (the other polarity) when it is positive.
+    fundamental and its cube; a1 and a3 are the switching function's at |v_lo| and temp_c.
+    Positive when the current lags the quad's switching by more than 90 deg.
     """
     for name, value in (("i_rf", i_rf), ("i_rf3", i_rf3), ("v_lo", v_lo), ("i_dc", i_dc)):
         if not np.isfinite(value):
@@ -174,11 +171,10 @@ def dc_term_quadrature(i_rf, i_rf3, i_dc, v_lo, temp_c):
     if abs(i_rf) == 0:
         raise ValueError("the RF current has no fundamental")
     a1, a3 = model.switching_coefficients(abs(v_lo), temp_c)
-    sine = 2 * (i_dc - model.third_harmonic_dc(i_rf3, a3)) / (a1 * abs(i_rf))
-    if abs(sine) > 1:
-        raise ValueError(f"a DC term of {i_dc:.4g} A is too large for an RF current of {abs(i_rf):.4g} A")
-    error = math.degrees(math.asin(sine))
-    return -error if i_rf.imag < 0 else error
+    try:
+        return model.quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3)
+    except model.ModelError as error:
+        raise ValueError(f"{error}, so the quad's output has no quadrature reading") from None
 
 
 def large_signal(data, f0, temp_c, cycles=CYCLES):

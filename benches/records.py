@@ -60,7 +60,7 @@ RF_PAIR_SOURCE = (
     "tt, slow_cold and fast_hot (slow_cold) and {across:g} the largest across it (tt).")
 
 FIGURES = ("k_lo_model", "vos_model_mv", "v_lo_mv", "dac_step_mv", "tank_rejection_db", "p2f0_model_dbm",
-           "p2f0_transistors_dbm", "quad_err_transistors_deg")
+           "p2f0_transistors_dbm", "quad_err_transistors_deg", "quad_err_dc_model_deg", "quad_delay_model_ps")
 READING = re.compile(r"^\* (sar_16|sar_24): .*f0 ([+-][\d.]+)([+-][\d.]+)j mV, 2f0 ([\d.]+) mV")
 
 
@@ -366,10 +366,13 @@ def main():
     # 2f0 and quadrature over the band
     lines = ["# 2f0 power and quadrature error over 9 to 11 GHz (model)", "",
              "Every figure here comes from the model, on block runs of the extracted core at each corner "
-             f"(`{COMMAND}`, which ran `{runs['corner']}`). The quad's conversion is taken at 10 GHz and held, "
-             "and the RF current's phase follows the AC run from the large-signal phase of the model bench's "
-             f"own top transient at 10 GHz. Where the sign-off run ({named}) has a band point, its figures "
-             "(transistors, extracted core) stand beside the model's.",
+             f"(`{COMMAND}`, which ran `{runs['corner']}`). The quad's conversion is taken at 10 GHz and held. "
+             "The RF current's phase at the quad's pins follows the AC run from the large-signal phase of the "
+             "model bench's own top transient at 10 GHz, and the quad switches later than its base voltage by "
+             "the delay that the same transient's output DC term gives, held as a time. The quadrature error "
+             "is the current's departure from quadrature with that switching, as the output DC term reads it. "
+             f"Where the sign-off run ({named}) has a band point, its figures (transistors, extracted core, "
+             "quadrature error from the band bench's output DC term) stand beside the model's.",
              ""]
     for corner in CORNERS:
         rows = band(folders[corner])
@@ -387,7 +390,9 @@ def main():
         lines += ["", f"Over 9 to 11 GHz the model gives 2f0 from {min(powers):.2f} to {max(powers):.2f} dBm "
                   f"({max(powers) - min(powers):.2f} dB) and a quadrature error of at most {max(errors):.1f} deg. "
                   f"The top transient at 10 GHz reads {values[corner]['p2f0_transistors_dbm']:.2f} dBm and "
-                  f"{values[corner]['quad_err_transistors_deg']:.1f} deg.", ""]
+                  f"{values[corner]['quad_err_dc_model_deg']:.1f} deg from its output DC term "
+                  f"({values[corner]['quad_err_transistors_deg']:.1f} deg at the quad's pins, so the quad switches "
+                  f"{values[corner]['quad_delay_model_ps']:.2f} ps late).", ""]
     BAND_REPORT.write_text("\n".join(lines))
     with open(OUT / "model_band.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -142,6 +142,43 @@ def quadrature_error_from_dc(i_dc, i_2f0, a1, a3):
     return math.degrees(math.asin(math.sqrt(cosine_squared)))
 
 
+def signed_quadrature_error_deg(i_rf):
+    """Quadrature error of the RF current referred to the LO, positive when it lags by more than 90 deg.
+
+    The current's polarity drops out: a lag of L and of L + 180 deg read the same.
+    """
+    i_rf = phasor_figure("i_rf", i_rf)
+    return (-math.degrees(cmath.phase(i_rf))) % 180.0 - 90.0
+
+
+def quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3):
+    """Signed quadrature error from the output DC term against the RF current, in degrees.
+
+    quad_output() gives i_dc = (a1 / 2) |i_rf| cos(phi), and the third harmonic adds
+    third_harmonic_dc(), so sin(error) = 2 (i_dc - (a3 / 2) Re(i_rf3)) / (a1 |i_rf|). The
+    sign follows signed_quadrature_error_deg(): a current near -90 deg to the LO lags by more
+    when the DC term is negative, one of the other polarity when it is positive.
+    """
+    i_rf = phasor_figure("i_rf", i_rf)
+    a1 = real_figure("a1", a1, +1)
+    sine = 2 * (real_figure("i_dc", i_dc) - third_harmonic_dc(i_rf3, a3)) / (a1 * abs(i_rf))
+    if abs(sine) > 1:
+        raise ModelError(f"DC term {i_dc:.4g} A is too large for an RF current of {abs(i_rf):.4g} A")
+    error = math.degrees(math.asin(sine))
+    return -error if i_rf.imag < 0 else error
+
+
+def switching_delay_s(pin_error_deg, dc_error_deg, frequency):
+    """How much later the quad switches than its base voltage, from the two readings of one run.
+
+    The DC term sees the current that reaches the quad's switching, the pins the current in the
+    wire before node X's quad-side capacitance, so their difference is the quad's lag at that
+    frequency, held as a time.
+    """
+    frequency = real_figure("frequency", frequency, +1)
+    return (real_figure("dc_error_deg", dc_error_deg) - real_figure("pin_error_deg", pin_error_deg)) / 360.0 / frequency
+
+
 # output
 
 def output_power_dbm(i_2f0, z_2f0, load_ohms=100.0):

@@ -86,6 +86,33 @@ def test_dc_term_too_large_for_its_2f0_fails():
         model.quadrature_error_from_dc(5e-3, 1e-3, HARD_A1, HARD_A3)
 
 
+@pytest.mark.parametrize("lag", [8.0, -5.0])
+@pytest.mark.parametrize("polarity", [+1, -1])
+def test_signed_error_from_the_output_and_at_the_pins(lag, polarity):
+    """A current lagging the LO by 90 deg + lag, of either polarity, with a third harmonic."""
+    i_rf = polarity * cmath.rect(2.7e-3, math.radians(-90 - lag))
+    i_rf3 = polarity * cmath.rect(0.4e-3, math.radians(30))
+    i_dc = model.quad_output(i_rf, HARD_A1, HARD_A3)[0] + model.third_harmonic_dc(i_rf3, HARD_A3)
+
+    assert model.signed_quadrature_error_deg(i_rf) == pytest.approx(lag)
+    assert model.quadrature_error_from_output(i_dc, i_rf, i_rf3, HARD_A1, HARD_A3) == pytest.approx(lag)
+    assert model.quadrature_error_from_output(i_dc, i_rf, 0, HARD_A1, HARD_A3) != pytest.approx(lag, abs=1)
+
+
+def test_dc_term_too_large_for_its_rf_current_fails():
+    with pytest.raises(model.ModelError, match="too large"):
+        model.quadrature_error_from_output(2e-3, 1e-3j, 0, HARD_A1, HARD_A3)
+
+
+def test_switching_delay_in_both_orders():
+    assert model.switching_delay_s(1.0, 8.0, 10e9) == pytest.approx(7 / 360 / 10e9)
+    assert model.switching_delay_s(8.0, 1.0, 10e9) == pytest.approx(-7 / 360 / 10e9)
+    with pytest.raises(model.ModelError):
+        model.switching_delay_s(1.0, float("nan"), 10e9)
+    with pytest.raises(model.ModelError):
+        model.switching_delay_s(1.0, 8.0, 0)
+
+
 def test_third_harmonic_dc():
     assert model.third_harmonic_dc(2e-3, HARD_A3) == pytest.approx(0.5 * HARD_A3 * 2e-3)
     assert model.third_harmonic_dc(2e-3j, HARD_A3) == pytest.approx(0)
