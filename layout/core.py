@@ -52,7 +52,7 @@ STUB_FROM = {"c": 1.02, "b": -1.01}
 TRACK_W = 0.2
 SPINE_W = 1.0
 SPINE_GAP = 3.0
-SWAPPED = (("c", 0), ("c", 1), ("c", 2))
+SWAPPED = (("c", 1), ("b", 2))
 DUMMY_LINE = 0.75                                # dummy C-B line from the unit's centre, clear of its emitter
 
 # quad: thin Metal3 tracks onto Metal4 spines, one via a level. The emitters carry the whole
@@ -66,7 +66,7 @@ QUAD_STYLE = dict(
     slot={"c": 1.4, "b": 1.4},
     track_w={"c": TRACK_W, "b": TRACK_W, "e": 0.8},
     track_levels=(3,), spine_levels=(4,), spine_w=1.0, spine_step=1.5, unit_vias=(1, 1), e_vias=2,
-    centre_feed={})
+    feed={"e": dict(spine_levels=(6,), spine_w=1.64)}, centre_feed={"e": NPN_PX}, paired="e")
 
 # RF array: each side's 2.2 mA runs through these tracks, so they are doubled on Metal4 and
 # every track keeps 1.4 um from its neighbours, which holds the P to N coupling down. The
@@ -75,11 +75,12 @@ QUAD_STYLE = dict(
 RF_STYLE = dict(
     row_gap={"c": 11.0, "b": 11.0},
     e_track={"a": 1.6, "b": -1.6},
-    channel_low={("c", 1): 4.2, ("c", -1): -6.8, ("b", 1): -6.8, ("b", -1): 4.2},
-    slot={"c": 2.6, "b": 2.6},
-    track_w={"c": 1.2, "b": 1.2, "e": 1.2},
+    channel_low={("c", 1): 3.9, ("c", -1): -7.1, ("b", 1): -6.8, ("b", -1): 4.2},
+    slot={"c": 3.2, "b": 2.6},
+    track_w={"c": 0.6, "b": 1.2, "e": 1.2},
     track_levels=(3, 4), spine_levels=(5,), spine_w=3.0, spine_step=4.0, unit_vias=(2, 3),
-    centre_feed={"c": NPN_PX})
+    feed={"c": dict(levels=(5,), spine_levels=(6,), spine_w=1.64)}, centre_feed={"c": NPN_PX}, paired="c",
+    stubs={"c": (0.3, 0.75, (1, 2))})
 
 top = None
 
@@ -141,6 +142,24 @@ def via_block(x, y, low, high, counts):
         metal(level, x - hx, y - hy, x + hx, y + hy)
     for cut in range(low, high):
         via_fill(cut, x - hx, y - hy, x + hx, y + hy, margin=0.05)
+
+
+def tie(x, y, spine_w, track_w, low, high):
+    """Cuts from a track on metal `low` up to a spine on metal `high` where the two cross."""
+    for cut in range(low, high):
+        if cut < 5:
+            if cut > low:
+                metal(cut, x - spine_w / 2, y - track_w / 2, x + spine_w / 2, y + track_w / 2)
+            via_fill(cut, x - spine_w / 2, y - track_w / 2, x + spine_w / 2, y + track_w / 2)
+            continue
+        # TopVia1 takes 0.42 um of TopMetal1 around it, so the Metal5 pad grows to two rows of cuts
+        columns = max(1, int((spine_w - 0.42) // 0.84))
+        half_x = (columns - 1) * 0.42 + 0.31
+        metal(5, x - max(half_x, spine_w / 2), y - 0.73, x + max(half_x, spine_w / 2), y + 0.73)
+        for i in range(columns):
+            for j in (-0.42, 0.42):
+                cx = snap(x + (i - (columns - 1) / 2) * 0.84)
+                rect(VIA[5], cx - 0.21, y + j - 0.21, cx + 0.21, y + j + 0.21)
 
 
 def stack(x, y, low, high, count=1, along="x"):
@@ -241,24 +260,27 @@ def polygons_on(cell, layer):
 # npn13G2 arrays
 
 def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="ecb", gap_after=None,
-              swapped=(), full_span=False):
+              swapped=(), full_span=""):
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
-    Returns the spines (net: x, y0, y1), each dummy column's DUM line (x, y0, y1) and its
-    emitter taps [(x, y)], and the array's bottom and top."""
+    style["feed"] gives a terminal its own track levels, spine levels and spine width. The terminals
+    in full_span get tracks across the whole row. Returns the spines (net: x, y0, y1), each dummy
+    column's DUM line (x, y0, y1) and its emitter taps [(x, y)], and the array's bottom and top."""
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
     x_right = x_centre + columns * NPN_PX / 2
-    track_levels, spine_levels = style["track_levels"], style["spine_levels"]
-    track_w, spine_w, spine_step = style["track_w"], style["spine_w"], style["spine_step"]
+    track_w, spine_step = style["track_w"], style["spine_step"]
+    feed = {terminal: dict(levels=style["track_levels"], spine_levels=style["spine_levels"],
+                           spine_w=style["spine_w"]) for terminal in "cbe"}
+    for terminal, own in style.get("feed", {}).items():
+        feed[terminal].update(own)
     vias = style["unit_vias"]
     thin = vias == (1, 1)
     pad = pad_half(vias[0])
     e_vias = style.get("e_vias", vias[0])
     e_pad = pad_half(e_vias)
     stub_w = 0.3 if thin else 0.6
-    level = track_levels[0]
     spine_x = {}
     offset = 0.0
     for terminal in order:
@@ -288,6 +310,7 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
             if choice is None:
                 continue
             for terminal, side in zip("cbe", choice):
+                level = feed[terminal]["levels"][0]
                 if terminal == "e":
                     ty = y + style["e_track"][side]
                     via_block(x, y, 2, level, (e_vias, e_vias))
@@ -299,9 +322,14 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
                     slots = style["slot"][terminal]
                     slot = slots if (side == "b") != (channel in swapped) else 0.0
                     ty = y + style["channel_low"][(terminal, flip)] + slot
-                    sx = x - 0.5 * flip
-                    metal(1, sx - stub_w / 2, y + flip * STUB_FROM[terminal], sx + stub_w / 2, ty)
-                    via_block(sx, ty, 1, level, vias)
+                    width, offset, stub_vias = style.get("stubs", {}).get(terminal, (stub_w, 0.5, vias))
+                    sx = x - offset * flip
+                    start = y + flip * STUB_FROM[terminal]
+                    metal(1, sx - width / 2, start, sx + width / 2, ty)
+                    if offset + width / 2 > 0.9:
+                        # the stub stands off the end of the unit's collector bar, clear of the emitter
+                        metal(1, sx, start, x, start + flip * 0.24)
+                    via_block(sx, ty, 1, level, stub_vias)
                 tracks.setdefault((terminal, side, round(ty, 3)), []).append(x if thin else sx)
 
         # dummy emitters to VEE through a ptap beyond each row end; a row of dummies joins its
@@ -326,29 +354,28 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
     for (terminal, side, ty), xs in tracks.items():
         sx = spine_x[(terminal, side)]
         width = track_w[terminal]
-        if full_span:
+        levels, spine_levels, spine_w = (feed[terminal][key] for key in ("levels", "spine_levels", "spine_w"))
+        if terminal in full_span:
             # every track spans the row, and the base and emitter tracks also cross the far
             # collector spine, so that TKP and TKN see the same LO and node X tracks
             reach = spine_step + 1.0 if terminal in "be" else -0.5 * NPN_PX
             xs = [x_left - reach, x_right + reach]
         near = max(pad, e_pad if terminal == "e" else pad) + (0.1 if thin else 0.0)
         if terminal in style["centre_feed"]:
-            x0, x1 = min(xs) - near, max(xs) + near
+            x0, x1 = min(min(xs) - near, sx - spine_w / 2), max(max(xs) + near, sx + spine_w / 2)
         elif side == "a":
             x0, x1 = sx - spine_w / 2, max(xs) + near
         else:
             x0, x1 = min(xs) - near, sx + spine_w / 2
-        for track_level in track_levels:
+        for track_level in levels:
             hline(track_level, ty, x0, x1, width)
-        if len(track_levels) == 1 and width >= 0.6:
-            via_fill(3, sx - spine_w / 2, ty - width / 2, sx + spine_w / 2, ty + width / 2)
-        elif len(track_levels) == 1:
-            via(min(level, 4), sx, ty, 2)
-        else:
-            # Metal3 and Metal4 stitched every 1.64 um, then a full via field under the spine
+        if len(levels) > 1:
+            # Metal3 and Metal4 stitched every 1.64 um
             via_fill(3, x0, ty - width / 2, x1, ty + width / 2, step=4)
-            for cut in range(track_levels[-1], spine_levels[0]):
-                via_fill(cut, sx - spine_w / 2, ty - width / 2, sx + spine_w / 2, ty + width / 2)
+        if len(levels) == 1 and width < 0.6:
+            via(min(levels[0], 4), sx, ty, 2)
+        else:
+            tie(sx, ty, spine_w, width, levels[-1], spine_levels[0])
         spine_span.setdefault((terminal, side), []).append((ty, width))
 
     # a dummy column's collectors and bases on one Metal1 line beside the emitters, on the side
@@ -361,19 +388,30 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
             vline(1, x, y0, y1, 0.3)
             dummy_lines[end] = dict(line=(x, y0, y1), taps=taps[end])
 
-    spines = {}
-    for key, span in spine_span.items():
-        net = nets[key]
-        reach = spine_pins.get(net, ())
-        if len(track_levels) == 1:
+    # the two spines of a terminal span the same rows, so that P and N carry the same metal
+    spans = {}
+    for (terminal, side), span in spine_span.items():
+        levels, spine_levels, spine_w = (feed[terminal][key] for key in ("levels", "spine_levels", "spine_w"))
+        reach = spine_pins.get(nets[(terminal, side)], ())
+        # a TopMetal1 spine ends 0.42 um past its last TopVia1
+        end = 1.1 if spine_levels[0] == 6 else 0.5
+        if len(levels) == 1:
             centres = [ty for ty, _ in span] + list(reach)
-            y0, y1 = min(centres) - 0.5, max(centres) + 0.5
+            y0, y1 = min(centres) - end, max(centres) + end
         else:
-            y0 = min(ty - width / 2 for ty, width in span) - 0.5
-            y1 = max([ty + width / 2 + 0.5 for ty, width in span] + [y + spine_w / 2 for y in reach])
+            y0 = min(ty - width / 2 for ty, width in span) - end
+            y1 = max([ty + width / 2 + end for ty, width in span] + [y + spine_w / 2 for y in reach])
+        spans[(terminal, side)] = (y0, y1)
+    for terminal in style.get("paired", ""):
+        both = [spans[(terminal, side)] for side in "ab"]
+        for side in "ab":
+            spans[(terminal, side)] = (min(y0 for y0, _ in both), max(y1 for _, y1 in both))
+    spines = {}
+    for key, (y0, y1) in spans.items():
+        spine_levels, spine_w = feed[key[0]]["spine_levels"], feed[key[0]]["spine_w"]
         for spine_level in spine_levels:
             vline(spine_level, spine_x[key], y0, y1, spine_w)
-        spines[net] = (spine_x[key], y0, y1)
+        spines[nets[key]] = (spine_x[key], y0, y1)
     bottom = row_y[0] + style["channel_low"][("b", 1)] - track_w["b"] / 2 - 0.4
     high = style["channel_low"][("c", 1)] + style["slot"]["c"] + track_w["c"] / 2 + 0.3
     return spines, dummy_lines, bottom, row_y[-1] + max(6.2, high)
@@ -533,16 +571,8 @@ def build():
                ("e", "a"): "EP", ("e", "b"): "EN"}
     rf_bottom = 0.0
     rf_pitch = RF_STYLE["row_gap"]["c"]
-    join_y = rf_bottom + (rf_rows - 1) * rf_pitch + 9.5
-    rf_spines, rf_dummies, rf_y0, rf_y1 = npn_array(
-        cells, 0.0, rf_bottom, rf_grid, rf_nets, {"XPR": (join_y,), "XNR": (join_y,)}, RF_STYLE)
+    rf_spines, rf_dummies, rf_y0, rf_y1 = npn_array(cells, 0.0, rf_bottom, rf_grid, rf_nets, {}, RF_STYLE)
     rf_spine_w = RF_STYLE["spine_w"]
-
-    # collector straps doubled on TopMetal1, because all of the side's current runs up them
-    for net in ("XPR", "XNR"):
-        x, y0, y1 = rf_spines[net]
-        vline(6, x, y0, y1, rf_spine_w)
-        via_fill(5, x - rf_spine_w / 2, y0, x + rf_spine_w / 2, y1, margin=0.45)
 
     # quad: each device's four units on the diagonals of a 4 x 4 array, a dummy ring
     order = ["1234", "2143", "3412", "4321"]
@@ -554,35 +584,24 @@ def build():
     quad_nets = {("c", "a"): "TKP", ("c", "b"): "TKN", ("b", "a"): "LOP", ("b", "b"): "LON",
                  ("e", "a"): "XPQ", ("e", "b"): "XNQ"}
     quad_bottom = rf_y1 + 10.0 + 3.33
-    # collector spines innermost and set apart, so that no LO or emitter spine runs beside
-    # only one of TKP and TKN; a one-sided coupling there leaks f0 into the tank
+    # collector spines innermost and set apart, so that no LO spine runs beside only one of TKP
+    # and TKN; a one-sided coupling there leaks f0 into the tank
     quad_spines, quad_dummies, _, quad_y1 = npn_array(
-        cells, 0.0, quad_bottom, quad_grid, quad_nets,
-        {"XPQ": (join_y,), "XNQ": (join_y,), "TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
-        QUAD_STYLE, order="ceb", gap_after="c", swapped=SWAPPED, full_span=True)
+        cells, 0.0, quad_bottom, quad_grid, quad_nets, {"TKP": (quad_bottom - 1.0,), "TKN": (quad_bottom - 1.0,)},
+        QUAD_STYLE, order="ceb", gap_after="c", swapped=SWAPPED, full_span="cb")
 
-    # quad emitter spines doubled on Metal5 and TopMetal1, since all of a side's RF current runs
-    # up them. Metal5 keeps the spine's width and TopMetal1 its own least, because the LO spine
-    # runs 1.5 um outside
-    for net in ("XPQ", "XNQ"):
-        x, y0, y1 = quad_spines[net]
-        vline(5, x, y0, y1, 1.0)
-        vline(6, x, y0, y1, 1.64)
-        via_fill(4, x - 0.5, y0, x + 0.5, y1)
-        via_fill(5, x - 0.82, y0, x + 0.82, y1, margin=0.42)
-
-    # collector to quad emitter links meet beside each other
+    # node X: each collector strap runs straight on into its quad emitter spine, and the two
+    # meet end to end between the arrays, where the pins are
+    meet_y = (rf_y1 + quad_bottom) / 2
     for rf_net, quad_net in (("XPR", "XPQ"), ("XNR", "XNQ")):
-        rx = rf_spines[rf_net][0]
-        qx = quad_spines[quad_net][0]
-        sign = 1 if qx < 0 else -1
-        end = qx + sign * 4.0
-        x0, x1 = rx + sign * rf_spine_w / 2, end - sign * 0.5
-        for level in (5, 6):
-            hline(level, join_y, x0, x1, rf_spine_w)
-        via_fill(5, rx - sign * rf_spine_w / 2, join_y - rf_spine_w / 2, x1, join_y + rf_spine_w / 2, margin=0.45)
-        label(rf_net, 5, end, join_y)
-        label(quad_net, 4, qx, join_y)
+        x, _, strap_top = rf_spines[rf_net]
+        qx, spine_bottom, _ = quad_spines[quad_net]
+        if abs(qx - x) > 0.001:
+            fail(f"{quad_net}'s spine is not in line with {rf_net}'s strap")
+        vline(6, x, strap_top - 1.0, meet_y - 1.0, RF_STYLE["feed"]["c"]["spine_w"])
+        vline(6, x, meet_y + 1.0, spine_bottom + 1.0, QUAD_STYLE["feed"]["e"]["spine_w"])
+        label(rf_net, 6, x, meet_y - 1.5)
+        label(quad_net, 6, x, meet_y + 1.5)
 
     # emitter pins at the middle row, so that each half of the spine carries half the rows
     for net in ("EP", "EN"):
