@@ -52,13 +52,17 @@ STUB_FROM = {"c": 1.02, "b": -1.01}
 TRACK_W = 0.2
 SPINE_W = 1.0
 SPINE_GAP = 3.0
+# channels whose P and N tracks trade places. Each emitter track then runs nearest TKP in one row
+# and TKN in the other of its two rows beside collector channels, and likewise LOP and LON,
+# because a one-sided X to TK coupling leaks f0 into the tank
 SWAPPED = (("c", 1), ("b", 2))
 DUMMY_LINE = 0.75                                # dummy C-B line from the unit's centre, clear of its emitter
 
 # quad: thin Metal3 tracks onto Metal4 spines, one via a level. The emitters carry the whole
 # RF current, so their tracks are 0.8 um wide with 2 x 2 cuts on every unit. They widen towards
 # the row's middle, so that their outer edges, which face the collector and base channels, stay
-# where the 0.2 um tracks had them; the TKP and TKN tracks keep their balanced coupling
+# where the 0.2 um tracks had them. The emitter tracks reach only their own units and a TopMetal1
+# spine over the array, in line with the RF collector strap, which keeps node X short
 QUAD_STYLE = dict(
     row_gap={"c": C_GAP, "b": B_GAP},
     e_track={"a": 1.1, "b": -1.1},
@@ -68,10 +72,11 @@ QUAD_STYLE = dict(
     track_levels=(3,), spine_levels=(4,), spine_w=1.0, spine_step=1.5, unit_vias=(1, 1), e_vias=2,
     feed={"e": dict(spine_levels=(6,), spine_w=1.64)}, centre_feed={"e": NPN_PX}, paired="e")
 
-# RF array: each side's 2.2 mA runs through these tracks, so they are doubled on Metal4 and
-# every track keeps 1.4 um from its neighbours, which holds the P to N coupling down. The
-# collector tracks are fed from a strap over the middle of the array, about a sixth of the
-# resistance of a feed from the row end, and the emitter and base tracks from 3 um Metal5 spines.
+# RF array: each side's 2.2 mA runs through these tracks, so the emitter and base tracks are
+# doubled on Metal4 and keep 1.4 um from their neighbours, fed from 3 um Metal5 spines. The
+# collector tracks are node X, so they are single 0.6 um Metal5 lines, 2.6 um apart and clear of
+# the emitter tracks below, on narrow stubs with 1 x 2 cuts. They are fed from a TopMetal1 strap
+# over the middle of the array, about a sixth of the resistance of a feed from the row end.
 RF_STYLE = dict(
     row_gap={"c": 11.0, "b": 11.0},
     e_track={"a": 1.6, "b": -1.6},
@@ -264,8 +269,9 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
     """A grid of npn13G2 units; grid[row][column] is a (c, b, e) track choice or None for a dummy.
 
     nets[(terminal, side)] names the net of each track; side a runs to spines on the left, b on the right.
-    style["feed"] gives a terminal its own track levels, spine levels and spine width. The terminals
-    in full_span get tracks across the whole row. Returns the spines (net: x, y0, y1), each dummy
+    style["feed"] gives a terminal its own track levels, spine levels and spine width, and
+    style["stubs"] its own stub width, offset and cuts. The terminals in full_span get tracks
+    across the whole row. Returns the spines (net: x, y0, y1), each dummy
     column's DUM line (x, y0, y1) and its emitter taps [(x, y)], and the array's bottom and top."""
     rows, columns = len(grid), len(grid[0])
     x_left = x_centre - columns * NPN_PX / 2
@@ -317,18 +323,14 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
                     metal(level, x - e_pad, min(ty, y - e_pad), x + e_pad, max(ty, y + e_pad))
                     sx = x
                 else:
-                    # stubs of facing rows stand 1 um apart where they pass each other
+                    # stubs of facing rows stand apart where they pass each other
                     channel = (terminal, row // 2 if terminal == "c" else (row + 1) // 2)
                     slots = style["slot"][terminal]
                     slot = slots if (side == "b") != (channel in swapped) else 0.0
                     ty = y + style["channel_low"][(terminal, flip)] + slot
                     width, offset, stub_vias = style.get("stubs", {}).get(terminal, (stub_w, 0.5, vias))
                     sx = x - offset * flip
-                    start = y + flip * STUB_FROM[terminal]
-                    metal(1, sx - width / 2, start, sx + width / 2, ty)
-                    if offset + width / 2 > 0.9:
-                        # the stub stands off the end of the unit's collector bar, clear of the emitter
-                        metal(1, sx, start, x, start + flip * 0.24)
+                    metal(1, sx - width / 2, y + flip * STUB_FROM[terminal], sx + width / 2, ty)
                     via_block(sx, ty, 1, level, stub_vias)
                 tracks.setdefault((terminal, side, round(ty, 3)), []).append(x if thin else sx)
 
@@ -356,8 +358,8 @@ def npn_array(cells, x_centre, y_bottom, grid, nets, spine_pins, style, order="e
         width = track_w[terminal]
         levels, spine_levels, spine_w = (feed[terminal][key] for key in ("levels", "spine_levels", "spine_w"))
         if terminal in full_span:
-            # every track spans the row, and the base and emitter tracks also cross the far
-            # collector spine, so that TKP and TKN see the same LO and node X tracks
+            # every track spans the row, and the base tracks also cross the far collector
+            # spine, so that TKP and TKN see the same LO tracks
             reach = spine_step + 1.0 if terminal in "be" else -0.5 * NPN_PX
             xs = [x_left - reach, x_right + reach]
         near = max(pad, e_pad if terminal == "e" else pad) + (0.1 if thin else 0.0)
@@ -583,7 +585,7 @@ def build():
     quad_grid.append([None] * 6)
     quad_nets = {("c", "a"): "TKP", ("c", "b"): "TKN", ("b", "a"): "LOP", ("b", "b"): "LON",
                  ("e", "a"): "XPQ", ("e", "b"): "XNQ"}
-    quad_bottom = rf_y1 + 10.0 + 3.33
+    quad_bottom = rf_y1 + 5.0
     # collector spines innermost and set apart, so that no LO spine runs beside only one of TKP
     # and TKN; a one-sided coupling there leaks f0 into the tank
     quad_spines, quad_dummies, _, quad_y1 = npn_array(
