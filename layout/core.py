@@ -157,14 +157,13 @@ def tie(x, y, spine_w, track_w, low, high):
                 metal(cut, x - spine_w / 2, y - track_w / 2, x + spine_w / 2, y + track_w / 2)
             via_fill(cut, x - spine_w / 2, y - track_w / 2, x + spine_w / 2, y + track_w / 2)
             continue
-        # TopVia1 takes 0.42 um of TopMetal1 around it, so the Metal5 pad grows to two rows of cuts
-        columns = max(1, int((spine_w - 0.42) // 0.84))
-        half_x = (columns - 1) * 0.42 + 0.31
-        metal(5, x - max(half_x, spine_w / 2), y - 0.73, x + max(half_x, spine_w / 2), y + 0.73)
-        for i in range(columns):
+        # two by two TopVia1 cuts, at 2.2 ohm each, on a Metal5 pad and a TopMetal1 pad that
+        # widens the spine to keep 0.42 um round them
+        metal(5, x - max(0.73, spine_w / 2), y - 0.73, x + max(0.73, spine_w / 2), y + 0.73)
+        metal(6, x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+        for i in (-0.42, 0.42):
             for j in (-0.42, 0.42):
-                cx = snap(x + (i - (columns - 1) / 2) * 0.84)
-                rect(VIA[5], cx - 0.21, y + j - 0.21, cx + 0.21, y + j + 0.21)
+                rect(VIA[5], snap(x + i) - 0.21, y + j - 0.21, snap(x + i) + 0.21, y + j + 0.21)
 
 
 def stack(x, y, low, high, count=1, along="x"):
