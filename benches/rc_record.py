@@ -25,7 +25,7 @@ POWER_DB = 0.2
 # series resistance of each RF net from the core's pin to its units, ohm, from the drawn widths
 # and lengths and the kit's sheet and cut resistances (design note Series resistance of the RF
 # array's tracks). BP and BN meet the divider inside the core, so theirs has no pin to sit at.
-ESTIMATES = {"EP": 0.57, "EN": 0.57, "XPR": 0.58, "XNR": 0.58, "XPQ": 1.7, "XNQ": 1.7}
+ESTIMATES = {"EP": 0.57, "EN": 0.57, "XPR": 1.7, "XNR": 1.7, "XPQ": 1.2, "XNQ": 1.2}
 
 POINT = re.compile(r"^\* ([\d.]+) GHz: p2f0 (\S+) dBm, .*quadrature error (\S+) deg")
 

@@ -15,15 +15,15 @@ xlo INLP INLN LOP LON NBE NBEC VCC VEE loshift
 xbuf TKP TKN OUTBP OUTBN NBE NBEC VCC VEE outbuf
 
 * emitter inductors, off core
-xlep EMP TP inductor l=0.85n q=10 f=10g
-xlen EMN TN inductor l=0.85n q=10 f=10g
+xlep EMP TP inductor l=1.0n q=10 f=10g
+xlen EMN TN inductor l=1.0n q=10 f=10g
 
 * tank, resonant above the band with the collector node capacitance, so that its rise
 * offsets the RF current's fall towards 10.5 GHz; the coupled centre-tapped spiral shorts
 * the 2f0 common mode that node X pumps into the quad
 xlt TKP TKN TC inductor_ct l=0.50n k=0.5 q=10 f=21g
-xrlp TKP TC VEE rppd w=2u l=2u
-xrln TKN TC VEE rppd w=2u l=2u
+xrlp TKP TC VEE rppd w=2u l=2.4u
+xrln TKN TC VEE rppd w=2u l=2.4u
 * centre tap one Vbe under VCC, 8 followers at 0.55 mA. Node X sits two Vbe under VCC, so
 * the quad's resting Vce follows one Vbe over temperature, not two. The bases take VCC through
 * 82 ohm (1.5 mV at the 15 uA of base current), not a short: self-heated units with collector

@@ -36,3 +36,18 @@ Half the units would have brought each RF net to about 82 fF with 0.4 um tracks,
 Extraction with `parasitics = "rc"` runs on the core in about 34 s, but it returns no resistor on EP, EN, XPR, XNR, XPQ or XNQ, because every npn13G2 terminal is tied straight to its port node. BP and BN get only the branches to the divider (0.06 ohm to the drive cap, 0.8 ohm to the ground cap and 42 ohm to R_B), with the units' bases on the port node. The figures above are therefore estimates from the layout, not extracted ones. That run also showed 3.9 ohm in series with the ground cap from a single TopVia1 and a 1 um strap, so that strap is now 2.5 um wide with a row of five TopVia1.
 
 Run: `signoff extract signoff/core.toml core`, and once `signoff extract` on a scratch copy of that configuration with `parasitics = "rc"`.
+
+## Node X redrawn for less capacitance
+
+Node X's wiring capacitance turned out to set most of the quadrature error read from the output DC term (design note *Quadrature error from the output DC term*), so its routing was redrawn for capacitance first. Each RF collector track is now one 0.6 um Metal5 line, 2.6 um from its P or N neighbour and off to the side of the emitter tracks, with 0.3 um stubs and 1 x 2 cuts. Each strap is one 1.64 um TopMetal1 line that runs straight up into the quad's emitter spine, where the two meet end to end. The quad's emitter tracks are fed from the middle and reach only their own units, and the quad sits 8 um nearer the RF array. The channels that swap their P and N tracks were chosen so that node X couples equally to TKP and TKN.
+
+| Net | Before (fF) | Now (fF) |
+|---|---|---|
+| XPR, XNR | 90, 88 | 51, 51 |
+| XPQ, XNQ | 38, 38 | 15, 15 |
+| XPR to XNR | 25 | 8 |
+| XPQ to XNQ | 8 | 2 |
+
+The resistance went the other way, by the same sheet and cut values as above: about 1.0 ohm in the RF side's tracks and strap, 0.66 ohm more in the 30 stubs in parallel, and about 1.2 ohm on the quad's side, most of it in the Via3 and Via4 cuts where each row meets its spine. These are estimates from the drawing, which `make rc-record` places in series with the pins (doc/rc-record.md).
+
+Runs: `signoff extract signoff/core.toml core` on each version, `signoff run signoff/core.toml` (SIGNOFF PASS), and Magic on cut-up copies of the flattened GDS for the split of the remaining capacitance.
