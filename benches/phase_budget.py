@@ -210,8 +210,8 @@ def variants(core, tail_ma):
         lines.append(f"cbudgetdiv{index} {first} {second} {{{DIVIDER_SCALE:g}*cap_carea*{area:.6g}}}")
     steps.append(("divider", f"drive divider caps +{DIVIDER_SCALE:.0%}", lines, None))
 
-    # on the RF collectors' side of the 0.5 ohm sense wire, because a capacitor on the quad's
-    # side draws its current outside the i_RF that the bench reads
+    # the step for both sides of the 0.5 ohm sense wire goes on the RF collectors' side, where
+    # the pin phase sees it as well as the output DC term
     lines = []
     for side, nets in (("p", ("XPR", "XPQ")), ("n", ("XNR", "XNQ"))):
         farads = NODE_X_SCALE * node_capacitance(core, nets)
@@ -302,8 +302,9 @@ def main():
 
     lines = ["# Phase budget of the quadrature error", ""]
     lines += [
-        "The quadrature row holds the RF current at the quad within 10 deg of quadrature with the LO. "
-        "This budget splits the signed error (positive when the RF current lags the LO by more than 90 deg) "
+        "The quadrature row holds the RF current within 10 deg of quadrature with the quad's switching, "
+        "as the quad's output DC term reads it. This budget splits the signed error (positive when the RF "
+        "current lags the switching by more than 90 deg) "
         "into the moves of the corner flags and of single elements, so that a design change can be aimed at "
         "the largest ones. The figures are from the extracted core with the schematic bias, level shifter "
         "and buffer, each from a single-frequency run of the top bench at 9.5 or 10.5 GHz.", "",

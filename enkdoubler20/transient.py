@@ -31,6 +31,12 @@ class Transient:
         With fresh set, a new transient starts from the operating point at this code.
         """
         commands = []
+        if fresh and self.time > 0:
+            # a paused transient's state would seed the new operating point, and at some codes
+            # that start failed at its first time point, so the circuit goes back to the deck's
+            # own state first (and loses the altered code with it)
+            commands.append("reset")
+            self.code = None
         if code != self.code:
             commands += [f"alter vt{bit} dc={self.vdd * ((code >> bit) & 1):g}" for bit in range(5)]
         if fresh:
