@@ -34,7 +34,7 @@ Findings on the plan
      - pole bench (q, pole_quadrature at 10 GHz), band bench
        (quad_err_max_deg) at every corner
    * - R2
-     - The error read as |arg(i_RF) - arg(v_LO) - 90| is about 180 deg on a
+     - The error read as ``|arg(i_RF) - arg(v_LO) - 90|`` is about 180 deg on a
        working circuit of the other polarity.
      - blocks quadrature_error
      - The figure is ||wrap(arg i_RF - arg v_LO)| - 90|, with i_RF the
@@ -272,9 +272,8 @@ covers each on that design.
        design, confirmed the RF devices' own hbt corner, the bias's 1/R and
        the cap corner as the largest shares. The RF pair became 30 units a
        side at the same current on a redrawn array, with less capacitance on
-       node X, a 15/8 um divider and L_E of 0.85 nH, and the row reads 7.6
-       deg at worst on the extracted core (design note on quadrature over
-       the corners).
+       node X and a 15/8 um divider (design note on quadrature over the
+       corners). The row is now read from the output DC term (W11).
      - ``make phase-budget`` (doc/phase-budget.md) on the landed and final
        designs; band bench at every corner; ``make crossings``
    * - D6
@@ -323,7 +322,7 @@ Review of the work on quadrature and what follows it
 
 A reading of the planned work on quadrature, the power-down mode and the
 whole macro's layout against the landed design found ten cases. W6, W7 and W9
-belong to the power-down mode.
+belong to the power-down mode. W11 came from a later reading of the quadrature row.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +423,9 @@ belong to the power-down mode.
        track-resistance check found 7.7 ohm on the quad's emitters, so the
        core was redrawn a second time there.
      - doc/phase-budget.md, doc/rc-record.md
+   * - W11
+     - Quadrature read at the quad's pins misses node X's lag. From the
+       output DC term it reads 16.8 deg at slow_cold.
+     - blocks quadrature_error
+     - Node X redrawn to 121 fF, L_E 1.0 nH, 8.0 deg worst.
+     - band bench; two ss rows

@@ -87,13 +87,13 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 
 ## Design
 
-The RF pair runs 30 emitters a side at 73 uA an emitter. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 60 units in one common-centroid array. The emitter inductors (0.85 nH, Q = 10, off core) bring its collector current near quadrature with the LO at the quad. In small signal, with the LO off, the RF current passes -90 deg against the base drive at 9.2 to 9.7 GHz (pole bench), which the project's row pole_quadrature holds within 15 deg of -90 at 10 GHz. A cap_cmim divider (15 um series caps against 8 um to VEE) drives the bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
+The RF pair runs 30 emitters a side at 73 uA an emitter. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 60 units in one common-centroid array. The emitter inductors (1.0 nH, Q = 10, off core) bring its collector current near quadrature with the quad's switching. In small signal, with the LO off, the RF current passes -90 deg against the base drive at 9.5 to 10.0 GHz (pole bench), which the project's row pole_quadrature holds within 15 deg of -90 at 10 GHz. A cap_cmim divider (15 um series caps against 8 um to VEE) drives the bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
 
-L_E was chosen on the large-signal error at the quad. With the LO switching, node X presents about 20 ohm a side, and its capacitance lags the RF current by 25 to 30 deg there, far more than the pole bench sees with the quad balanced. How much this lag and the emitter loop move with the corner sets the quadrature row. A phase budget by corner flag and element found the largest shares in the RF devices themselves, the bias's 1/R and the cap corner, and the pair of 30 units (60 before) halves both the RF devices' drift and their collector capacitance on node X (design note *Quadrature over corners on the drawn core*). The emitter nets' own wiring capacitance (about 105 fF a side) resonates with L_E near 17 GHz, so it raises the effective inductance at f0, and the 15/8 um divider pays that back in base swing (design note *Emitter node capacitance against a larger L_E*).
+The quadrature error is read as the specification defines it for the model, from the quad's output DC term: with i_RF at an angle phi to the switching, the quad's differential output carries (a1/2) abs(i_RF) cos(phi) of DC. L_E was chosen on that large-signal error. With the LO switching, node X presents about 20 ohm a side, so its capacitance forms a pole near the band that lags the current reaching the quad, and that lag grows with V_T over the tail current. The phase of i_RF at the quad's pins cannot see the part of node X beyond the bench's sense wire, and on the core drawn before it read 7.6 deg where the DC term read 16.8 deg. Node X's routing was therefore redrawn for capacitance (121 fF of wiring in all, from 220 fF), and L_E of 1.0 nH centres the range over the corners (design note *Quadrature error from the output DC term*). A phase budget by corner flag and element found the largest shares in the RF devices themselves, the bias's 1/R and the cap corner, and the pair of 30 units (60 before) halves both the RF devices' drift and their collector capacitance on node X (design note *Quadrature over corners on the drawn core*). The emitter nets' own wiring capacitance (about 105 fF a side) resonates with L_E near 17 GHz, so it raises the effective inductance at f0, and the 15/8 um divider pays that back in base swing (design note *Emitter node capacitance against a larger L_E*).
 
 The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). A source follower drives the DAC's gate line from IDAC, with the reference units' drains as the sense node, so that the line comes up from empty in 0.73 to 0.90 us rather than 10 us (design note *Compensation of the DAC's reference follower*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
-The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 290 ohm rppd loads. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
+The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 340 ohm rppd loads (2 by 2.4 um), which pay back the 2f0 that the larger L_E costs. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
 Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 40 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
 
@@ -106,7 +106,7 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 | Bench | What it runs |
 |---|---|
 | top | 10 GHz at 0 dBm, code 16, 4 ns at 1 ps steps (2 ns of settling, 20 cycles) |
-| band | 9.5, 10 and 10.5 GHz in one deck, each as top; also returns vce_max and the quad's base-collector peak over the band |
+| band | 9.5, 10 and 10.5 GHz in one deck, each as top; the quadrature error from the quad's output DC term (the tank inductors' and load resistors' DC, with a copy of the load resistor in the deck for its value at the corner), the phase at the quad's pins beside it, vce_max and the quad's base-collector peak over the band |
 | trim | SAR at 27 C and 3.3 V in one transient at 1 ps steps whose code changes while it is paused, then the held code at the corner |
 | dac | transient with the LO off in which the code counts up every 20 ns, V(LOP, LON) read at the end of each code |
 | pole | AC of i_RF against the RF base drive, LO off |
@@ -117,7 +117,7 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code |
 | power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up |
 
-Beside the locked rows, the models configuration holds three of the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), and pole_quadrature holds the RF stage's small-signal phase at f0.
+Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, and power_down_current and wake_up hold the power-down mode.
 
 Each ngspice run has one thread. In the CI run at 2e4dc13, alone on 8 cores, the run folders' file times gave 78 s for the top bench at tt, 111 to 166 s for a trim sample at tt (138 s median, 1.77 top runs, against an aim of 1.6) and 119 to 181 s at the other corners, and 22 to 29 s for a dac sample. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five.
 
@@ -129,7 +129,7 @@ Each ngspice run has one thread. In the CI run at 2e4dc13, alone on 8 cores, the
 |---|---|---|
 | 2f0 power | P = (c abs(i_RF) abs(Z_T(2f0)))^2 / 2R_L | i_RF at f0 from AC of the top level at rest, the quad's conversion c from a quad run fed with that current, Z_T from a test current across the tank |
 | quad switching | tanh(v_LO cos theta / 2V_T) = a1 cos theta + a3 cos 3 theta | V_LO from AC, V_T at the corner |
-| quadrature error | i_dc = (a1/2) Re(i_RF), i_2f0 = (a1 i_RF + a3 i_RF*) / 2, solved for the angle | the tank inductors' DC current and the tank's 2f0 voltage in the top transient |
+| quadrature error | sin(error) = 2 (i_dc - (a3/2) Re(i_RF3)) / (a1 abs(i_RF)), from i_dc = (a1/2) Re(i_RF); across the band the pin phase follows the AC run and the quad's switching delay (DC term against pin phase at 10 GHz) is held as a time | the tank's DC current and i_RF with its third harmonic in the top transient |
 | f0 leak | k_LO (Vos + d_along Vos_RF + V_step (code - 15.5)) / V_LO along the trim axis, plus k_LO d_across Vos_RF / V_LO and an untrimmed part across it | k_LO from f0 at codes 16 and 31 against the DAC's operating points, Vos and the untrimmed part from f0 at code 16; the RF pair's factor d (LO-referred) from top runs with 2% more area on one side (`make rf-pair`) |
 | noise floor (estimate) | output density at 2f0 plus the RF current's density at f0 and 3f0 through (a1/2)^2 and (a3/2)^2 | `.noise` at rest |
 | wake-up | NBT slews C_NBT V_NBT / I_REF, then IDAC slews C_IDAC (V_IDAC - V_pre) / I_DAC and settles with tau = C / g to 0.2/31 of its current, tau ln(31 / 0.2); NBT's own settling to 1% is tau ln 100 | each line's level and feed from the operating point, C at 100 MHz for the slew and C and g at 10 kHz for the settling, from a test current into the line; V_pre is the precharge follower's gate less its threshold |

@@ -10,30 +10,32 @@ Command: `signoff sim benches/crossings.toml dcop pole dac top kick band --corne
 
 | Row | Value | Bound | Verdict |
 |---|---|---|---|
-| function_tt | 1.84837 dBm | at least -4 | met on the schematic |
-| function | 1.84837 dBm | at least -4 | met on the schematic |
-| f3_suppression | 54.6024 dBc | at least 30 | met on the schematic |
-| p2f0 | 0.93254 dBm | at least -4 | met on the schematic |
-| p2f0_flatness | 1.31594 dB | at most 2 | met on the schematic |
-| quadrature_error | 7.41718 deg | at most 10 | met on the schematic |
-| supply_current | 23.3615 mA | at most 35 | met on the schematic |
-| vce_max | 1.24066 V | at most 1.6 | met on the schematic |
-| pole_q | 0.476559  | at most 0.7 | met on the schematic |
-| kick | 0.609085 ns | at most 1 | met on the schematic |
-| p2f0_stretch | 0.93254 dBm | at least -1 | met on the schematic |
-| band_vce_max_hot | 1.12238 V | at most 1.6 | met on the schematic |
-| band_vce_max_cold | 1.24485 V | at most 1.6 | met on the schematic |
-| pole_quadrature | -97.0266 deg | at least -105, at most -75 | met on the schematic |
+| function_tt | 1.54447 dBm | at least -4 | met on the schematic |
+| function | 1.54447 dBm | at least -4 | met on the schematic |
+| f3_suppression | 51.3899 dBc | at least 30 | met on the schematic |
+| p2f0 | 0.426344 dBm | at least -4 | met on the schematic |
+| p2f0_flatness | 1.58208 dB | at most 2 | met on the schematic |
+| quadrature_error | 7.93532 deg | at most 10 | met on the schematic |
+| supply_current | 23.7335 mA | at most 35 | met on the schematic |
+| vce_max | 1.21748 V | at most 1.6 | met on the schematic |
+| pole_q | 0.401796  | at most 0.7 | met on the schematic |
+| kick | 0.59624 ns | at most 1 | met on the schematic |
+| p2f0_stretch | 0.426344 dBm | at least -1 | met on the schematic |
+| band_vce_max_hot | 1.14297 V | at most 1.6 | met on the schematic |
+| band_vce_max_cold | 1.22104 V | at most 1.6 | met on the schematic |
+| quadrature_error_ss_cold_high | 6.79183 deg | at most 10 | met on the schematic |
+| quadrature_error_ss_hot_low | 7.93532 deg | at most 10 | met on the schematic |
+| pole_quadrature | -95.4435 deg | at least -105, at most -75 | met on the schematic |
 
 Figures as printed:
 
 ```
-top ss_hot: p1_dbm=-56.658, p3_dbm=-54.106, f1_dbc=58.507, f3_dbc=55.954, quad_err_deg=4.1138, quad_signed_deg=4.1138, lo_mv=330.78, irf_min_ma=0.092888, irf_bias_ma=1.9623, tank_swing_v=0.38405, vce_max_v=1.1218, quad_vbc_max_v=0.59469, icc_ma=23.361, p2f0_dbm=1.8484
-band ss_hot: p2f0_min_dbm=0.93254, p2f0_var_db=1.3159, f3_min_dbc=54.602, quad_err_max_deg=7.4172, vce_max_v=1.1224, quad_vbc_max_v=0.59498
-pole ss_hot: q=0.47656, f90_ghz=8.7545, phase_10g_deg=-97.027, phase_fin_deg=-97.027
-kick ss_hot: settle_ns=0.60908, supply_settle_ns=0.59294
-dcop ss_hot: lo_base_v=3.1274, quad_base_v=2.4174, quad_emitter_v=1.6787, rf_base_v=1.4632, rf_emitter_v=0.77887, tail_v=0.76836, tank_centre_v=2.3605, outbuf_emitter_v=1.5328, vbrf_v=1.4795, rf_vbe_v=0.68436, quad_vbe_v=0.73872, lo_vbe_v=0.70657, idle_ma=23.342
-dac ss_hot: trim_range_mv=5.3366, trim_step_max_mv=0.34589, trim_step_min_mv=0.34293, carry_step_mv=0.34436, offset_mv=0.00037414
+top ss_hot: p1_dbm=-69.565, p3_dbm=-51.666, f1_dbc=71.109, f3_dbc=53.21, quad_err_deg=4.8981, quad_signed_deg=4.8981, quad_pin_deg=0.93378, quad_pin_signed_deg=0.93378, lo_mv=336.59, irf_min_ma=0.13658, irf_bias_ma=1.9608, tank_swing_v=0.37518, vce_max_v=1.1417, quad_vbc_max_v=0.58659, icc_ma=23.733, p2f0_dbm=1.5445
+band ss_hot: p2f0_min_dbm=0.42634, p2f0_var_db=1.5821, f3_min_dbc=51.39, quad_err_max_deg=7.9353, quad_pin_max_deg=3.5788, vce_max_v=1.143, quad_vbc_max_v=0.58659
+pole ss_hot: q=0.4018, f90_ghz=8.8414, phase_10g_deg=-95.444, phase_fin_deg=-95.444
+kick ss_hot: settle_ns=0.59624, supply_settle_ns=0.59427
+dcop ss_hot: lo_base_v=3.1274, quad_base_v=2.4174, quad_emitter_v=1.6787, rf_base_v=1.463, rf_emitter_v=0.77863, tail_v=0.76627, tank_centre_v=2.3605, outbuf_emitter_v=1.5327, vbrf_v=1.4792, rf_vbe_v=0.68436, quad_vbe_v=0.73872, lo_vbe_v=0.70659, idle_ma=23.718
+dac ss_hot: trim_range_mv=5.3383, trim_step_max_mv=0.35099, trim_step_min_mv=0.33768, carry_step_mv=0.34455, offset_mv=0.00016413
 ```
 
 ## ff_cold
@@ -44,30 +46,32 @@ Command: `signoff sim benches/crossings.toml dcop pole dac top kick band --corne
 
 | Row | Value | Bound | Verdict |
 |---|---|---|---|
-| function_tt | 1.56032 dBm | at least -4 | met on the schematic |
-| function | 1.56032 dBm | at least -4 | met on the schematic |
-| f3_suppression | 47.0349 dBc | at least 30 | met on the schematic |
-| p2f0 | 1.42966 dBm | at least -4 | met on the schematic |
-| p2f0_flatness | 0.130666 dB | at most 2 | met on the schematic |
-| quadrature_error | 6.3962 deg | at most 10 | met on the schematic |
-| supply_current | 26.8883 mA | at most 35 | met on the schematic |
-| vce_max | 1.27075 V | at most 1.6 | met on the schematic |
-| pole_q | 0.24209  | at most 0.7 | met on the schematic |
-| kick | 0.385894 ns | at most 1 | met on the schematic |
-| p2f0_stretch | 1.42966 dBm | at least -1 | met on the schematic |
-| band_vce_max_hot | 1.27183 V | at most 1.6 | met on the schematic |
-| band_vce_max_cold | 1.27183 V | at most 1.6 | met on the schematic |
-| pole_quadrature | -88.7926 deg | at least -105, at most -75 | met on the schematic |
+| function_tt | 0.223721 dBm | at least -4 | met on the schematic |
+| function | 0.223721 dBm | at least -4 | met on the schematic |
+| f3_suppression | 48.5853 dBc | at least 30 | met on the schematic |
+| p2f0 | -0.0432107 dBm | at least -4 | met on the schematic |
+| p2f0_flatness | 0.266931 dB | at most 2 | met on the schematic |
+| quadrature_error | 6.83992 deg | at most 10 | met on the schematic |
+| supply_current | 27.3377 mA | at most 35 | met on the schematic |
+| vce_max | 1.27887 V | at most 1.6 | met on the schematic |
+| pole_q | 0.155277  | at most 0.7 | met on the schematic |
+| kick | 0.406145 ns | at most 1 | met on the schematic |
+| p2f0_stretch | -0.0432107 dBm | at least -1 | met on the schematic |
+| band_vce_max_hot | 1.27887 V | at most 1.6 | met on the schematic |
+| band_vce_max_cold | 1.27887 V | at most 1.6 | met on the schematic |
+| quadrature_error_ss_cold_high | 6.83992 deg | at most 10 | met on the schematic |
+| quadrature_error_ss_hot_low | 7.93013 deg | at most 10 | met on the schematic |
+| pole_quadrature | -87.4961 deg | at least -105, at most -75 | met on the schematic |
 
 Figures as printed:
 
 ```
-top ff_cold: p1_dbm=-54.788, p3_dbm=-45.973, f1_dbc=56.348, f3_dbc=47.533, quad_err_deg=4.4729, quad_signed_deg=-4.4729, lo_mv=333.45, irf_min_ma=0.24839, irf_bias_ma=2.474, tank_swing_v=0.40169, vce_max_v=1.2708, quad_vbc_max_v=0.62068, icc_ma=26.888, p2f0_dbm=1.5603
-band ff_cold: p2f0_min_dbm=1.4297, p2f0_var_db=0.13067, f3_min_dbc=47.035, quad_err_max_deg=6.3962, vce_max_v=1.2718, quad_vbc_max_v=0.62506
-pole ff_cold: q=0.24209, f90_ghz=10.437, phase_10g_deg=-88.793, phase_fin_deg=-88.793
-kick ff_cold: settle_ns=0.38589, supply_settle_ns=1.0996
-dcop ff_cold: lo_base_v=3.4643, quad_base_v=2.608, quad_emitter_v=1.7322, rf_base_v=1.7182, rf_emitter_v=0.87459, tail_v=0.86137, tank_centre_v=2.5685, outbuf_emitter_v=1.6304, vbrf_v=1.7198, rf_vbe_v=0.84364, quad_vbe_v=0.87576, lo_vbe_v=0.85375, idle_ma=26.868
-dac ff_cold: trim_range_mv=5.5913, trim_step_max_mv=0.36109, trim_step_min_mv=0.3605, carry_step_mv=0.36071, offset_mv=0.00033984
+top ff_cold: p1_dbm=-63.929, p3_dbm=-50.324, f1_dbc=64.153, f3_dbc=50.547, quad_err_deg=5.7878, quad_signed_deg=-5.7878, quad_pin_deg=7.6861, quad_pin_signed_deg=-7.6861, lo_mv=337.68, irf_min_ma=0.30178, irf_bias_ma=2.4745, tank_swing_v=0.35232, vce_max_v=1.2789, quad_vbc_max_v=0.58148, icc_ma=27.338, p2f0_dbm=0.22372
+band ff_cold: p2f0_min_dbm=-0.043211, p2f0_var_db=0.26693, f3_min_dbc=48.585, quad_err_max_deg=6.8399, quad_pin_max_deg=9.187, vce_max_v=1.2789, quad_vbc_max_v=0.58804
+pole ff_cold: q=0.15528, f90_ghz=11.3, phase_10g_deg=-87.496, phase_fin_deg=-87.496
+kick ff_cold: settle_ns=0.40614, supply_settle_ns=1.1017
+dcop ff_cold: lo_base_v=3.4643, quad_base_v=2.608, quad_emitter_v=1.7322, rf_base_v=1.7181, rf_emitter_v=0.87445, tail_v=0.8589, tank_centre_v=2.5685, outbuf_emitter_v=1.6303, vbrf_v=1.7197, rf_vbe_v=0.84364, quad_vbe_v=0.87576, lo_vbe_v=0.85375, idle_ma=27.328
+dac ff_cold: trim_range_mv=5.5956, trim_step_max_mv=0.36542, trim_step_min_mv=0.35188, carry_step_mv=0.3611, offset_mv=0.00010875
 ```
 
 ## ff_hot_low
@@ -78,30 +82,32 @@ Command: `signoff sim benches/crossings.toml dcop pole dac top kick band --corne
 
 | Row | Value | Bound | Verdict |
 |---|---|---|---|
-| function_tt | 0.770683 dBm | at least -4 | met on the schematic |
-| function | 0.770683 dBm | at least -4 | met on the schematic |
-| f3_suppression | 49.1267 dBc | at least 30 | met on the schematic |
-| p2f0 | 0.450853 dBm | at least -4 | met on the schematic |
-| p2f0_flatness | 0.31983 dB | at most 2 | met on the schematic |
-| quadrature_error | 7.5081 deg | at most 10 | met on the schematic |
-| supply_current | 28.9972 mA | at most 35 | met on the schematic |
-| vce_max | 1.27075 V | at most 1.6 | met on the schematic |
-| pole_q | 0.383033  | at most 0.7 | met on the schematic |
-| kick | 0.473876 ns | at most 1 | met on the schematic |
-| p2f0_stretch | 0.450853 dBm | at least -1 | met on the schematic |
-| band_vce_max_hot | 1.09954 V | at most 1.6 | met on the schematic |
-| band_vce_max_cold | 1.26308 V | at most 1.6 | met on the schematic |
-| pole_quadrature | -91.4099 deg | at least -105, at most -75 | met on the schematic |
+| function_tt | -0.284845 dBm | at least -4 | met on the schematic |
+| function | -0.284845 dBm | at least -4 | met on the schematic |
+| f3_suppression | 49.5157 dBc | at least 30 | met on the schematic |
+| p2f0 | -0.598929 dBm | at least -4 | met on the schematic |
+| p2f0_flatness | 0.314083 dB | at most 2 | met on the schematic |
+| quadrature_error | 7.93013 deg | at most 10 | met on the schematic |
+| supply_current | 29.4465 mA | at most 35 | met on the schematic |
+| vce_max | 1.27887 V | at most 1.6 | met on the schematic |
+| pole_q | 0.30502  | at most 0.7 | met on the schematic |
+| kick | 0.4741 ns | at most 1 | met on the schematic |
+| p2f0_stretch | -0.598929 dBm | at least -1 | met on the schematic |
+| band_vce_max_hot | 1.11017 V | at most 1.6 | met on the schematic |
+| band_vce_max_cold | 1.27078 V | at most 1.6 | met on the schematic |
+| quadrature_error_ss_cold_high | 6.83992 deg | at most 10 | met on the schematic |
+| quadrature_error_ss_hot_low | 7.93013 deg | at most 10 | met on the schematic |
+| pole_quadrature | -90.0124 deg | at least -105, at most -75 | met on the schematic |
 
 Figures as printed:
 
 ```
-top ff_hot_low: p1_dbm=-56.872, p3_dbm=-49.427, f1_dbc=57.642, f3_dbc=50.198, quad_err_deg=4.5045, quad_signed_deg=-4.5045, lo_mv=320.55, irf_min_ma=0.39201, irf_bias_ma=2.4036, tank_swing_v=0.34398, vce_max_v=1.0992, quad_vbc_max_v=0.55315, icc_ma=28.997, p2f0_dbm=0.77068
-band ff_hot_low: p2f0_min_dbm=0.45085, p2f0_var_db=0.31983, f3_min_dbc=49.127, quad_err_max_deg=7.5081, vce_max_v=1.0995, quad_vbc_max_v=0.55315
-pole ff_hot_low: q=0.38303, f90_ghz=9.6786, phase_10g_deg=-91.41, phase_fin_deg=-91.41
-kick ff_hot_low: settle_ns=0.47388, supply_settle_ns=1.1143
-dcop ff_hot_low: lo_base_v=3.1326, quad_base_v=2.4354, quad_emitter_v=1.7104, rf_base_v=1.5133, rf_emitter_v=0.84125, tail_v=0.82841, tank_centre_v=2.378, outbuf_emitter_v=1.5653, vbrf_v=1.5182, rf_vbe_v=0.67203, quad_vbe_v=0.725, lo_vbe_v=0.69452, idle_ma=28.992
-dac ff_hot_low: trim_range_mv=5.5766, trim_step_max_mv=0.36077, trim_step_min_mv=0.35885, carry_step_mv=0.35987, offset_mv=0.00036867
+top ff_hot_low: p1_dbm=-62.84, p3_dbm=-51.822, f1_dbc=62.555, f3_dbc=51.537, quad_err_deg=5.7584, quad_signed_deg=-5.7584, quad_pin_deg=7.5239, quad_pin_signed_deg=-7.5239, lo_mv=325.48, irf_min_ma=0.47373, irf_bias_ma=2.4027, tank_swing_v=0.31235, vce_max_v=1.1099, quad_vbc_max_v=0.52873, icc_ma=29.447, p2f0_dbm=-0.28485
+band ff_hot_low: p2f0_min_dbm=-0.59893, p2f0_var_db=0.31408, f3_min_dbc=49.516, quad_err_max_deg=7.9301, quad_pin_max_deg=9.9132, vce_max_v=1.1102, quad_vbc_max_v=0.52873
+pole ff_hot_low: q=0.30502, f90_ghz=9.9965, phase_10g_deg=-90.012, phase_fin_deg=-90.012
+kick ff_hot_low: settle_ns=0.4741, supply_settle_ns=1.1174
+dcop ff_hot_low: lo_base_v=3.1326, quad_base_v=2.4353, quad_emitter_v=1.7103, rf_base_v=1.5131, rf_emitter_v=0.84108, tail_v=0.82596, tank_centre_v=2.378, outbuf_emitter_v=1.5652, vbrf_v=1.518, rf_vbe_v=0.67203, quad_vbe_v=0.725, lo_vbe_v=0.69454, idle_ma=29.444
+dac ff_hot_low: trim_range_mv=5.5782, trim_step_max_mv=0.36862, trim_step_min_mv=0.35066, carry_step_mv=0.36016, offset_mv=0.00019786
 ```
 
 ## ss_passives_fast
@@ -112,30 +118,32 @@ Command: `signoff sim benches/crossings.toml dcop pole dac top kick band --corne
 
 | Row | Value | Bound | Verdict |
 |---|---|---|---|
-| function_tt | 1.51194 dBm | at least -4 | met on the schematic |
-| function | 1.51194 dBm | at least -4 | met on the schematic |
-| f3_suppression | 47.0442 dBc | at least 30 | met on the schematic |
-| p2f0 | 1.37588 dBm | at least -4 | met on the schematic |
-| p2f0_flatness | 0.136067 dB | at most 2 | met on the schematic |
-| quadrature_error | 6.33137 deg | at most 10 | met on the schematic |
-| supply_current | 26.7907 mA | at most 35 | met on the schematic |
-| vce_max | 1.27369 V | at most 1.6 | met on the schematic |
-| pole_q | 0.242885  | at most 0.7 | met on the schematic |
-| kick | 0.389461 ns | at most 1 | met on the schematic |
-| p2f0_stretch | 1.37588 dBm | at least -1 | met on the schematic |
-| band_vce_max_hot | 1.26483 V | at most 1.6 | met on the schematic |
-| band_vce_max_cold | 1.26483 V | at most 1.6 | met on the schematic |
-| pole_quadrature | -88.8464 deg | at least -105, at most -75 | met on the schematic |
+| function_tt | 0.191245 dBm | at least -4 | met on the schematic |
+| function | 0.191245 dBm | at least -4 | met on the schematic |
+| f3_suppression | 48.5529 dBc | at least 30 | met on the schematic |
+| p2f0 | -0.0561786 dBm | at least -4 | met on the schematic |
+| p2f0_flatness | 0.247424 dB | at most 2 | met on the schematic |
+| quadrature_error | 6.7799 deg | at most 10 | met on the schematic |
+| supply_current | 27.2663 mA | at most 35 | met on the schematic |
+| vce_max | 1.28064 V | at most 1.6 | met on the schematic |
+| pole_q | 0.155979  | at most 0.7 | met on the schematic |
+| kick | 0.409603 ns | at most 1 | met on the schematic |
+| p2f0_stretch | -0.0561786 dBm | at least -1 | met on the schematic |
+| band_vce_max_hot | 1.27266 V | at most 1.6 | met on the schematic |
+| band_vce_max_cold | 1.27266 V | at most 1.6 | met on the schematic |
+| quadrature_error_ss_cold_high | 6.85027 deg | at most 10 | met on the schematic |
+| quadrature_error_ss_hot_low | 7.96814 deg | at most 10 | met on the schematic |
+| pole_quadrature | -87.5488 deg | at least -105, at most -75 | met on the schematic |
 
 Figures as printed:
 
 ```
-top ss_passives_fast: p1_dbm=-55.089, p3_dbm=-46.098, f1_dbc=56.601, f3_dbc=47.61, quad_err_deg=4.391, quad_signed_deg=-4.391, lo_mv=333.38, irf_min_ma=0.24743, irf_bias_ma=2.4668, tank_swing_v=0.40186, vce_max_v=1.2628, quad_vbc_max_v=0.6193, icc_ma=26.791, p2f0_dbm=1.5119
-band ss_passives_fast: p2f0_min_dbm=1.3759, p2f0_var_db=0.13607, f3_min_dbc=47.044, quad_err_max_deg=6.3314, vce_max_v=1.2648, quad_vbc_max_v=0.62285
-pole ss_passives_fast: q=0.24288, f90_ghz=10.416, phase_10g_deg=-88.846, phase_fin_deg=-88.846
-kick ss_passives_fast: settle_ns=0.38946, supply_settle_ns=1.1062
-dcop ss_passives_fast: lo_base_v=3.1343, quad_base_v=2.278, quad_emitter_v=1.4023, rf_base_v=1.3899, rf_emitter_v=0.54629, tail_v=0.53311, tank_centre_v=2.2386, outbuf_emitter_v=1.3007, vbrf_v=1.3915, rf_vbe_v=0.84358, quad_vbe_v=0.87568, lo_vbe_v=0.8537, idle_ma=26.78
-dac ss_passives_fast: trim_range_mv=5.5708, trim_step_max_mv=0.35974, trim_step_min_mv=0.35917, carry_step_mv=0.35938, offset_mv=0.00030318
+top ss_passives_fast: p1_dbm=-64.263, p3_dbm=-50.447, f1_dbc=64.454, f3_dbc=50.638, quad_err_deg=5.7372, quad_signed_deg=-5.7372, quad_pin_deg=7.6382, quad_pin_signed_deg=-7.6382, lo_mv=337.61, irf_min_ma=0.299, irf_bias_ma=2.4672, tank_swing_v=0.35287, vce_max_v=1.2727, quad_vbc_max_v=0.58079, icc_ma=27.266, p2f0_dbm=0.19124
+band ss_passives_fast: p2f0_min_dbm=-0.056179, p2f0_var_db=0.24742, f3_min_dbc=48.553, quad_err_max_deg=6.7799, quad_pin_max_deg=9.1487, vce_max_v=1.2727, quad_vbc_max_v=0.58596
+pole ss_passives_fast: q=0.15598, f90_ghz=11.261, phase_10g_deg=-87.549, phase_fin_deg=-87.549
+kick ss_passives_fast: settle_ns=0.4096, supply_settle_ns=1.1097
+dcop ss_passives_fast: lo_base_v=3.1343, quad_base_v=2.278, quad_emitter_v=1.4023, rf_base_v=1.3897, rf_emitter_v=0.54615, tail_v=0.53065, tank_centre_v=2.2386, outbuf_emitter_v=1.3006, vbrf_v=1.3913, rf_vbe_v=0.84357, quad_vbe_v=0.87568, lo_vbe_v=0.8537, idle_ma=27.263
+dac ss_passives_fast: trim_range_mv=5.5764, trim_step_max_mv=0.36446, trim_step_min_mv=0.35075, carry_step_mv=0.35983, offset_mv=6.3588e-05
 ```
 
 ## ff_passives_slow
@@ -146,28 +154,30 @@ Command: `signoff sim benches/crossings.toml dcop pole dac top kick band --corne
 
 | Row | Value | Bound | Verdict |
 |---|---|---|---|
-| function_tt | 1.97849 dBm | at least -4 | met on the schematic |
-| function | 1.97849 dBm | at least -4 | met on the schematic |
-| f3_suppression | 54.3534 dBc | at least 30 | met on the schematic |
-| p2f0 | 1.07157 dBm | at least -4 | met on the schematic |
-| p2f0_flatness | 1.29055 dB | at most 2 | met on the schematic |
-| quadrature_error | 7.35172 deg | at most 10 | met on the schematic |
-| supply_current | 23.6575 mA | at most 35 | met on the schematic |
-| vce_max | 1.24136 V | at most 1.6 | met on the schematic |
-| pole_q | 0.475294  | at most 0.7 | met on the schematic |
-| kick | 0.605443 ns | at most 1 | met on the schematic |
-| p2f0_stretch | 1.07157 dBm | at least -1 | met on the schematic |
-| band_vce_max_hot | 1.12503 V | at most 1.6 | met on the schematic |
-| band_vce_max_cold | 1.24458 V | at most 1.6 | met on the schematic |
-| pole_quadrature | -96.8949 deg | at least -105, at most -75 | met on the schematic |
+| function_tt | 1.66541 dBm | at least -4 | met on the schematic |
+| function | 1.66541 dBm | at least -4 | met on the schematic |
+| f3_suppression | 51.4667 dBc | at least 30 | met on the schematic |
+| p2f0 | 0.561061 dBm | at least -4 | met on the schematic |
+| p2f0_flatness | 1.54201 dB | at most 2 | met on the schematic |
+| quadrature_error | 7.77073 deg | at most 10 | met on the schematic |
+| supply_current | 24.0089 mA | at most 35 | met on the schematic |
+| vce_max | 1.21557 V | at most 1.6 | met on the schematic |
+| pole_q | 0.400411  | at most 0.7 | met on the schematic |
+| kick | 0.592638 ns | at most 1 | met on the schematic |
+| p2f0_stretch | 0.561061 dBm | at least -1 | met on the schematic |
+| band_vce_max_hot | 1.14575 V | at most 1.6 | met on the schematic |
+| band_vce_max_cold | 1.228 V | at most 1.6 | met on the schematic |
+| quadrature_error_ss_cold_high | 6.81775 deg | at most 10 | met on the schematic |
+| quadrature_error_ss_hot_low | 7.98624 deg | at most 10 | met on the schematic |
+| pole_quadrature | -95.3056 deg | at least -105, at most -75 | met on the schematic |
 
 Figures as printed:
 
 ```
-top ff_passives_slow: p1_dbm=-56.42, p3_dbm=-53.837, f1_dbc=58.399, f3_dbc=55.816, quad_err_deg=4.0552, quad_signed_deg=4.0552, lo_mv=331.2, irf_min_ma=0.096883, irf_bias_ma=1.9678, tank_swing_v=0.38613, vce_max_v=1.1245, quad_vbc_max_v=0.59633, icc_ma=23.657, p2f0_dbm=1.9785
-band ff_passives_slow: p2f0_min_dbm=1.0716, p2f0_var_db=1.2906, f3_min_dbc=54.353, quad_err_max_deg=7.3517, vce_max_v=1.125, quad_vbc_max_v=0.59633
-pole ff_passives_slow: q=0.47529, f90_ghz=8.7725, phase_10g_deg=-96.895, phase_fin_deg=-96.895
-kick ff_passives_slow: settle_ns=0.60544, supply_settle_ns=0.58824
-dcop ff_passives_slow: lo_base_v=3.4573, quad_base_v=2.7468, quad_emitter_v=2.008, rf_base_v=1.7905, rf_emitter_v=1.1061, tail_v=1.0955, tank_centre_v=2.6903, outbuf_emitter_v=1.8615, vbrf_v=1.8068, rf_vbe_v=0.68447, quad_vbe_v=0.73885, lo_vbe_v=0.70706, idle_ma=23.632
-dac ff_passives_slow: trim_range_mv=5.3501, trim_step_max_mv=0.34683, trim_step_min_mv=0.34372, carry_step_mv=0.34506, offset_mv=0.00031009
+top ff_passives_slow: p1_dbm=-73.432, p3_dbm=-51.552, f1_dbc=75.097, f3_dbc=53.218, quad_err_deg=4.7323, quad_signed_deg=4.7323, quad_pin_deg=0.83004, quad_pin_signed_deg=0.83004, lo_mv=337, irf_min_ma=0.14124, irf_bias_ma=1.9666, tank_swing_v=0.37715, vce_max_v=1.1445, quad_vbc_max_v=0.58813, icc_ma=24.009, p2f0_dbm=1.6654
+band ff_passives_slow: p2f0_min_dbm=0.56106, p2f0_var_db=1.542, f3_min_dbc=51.467, quad_err_max_deg=7.7707, quad_pin_max_deg=3.4736, vce_max_v=1.1458, quad_vbc_max_v=0.58813
+pole ff_passives_slow: q=0.40041, f90_ghz=8.8642, phase_10g_deg=-95.306, phase_fin_deg=-95.306
+kick ff_passives_slow: settle_ns=0.59264, supply_settle_ns=0.58981
+dcop ff_passives_slow: lo_base_v=3.4573, quad_base_v=2.7468, quad_emitter_v=2.008, rf_base_v=1.7903, rf_emitter_v=1.1058, tail_v=1.0934, tank_centre_v=2.6903, outbuf_emitter_v=1.8614, vbrf_v=1.8066, rf_vbe_v=0.68447, quad_vbe_v=0.73885, lo_vbe_v=0.70707, idle_ma=23.988
+dac ff_passives_slow: trim_range_mv=5.3524, trim_step_max_mv=0.35436, trim_step_min_mv=0.33552, carry_step_mv=0.34542, offset_mv=0.00013105
 ```

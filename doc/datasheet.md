@@ -64,7 +64,7 @@ The figures below come from the CI run at commit a82b2c5, one `signoff run` of `
 
 The stretch rows read +0.52 dBm of 2f0 and 51.7 dBc of f0 after trim at worst, both met. The mismatch samples are not the same dies as in the runs before the enable, because its devices take their own draws first.
 
-At the five crossings of the ranges (`make crossings`, doc/crossings.md, run on the design before the enable) every row held: quadrature error 7.5 deg, flatness 1.32 dB (ss_hot), 2f0 +0.45 dBm and vce_max 1.274 V at worst.
+At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.99 deg (ff_passives_slow), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench.
 
 ## DC plan
 

@@ -1,5 +1,7 @@
 # Quadrature over corners on the drawn core
 
+This note centred the design on the phase at the quad's pins. The row is now read from the quad's output DC term, and node X's redraw and L_E of 1.0 nH followed from it (design note *Quadrature error from the output DC term*).
+
 The quadrature row holds the RF current at the quad within 10 deg of quadrature with the LO, over 9.5 to 10.5 GHz at every corner, and we aim at 8 deg. With 30 RF units a side, a 15/8 um drive divider and L_E of 0.85 nH the extracted core reads 7.6 deg at both ends (fast_hot, 9.5 GHz, leading, and slow_cold, 10.5 GHz, lagging) in the CI run at 2e4dc13; it read 7.7 deg at fast_hot before the core's dummies were biased. The corners spread the error by about 9 deg at 10 GHz and the band adds about 5 deg, so the design sits near the middle of a 15 deg range.
 
 ## What moves it
