@@ -152,7 +152,7 @@ At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_
 | divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
 
-The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 0.58 ohm on its RF collectors and 1.7 ohm on the quad's emitters, and with those in series the band bench moves by at most 0.6 deg and 0.09 dB (`make rc-record`). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
+The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
 
 ## Planted faults
 

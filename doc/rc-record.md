@@ -27,25 +27,25 @@ Every npn13G2 terminal sits on its net's port node in that netlist, so the extra
 |---|---|
 | EP | 0.57 |
 | EN | 0.57 |
-| XPR | 0.58 |
-| XNR | 0.58 |
-| XPQ | 1.7 |
-| XNQ | 1.7 |
+| XPR | 1.7 |
+| XNR | 1.7 |
+| XPQ | 1.2 |
+| XNQ | 1.2 |
 
 BP and BN (about 1.1 ohm each) meet the drive divider inside the core, so they have no pin at which to place it and are left out.
 
-Run: `signoff sim build/rc/tracks.toml band_c band_tracks --corner tt,slow_cold,fast_hot --samples 0 -j 5 --out build/rc/runs`, the second bench on a copy of the top level written to build/rc/tracks.
+Run: `signoff sim build/rc/tracks.toml band_c band_tracks --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/rc/runs`, the second bench on a copy of the top level written to build/rc/tracks.
 
 | Corner | fin (GHz) | p2f0 C (dBm) | p2f0 with R (dBm) | moved (dB) | error C (deg) | error with R (deg) | moved (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.5 | 2.93 | 2.86 | -0.07 | 2.4 | 2.0 | -0.4 |
-| tt | 10 | 2.51 | 2.43 | -0.08 | 0.4 | 0.8 | +0.4 |
-| tt | 10.5 | 1.71 | 1.63 | -0.08 | 2.8 | 3.4 | +0.6 |
-| slow_cold | 9.5 | 3.38 | 3.32 | -0.06 | 2.6 | 3.0 | +0.4 |
-| slow_cold | 10 | 2.90 | 2.83 | -0.07 | 5.3 | 5.8 | +0.5 |
-| slow_cold | 10.5 | 2.10 | 2.02 | -0.08 | 7.7 | 8.2 | +0.5 |
-| fast_hot | 9.5 | 1.45 | 1.36 | -0.09 | 7.4 | 7.0 | -0.4 |
-| fast_hot | 10 | 1.01 | 0.93 | -0.08 | 4.4 | 3.9 | -0.5 |
-| fast_hot | 10.5 | 0.20 | 0.13 | -0.07 | 1.7 | 1.2 | -0.5 |
+| tt | 9.5 | 1.22 | 1.18 | -0.04 | -3.5 | -3.0 | +0.5 |
+| tt | 10 | 1.37 | 1.34 | -0.03 | -1.3 | -0.8 | +0.5 |
+| tt | 10.5 | 1.06 | 1.04 | -0.02 | 0.9 | 1.5 | +0.6 |
+| slow_cold | 9.5 | 2.32 | 2.26 | -0.06 | 1.9 | 2.3 | +0.4 |
+| slow_cold | 10 | 2.37 | 2.32 | -0.05 | 4.6 | 5.1 | +0.5 |
+| slow_cold | 10.5 | 1.89 | 1.85 | -0.04 | 7.1 | 7.7 | +0.6 |
+| fast_hot | 9.5 | -0.43 | -0.47 | -0.04 | -8.0 | -7.6 | +0.4 |
+| fast_hot | 10 | -0.25 | -0.28 | -0.03 | -5.9 | -5.4 | +0.5 |
+| fast_hot | 10.5 | -0.54 | -0.56 | -0.02 | -3.7 | -3.1 | +0.6 |
 
-The largest moves are 0.09 dB and 0.6 deg, so the two agree within the record's bounds.
+The largest moves are 0.06 dB and 0.6 deg, so the two agree within the record's bounds.
