@@ -359,7 +359,7 @@ def draw_band(run, out, figures, caption, model):
     curves = (
         ("band_p2f0.png", "2f0 output power against input frequency", "p2_dbm", 1, "2f0 power into 100 ohm (dBm)",
          "p2f0", "min"),
-        ("band_quadrature.png", "Quadrature error at the quad against input frequency", "quad_err_deg", 2,
+        ("band_quadrature.png", "Quadrature error from the output DC term against input frequency", "quad_err_deg", 2,
          "quadrature error (deg)", "quadrature_error", "max"),
     )
     paths = []

@@ -15,37 +15,38 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-21 at commit a82b2c5, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner.
+Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b95b0fe, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, 2f0 at 10 GHz | -4 dBm min | +2.37 dBm | tt | met |
-| function, 2f0 at 10 GHz | -4 dBm min | +0.83 dBm | fast_hot | met |
-| p2f0, worst over the band | -4 dBm min | +0.52 dBm | fast_hot, 10.5 GHz | met |
-| p2f0_flatness | 2 dB max | 0.39 dB | slow_cold | met |
-| f3_suppression | 30 dBc min | 49.0 dBc | fast_hot, 9.5 GHz | met |
-| quadrature_error | 10 deg max | 7.6 deg | slow_cold and fast_hot | met |
-| f0_suppression, trimmed and held | 35 dBc min | 51.7 dBc | fast_hot sample 3 | met |
-| f0 before trim (printed) | | 41.5 dBc | fast_hot sample 3 | |
-| trim_range | 5 mV min | 5.28 mV | slow_cold sample 4 | met |
+| function_tt, 2f0 at 10 GHz | -4 dBm min | +1.37 dBm | tt | met |
+| function, 2f0 at 10 GHz | -4 dBm min | -0.25 dBm | fast_hot | met |
+| p2f0, worst over the band | -4 dBm min | -0.54 dBm | fast_hot, 10.5 GHz | met |
+| p2f0_flatness | 2 dB max | 0.47 dB | slow_cold | met |
+| f3_suppression | 30 dBc min | 47.3 dBc | slow_cold | met |
+| quadrature_error, from the output DC term | 10 deg max | 8.0 deg | fast_hot, 9.5 GHz | met |
+| f0_suppression, trimmed and held | 35 dBc min | 53.7 dBc | slow_cold sample 3 | met |
+| f0 before trim (printed) | | 43.7 dBc | fast_hot sample 6 | |
+| trim_range | 5 mV min | 5.27 mV | slow_cold sample 4 | met |
 | trim_step | 0.4 mV max | 0.383 mV | fast_hot sample 1 | met |
 | supply_current | 35 mA max | 25.5 mA | tt | met |
-| vce_max at 3.465 V, -40 and 125 C | 1.6 V max | 1.271 V | ff process, -40 C | met |
-| pole_q | 0.7 max | 0.38 | fast_hot | met |
-| kick | 1 ns max | 0.49 ns | slow_cold | met |
-| model_agreement, model against transistors | 1 dB max | 0.20 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 51.7 dBc | fast_hot sample 3 | met (stretch) |
-| p2f0_stretch | -1 dBm min | +0.52 dBm | fast_hot | met (stretch) |
-| band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.272 V | fast_hot's models, -40 C | met |
-| pole_quadrature (own row) | -105 to -75 deg | -93.2 deg | slow_cold | met |
+| vce_max at 3.465 V, -40 and 125 C, LO on in the steady state | 1.6 V max | 1.279 V | ff process, -40 C | met |
+| pole_q | 0.7 max | 0.29 | fast_hot | met |
+| kick | 1 ns max | 0.50 ns | slow_cold | met |
+| model_agreement, model against transistors | 1 dB max | 0.35 dB | tt | met |
+| f0_suppression_stretch | 40 dBc min | 53.7 dBc | slow_cold sample 3 | met (stretch) |
+| p2f0_stretch | -1 dBm min | -0.54 dBm | fast_hot | met (stretch) |
+| band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.279 V | fast_hot's models, -40 C | met |
+| quadrature_error_ss_cold_high and quadrature_error_ss_hot_low (own rows) | 10 deg max | 7.9 deg | slow_cold's models, 125 C, 3.135 V | met |
+| pole_quadrature (own row) | -105 to -75 deg | -91.6 deg | slow_cold | met |
 | power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
 | wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
 
 The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns.
 
-`make power-records` (doc/power-down.md) ran on this design beside the CI run. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
+`make power-records` (doc/power-down.md) ran beside the CI run at a82b2c5, on the design before node X's redraw and the larger L_E, which leave the bias and the power-down mode as they were. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 41 min 31 s of wall time and 162.9 CPU minutes (user time of `time .ci/run`), but not alone: six LO-on record runs of `make power-records` shared the 8 cores at nice 19 throughout, and every bench took about twice its wall time of the run at 2e4dc13 (the top bench 174 s against 78 s). That run took 128 CPU minutes alone, and the power bench and its fault add six runs of 54 to 67 s each, so the budget of 150 CPU minutes is not shown by this run (pending row ci-cpu). The five crossings of the ranges were last run on the design before the enable (`make crossings`, doc/crossings.md).
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 10 min 30 s of wall time and 64.3 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. The five crossings of the ranges ran on this design (`make crossings`, doc/crossings.md), and every row of their benches held.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
@@ -119,7 +120,7 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 
 Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, and power_down_current and wake_up hold the power-down mode.
 
-Each ngspice run has one thread. In the CI run at 2e4dc13, alone on 8 cores, the run folders' file times gave 78 s for the top bench at tt, 111 to 166 s for a trim sample at tt (138 s median, 1.77 top runs, against an aim of 1.6) and 119 to 181 s at the other corners, and 22 to 29 s for a dac sample. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five.
+Each ngspice run has one thread. In the CI run at b95b0fe, alone on 8 cores, the run folders' file times gave 32 s for the top bench at tt, 42 to 95 s for a trim sample at tt (55 s median, 1.72 top runs, against an aim of 1.6, pending row trim-cpu) and 53 to 87 s at the other corners. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five, before this run.
 
 ## Model
 
@@ -135,7 +136,7 @@ Each ngspice run has one thread. In the CI run at 2e4dc13, alone on 8 cores, the
 | wake-up | NBT slews C_NBT V_NBT / I_REF, then IDAC slews C_IDAC (V_IDAC - V_pre) / I_DAC and settles with tau = C / g to 0.2/31 of its current, tau ln(31 / 0.2); NBT's own settling to 1% is tau ln 100 | each line's level and feed from the operating point, C at 100 MHz for the slew and C and g at 10 kHz for the settling, from a test current into the line; V_pre is the precharge follower's gate less its threshold |
 | power-down current | the current into VCC and IREF at the operating point with EN low | operating point |
 
-At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_agreement, 0.20 dB, CI run). Its wake-up reads 755, 1006 and 565 ns at tt, slow_cold and fast_hot against 450, 717 and 419 ns from the power bench (model records beside the CI run), longer because it takes the precharge follower's threshold at its on-state body bias and lets the DAC's loop settle first-order from its whole I / g. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
+At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_agreement, 0.35 dB, CI run). On the same transient the output DC term gives 1.3 deg of quadrature error against 3.9 deg at the quad's pins, so the quad switches 0.70 ps after its base voltage (1.11 ps at slow_cold, 0.49 ps at fast_hot, model records). Its wake-up reads 755, 1006 and 565 ns at tt, slow_cold and fast_hot against 450, 717 and 419 ns from the power bench (model records beside the CI run), longer because it takes the precharge follower's threshold at its on-state body bias and lets the DAC's loop settle first-order from its whole I / g. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
 
 ## Drawn core
 
@@ -152,7 +153,7 @@ At tt the model reads +2.57 dBm against +2.37 dBm from the top transient (model_
 | divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
 
-The cell is 216 by 461 um (99,741 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
+The cell is 216 by 453 um (97,940 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
 
 ## Planted faults
 

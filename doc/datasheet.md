@@ -1,6 +1,6 @@
 # enkdoubler20 datasheet
 
-enkdoubler20 is a frequency-doubler hard macro on IHP SG13G2 for an automotive radar transceiver. It takes a 9.5 to 10.5 GHz differential LO at 0 dBm and delivers the second harmonic, 19 to 21 GHz, into the 100 ohm input of the next multiplier. One Gilbert cell is driven on both ports by the same input. Emitter inductors that resonate with the RF pair's base-emitter capacitance put the RF current in quadrature with the LO, so the quad's output is rich in 2f0 and nearly free of DC. A 5-bit trim DAC, set once in production, nulls the f0 leak from the LO port's offset.
+enkdoubler20 is a frequency-doubler hard macro on IHP SG13G2 for an automotive radar transceiver. It takes a 9.5 to 10.5 GHz differential LO at 0 dBm and delivers the second harmonic, 19 to 21 GHz, into the 100 ohm input of the next multiplier. One Gilbert cell is driven on both ports by the same input. Emitter inductors that resonate with the RF pair's base-emitter capacitance put the RF current in quadrature with the quad's switching, so the quad's output is rich in 2f0 and nearly free of DC. A 5-bit trim DAC, set once in production, nulls the f0 leak from the LO port's offset.
 
 ```
               +-- C_RF divider --> rfpair --(XP, XN)--> quad --(TKP, TKN)--> tank --> outbuf --> OUTP, OUTN
@@ -38,37 +38,38 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run at commit a82b2c5, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit b95b0fe, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 2f0 power at 10 GHz (dBm) | -4 min | +2.37 | +2.98 | +0.83 | extracted core |
-| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +2.07 | +2.58 | +0.52 | extracted core |
-| 2f0 flatness over the band (dB) | 2 max | 0.30 | 0.39 | 0.30 | extracted core |
-| 3f0 suppression, worst over the band (dBc) | 30 min | 50.1 | 52.5 | 49.0 | extracted core |
-| Quadrature error, worst over the band (deg) | 10 max | 2.8 | 7.6 | 7.6 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 53.9 to 75.3 | 56.8 to 73.9 | 51.7 to 59.7 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 42.7 to 59.8 | 45.5 to 67.1 | 41.5 to 56.3 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.40 to 5.62 | 5.28 to 5.52 | 5.54 to 5.74 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.355 to 0.370 | 0.344 to 0.362 | 0.368 to 0.383 | extracted core, 10 samples |
+| 2f0 power at 10 GHz (dBm) | -4 min | +1.37 | +2.37 | -0.25 | extracted core |
+| 2f0 power, worst over 9.5 to 10.5 GHz (dBm) | -4 min | +1.06 | +1.89 | -0.54 | extracted core |
+| 2f0 flatness over the band (dB) | 2 max | 0.31 | 0.47 | 0.29 | extracted core |
+| 3f0 suppression, worst over the band (dBc) | 30 min | 48.0 | 47.3 | 49.5 | extracted core |
+| Quadrature error from the output DC term, worst over the band (deg) | 10 max | 3.5 | 7.1 | 8.0 | extracted core |
+| Phase of i_RF at the quad's pins off quadrature, worst over the band (deg) | | 6.1 | 2.6 | 10.0 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 58.5 to 78.0 | 53.7 to 75.6 | 57.9 to 70.8 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 47.0 to 67.9 | 49.1 to 76.7 | 43.7 to 66.4 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.39 to 5.62 | 5.27 to 5.52 | 5.54 to 5.76 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.354 to 0.369 | 0.343 to 0.359 | 0.368 to 0.383 | extracted core, 10 samples |
 | Supply current (mA) | 35 max | 25.5 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C (V) | 1.6 max | 1.234 | 1.241 | 1.271 | extracted core |
-| Largest Vce over the band at 3.465 V, -40 and 125 C (V) | 1.6 max | | | 1.272 | extracted core |
-| Largest quad base-collector forward bias over the band (V) | | 0.63 | 0.67 | 0.55 | extracted core |
-| RF pole Q | 0.7 max | 0.34 | 0.32 | 0.38 | extracted core |
-| RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -92.1 | -93.2 | -91.3 | extracted core |
-| Kick settling (ns) | 1 max | 0.48 | 0.49 | 0.47 | extracted core |
-| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.20 | | | model |
+| Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.217 | 1.279 | extracted core |
+| Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
+| Largest quad base-collector forward bias over the band (V) | | 0.59 | 0.64 | 0.53 | extracted core |
+| RF pole Q | 0.7 max | 0.27 | 0.26 | 0.29 | extracted core |
+| RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -90.6 | -91.6 | -89.9 | extracted core |
+| Kick settling (ns) | 1 max | 0.48 | 0.50 | 0.47 | extracted core |
+| 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.35 | | | model |
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.19 | extracted core, own row |
 | Wake-up after EN rises (ns) | 1000 max | 450 | 717 | 419 | extracted core, own row |
 
-The stretch rows read +0.52 dBm of 2f0 and 51.7 dBc of f0 after trim at worst, both met. The mismatch samples are not the same dies as in the runs before the enable, because its devices take their own draws first.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.7 dBc of f0 after trim at worst, both met. The Vce rows come from the top and band benches with the LO on, read over their last 20 cycles.
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.99 deg (ff_passives_slow), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench.
 
 ## DC plan
 
-The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit a82b2c5, on the extracted core.
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit a82b2c5, on the extracted core. L_E, the tank loads and node X's wiring changed since, and none of them carries DC current, so the CI run at b95b0fe reads the same 25.5 mA at tt.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
@@ -87,7 +88,7 @@ The tank centre and the output followers' collectors hang one Vbe under VCC, on 
 
 ## Curves
 
-Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at a82b2c5 and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at b95b0fe and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
 
 ![2f0 power against input frequency](img/band_p2f0.png)
 
@@ -115,11 +116,11 @@ The f0 leak has two parts. The part from the LO port's offset is k_LO (Vos + V_s
 
 The production test runs a successive-approximation search at 27 C and 3.3 V on the sign of the f0 output component along the trim axis, which each die's own codes 16 and 24 give. The DAC settles within 0.3 code 2 ns after its worst code step and much faster after the small steps that end a search, so the test waits in proportion to each step before it reads f0.
 
-On the extracted core the search ends on the best code of full-length runs in tt sample 1, slow_cold sample 4 and fast_hot sample 4, and one code from it in tt samples 3 and 9, at 27 C and 3.3 V (`make trim-compare`, doc/trim-compare.md); every one passes. tt sample 3 ends on code 1, one code from the rail, where its f0 reads 69.7 dBc. Over 10,000 model dies a corner, trimmed by the same search (`make model-records`, doc/trim-yield.md), none reads below 35 dBc after trim; the worst reads 37.9 dBc at fast_hot with the block statistics. 11.5 to 13.2% of the dies end on a rail with the block statistics and 10.2 to 11.8% with the spread of the sign-off samples, against an aim of 1%. The samples' null spread is now 2.99 to 3.17 mV against 2.0 mV in the samples before the enable, whose devices moved every sample's draws, and it sits close to the 3.23 mV of the block statistics. The quad's mismatch, at 2.3 times its static offset at 10 GHz, is most of the null's 3.23 mV spread at 1 sigma; the RF pair adds 0.39 mV along the axis (`make rf-pair`, doc/rf-pair.md). At tt the model bench reads k_LO = 1.35 from the trim axis of the transistors, and the f0 leak at code 16 leaves 59.6 dBc (model records, tt).
+On the extracted core the search ends on the best code of full-length runs in tt sample 1, slow_cold sample 4 and fast_hot sample 4, and one code from it in tt samples 3 and 9, at 27 C and 3.3 V (`make trim-compare`, doc/trim-compare.md, run at commit 968cc12, before node X's redraw and the enable); every one passes. tt sample 3 ends on code 1, one code from the rail, where its f0 reads 69.7 dBc. Over 10,000 model dies a corner, trimmed by the same search (`make model-records`, doc/trim-yield.md), none reads below 35 dBc after trim; the worst reads 37.7 dBc at fast_hot with the block statistics. 9.5 to 11.3% of the dies end on a rail with the block statistics and 2.6 to 5.8% with the spread of the sign-off samples (2.42 to 2.67 mV), against an aim of 1%. The quad's mismatch, at 2.3 times its static offset at 10 GHz, is most of the null's 3.23 mV spread at 1 sigma; the RF pair adds 0.39 mV along the axis (`make rf-pair`, doc/rf-pair.md). At tt the model bench reads k_LO = 1.41 from the trim axis of the transistors, and the f0 leak at code 16 leaves 71.0 dBc (model records, tt).
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -144.5 dBc/Hz (-146.2 at slow_cold and -142.5 at fast_hot), from the model records beside the CI run at a82b2c5. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise floor here is an estimate from `.noise` runs of the blocks at rest. The model adds the output's own density at 2f0 to the RF current's density at f0 and 3f0, converted to 2f0 by the switching quad. At tt it puts the floor that the doubler adds at -142.6 dBc/Hz (-144.2 at slow_cold and -140.6 at fast_hot), from the model records beside the CI run at b95b0fe. An ideal doubler raises the input's phase noise by 6 dB, which for the thermal floor of a 0 dBm source is -171 dBc/Hz at 2f0, so far from the carrier the doubler's own floor dominates.
 
 ## Driving the next stage
 
@@ -128,15 +129,15 @@ The output is a differential pair of emitter followers. Its common mode sits two
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | Output common mode at rest (V) | 1.55 | 1.27 | 1.89 | model bench, operating point (`make model-records`) |
-| Differential source impedance at 20 GHz (ohm) | 15 + j22 | 19 + j24 | 13 + j20 | model bench, AC (`make model-records`) |
-| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +2.37 | +2.98 | +0.82 | extracted core, top bench of the CI run |
-| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +2.07 | +2.58 | +0.52 | extracted core, band bench of the CI run |
+| Differential source impedance at 20 GHz (ohm) | 14 + j24 | 18 + j26 | 11 + j22 | model bench, AC (`make model-records`) |
+| 2f0 at 10 GHz into 100 ohm and 60 fF a side (dBm) | +1.37 | +2.37 | -0.25 | extracted core, top bench of the CI run |
+| 2f0, worst over 9.5 to 10.5 GHz (dBm) | +1.06 | +1.89 | -0.54 | extracted core, band bench of the CI run |
 
 The source impedance is inductive, as usual for emitter followers at this frequency.
 
 ## Power-down mode
 
-EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records`, doc/power-down.md).
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records`, doc/power-down.md, run beside the CI run at a82b2c5 on the design before node X's redraw).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -158,7 +159,7 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from about 110 to 140 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.52 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.60 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower from VCC (design note *RF pair's base-collector junction with EN low*; not yet fixed).
 
-The power bench figures come from the CI run at a82b2c5 on the extracted core, and the model's from the model records beside it. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
+The power bench figures come from the CI run at b95b0fe on the extracted core, and the model's from the model records beside it. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 
 The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 200 to 255 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
 
@@ -166,6 +167,6 @@ The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V a
 
 ## Layout
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core` (216 by 461 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
+The RF pair, the quad and the trim DAC are drawn as one cell, `core` (216 by 453 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`.
 
 ![Core layout](img/core_layout.png)

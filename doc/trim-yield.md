@@ -10,12 +10,12 @@ Because that offset model rests on dynamic factors measured on three samples, ea
 
 | Corner | Offsets from | Null spread (mV, 1 sigma) | Quad (mV) | Followers (mV) | RF pair along (mV) | RF pair across (dBc, 1 sigma) | Untrimmed spread of the samples (dBc, RMS) | k_LO | Dies on a rail | f0 before trim, worst (dBc) | f0 after trim, worst (dBc) | 0.1% point after trim (dBc) | Below 35 dBc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 69.1 | 62.0 (10 samples) | 1.35 | 1219 (12.2%) | 37.3 | 41.7 | 45.1 | 0 |
-| tt | sign-off samples | 3.17 | in the null | in the null | in the null | in the samples | 62.0 (10 samples) | 1.35 | 1179 (11.8%) | 37.1 | 41.4 | 45.7 | 0 |
-| slow_cold | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 71.4 | 62.9 (10 samples) | 1.47 | 1317 (13.2%) | 39.7 | 46.3 | 49.6 | 0 |
-| slow_cold | sign-off samples | 2.99 | in the null | in the null | in the null | in the samples | 62.9 (10 samples) | 1.47 | 1049 (10.5%) | 40.6 | 48.5 | 51.2 | 0 |
-| fast_hot | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 65.7 | 58.6 (10 samples) | 1.36 | 1148 (11.5%) | 34.5 | 37.9 | 40.4 | 0 |
-| fast_hot | sign-off samples | 3.09 | in the null | in the null | in the null | in the samples | 58.6 (10 samples) | 1.36 | 1017 (10.2%) | 34.7 | 38.5 | 41.1 | 0 |
+| tt | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 69.9 | 64.0 (10 samples) | 1.41 | 1056 (10.6%) | 38.5 | 43.1 | 46.4 | 0 |
+| tt | sign-off samples | 2.58 | in the null | in the null | in the null | in the samples | 64.0 (10 samples) | 1.41 | 442 (4.4%) | 40.1 | 46.1 | 51.0 | 0 |
+| slow_cold | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 73.2 | 61.6 (10 samples) | 1.36 | 1135 (11.3%) | 41.2 | 47.5 | 50.9 | 0 |
+| slow_cold | sign-off samples | 2.67 | in the null | in the null | in the null | in the samples | 61.6 (10 samples) | 1.36 | 575 (5.8%) | 43.1 | 49.7 | 51.2 | 0 |
+| fast_hot | block statistics | 3.23 | 2.97 | 1.19 | 0.39 | 66.1 | 64.8 (10 samples) | 1.48 | 949 (9.5%) | 34.3 | 37.7 | 41.4 | 0 |
+| fast_hot | sign-off samples | 2.42 | in the null | in the null | in the null | in the samples | 64.8 (10 samples) | 1.48 | 258 (2.6%) | 36.6 | 41.4 | 46.2 | 0 |
 
 No model die may read below 35 dBc at any corner. Met.
-At most 1% of the dies should end on a rail. Missed: 12.2% at tt (block statistics), 11.8% at tt (sign-off samples), 13.2% at slow_cold (block statistics), 10.5% at slow_cold (sign-off samples), 11.5% at fast_hot (block statistics), 10.2% at fast_hot (sign-off samples).
+At most 1% of the dies should end on a rail. Missed: 10.6% at tt (block statistics), 4.4% at tt (sign-off samples), 11.3% at slow_cold (block statistics), 5.8% at slow_cold (sign-off samples), 9.5% at fast_hot (block statistics), 2.6% at fast_hot (sign-off samples).
