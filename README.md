@@ -90,7 +90,7 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 
 The RF pair runs 30 emitters a side at 73 uA an emitter. Each emitter is one of the kit's drawn npn13G2 cells (Nx=1, 0.07 by 0.9 um), because the kit's multi-emitter generators do not pass its DRC deck, so the pair is 60 units in one common-centroid array. The emitter inductors (1.0 nH, Q = 10, off core) bring its collector current near quadrature with the quad's switching. In small signal, with the LO off, the RF current passes -90 deg against the base drive at 9.5 to 10.0 GHz (pole bench), which the project's row pole_quadrature holds within 15 deg of -90 at 10 GHz. A cap_cmim divider (15 um series caps against 8 um to VEE) drives the bases. Each side has its own 2.2 mA tail sink, and C_T (3 pF, two antiparallel halves) joins the tails at RF only.
 
-The quadrature error is read from the quad's output DC term: with i_RF at an angle phi to the switching, the quad's differential output carries (a1/2) abs(i_RF) cos(phi) of DC. L_E was chosen on that large-signal error. With the LO switching, node X presents about 20 ohm a side, so its capacitance forms a pole near the band that lags the current reaching the quad, and that lag grows with V_T over the tail current. The phase of i_RF at the quad's pins cannot see the part of node X beyond the bench's sense wire, and on the core drawn before it read 7.6 deg where the DC term read 16.8 deg. Node X's routing was therefore redrawn for capacitance (121 fF of wiring in all, from 220 fF), and L_E of 1.0 nH centres the range over the corners (design note *Quadrature error from the output DC term*). The pair of 30 units (60 before) halves both the RF devices' drift and their collector capacitance on node X (design note *Quadrature over corners on the drawn core*). On the present design a phase budget by corner flag and element puts the largest shares in the bias's 1/R and the hbt corner (`make phase-budget`, doc/phase-budget.md). The emitter nets' own wiring capacitance (about 105 fF a side) resonates with L_E near 17 GHz, so it raises the effective inductance at f0, and the 15/8 um divider pays that back in base swing (design note *Emitter node capacitance against a larger L_E*).
+The quadrature error is read from the quad's output DC term: with i_RF at an angle phi to the switching, the quad's differential output carries (a1/2) abs(i_RF) cos(phi) of DC. L_E was chosen on that large-signal error. With the LO switching, node X presents about 20 ohm a side, so its capacitance forms a pole near the band that lags the current reaching the quad, and that lag grows with V_T over the tail current. The phase of i_RF at the quad's pins cannot see the part of node X beyond the bench's sense wire, and on the core drawn before it read 7.6 deg where the DC term read 16.8 deg. Node X's routing was therefore redrawn for capacitance (121 fF of wiring in all, from 220 fF), and L_E of 1.0 nH centres the range over the corners (design note *Quadrature error from the output DC term*). The pair of 30 units (60 before) halves both the RF devices' drift and their collector capacitance on node X (design note *Quadrature over corners on the drawn core*). On the present design a phase budget by corner flag and element puts the largest shares in the bias's 1/R and the hbt corner (`make phase-budget`, doc/phase-budget.md). The emitter nets' own wiring capacitance (about 105 fF a side) resonates with L_E near 15.5 GHz, so it raises the effective inductance at f0, and the 15/8 um divider pays that back in base swing (design note *Emitter node capacitance against a larger L_E*).
 
 The LO reaches the quad through emitter followers (sixteen drawn units a side, 2 mA) and a 141 ohm rppd R_LS bypassed by 0.38 pF. The trim DAC sinks 1.1 uA units through R_LS, so one code step moves V(LOP, LON) by about 0.35 mV. The unit is a copy of IREF, which goes as 1/R_rppd, so the step tracks R_LS over process and temperature. The DAC's 4.4 uA reference copy is sixteen 2 um PMOS devices in four strings of four (design note *Trim step spread and the DAC reference copy*). A source follower drives the DAC's gate line from IDAC, with the reference units' drains as the sense node, so that the line comes up from empty in 0.73 to 0.90 us rather than 10 us (design note *Compensation of the DAC's reference follower*). The f0 null that the trim must reach is set mostly by the quad's mismatch, which at 10 GHz acts as about 2.3 times its static Vbe offset (design note *Trim search on a rail*). The production search reads code 16 from power-up, takes the die's trim axis from codes 16 and 24, and waits in proportion to each code step before it reads (design note *Trim search on the extracted core*).
 
