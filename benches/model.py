@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from enkdoubler20 import model, session, spectrum, transient, trim, waveform
+from enkdoubler20 import model, phase, session, spectrum, transient, trim, waveform
 
 F0 = 10e9
 AIN = 0.4472
@@ -422,9 +422,9 @@ def main():
     third = model.third_harmonic_dc(top["i_rf3"], figures["a3"])
     a1_top, a3_top = model.switching_coefficients(abs(top["v_lo"]), temp)
     quad_dc = model.quadrature_error_from_output(top["i_dc"], top["i_rf"], top["i_rf3"], a1_top, a3_top)
-    quad_pin = model.signed_quadrature_error_deg(top["i_rf"])
+    quad_pin = phase.signed_quadrature_error_deg(top["i_rf"], 1.0)
     delay = model.switching_delay_s(quad_pin, quad_dc, F0)
-    quad_dc_drive = model.quadrature_error_from_dc(quad["i_dc"], quad["i_2f0"], figures["a1"], figures["a3"])
+    quad_dc_drive = abs(model.quadrature_error_from_output(quad["i_dc"], quad["i_rf"], 0, figures["a1"], figures["a3"]))
     floor, s_out, s_mixed = noise_floor(runs, figures, figures["i_2f0"] * abs(figures["z_2f0"]))
     doubled_input = model.doubled_input_floor_dbc_hz(INPUT_DBM)
 
@@ -504,7 +504,7 @@ def main():
         writer.writerow(["freq_ghz", "p2f0_dbm", "quad_err_deg", "quad_err_ac_deg"])
         for frequency in runs["frequency"]:
             band = prediction(runs, temp, frequency, quad["conversion"])
-            pins = model.signed_quadrature_error_deg(band["i_rf"] * cmath.exp(1j * shift))
+            pins = phase.signed_quadrature_error_deg(band["i_rf"] * cmath.exp(1j * shift), 1.0)
             large = abs(pins + 360.0 * frequency * delay)
             writer.writerow([f"{frequency / 1e9:.6g}", f"{band['p2f0_dbm']:.6g}", f"{large:.6g}",
                              f"{band['quad_err_deg']:.6g}"])

@@ -181,8 +181,8 @@ def copy_with_lines(folder, sources, top_lines, heading, root=ROOT):
 
 def write_variant(name, top_lines=(), iref_scale=None):
     """A copy of the benches and top level under build, with lines added or the IREF resistor scaled."""
-    sources = (*DECKS.values(), SOURCE, Path("benches/code.inc"), Path("benches/tank_load.inc"), TOP_LEVEL,
-               Path("spice/inductor.spice"))
+    includes = sorted(path.relative_to(ROOT) for path in (ROOT / "benches").glob("*.inc"))
+    sources = (*DECKS.values(), *includes, TOP_LEVEL, Path("spice/inductor.spice"))
     folder = copy_with_lines(OUT / "variants" / name, sources, top_lines, "phase budget step")
 
     if iref_scale is not None:

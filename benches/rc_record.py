@@ -95,8 +95,8 @@ def write_variant():
     folder = BUILD / "tracks"
     if (ROOT / folder).exists():
         shutil.rmtree(ROOT / folder)
-    for source in (Path("benches/band.sp"), Path("benches/source.inc"), Path("benches/code.inc"), Path("benches/tank_load.inc"),
-                   TOP_LEVEL, Path("spice/inductor.spice")):
+    includes = sorted(path.relative_to(ROOT) for path in (ROOT / "benches").glob("*.inc"))
+    for source in (Path("benches/band.sp"), *includes, TOP_LEVEL, Path("spice/inductor.spice")):
         (ROOT / folder / source).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / source, ROOT / folder / source)
     path = ROOT / folder / TOP_LEVEL

@@ -117,38 +117,10 @@ def third_harmonic_dc(i_rf3, a3):
     """DC term that an RF current at 3f0 makes with the switching function's third harmonic.
 
     i_rf3 is referred to the LO's third harmonic, and the term is (a3 / 2) Re(i_rf3). It is
-    taken off the measured DC term before quadrature_error_from_dc().
+    taken off the measured DC term before quadrature_error_from_output().
     """
     i_rf3 = complex(_given("i_rf3", i_rf3, numbers.Complex, "a number"))
     return 0.5 * real_figure("a3", a3, -1) * real_figure("i_rf3", i_rf3.real)
-
-
-def quadrature_error_from_dc(i_dc, i_2f0, a1, a3):
-    """Quadrature error from the output DC term against the 2f0 current.
-
-    With r = |i_dc| / |i_2f0| and c = cos(phi), quad_output() gives
-        r^2 ((a1 + a3)^2 c^2 + (a1 - a3)^2 (1 - c^2)) = a1^2 c^2
-        c^2 = r^2 (a1 - a3)^2 / (a1^2 - 4 r^2 a1 a3)
-    and the error is asin(|c|). The sign of i_dc only says on which side of 90 deg phi lies.
-    """
-    i_dc = real_figure("i_dc", i_dc)
-    size = abs(phasor_figure("i_2f0", i_2f0))
-    a1 = real_figure("a1", a1, +1)
-    a3 = real_figure("a3", a3, -1)
-    ratio = abs(i_dc) / size
-    cosine_squared = ratio ** 2 * (a1 - a3) ** 2 / (a1 ** 2 - 4 * ratio ** 2 * a1 * a3)
-    if cosine_squared > 1:
-        raise ModelError(f"DC term {i_dc:.4g} A is too large for a 2f0 current of {size:.4g} A")
-    return math.degrees(math.asin(math.sqrt(cosine_squared)))
-
-
-def signed_quadrature_error_deg(i_rf):
-    """Quadrature error of the RF current referred to the LO, positive when it lags by more than 90 deg.
-
-    The current's polarity drops out: a lag of L and of L + 180 deg read the same.
-    """
-    i_rf = phasor_figure("i_rf", i_rf)
-    return (-math.degrees(cmath.phase(i_rf))) % 180.0 - 90.0
 
 
 def quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3):
@@ -156,7 +128,7 @@ def quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3):
 
     quad_output() gives i_dc = (a1 / 2) |i_rf| cos(phi), and the third harmonic adds
     third_harmonic_dc(), so sin(error) = 2 (i_dc - (a3 / 2) Re(i_rf3)) / (a1 |i_rf|). The
-    sign follows signed_quadrature_error_deg(): a current near -90 deg to the LO lags by more
+    sign follows phase.signed_quadrature_error_deg(): a current near -90 deg to the LO lags by more
     when the DC term is negative, one of the other polarity when it is positive.
     """
     i_rf = phasor_figure("i_rf", i_rf)

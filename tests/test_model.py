@@ -66,24 +66,21 @@ def test_in_phase_current_gives_dc_and_a_third_of_the_loss():
 @pytest.mark.parametrize("side", [+1, -1])
 def test_quadrature_error_from_a_known_dc_term(error, side):
     i_rf = cmath.rect(2.7e-3, math.radians(90 + side * error))
-    i_dc, i_2f0 = model.quad_output(i_rf, HARD_A1, HARD_A3)
+    i_dc, _ = model.quad_output(i_rf, HARD_A1, HARD_A3)
 
     assert math.copysign(1, i_dc) == -side
-    assert model.quadrature_error_from_dc(i_dc, i_2f0, HARD_A1, HARD_A3) == pytest.approx(error, abs=1e-9)
+    assert abs(model.quadrature_error_from_output(i_dc, i_rf, 0, HARD_A1, HARD_A3)) == pytest.approx(error, abs=1e-9)
     assert model.quadrature_error_deg(i_rf) == pytest.approx(error)
 
 
-def test_quadrature_error_from_dc_orders_two_dies():
-    small = model.quad_output(cmath.rect(1e-3, math.radians(85)), HARD_A1, HARD_A3)
-    large = model.quad_output(cmath.rect(1e-3, math.radians(100)), HARD_A1, HARD_A3)
+def test_quadrature_error_from_the_output_orders_two_dies():
+    small, large = cmath.rect(1e-3, math.radians(-95)), cmath.rect(1e-3, math.radians(-100))
+    reading = {name: model.quadrature_error_from_output(model.quad_output(i_rf, HARD_A1, HARD_A3)[0], i_rf, 0,
+                                                         HARD_A1, HARD_A3)
+               for name, i_rf in (("small", small), ("large", large))}
 
-    assert model.quadrature_error_from_dc(*small, HARD_A1, HARD_A3) < model.quadrature_error_from_dc(*large, HARD_A1, HARD_A3)
-    assert model.quadrature_error_from_dc(*large, HARD_A1, HARD_A3) > model.quadrature_error_from_dc(*small, HARD_A1, HARD_A3)
-
-
-def test_dc_term_too_large_for_its_2f0_fails():
-    with pytest.raises(model.ModelError, match="too large"):
-        model.quadrature_error_from_dc(5e-3, 1e-3, HARD_A1, HARD_A3)
+    assert reading["small"] < reading["large"]
+    assert reading["large"] > reading["small"]
 
 
 @pytest.mark.parametrize("lag", [8.0, -5.0])
@@ -94,7 +91,6 @@ def test_signed_error_from_the_output_and_at_the_pins(lag, polarity):
     i_rf3 = polarity * cmath.rect(0.4e-3, math.radians(30))
     i_dc = model.quad_output(i_rf, HARD_A1, HARD_A3)[0] + model.third_harmonic_dc(i_rf3, HARD_A3)
 
-    assert model.signed_quadrature_error_deg(i_rf) == pytest.approx(lag)
     assert model.quadrature_error_from_output(i_dc, i_rf, i_rf3, HARD_A1, HARD_A3) == pytest.approx(lag)
     assert model.quadrature_error_from_output(i_dc, i_rf, 0, HARD_A1, HARD_A3) != pytest.approx(lag, abs=1)
 
