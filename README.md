@@ -42,7 +42,7 @@ Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b95b0fe, in a fres
 | power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
 | wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns.
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. At each wake-up from EN at 3.465 V, VBRF's follower sees 2.30 V collector-emitter for about 2 ns (fast_hot, the CI run's power bench rerun with its nodes saved, extracted core), over the 1.6 V limit, which the power bench does not read (pending row vbrf-wake-vce).
 
 `make power-records` (doc/power-down.md) ran beside the CI run at a82b2c5, on the design before node X's redraw and the larger L_E, which leave the bias and the power-down mode as they were. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 

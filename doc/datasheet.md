@@ -147,6 +147,8 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
 | Peak supply current during the wake-up (mA) | 42.6 | 36.6 | 48.8 | power bench, about 20 ns long while the tails overshoot to 2.6 to 3.2 times their current |
 
+At each wake-up from EN at 3.465 V, VBRF's follower in the bias block sees 2.30 V collector-emitter for about 2 ns (fast_hot, the power bench of the CI run at b95b0fe rerun with its nodes saved, extracted core), over the 1.6 V that no npn13G2 may see. While EN is low VBRF stays on that follower near VCC, and at wake-up the overshooting current copy that sets its base cuts it off while VBRF's capacitance holds it high. This is not repaired (pending row vbrf-wake-vce).
+
 | EN | Min | Max | Note |
 |---|---|---|---|
 | High, macro on | 0.7 VCC | VCC + 0.3 V | the trigger switches on near 0.63 VCC |
