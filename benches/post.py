@@ -165,16 +165,8 @@ def dc_term_quadrature(i_rf, i_rf3, i_dc, v_lo, temp_c):
     fundamental and its cube; a1 and a3 are the switching function's at |v_lo| and temp_c.
     Positive when the current lags the quad's switching by more than 90 deg.
     """
-    for name, value in (("i_rf", i_rf), ("i_rf3", i_rf3), ("v_lo", v_lo), ("i_dc", i_dc)):
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite ({value})")
-    if abs(i_rf) == 0:
-        raise ValueError("the RF current has no fundamental")
     a1, a3 = model.switching_coefficients(abs(v_lo), temp_c)
-    try:
-        return model.quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3)
-    except model.ModelError as error:
-        raise ValueError(f"{error}, so the quad's output has no quadrature reading") from None
+    return model.quadrature_error_from_output(i_dc, i_rf, i_rf3, a1, a3)
 
 
 def large_signal(data, f0, temp_c, cycles=CYCLES):

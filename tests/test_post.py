@@ -261,7 +261,7 @@ def test_quadrature_from_the_dc_term(error_deg, polarity):
 
 
 @pytest.mark.parametrize("i_rf, i_dc, message", [
-    (0j, 1e-4, "no fundamental"),
+    (0j, 1e-4, "no phase"),
     (1e-3j, 1e-3, "too large"),
     (complex("nan"), 1e-4, "not finite"),
     (1e-3j, float("inf"), "not finite"),
