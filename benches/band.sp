@@ -17,6 +17,7 @@ set wr_singlescale
 set wr_vecnames
 set probes = ( v(outp) v(outn) v(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
 + v(xdut.tkp) v(xdut.tkn) v(xdut.emp) v(xdut.emn) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
++ v(xdut.tc) v(xdut.xcore.dum)
 + l.xdut.xlt.lhalfa#branch l.xdut.xlt.lhalfb#branch i(vrtankcopy) )
 save $probes
 

@@ -116,8 +116,8 @@ def rf_currents(data):
     return positive, negative
 
 
-def vce_pairs(data):
-    """Collector and emitter nets of every npn13G2 group."""
+def vce_pairs():
+    """Collector and emitter nets of every npn13G2 group; None is VEE, the benches' ground."""
     return {
         "rfpair_p": ("v(xdut.xpr)", "v(xdut.emp)"),
         "rfpair_n": ("v(xdut.xnr)", "v(xdut.emn)"),
@@ -130,7 +130,21 @@ def vce_pairs(data):
         "outbuf_p": ("v(xdut.xbuf.cb)", "v(outp)"),
         "outbuf_n": ("v(xdut.xbuf.cb)", "v(outn)"),
         "bias": ("v(xdut.xbias.cb)", "v(xdut.vbrf)"),
+        "tank_centre": ("v(vcc)", "v(xdut.tc)"),
+        "outbuf_supply": ("v(vcc)", "v(xdut.xbuf.cb)"),
+        "core_dummy": ("v(xdut.xcore.dum)", None),
     }
+
+
+def vce_traces(data):
+    """Collector-emitter voltage of every npn13G2 group over the whole record."""
+    traces = {}
+    for group, (collector, emitter) in vce_pairs().items():
+        vce = data[collector] - (0 if emitter is None else data[emitter])
+        if not np.all(np.isfinite(vce)):
+            raise waveform.WaveformError(f"{data.source(collector)}: {group}'s Vce is not finite")
+        traces[group] = vce
+    return traces
 
 
 def tank_resistance(data):
@@ -196,11 +210,14 @@ def large_signal(data, f0, temp_c, cycles=CYCLES):
     figures["irf_min_ma"] = min(current_p[late].min(), current_n[late].min()) * 1e3
     figures["irf_bias_ma"] = 0.5 * (current_p[late].mean() + current_n[late].mean()) * 1e3
     figures["tank_swing_v"] = max(np.ptp(data[node][late]) / 2 for node in ("v(xdut.tkp)", "v(xdut.tkn)"))
-    worst = {name: float(np.max(data[c][late] - data[e][late])) for name, (c, e) in vce_pairs(data).items()}
-    figures["vce_max_v"] = max(worst.values())
-    figures["vce_groups"] = worst
     figures["quad_vbc_max_v"] = quad_vbc_max(data, late)
     return figures
+
+
+def vce_peaks(data, cycles, f0):
+    """Largest Vce of every npn13G2 group over the last cycles of f0."""
+    late = data["time"] >= data["time"][-1] - cycles / f0
+    return {name: float(np.max(vce[late])) for name, vce in vce_traces(data).items()}
 
 
 def quad_vbc_max(data, late):
@@ -240,7 +257,8 @@ def top():
     figures = large_signal(data, f0, run_temperature(run_folder()), cycles)
     late = data["time"] >= data["time"][-1] - cycles / f0
     figures["icc_ma"] = -float(np.mean(data["i(vcc)"][late])) * 1e3
-    groups = figures.pop("vce_groups")
+    groups = vce_peaks(data, cycles, f0)
+    figures["vce_max_v"] = max(groups.values())
     figures["p2f0_dbm"] = figures.pop("p2_dbm")
     print(f"* fin {f0 / 1e9:g} GHz ({told}), measured over the last {cycles} cycles")
     print("* largest Vce by group: " + ", ".join(f"{name} {value:.3f}" for name, value in groups.items()))
@@ -249,10 +267,11 @@ def top():
 
 def band():
     temp_c = run_temperature(run_folder())
-    runs = {f0: large_signal(waveform.read(run_folder() / f"band_{round(f0 / 1e8)}.dat"), f0, temp_c)
-            for f0 in (9.5e9, 10e9, 10.5e9)}
-    for figures in runs.values():
-        figures.pop("vce_groups")
+    runs = {}
+    for f0 in (9.5e9, 10e9, 10.5e9):
+        data = waveform.read(run_folder() / f"band_{round(f0 / 1e8)}.dat")
+        runs[f0] = large_signal(data, f0, temp_c)
+        runs[f0]["vce_max_v"] = max(vce_peaks(data, CYCLES, f0).values())
     for f0, figures in runs.items():
         print(f"* {f0 / 1e9:g} GHz: p2f0 {figures['p2_dbm']:.2f} dBm, f0 {figures['f1_dbc']:.1f} dBc, "
               f"3f0 {figures['f3_dbc']:.1f} dBc, quadrature error {figures['quad_signed_deg']:+.1f} deg from the "
@@ -424,8 +443,14 @@ def power():
         print(f"* {name} settles {value * 1e9:.1f} ns after EN rises")
     name, value = settle.worst(wake)
     print(f"* slowest: {name}; DAC output difference {final * 1e3:.4f} mV at code {DAC_CODE}")
+
+    # largest Vce of every npn13G2 group over the whole record: on, powered down and waking
+    peaks = {group: (float(np.max(vce)), float(time[np.argmax(vce)])) for group, vce in vce_traces(data).items()}
+    print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
+                                                 for group, (vce, at) in peaks.items()) + " from EN rising")
     return {"off_ua": supply_ua + iref_ua, "off_supply_ua": supply_ua, "off_iref_ua": iref_ua,
-            "wake_ns": value * 1e9, "on_ma": -settle.time_average(time, data["i(vcc)"], *end) * 1e3}
+            "wake_ns": value * 1e9, "on_ma": -settle.time_average(time, data["i(vcc)"], *end) * 1e3,
+            "vce_max_v": max(vce for vce, _ in peaks.values())}
 
 
 def main(argv):

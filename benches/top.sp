@@ -9,6 +9,7 @@ enkdoubler20 top: 10 GHz, 0 dBm, trim code 16
 .control
 set probes = ( v(outp) v(outn) v(vcc) i(vcc) v(xdut.lop) v(xdut.lon) v(xdut.xpr) v(xdut.xpq) v(xdut.xnr) v(xdut.xnq)
 + v(xdut.tkp) v(xdut.tkn) v(xdut.emp) v(xdut.emn) v(xdut.xlo.ep) v(xdut.xlo.en) v(xdut.xbuf.cb) v(xdut.xbias.cb) v(xdut.vbrf)
++ v(xdut.tc) v(xdut.xcore.dum)
 + l.xdut.xlt.lhalfa#branch l.xdut.xlt.lhalfb#branch i(vrtankcopy) )
 save $probes
 tran 1p 4n 0 1p

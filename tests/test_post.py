@@ -38,7 +38,7 @@ SETTLE = 1.95e-9
 NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vcc)", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.xpr)",
          "v(xdut.xpq)", "v(xdut.xnr)", "v(xdut.xnq)", "v(xdut.tkp)", "v(xdut.tkn)", "v(xdut.emp)", "v(xdut.emn)",
          "v(xdut.xlo.ep)", "v(xdut.xlo.en)", "v(xdut.xbuf.cb)", "v(xdut.xbias.cb)", "v(xdut.vbrf)",
-         "l.xdut.xlt.lhalfa#branch", "l.xdut.xlt.lhalfb#branch", "i(vrtankcopy)"]
+         "v(xdut.tc)", "v(xdut.xcore.dum)", "l.xdut.xlt.lhalfa#branch", "l.xdut.xlt.lhalfb#branch", "i(vrtankcopy)"]
 
 
 def quad_dc(error_deg=DC_ERR_DEG, polarity=1):
@@ -82,6 +82,7 @@ def top_record(f0, stop=4e-9, seed=7):
         "v(xdut.emp)": 0.85 * flat, "v(xdut.emn)": 0.85 * flat,
         "v(xdut.xlo.ep)": 2.5 * flat, "v(xdut.xlo.en)": 2.5 * flat, "v(xdut.xbuf.cb)": 2.9 * flat,
         "v(xdut.xbias.cb)": 1.7 * flat, "v(xdut.vbrf)": 1.6 * flat,
+        "v(xdut.tc)": 2.6 * flat, "v(xdut.xcore.dum)": 0.75 * flat,
         "l.xdut.xlt.lhalfa#branch": inductors, "l.xdut.xlt.lhalfb#branch": inductors,
         "i(vrtankcopy)": -post.TANK_COPY_VOLTS / TANK_OHMS * flat,
     }
@@ -193,7 +194,7 @@ def test_time_steps_too_coarse_for_3f0_are_refused(run, monkeypatch):
     ("missing", "top.dat: waveform file not found"),
     ("empty", "top.dat: waveform file is empty"),
     ("garbled number", "top.dat, line 5: '2.4O' in v(xdut.lop) is not a number"),
-    ("short row", "top.dat, line 9: 22 fields where the header names 23"),
+    ("short row", "top.dat, line 9: 24 fields where the header names 25"),
     ("no lo", "top.dat: no vector 'v(xdut.lop)'"),
     ("dead lo", "rising zero crossings after 2 ns, too few to tell the LO's frequency"),
     ("bad fin", "SIGNOFF_FIN: 'ten GHz' is not a number"),
@@ -377,7 +378,39 @@ def power_record(tau_dac=60e-9, rises=1):
     lop = level(2.5, 2.9, 40e-9)
     vectors.update({"v(xdut.lop)": lop, "v(xdut.lon)": lop, "v(xdut.xlo.en)": lop,
                     "v(xdut.xlo.ep)": lop + level(6e-3, 0.0, tau_dac)})
+    # every npn13G2 group's nets: Vce 0.4 to 1.4 V on, and VBRF's follower 1.2 V on and 0.3 V off
+    vectors.update({"v(vcc)": np.full_like(time, 3.3), "v(outp)": level(1.8, 3.0, 40e-9),
+                    "v(outn)": level(1.8, 3.0, 40e-9), "v(xdut.xpr)": level(1.65, 2.7, 40e-9),
+                    "v(xdut.xnr)": level(1.65, 2.7, 40e-9), "v(xdut.emp)": level(0.85, 2.0, 40e-9),
+                    "v(xdut.emn)": level(0.85, 2.0, 40e-9), "v(xdut.xpq)": level(1.65, 2.7, 40e-9),
+                    "v(xdut.xnq)": level(1.65, 2.7, 40e-9), "v(xdut.tkp)": level(2.45, 3.1, 40e-9),
+                    "v(xdut.tkn)": level(2.45, 3.1, 40e-9), "v(xdut.xbuf.cb)": level(2.6, 3.2, 40e-9),
+                    "v(xdut.xbias.cb)": level(2.8, 3.1, 40e-9), "v(xdut.tc)": level(2.5, 3.0, 40e-9),
+                    "v(xdut.xcore.dum)": level(0.75, 0.0, 40e-9)})
     return vectors
+
+
+def test_power_reads_the_largest_vce_through_the_wake_up(run, capsys):
+    """VBRF's follower sees 2.1 V for 2 ns, 100 ns after EN rises; every other group stays lower."""
+    vectors = power_record()
+    time = vectors["time"]
+    spike = (time > POWER_UP + 100e-9) & (time < POWER_UP + 102e-9)
+    vectors["v(xdut.vbrf)"] = np.where(spike, 1.0, vectors["v(xdut.vbrf)"])
+    vectors["v(xdut.xbias.cb)"] = np.where(spike, 3.1, vectors["v(xdut.xbias.cb)"])
+    write_table(run / "power.dat", vectors, list(vectors))
+    figures = post.power()
+    assert figures["vce_max_v"] == pytest.approx(2.1, abs=1e-6)
+    printed = capsys.readouterr().out
+    assert "bias 2.100 V at +10" in printed
+    assert "rfpair_p 0.800 V" in printed
+
+
+def test_power_without_a_groups_nets_fails(run):
+    vectors = power_record()
+    del vectors["v(xdut.tc)"]
+    write_table(run / "power.dat", vectors, list(vectors))
+    with pytest.raises(SystemExit, match="v\\(xdut.tc\\)"):
+        post.main(["post.py", "power"])
 
 
 def test_power_reads_the_off_current_and_the_slowest_level(run, capsys):
