@@ -109,10 +109,18 @@ rf-pair: setup $(GDS)
 
 # power-down records too long for CI, into doc/power-down.md: the LO-on off current, a power-down
 # and wake-up in the middle of a trimmed run, slow and glitching EN edges, start-up, and the
-# off state without self-heating
+# off state without self-heating (RECORDFLAGS=--skip-mid-run leaves out the trimmed runs, hours of
+# them at slow_cold)
+RECORDFLAGS ?=
 .PHONY: power-records
 power-records: setup $(GDS)
-	$(PYTHON) benches/power_records.py --jobs 6
+	$(PYTHON) benches/power_records.py --jobs 6 $(RECORDFLAGS)
+
+# largest npn13G2 Vce through wake-ups from EN through 1 kohm and supply ramps from 0 V, at 3.465 V
+# and -40 and 125 C on the tt, ss and ff models, into doc/wake-vce.md (30 runs on 6 jobs)
+.PHONY: wake-vce
+wake-vce: setup $(GDS)
+	$(PYTHON) benches/wake_vce.py --jobs 6
 
 # band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run, into doc/rc-record.md
 .PHONY: rc-record

@@ -353,9 +353,10 @@ def window_figures(data, end, axis):
 # the records, one function a run
 
 class Records:
-    def __init__(self, jobs=6, reuse=False):
+    def __init__(self, jobs=6, reuse=False, skip_mid_run=False):
         self.jobs = jobs
         self.reuse = reuse
+        self.skip_mid_run = skip_mid_run
         self.results = {}
         self.commands = []
         self.statuses = {}
@@ -634,9 +635,11 @@ class Task:
 def tasks(records, jobs):
     power, trims = min(len(CORNERS), jobs), min(len(SAMPLES), jobs)
     listed = [Task("power", records.power, power)]
-    listed += [Task(f"trim {corner}", lambda corner=corner: records.trim(corner), trims) for corner in CORNERS]
-    listed += [Task(f"mid-run {corner} {sample}", lambda corner=corner, sample=sample: records.mid_run(corner, sample),
-                    needs=("power", f"trim {corner}")) for corner in CORNERS for sample in SAMPLES]
+    if not records.skip_mid_run:
+        listed += [Task(f"trim {corner}", lambda corner=corner: records.trim(corner), trims) for corner in CORNERS]
+        listed += [Task(f"mid-run {corner} {sample}",
+                        lambda corner=corner, sample=sample: records.mid_run(corner, sample),
+                        needs=("power", f"trim {corner}")) for corner in CORNERS for sample in SAMPLES]
     for corner in CORNERS:
         listed += [Task(f"lo-on off {corner}", lambda corner=corner: records.lo_off(corner), needs=("power",))]
     for corner in CORNERS:
@@ -787,6 +790,11 @@ class Report:
         return lines
 
     def mid_run(self):
+        if self.records.skip_mid_run:
+            return ["## Power-down in the middle of a trimmed run", "",
+                    f"Not run in this record: `{SCRIPT} --skip-mid-run` leaves out the trim bench's samples and the "
+                    "mid-run power-downs, which take about 3.4 CPU hours a sample at slow_cold. The figures of the last "
+                    "record that ran them stand in the pending row wake-lo-on."]
         lines = ["## Power-down in the middle of a trimmed run", "",
                  f"Each mismatch sample runs at the code that the trim bench held for it, at its corner's own "
                  f"temperature and supply, with 0 dBm at 10 GHz ({LO_STEP * 1e12:g} ps largest step). Two windows of "
@@ -1047,7 +1055,8 @@ class Report:
 
     def runs(self):
         lines = ["## Runs", "",
-                 f"Made by `{COMMAND}` (`{SCRIPT} --jobs {self.records.jobs}`) at commit {self.commit}, with at most "
+                 f"Made by `{COMMAND}` (`{SCRIPT} --jobs {self.records.jobs}"
+                 f"{' --skip-mid-run' if self.records.skip_mid_run else ''}`) at commit {self.commit}, with at most "
                  f"{self.records.jobs} ngspice runs at once, each on one thread. The netlists come from these signoff "
                  "commands, which also give the CI power bench's figures and the trim codes:", ""]
         for command in self.records.commands:
@@ -1098,10 +1107,12 @@ def main():
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
     parser.add_argument("--reuse", action="store_true",
                         help="keep the signoff runs in build/power-records, and every run whose deck is unchanged")
+    parser.add_argument("--skip-mid-run", action="store_true",
+                        help="leave out the trim bench's samples and the power-downs in the middle of a trimmed run")
     arguments = parser.parse_args()
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
-    records = Records(arguments.jobs, arguments.reuse)
+    records = Records(arguments.jobs, arguments.reuse, arguments.skip_mid_run)
     revision = commit()
 
     def write(finished=False):

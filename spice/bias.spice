@@ -96,15 +96,20 @@ xmne ne NBE VEE VEE sg13_hv_nmos w=5u l=0.5u ng=1
 xmnd2 NBEC NBEC nes VEE sg13_hv_nmos w=1.6u l=0.5u ng=1
 xrnd2 nes VEE VEE rppd w=2u l=30.8u
 
-* VBRF: 0.85 V of rppd drop below VCC, then one Vbe, so the RF Vce tracks the quad's 2 Vbe
-xra VCC va VEE rppd w=1u l=32.5u
+* VBRF: 0.85 V of rppd drop below VCC, then one Vbe, so the RF Vce tracks the quad's 2 Vbe.
+* The follower's collector hangs on the drop's top part: xra1 carries the follower's 1.1 mA
+* and the 100 uA copy (0.7 V), xra2 the copy alone (0.15 V). The collector then sits 0.15 V
+* of the copy's current over the base, and Vce stays one Vbe plus that, whatever the follower
+* carries or the copy overshoots. Each current is a copy of IREF, which goes as 1/R_rppd
+xra1 VCC cb VEE rppd w=2u l=4.5u
+xra2 cb va VEE rppd w=1u l=5.7u
 * two drawn units at 0.5 mA each. With four, the core's trim bench lost its operating point
 * at fast_hot
 xqb1 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqb2 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
-* collector hangs 0.7 V below VCC to keep Vce under 1.6 V
-xrb VCC cb VEE rppd w=2u l=4.6u
-xmb bs NBE VEE VEE sg13_hv_nmos w=50u l=0.5u ng=5
-xmbc VBRF NBEC bs VEE sg13_hv_nmos w=16u l=0.5u ng=2
+* ten copies of xmne in its own 5 um finger, since the follower's current is part of VBRF's
+* drop; five 10 um fingers gave 10.2 copies at 125 C and 8.9 at -40 C on the ff models
+xmb bs NBE VEE VEE sg13_hv_nmos w=50u l=0.5u ng=10
+xmbc VBRF NBEC bs VEE sg13_hv_nmos w=16u l=0.5u ng=10
 xcb VBRF VEE cap_cmim w=20u l=20u
 .ends bias
