@@ -178,7 +178,7 @@ def verdicts(result, reference):
     return failed
 
 
-def report(results, command, status, revision):
+def report(results, command, status, revision, reuse=False):
     lines = ["# Largest Vce through wake-ups and supply ramps", "",
              "No npn13G2 may see 1.6 V collector-emitter at 3.465 V. The power bench's rows hold that through the "
              "power-down and the wake-up from EN at fast_hot and on fast_hot's models at -40 C. This record adds "
@@ -215,6 +215,9 @@ def report(results, command, status, revision):
               "header and cells.spice of the signoff run of its models and temperature, the top level, the bench's "
               f"source with its own EN or supply lines, and runs as `ngspice -b NAME.sp` on one thread with a "
               f"{STEP * 1e9:g} ns largest step; the power bench's own runs take 2 ns.", ""]
+    if reuse:
+        lines += [f"This document was written by `{SCRIPT} --reuse`, which kept the runs that an earlier `{COMMAND}` "
+                  "had left in build/wake-vce wherever their decks were unchanged, and ran the rest.", ""]
     return "\n".join(lines), failures
 
 
@@ -240,7 +243,7 @@ def main():
         results += list(pool.map(lambda job: case_result(*job, arguments.reuse), jobs))
     results.sort(key=lambda result: (CORNERS.index(result.corner), result.temp))
     revision = power_records.commit()
-    text, failures = report(results, command, status, revision)
+    text, failures = report(results, command, status, revision, arguments.reuse)
     REPORT.write_text(text)
     print(f"wake-vce: wrote {relative(REPORT)}, {len(failures)} failures")
     for failure in failures:
