@@ -322,7 +322,7 @@ Review of the work on quadrature and what follows it
 
 A reading of the planned work on quadrature, the power-down mode and the
 whole macro's layout against the landed design found ten cases. W6, W7 and W9
-belong to the power-down mode. W11 came from a later reading of the quadrature row.
+belong to the power-down mode. W11 and W12 came from later readings of the quadrature row and the Vce limit.
 
 .. list-table::
    :header-rows: 1
@@ -429,3 +429,9 @@ belong to the power-down mode. W11 came from a later reading of the quadrature r
      - blocks quadrature_error
      - Node X redrawn to 121 fF, L_E 1.0 nH, 8.0 deg worst.
      - band bench; two ss rows
+   * - W12
+     - VBRF's follower lost its base at wake-up while its MIM held VBRF
+       high: up to 2.56 V.
+     - breaks the Vce limit
+     - Collector on its base's drop resistor tap: 1.06 to 1.25 V.
+     - power bench's two Vce rows; ``make wake-vce``

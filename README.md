@@ -41,8 +41,9 @@ Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b95b0fe, in a fres
 | pole_quadrature (own row) | -105 to -75 deg | -91.6 deg | slow_cold | met |
 | power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
 | wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
+| power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.452 V | fast_hot's models, -40 C | met |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. At each wake-up from EN at 3.465 V, VBRF's follower sees 2.30 V collector-emitter for about 2 ns (fast_hot, the CI run's power bench rerun with its nodes saved, extracted core), over the 1.6 V limit, which the power bench does not read (pending row vbrf-wake-vce).
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. Through the power-down and the wake-up the largest Vce of any npn13G2 is the RF pair's, about 100 ns after EN rises, and VBRF's follower peaks at 1.23 V: its collector sits on a tap of the resistor that sets its base, so the two fall together when the bias lines overshoot at wake-up (design note *VBRF's follower at wake-up*). `make wake-vce` (doc/wake-vce.md) repeats that on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.47 V in the 30 runs.
 
 `make power-records` (doc/power-down.md) ran beside the CI run at a82b2c5, on the design before node X's redraw and the larger L_E, which leave the bias and the power-down mode as they were. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
@@ -71,6 +72,7 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 | `make rc-record` | doc/rc-record.md | the band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run |
 | `make rf-pair` | doc/rf-pair.md | the RF pair's mismatch factor along and across the trim axis for the model record, from top runs with 2% more area on one side |
 | `make model-records` | doc/model-band.md, doc/trim-yield.md | the model over 9 to 11 GHz and the trim yield of 10,000 model dies, beside a whole sign-off run (RUN) |
+| `make wake-vce` | doc/wake-vce.md | the largest npn13G2 Vce through wake-ups from EN through 1 kohm and supply ramps from 0 V, at 3.465 V and both temperature ends on the tt, ss and ff models |
 | `make power-records` | doc/power-down.md | the off current with the LO on, a power-down and wake-up in the middle of trimmed runs, slow and glitching EN edges, start-up, and the off state without self-heating |
 | `make datasheet-plots` | doc/img | the datasheet's curves from the same run |
 
@@ -96,7 +98,7 @@ The LO reaches the quad through emitter followers (sixteen drawn units a side, 2
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 340 ohm rppd loads (2 by 2.4 um), which pay back the 2f0 that the larger L_E costs. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
-Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 40 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The DC plan at the three corners is in the datasheet.
+Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 40 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The follower's collector sits on a tap of that drop, 0.15 V over its base, so its Vce stays near one Vbe whatever it carries. The DC plan at the three corners is in the datasheet.
 
 EN powers the macro down. A Schmitt trigger with thresholds near 0.37 and 0.63 of VCC and a weak pull-down reads it, so a floating pin reads low and a slow edge switches the bias once. With EN low a switch opens the IREF pin, the NMOS gate lines (NBT, NBC, NBE, NBEC, IDAC) are pulled to VEE and the PMOS lines to VCC, and the core's dummy diodes lose their feed (VDUM). Every current then stops at its root, and the followers' emitters, VBRF and the tank centre are left to their own followers, which hold them a few hundred mV under VCC. At wake-up the lines charge from IREF and their copies. The trim DAC's gate line holds about 30 pF and, fed by the DAC's 4.4 uA alone, took about 10 us to settle, so a follower inside the DAC drives it from a sense node on the reference units' drains, and a precharge follower lifts IDAC to 1.0 to 1.5 V at the edge (design note *Wake-up from power-down*). The trim code stays on its pins while the macro is off.
 
@@ -116,9 +118,9 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 | dacblock | trim DAC alone, 32 codes with LOP and LON held |
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code |
-| power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up |
+| power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up; the largest Vce of every npn13G2 group over the whole record |
 
-Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, and power_down_current and wake_up hold the power-down mode.
+Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, power_down_current and wake_up hold the power-down mode, and power_vce_max_hot and power_vce_max_cold keep every npn13G2 under 1.6 V at 3.465 V from the operating point through the power-down and the wake-up, at 125 C and on fast_hot's models at -40 C.
 
 Each ngspice run has one thread. In the CI run at b95b0fe, alone on 8 cores, the run folders' file times gave 32 s for the top bench at tt, 42 to 95 s for a trim sample at tt (55 s median, 1.72 top runs, against an aim of 1.6, pending row trim-cpu) and 53 to 87 s at the other corners. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five, before this run.
 

@@ -55,6 +55,7 @@ The figures below come from the CI run at commit b95b0fe, one `signoff run` of `
 | Supply current (mA) | 35 max | 25.5 | | | extracted core |
 | Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.217 | 1.279 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
+| Largest Vce through the power-down and the wake-up at 3.465 V, -40 and 125 C, LO off (V) | 1.6 max | | | 1.452 | extracted core, own rows |
 | Largest quad base-collector forward bias over the band (V) | | 0.59 | 0.64 | 0.53 | extracted core |
 | RF pole Q | 0.7 max | 0.27 | 0.26 | 0.29 | extracted core |
 | RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -90.6 | -91.6 | -89.9 | extracted core |
@@ -63,7 +64,7 @@ The figures below come from the CI run at commit b95b0fe, one `signoff run` of `
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.19 | extracted core, own row |
 | Wake-up after EN rises (ns) | 1000 max | 450 | 717 | 419 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.7 dBc of f0 after trim at worst, both met. The Vce rows come from the top and band benches with the LO on, read over their last 20 cycles.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.7 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up.
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.99 deg (ff_passives_slow), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench.
 
@@ -147,7 +148,7 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
 | Peak supply current during the wake-up (mA) | 42.6 | 36.6 | 48.8 | power bench, about 20 ns long while the tails overshoot to 2.6 to 3.2 times their current |
 
-At each wake-up from EN at 3.465 V, VBRF's follower in the bias block sees 2.30 V collector-emitter for about 2 ns (fast_hot, the power bench of the CI run at b95b0fe rerun with its nodes saved, extracted core), over the 1.6 V that no npn13G2 may see. While EN is low VBRF stays on that follower near VCC, and at wake-up the overshooting current copy that sets its base cuts it off while VBRF's capacitance holds it high. This is not repaired (pending row vbrf-wake-vce).
+Through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.414 V at fast_hot and 1.452 V on its models at -40 C, on the RF pair about 100 to 115 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold). VBRF's follower peaks at 1.06 and 1.23 V there. Its collector sits on a tap of the resistor that sets its base, so when the bias lines overshoot at wake-up the base and the collector fall together. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.47 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce`, doc/wake-vce.md, 30 of 30 runs, extracted core).
 
 | EN | Min | Max | Note |
 |---|---|---|---|

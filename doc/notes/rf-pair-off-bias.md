@@ -14,8 +14,8 @@ The cause is VBRF. With EN low the copy that sinks the VBRF drop's current (xmca
 
 The VBRF follower's own base-collector junction also comes 0.04 to 0.18 V forward, for about 10 ns while its base and collector lines discharge, and then rests at 0 V. It fails the same comparison, although it carries nothing of note.
 
-## Fix, not yet built
+## A fix tried, not built
 
-A fix must hold VBRF low in power-down. Pulling VBRF down alone is not enough, because the follower's base stays at VCC and the follower would then carry the pull-down's current. A PMOS switch between VCC and xra, opened by EN low, and NMOS pull-downs on the follower's base (va) and on VBRF take the whole branch to VEE. We tried that on a copy of the CI run's power deck and netlist at slow_cold, with 0 dBm of LO on and EN falling 5 ns into a 40 ns run (4 ps largest step). The RF pair's Vbc went from 0.601 V forward to 0.059 V reverse and the follower's from 0.181 V forward to 0.987 V reverse, and the on-state figures stayed within 11 mV (a 40 by 0.5 um PMOS, xra 0.2 um shorter). The RF bases' capacitors and the MIM on VBRF then charge again at wake-up, so the DC plan and the wake-up row must be run again with it. The CI run of this work came before the record found the fault, so the fix is left for the next change to the bias block.
+A fix must hold VBRF low in power-down. Pulling VBRF down alone is not enough, because the follower's base stays at VCC and the follower would then carry the pull-down's current. A PMOS switch between VCC and the drop resistor (then a single rppd, xra), opened by EN low, and NMOS pull-downs on the follower's base (va) and on VBRF take the whole branch to VEE. We tried that on a copy of the CI run's power deck and netlist at slow_cold, with 0 dBm of LO on and EN falling 5 ns into a 40 ns run (4 ps largest step). The RF pair's Vbc went from 0.601 V forward to 0.059 V reverse and the follower's from 0.181 V forward to 0.987 V reverse, and the on-state figures stayed within 11 mV (a 40 by 0.5 um PMOS, xra 0.2 um shorter). The RF bases' capacitors and the MIM on VBRF then charge again at wake-up, so the DC plan and the wake-up row must be run again with it. It was not built. With VBRF at VEE and no current in the drop resistors, the follower's collector sits at VCC, so VCC stands across its collector and emitter for the whole power-down, against the 1.6 V that the power bench now holds through the power-down (design note *VBRF's follower at wake-up*). A fix has to keep that Vce down too.
 
 Runs: `make power-records`, folders build/power-records/lo-on/CORNER/on and build/power-records/lo-on/CORNER/off, on the extracted core with the schematic bias, level shifter and buffer; the fix with ngspice alone on edited copies of the CI run's slow_cold power deck and netlist.
