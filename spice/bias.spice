@@ -103,12 +103,13 @@ xrnd2 nes VEE VEE rppd w=2u l=30.8u
 * carries or the copy overshoots. Each current is a copy of IREF, which goes as 1/R_rppd
 xra1 VCC cb VEE rppd w=2u l=4.5u
 xra2 cb va VEE rppd w=1u l=5.7u
-* two drawn units at 0.5 mA each. With four, the core's trim bench lost its operating point
+* two drawn units at 0.55 mA each. With four, the core's trim bench lost its operating point
 * at fast_hot
 xqb1 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
 xqb2 cb va VBRF VEE npn13G2 Nx=1 le=0.9u we=0.07u
-* ten copies of xmne in its own 5 um finger, since the follower's current is part of VBRF's
-* drop; five 10 um fingers gave 10.2 copies at 125 C and 8.9 at -40 C on the ff models
+* ten copies of xmne in its own 5 um finger, under a cascode in xmnec's 1.6 um finger, since
+* the follower's current is part of VBRF's drop; five 10 um fingers gave 10.2 copies at 125 C
+* and 8.9 at -40 C on the ff models
 xmb bs NBE VEE VEE sg13_hv_nmos w=50u l=0.5u ng=10
 xmbc VBRF NBEC bs VEE sg13_hv_nmos w=16u l=0.5u ng=10
 xcb VBRF VEE cap_cmim w=20u l=20u
