@@ -15,7 +15,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b95b0fe, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
+Figures from `.ci/run` (`make check`) on 2026-12-22 at commit c1fb7cf, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, on 8 cores beside three ngspice runs of `make power-records`. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -25,16 +25,16 @@ Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b95b0fe, in a fres
 | p2f0_flatness | 2 dB max | 0.47 dB | slow_cold | met |
 | f3_suppression | 30 dBc min | 47.3 dBc | slow_cold | met |
 | quadrature_error, from the output DC term | 10 deg max | 8.0 deg | fast_hot, 9.5 GHz | met |
-| f0_suppression, trimmed and held | 35 dBc min | 53.7 dBc | slow_cold sample 3 | met |
+| f0_suppression, trimmed and held | 35 dBc min | 53.8 dBc | slow_cold sample 3 | met |
 | f0 before trim (printed) | | 43.7 dBc | fast_hot sample 6 | |
 | trim_range | 5 mV min | 5.27 mV | slow_cold sample 4 | met |
 | trim_step | 0.4 mV max | 0.383 mV | fast_hot sample 1 | met |
-| supply_current | 35 mA max | 25.5 mA | tt | met |
+| supply_current | 35 mA max | 25.6 mA | tt | met |
 | vce_max at 3.465 V, -40 and 125 C, LO on in the steady state | 1.6 V max | 1.279 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.29 | fast_hot | met |
 | kick | 1 ns max | 0.50 ns | slow_cold | met |
 | model_agreement, model against transistors | 1 dB max | 0.35 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 53.7 dBc | slow_cold sample 3 | met (stretch) |
+| f0_suppression_stretch | 40 dBc min | 53.8 dBc | slow_cold sample 3 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -0.54 dBm | fast_hot | met (stretch) |
 | band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.279 V | fast_hot's models, -40 C | met |
 | quadrature_error_ss_cold_high and quadrature_error_ss_hot_low (own rows) | 10 deg max | 7.9 deg | slow_cold's models, 125 C, 3.135 V | met |
@@ -47,7 +47,7 @@ The wake_up row wakes the macro after 3 us with EN low. Started from the operati
 
 `make power-records` (doc/power-down.md) ran beside the CI run at a82b2c5, on the design before node X's redraw and the larger L_E, which leave the bias and the power-down mode as they were. With the LO on and EN low the off current falls to 0.34 to 0.52 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.60 V, because VBRF stays on its follower from VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). A power-down of 300 ns in the middle of a trimmed run with the LO on leaves 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis reads -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 10 min 30 s of wall time and 64.3 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. The five crossings of the ranges ran on this design (`make crossings`, doc/crossings.md), and every row of their benches held.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run ended with both verdicts and no error from make, in 14 min 48 s of wall time and 72.3 CPU minutes (user time of `time .ci/run`) beside three other ngspice runs, against the budgets of 30 and 150 minutes; its exit status was not recorded. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. The five crossings of the ranges ran on this design (`make crossings`, doc/crossings.md), and every row of their benches held.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 

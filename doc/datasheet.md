@@ -33,12 +33,12 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 | IREF | in | bias reference, sunk by the macro; open with EN low | 100 uA from a bandgap voltage over an rppd resistor, so that the trim step tracks R_LS |
 | EN | in | enable, Schmitt trigger with a weak pull-down; floating reads low | 3.3 V CMOS levels, VEE - 0.3 V to VCC + 0.3 V |
 | T4 to T0 (TRIM[4:0]) | in | trim code, static, held through power-down | 3.3 V CMOS levels; code 16 is the DAC midpoint |
-| VCC | supply | | 3.135 to 3.465 V, 25.5 mA typical, 0.1 uA with EN low |
+| VCC | supply | | 3.135 to 3.465 V, 25.6 mA typical, 0.1 uA with EN low |
 | VEE | supply | ground and substrate | |
 
 ## Results
 
-The figures below come from the CI run at commit b95b0fe, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit c1fb7cf, one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -48,11 +48,11 @@ The figures below come from the CI run at commit b95b0fe, one `signoff run` of `
 | 3f0 suppression, worst over the band (dBc) | 30 min | 48.0 | 47.3 | 49.5 | extracted core |
 | Quadrature error from the output DC term, worst over the band (deg) | 10 max | 3.5 | 7.1 | 8.0 | extracted core |
 | Phase of i_RF at the quad's pins off quadrature, worst over the band (deg) | | 6.1 | 2.6 | 10.0 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 58.5 to 78.0 | 53.7 to 75.6 | 57.9 to 70.8 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 47.0 to 67.9 | 49.1 to 76.7 | 43.7 to 66.4 | extracted core, 10 samples |
+| f0 suppression after trim (dBc) | 35 min | 58.7 to 78.0 | 53.8 to 76.2 | 57.9 to 71.4 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 47.0 to 67.6 | 49.1 to 76.1 | 43.7 to 66.7 | extracted core, 10 samples |
 | Trim range, LO-referred (mV) | 5 min | 5.39 to 5.62 | 5.27 to 5.52 | 5.54 to 5.76 | extracted core, 10 samples |
 | Largest trim step (mV) | 0.4 max | 0.354 to 0.369 | 0.343 to 0.359 | 0.368 to 0.383 | extracted core, 10 samples |
-| Supply current (mA) | 35 max | 25.5 | | | extracted core |
+| Supply current (mA) | 35 max | 25.6 | | | extracted core |
 | Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.217 | 1.279 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
 | Largest Vce through the power-down and the wake-up at 3.465 V, -40 and 125 C, LO off (V) | 1.6 max | | | 1.452 | extracted core, own rows |
@@ -64,32 +64,32 @@ The figures below come from the CI run at commit b95b0fe, one `signoff run` of `
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.19 | extracted core, own row |
 | Wake-up after EN rises (ns) | 1000 max | 450 | 717 | 419 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.7 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.8 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up.
 
 At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.99 deg (ff_passives_slow), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench.
 
 ## DC plan
 
-The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit a82b2c5, on the extracted core. L_E, the tank loads and node X's wiring changed since, and none of them carries DC current, so the CI run at b95b0fe reads the same 25.5 mA at tt.
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit 375f925, on the extracted core.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
 | follower base | 3.133 | 3.298 | 3.463 |
 | quad base (LOP) | 2.269 | 2.499 | 2.765 |
 | quad emitters (X) | 1.383 | 1.676 | 2.040 |
-| RF base | 1.368 | 1.589 | 1.841 |
-| RF emitter | 0.517 | 0.807 | 1.169 |
-| tail node | 0.506 | 0.796 | 1.156 |
+| RF base | 1.377 | 1.594 | 1.833 |
+| RF emitter | 0.526 | 0.813 | 1.161 |
+| tail node | 0.513 | 0.799 | 1.146 |
 | tank centre | 2.225 | 2.451 | 2.708 |
 | output (OUTP) | 1.275 | 1.554 | 1.895 |
 | quad resting Vce | 0.84 | 0.77 | 0.67 |
-| idle supply current (mA) | 22.1 | 25.5 | 29.6 |
+| idle supply current (mA) | 22.2 | 25.6 | 29.7 |
 
-The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM, and the trim DAC's gate line follower about 270 uA. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.506 V over a sink drain held near 0.26 V.
+The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM, and the trim DAC's gate line follower about 270 uA. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.513 V over a sink drain held near 0.26 V.
 
 ## Curves
 
-Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at b95b0fe and the model's sweep of `make model-records` beside it. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at c1fb7cf and the model's sweep of `make model-records` beside the CI run at b95b0fe, whose design differs only in VBRF's follower and its sink. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
 
 ![2f0 power against input frequency](img/band_p2f0.png)
 
@@ -146,7 +146,7 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 450 | 717 | 419 | power bench, code 31, LO off (row wake_up, 1 us max) |
 | Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.072 | model bench, operating point with EN low (`make model-records`) |
 | Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
-| Peak supply current during the wake-up (mA) | 42.6 | 36.6 | 48.8 | power bench, about 20 ns long while the tails overshoot to 2.6 to 3.2 times their current |
+| Peak supply current during the wake-up (mA) | 44.3 | 38.5 | 49.2 | power bench, over 1.1 times the settled current for 43 to 53 ns while the tails overshoot to 2.6 to 3.2 times their current |
 
 Through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.414 V at fast_hot and 1.452 V on its models at -40 C, on the RF pair about 100 to 115 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold). VBRF's follower peaks at 1.06 and 1.23 V there. Its collector sits on a tap of the resistor that sets its base, so when the bias lines overshoot at wake-up the base and the collector fall together. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.47 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce`, doc/wake-vce.md, 30 of 30 runs, extracted core).
 
@@ -162,7 +162,7 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from about 110 to 140 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.52 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.60 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower from VCC (design note *RF pair's base-collector junction with EN low*; not yet fixed).
 
-The power bench figures come from the CI run at b95b0fe on the extracted core, and the model's from the model records beside it. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
+The power bench figures come from the CI run at c1fb7cf on the extracted core, and the model's from the model records beside the CI run at b95b0fe. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 
 The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 200 to 255 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
 
