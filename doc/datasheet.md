@@ -138,7 +138,7 @@ The source impedance is inductive, as usual for emitter followers at this freque
 
 ## Power-down mode
 
-EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records`, doc/power-down.md, run beside the CI run at a82b2c5 on the design before node X's redraw).
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records` at 0398704, beside the CI run at a82b2c5, on the design before node X's redraw and the follower's tap; the later record leaves these runs out).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -160,7 +160,7 @@ The thresholds come from a 1 us EN ramp up and down on the schematic bias block 
 
 EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). EN held at half of VCC leaves the macro in a defined state, off when EN came from below and on when it came from above, and with EN at half VCC from below it draws 0.11 to 0.12 mA through the trigger's input stage. A 1 us edge switches the bias exactly once, and a 3 ns glitch either way returns the bias to its prior state (`make power-records`, doc/power-down.md).
 
-The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from about 110 to 140 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.52 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.60 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower from VCC (design note *RF pair's base-collector junction with EN low*; not yet fixed).
+The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 124 to 139 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.50 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at e96677c, doc/power-down.md).
 
 The power bench figures come from the CI run at c1fb7cf on the extracted core, and the model's from the model records beside the CI run at b95b0fe. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 

@@ -12,7 +12,7 @@ The resting figures are means over the last 100 ns, and the LO adds about 0.07 V
 
 The cause is VBRF. With EN low the copy that sinks the VBRF drop's current (xmca) is off, so no current flows in xra and the follower's base rises to VCC. VBRF follows it to about one small-current Vbe under VCC (2.74 V at tt after 1 us) and takes the RF bases with it through their 2 kohm resistors. The RF collectors hang on the quad's emitters, which peak-detect the LO about one small-current Vbe under its top (2.42 V at tt). So the base sits 0.3 to 0.5 V above the collector. The current this lets through is small, and the whole off current with the LO on is 0.34 to 0.52 uA after 1 us, but the rule is broken as written.
 
-The VBRF follower's own base-collector junction also comes 0.04 to 0.18 V forward, for about 10 ns while its base and collector lines discharge, and then rests at 0 V. It fails the same comparison, although it carries nothing of note.
+The VBRF follower's own base-collector junction also came 0.04 to 0.18 V forward, for about 10 ns while its base and collector lines discharged, and then rested at 0 V. It fails the same comparison, although it carries nothing of note. Since its collector sits on a tap of its base's drop resistor (design note *VBRF's follower at wake-up*), it no longer comes forward, and it rests at 0 V against -0.156 V on. The same record then reads 0.470, 0.579 and 0.303 V on the RF pair at tt, slow_cold and fast_hot (`make power-records RECORDFLAGS=--skip-mid-run` at e96677c).
 
 ## A fix tried, not built
 
