@@ -164,7 +164,7 @@ The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 G
 
 The power bench figures come from the CI run at c1fb7cf on the extracted core, and the model's from the model records beside the CI run at b95b0fe. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 
-The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 200 to 255 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
+The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 207 to 256 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
 
 ![Wake-up after EN rises](img/wake_up.png)
 
