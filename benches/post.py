@@ -214,6 +214,12 @@ def large_signal(data, f0, temp_c, cycles=CYCLES):
     return figures
 
 
+def vce_peak_times(data):
+    """Largest Vce of every npn13G2 group over the whole record, with the time it is reached."""
+    time = data["time"]
+    return {group: (float(vce.max()), float(time[vce.argmax()])) for group, vce in vce_traces(data).items()}
+
+
 def vce_peaks(data, cycles, f0):
     """Largest Vce of every npn13G2 group over the last cycles of f0."""
     late = data["time"] >= data["time"][-1] - cycles / f0
@@ -445,7 +451,7 @@ def power():
     print(f"* slowest: {name}; DAC output difference {final * 1e3:.4f} mV at code {DAC_CODE}")
 
     # largest Vce of every npn13G2 group over the whole record: on, powered down and waking
-    peaks = {group: (float(np.max(vce)), float(time[np.argmax(vce)])) for group, vce in vce_traces(data).items()}
+    peaks = vce_peak_times(data)
     print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
                                                  for group, (vce, at) in peaks.items()) + " from EN rising")
     return {"off_ua": supply_ua + iref_ua, "off_supply_ua": supply_ua, "off_iref_ua": iref_ua,

@@ -172,6 +172,8 @@ class Deck:
     code: int = 31
     params: str = ""
     lines: dict = field(default_factory=dict)
+    # the code pins through their 2 kohm from VCC itself, rather than from sources at the corner's supply
+    codes_on_vcc: bool = False
 
     def text(self, name):
         header = corner_header(self.source)
@@ -180,10 +182,14 @@ class Deck:
             raise RecordError(f"{relative(cells)} is missing")
         source = source_with(self.lines) if self.lines else f".include {ROOT}/benches/source.inc\n"
         probes = " ".join(self.probes)
+        if self.codes_on_vcc:
+            codes = "".join(f"vt{bit} t{bit}s vcc 0\nrt{bit} t{bit}s t{bit} 2k\n" for bit in range(5))
+        else:
+            codes = f".include {ROOT}/benches/code.inc\n"
         return (f"enkdoubler20 power-down record: {self.title}\n{header}.include {cells}\n"
                 f".include {ROOT}/spice/enkdoubler20.spice\n.include {ROOT}/spice/inductor.spice\n"
                 f".param fin={F0:g} ain={self.ain:g} supkick=0\n.param {code_bits(self.code)}\n"
-                f"{source}.include {ROOT}/benches/code.inc\n{self.params}\n"
+                f"{source}{codes}{self.params}\n"
                 f".control\nset wr_singlescale\nset wr_vecnames\nsave {probes}\n"
                 f"tran {self.step:g} {self.stop:.9g} 0 {self.step:g}\nwrdata {name}.dat {probes}\n.endc\n.end\n")
 

@@ -14,7 +14,7 @@ import argparse
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from enkdoubler20 import settle, waveform  # noqa: E402
 import post  # noqa: E402
 import power_records  # noqa: E402
-from power_records import RecordError, corner_header, header_value, pwl, relative, simulate, source_with  # noqa: E402
+from power_records import Deck, RecordError, corner_header, header_value, pwl, relative, simulate  # noqa: E402
 
 CONFIG = "signoff/enkdoubler20.toml"
 OUT = Path("build/wake-vce")
@@ -72,51 +72,22 @@ def vce_probes():
     return tuple(sorted(nodes))
 
 
-@dataclass
-class Deck:
-    """One run on a power bench netlist, with the bench's source and lines of its own."""
-    title: str
-    source: Path
-    stop: float
-    step: float
-    lines: dict = field(default_factory=dict)
-    codes_on_vcc: bool = False
-
-    def text(self, name):
-        header = corner_header(self.source)
-        cells = ROOT / self.source / "cells.spice"
-        if not cells.is_file():
-            raise RecordError(f"{relative(cells)} is missing")
-        if self.codes_on_vcc:
-            codes = "".join(f"vt{bit} t{bit}s vcc 0\nrt{bit} t{bit}s t{bit} 2k\n" for bit in range(5))
-        else:
-            codes = f".include {ROOT}/benches/code.inc\n"
-        probes = " ".join(("v(en)", "i(vcc)", TAIL, *vce_probes()))
-        return (f"enkdoubler20 wake-up Vce record: {self.title}\n{header}.include {cells}\n"
-                f".include {ROOT}/spice/enkdoubler20.spice\n.include {ROOT}/spice/inductor.spice\n"
-                f".param fin=10g ain=0 supkick=0\n.param code4=1 code3=1 code2=1 code1=1 code0=1\n"
-                f"{source_with(self.lines)}{codes}"
-                f".control\nset wr_singlescale\nset wr_vecnames\nsave {probes}\n"
-                f"tran {self.step:g} {self.stop:.9g} 0 {self.step:g}\nwrdata {name}.dat {probes}\n.endc\n.end\n")
+def probes():
+    return ("v(en)", "i(vcc)", TAIL, *vce_probes())
 
 
 def deck(case, source):
     if case.ramp:
-        return Deck(case.title, source, case.ramp + RAMP_AFTER, STEP, codes_on_vcc=True,
+        return Deck(case.title, source, probes(), case.ramp + RAMP_AFTER, STEP, codes_on_vcc=True,
                     lines={"vcc": f"vcc vccs 0 {pwl([(0, 0), (case.ramp, VDD)])}", "ven": "ven en vcc 0"})
     points = [(0, VDD), (DOWN, VDD), (DOWN + case.edge, 0), (UP, 0), (UP + case.edge, VDD)]
-    return Deck(case.title, source, UP + case.edge + AWAKE, STEP,
+    return Deck(case.title, source, probes(), UP + case.edge + AWAKE, STEP,
                 lines={"ven": f"ven ens 0 {pwl(points)}\nren ens en {EN_OHMS:g}"})
 
 
 def peaks(data, origin):
     """Largest Vce of every group, with its time from origin."""
-    time = data["time"]
-    found = {}
-    for group, vce in post.vce_traces(data).items():
-        index = int(vce.argmax())
-        found[group] = (float(vce[index]), float(time[index]) - origin)
-    return found
+    return {group: (vce, at - origin) for group, (vce, at) in post.vce_peak_times(data).items()}
 
 
 def settled(data):
