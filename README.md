@@ -43,7 +43,7 @@ Figures from `.ci/run` (`make check`) on 2026-12-22 at commit b7c9f08, in a fres
 | wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
 | power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.452 V | fast_hot's models, -40 C | met |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. Through the power-down and the wake-up the largest Vce of any npn13G2 is the RF pair's, about 100 ns after EN rises, and VBRF's follower peaks at 1.23 V: its collector sits on a tap of the resistor that sets its base, so the two fall together when the bias lines overshoot at wake-up (design note *VBRF's follower at wake-up*). `make wake-vce` (doc/wake-vce.md) repeats that on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.47 V in the 30 runs.
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. Through the power-down and the wake-up the largest Vce of any npn13G2 is the RF pair's, about 100 ns after EN rises, and VBRF's follower peaks at 1.23 V: its collector sits on a tap of the resistor that sets its base, so the two fall together when the bias lines overshoot at wake-up (design note *VBRF's follower at wake-up*). `make wake-vce` (doc/wake-vce.md) repeats that on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.47 V in the 30 runs (extracted core, schematic blocks).
 
 `make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at e96677c. With the LO on and EN low the off current falls to 0.34 to 0.50 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw and the follower's tap), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 

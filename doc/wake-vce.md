@@ -39,6 +39,6 @@ No npn13G2 may see 1.6 V collector-emitter at 3.465 V. The power bench's rows ho
 
 ## Runs
 
-Made by `make wake-vce` (`python3 benches/wake_vce.py`) at commit 7dc479b. The netlists and the power bench's own runs come from `signoff sim signoff/enkdoubler20.toml power --corner tt,slow_cold,fast_hot --at temp=-40,125 --at vdd=3.465 -j 6 --out build/wake-vce/power`. Every other run is a deck of this script's in its own folder under build/wake-vce, beside its log and waveforms, that includes the header and cells.spice of the signoff run of its models and temperature, the top level, the bench's source with its own EN or supply lines, and runs as `ngspice -b NAME.sp` on one thread with a 0.5 ns largest step; the power bench's own runs take 2 ns.
+Made by `make wake-vce` (`python3 benches/wake_vce.py`) at commit 4ac84db. The netlists and the power bench's own runs come from `signoff sim signoff/enkdoubler20.toml power --corner tt,slow_cold,fast_hot --at temp=-40,125 --at vdd=3.465 -j 6 --out build/wake-vce/power`. Every other run is a deck of this script's in its own folder under build/wake-vce, beside its log and waveforms, that includes the header and cells.spice of the signoff run of its models and temperature, the top level, the bench's source with its own EN or supply lines, and runs as `ngspice -b NAME.sp` on one thread with a 0.5 ns largest step; the power bench's own runs take 2 ns.
 
 This document was written by `python3 benches/wake_vce.py --reuse`, which kept the runs that an earlier `make wake-vce` had left in build/wake-vce wherever their decks were unchanged, and ran the rest.
