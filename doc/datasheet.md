@@ -66,7 +66,7 @@ The figures below come from the CI run at commit 92da928 (the runs at c1fb7cf an
 
 The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.8 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up.
 
-At the five crossings of the ranges (`make crossings`, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.96 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
+At the five crossings of the ranges (`make crossings` at d6575be, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.96 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
 
 ## DC plan
 
