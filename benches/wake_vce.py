@@ -24,19 +24,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 from enkdoubler20 import settle, waveform  # noqa: E402
 import post  # noqa: E402
 import power_records  # noqa: E402
-from power_records import Deck, RecordError, corner_header, header_value, pwl, relative, simulate  # noqa: E402
+# the power-down record's configuration, corners, 1% band and 100 ns average serve here too
+from power_records import (AVERAGE_SPAN, BAND, CONFIG, CORNERS, Deck, RecordError, corner_header,  # noqa: E402
+                           header_value, pwl, relative, simulate)
 
-CONFIG = "signoff/enkdoubler20.toml"
 OUT = Path("build/wake-vce")
 REPORT = ROOT / "doc" / "wake-vce.md"
 COMMAND = "make wake-vce"
 SCRIPT = "python3 benches/wake_vce.py"
-CORNERS = ("tt", "slow_cold", "fast_hot")
 TEMPS = (-40.0, 125.0)
 VDD = 3.465
 VCE_LIMIT = 1.6
-BAND = 0.01
-SETTLED_SPAN = 100e-9
 
 # the power bench's timing: EN falls at 0.1 us and rises at 3.1 us
 DOWN = 0.1e-6
@@ -92,7 +90,7 @@ def peaks(data, origin):
 
 def settled(data):
     time = data["time"]
-    end = (time[-1] - SETTLED_SPAN, time[-1])
+    end = (time[-1] - AVERAGE_SPAN, time[-1])
     return {name: settle.time_average(time, data[name], *end, data.source(name)) for name in (TAIL, VBRF)}
 
 
