@@ -15,7 +15,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-22 at commit 92da928, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
+Figures from `.ci/run` (`make check`) on 2026-12-23 at commit d6b50e1, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The wake_up row wakes the macro after 3 us with EN low. Started from the operati
 
 `make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at e96677c. With the LO on and EN low the off current falls to 0.34 to 0.50 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw and the follower's tap), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 9 min 57 s of wall time and 60.1 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at d6575be, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.96 deg worst (ss_hot); the crossings do not run the power bench, and the Vce through wake-ups on the ss and ff models is in doc/wake-vce.md.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 9 min 19 s of wall time and 56.8 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at d6575be, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.96 deg worst (ss_hot); the crossings do not run the power bench, and the Vce through wake-ups on the ss and ff models is in doc/wake-vce.md.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 

@@ -38,7 +38,7 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run at commit 92da928 (the runs at c1fb7cf and b7c9f08, on the same circuits, printed the same figures, and the curves come from the one at c1fb7cf), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit d6b50e1 (the runs at c1fb7cf, b7c9f08 and 92da928, on the same circuits, printed the same figures, and the curves come from the one at c1fb7cf), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
