@@ -459,8 +459,46 @@ def power():
             "vce_max_v": max(vce for vce, _ in peaks.values())}
 
 
+# wake bench: the record is over once VBRF and the supply current, each averaged over its last
+# WAKE_END_CYCLES of the LO, lie within WAKE_END_BAND of the on-state operating point
+WAKE_END_CYCLES = 10
+WAKE_END_BAND = 0.01
+
+
+def wake():
+    """Largest Vce of every npn13G2 group through a wake-up from EN with the LO on."""
+    folder = run_folder()
+    data = waveform.read(folder / "wake.dat")
+    on = waveform.read(folder / "wake_on.dat", scale="v-sweep")
+    time = data["time"]
+    enable = data["v(en)"]
+    rises = settle.crossings(time, enable, 0.5 * float(np.max(enable)))
+    if rises.size != 1 or not enable[0] < enable[-1]:
+        raise waveform.WaveformError(f"{data.source('v(en)')}: EN does not rise once from low "
+                                     f"({rises.size} crossings)")
+    up = float(rises[0])
+
+    f0, _ = run_frequency(deck=ROOT / "benches" / "wake.sp")
+    end = (time[-1] - WAKE_END_CYCLES / f0, time[-1])
+    for vector in ("v(xdut.vbrf)", "i(vcc)"):
+        level = float(on[vector][0])
+        final = settle.time_average(time, data[vector], *end, data.source(vector))
+        off = abs(final / level - 1)
+        print(f"* {vector} over the last {WAKE_END_CYCLES} cycles: {final:.6g} against {level:.6g} "
+              f"with EN high at the operating point ({off * 100:.2f}%)")
+        if not off <= WAKE_END_BAND:
+            raise waveform.WaveformError(f"{data.source(vector)}: the record ends {(time[-1] - up) * 1e9:.0f} ns "
+                                         f"after EN rises, {off * 100:.2f}% from the on state, so the wake-up "
+                                         f"is not over")
+
+    peaks = vce_peak_times(data)
+    print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
+                                                 for group, (vce, at) in peaks.items()) + " from EN rising")
+    return {"vce_max_v": max(vce for vce, _ in peaks.values())}
+
+
 def main(argv):
-    benches = {"top": top, "band": band, "dac": dac, "kick": kick, "pole": pole, "power": power}
+    benches = {"top": top, "band": band, "dac": dac, "kick": kick, "pole": pole, "power": power, "wake": wake}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: post.py {{{'|'.join(benches)}}}")
     try:

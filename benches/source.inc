@@ -21,7 +21,8 @@ xcloadn outn 0 cap_cmim w=6.3u l=6.3u
 * supply, with a 10 ps step of supkick volts at 0.5 ns for the kick bench
 vcc vccs 0 {vdd}
 vkick vcc vccs pulse(0 {supkick} 0.5n 2p 2p 10p 1)
-* enable: falls at tdown and rises again at tup, over edge; the defaults keep it high
-.param tdown=1 tup=2 edge=1n
-ven en 0 pwl(0 {vdd} {tdown} {vdd} {tdown+edge} 0 {tup} 0 {tup+edge} {vdd})
+* enable: starts at enstart times vdd, falls at tdown and rises again at tup, over edge; the
+* defaults keep it high
+.param tdown=1 tup=2 edge=1n enstart=1
+ven en 0 pwl(0 {vdd*enstart} {tdown} {vdd*enstart} {tdown+edge} 0 {tup} 0 {tup+edge} {vdd})
 xdut inp inn outp outn iref en t4 t3 t2 t1 t0 vcc 0 enkdoubler20

@@ -435,3 +435,71 @@ def test_power_that_has_not_settled_fails(run):
     write_table(run / "power.dat", vectors, list(vectors))
     with pytest.raises(post.waveform.WaveformError):
         post.power()
+
+
+# wake bench
+
+WAKE_UP, WAKE_STOP = 5e-9, 260e-9
+
+
+def wake_record(tau=30e-9, start_high=False):
+    """EN low from the operating point and rising at 5 ns; every level back with a first-order rise."""
+    time = np.linspace(0, WAKE_STOP, 26001)
+    enable = np.where(time < WAKE_UP, 0.0, 3.465)
+    if start_high:
+        enable = np.where(time < 1e-9, 3.465, enable)
+
+    def level(on, off):
+        return off + (on - off) * (1 - np.exp(-np.clip(time - WAKE_UP, 0, None) / tau))
+
+    vectors = {"time": time, "v(en)": enable, "i(vcc)": level(-29.5e-3, -0.1e-6),
+               "v(xdut.vbrf)": level(1.84, 3.18)}
+    # every npn13G2 group's nets: Vce 0.5 to 1.2 V on, and the RF pair 1.1 V
+    vectors.update({"v(vcc)": np.full_like(time, 3.465), "v(outp)": level(2.0, 3.0), "v(outn)": level(2.0, 3.0),
+                    "v(xdut.xpr)": level(2.04, 2.8), "v(xdut.xnr)": level(2.04, 2.8),
+                    "v(xdut.emp)": level(0.94, 2.6), "v(xdut.emn)": level(0.94, 2.6),
+                    "v(xdut.xpq)": level(2.04, 2.8), "v(xdut.xnq)": level(2.04, 2.8),
+                    "v(xdut.tkp)": level(2.7, 3.1), "v(xdut.tkn)": level(2.7, 3.1),
+                    "v(xdut.xlo.ep)": level(2.6, 3.0), "v(xdut.xlo.en)": level(2.6, 3.0),
+                    "v(xdut.xbuf.cb)": level(2.7, 3.2), "v(xdut.xbias.cb)": level(2.75, 3.4),
+                    "v(xdut.tc)": level(2.7, 3.0), "v(xdut.xcore.dum)": level(0.53, 0.0)})
+    return vectors
+
+
+def write_wake(run, vectors):
+    write_table(run / "wake.dat", vectors, list(vectors))
+    on = {"v-sweep": np.array([1.2]), "v(xdut.vbrf)": np.array([1.84]), "i(vcc)": np.array([-29.5e-3])}
+    write_table(run / "wake_on.dat", on, list(on))
+
+
+def test_wake_reads_the_largest_vce_through_the_wake_up(run, capsys):
+    """The RF pair sees 1.7 V for 2 ns, 110 ns after EN rises; every other group stays lower."""
+    vectors = wake_record()
+    time = vectors["time"]
+    sag = (time > WAKE_UP + 110e-9) & (time < WAKE_UP + 112e-9)
+    vectors["v(xdut.emp)"] = np.where(sag, vectors["v(xdut.xpr)"] - 1.7, vectors["v(xdut.emp)"])
+    write_wake(run, vectors)
+    figures = post.wake()
+    assert figures["vce_max_v"] == pytest.approx(1.7, abs=1e-6)
+    printed = capsys.readouterr().out
+    assert "rfpair_p 1.700 V at +11" in printed
+    assert "rfpair_n 1.100 V" in printed
+
+
+def test_wake_that_ends_before_the_on_state_fails(run):
+    write_wake(run, wake_record(tau=80e-9))
+    with pytest.raises(post.waveform.WaveformError, match="not over"):
+        post.wake()
+
+
+def test_wake_from_en_high_fails(run):
+    write_wake(run, wake_record(start_high=True))
+    with pytest.raises(post.waveform.WaveformError, match="does not rise once from low"):
+        post.wake()
+
+
+def test_wake_without_the_on_state_fails(run):
+    write_wake(run, wake_record())
+    (run / "wake_on.dat").unlink()
+    with pytest.raises(SystemExit, match="wake_on.dat"):
+        post.main(["post.py", "wake"])

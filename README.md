@@ -119,6 +119,7 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 | core_trim | the core's own row: the DAC's reach at the quad bases with LOP and LON fed through R_LS-sized rppd |
 | model | block runs at rest (operating point, AC, `.noise`), a quad run, the model, and one top transient with the trim axis and the model's code |
 | power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up; the largest Vce of every npn13G2 group over the whole record |
+| wake | LO on, 0 dBm at 10 GHz, code 16, 4 ps steps: from the operating point with EN low, EN rises at 5 ns and the record runs 254 ns more and must end with VBRF and the supply current within 1% of the on-state operating point; the largest Vce of every npn13G2 group over the whole record |
 
 Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, power_down_current and wake_up hold the power-down mode, and power_vce_max_hot and power_vce_max_cold keep every npn13G2 under 1.6 V at 3.465 V from the operating point through the power-down and the wake-up, at 125 C and on fast_hot's models at -40 C.
 
