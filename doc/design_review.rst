@@ -322,7 +322,7 @@ Review of the work on quadrature and what follows it
 
 A reading of the planned work on quadrature, the power-down mode and the
 whole macro's layout against the landed design found ten cases. W6, W7 and W9
-belong to the power-down mode. W11 and W12 came from later readings of the quadrature row and the Vce limit.
+belong to the power-down mode. W11 to W13 came from later readings of the quadrature row and the Vce limit.
 
 .. list-table::
    :header-rows: 1
@@ -371,8 +371,9 @@ belong to the power-down mode. W11 and W12 came from later readings of the quadr
      - A wake-up that the bias lines' charge cannot meet.
      - blocks the power-down mode
      - The tail gate line holds 19.5 pF (at 100 MHz) and charges from the
-       IREF pin's 100 uA in about 150 ns. The cascode lines come from 40 uA
-       copies, so they are up as soon as NBT is. The line that bound was one
+       IREF pin's 100 uA in about 150 ns. NBC, the top of a resistor that
+       IREF crosses on its way to NBT, leads NBT, and PBC comes from a 40 uA
+       copy of NBT, so no line waits on another. The line that bound was one
        the case did not count, the trim DAC's 30 pF gate line on its 4.4 uA,
        which took about 10 us; a follower now drives it from a sense node on
        the reference units' drains, and a precharge follower lifts IDAC at
@@ -435,3 +436,10 @@ belong to the power-down mode. W11 and W12 came from later readings of the quadr
      - breaks the Vce limit
      - Collector on its base's drop resistor tap: 1.06 to 1.25 V.
      - power bench's two Vce rows; ``make wake-vce``
+   * - W13
+     - With the LO on, overshooting copies sagged VBRF at wake-up: RF pair
+       1.66 and 1.72 V.
+     - breaks the Vce limit
+     - NBC on a resistor in the reference's branch; nothing overshoots: 1.12
+       and 1.23 V.
+     - wake bench's Vce rows

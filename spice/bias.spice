@@ -14,16 +14,15 @@ xsfp VEE off s1 VCC sg13_hv_pmos w=1u l=0.5u ng=1
 xion on off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xiop on off VCC VCC sg13_hv_pmos w=4u l=0.5u ng=1
 
-* IREF pin to the tail gate line through a switch, so that no reference current flows when
-* off; every line is then held at its rail
-xmsw IREF on NBT VEE sg13_hv_nmos w=20u l=0.5u ng=2
+* IREF pin to the reference through a switch, so that no reference current flows when off;
+* every line is then held at its rail
+xmsw IREF on NBC VEE sg13_hv_nmos w=20u l=0.5u ng=2
 xmoft NBT off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xmofc NBC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xmofe NBE off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xmofec NBEC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xmofd IDAC off VEE VEE sg13_hv_nmos w=2u l=0.5u ng=1
 xmonpd pd on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
-xmonpb pb on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 xmonpc PBC on VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 xmdum VDUM off VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 
@@ -31,11 +30,12 @@ xmdum VDUM off VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 * sinks' 100 um finger, since the current a um depends on the finger
 xmrc NBT NBC nr VEE sg13_hv_nmos w=50u l=0.5u ng=1
 xmref nr NBT VEE VEE sg13_hv_nmos w=100u l=1u ng=1
-
-* NBC: a cascode-density diode on 0.2 V of rppd, so every l=1u mirror drain sits near 0.25 V.
-* IREF goes as 1/R_rppd, so that drop holds over process and temperature
-xmnd NBC NBC ns VEE sg13_hv_nmos w=20u l=0.5u ng=1
-xrnd ns VEE VEE rppd w=4u l=77u
+* NBC, the cascode line, is the top of 3.3 kohm of rppd that IREF crosses on its way to NBT:
+* 0.335 V over NBT, so every l=1u mirror drain sits near 0.27 V, and IREF goes as 1/R_rppd, so
+* the drop holds over process and temperature. At wake-up the two lines rise together with NBC
+* ahead, so no copy runs on its gate line before its cascode is up (design note *The
+* reference's cascode line at wake-up*)
+xrc NBC NBT VEE rppd w=2u l=25.5u
 
 * 100 uA copies for the PMOS mirror and the VBRF drop
 xmcp pc NBT VEE VEE sg13_hv_nmos w=100u l=1u ng=1
@@ -76,15 +76,12 @@ xmpic IDAC PBC pi VCC sg13_hv_pmos w=1.1u l=0.5u ng=1
 xrpa on pg VEE rhigh w=0.5u l=18u
 xrpb pg VEE VEE rhigh w=0.5u l=26u
 xmpre VCC pg IDAC VEE sg13_hv_nmos w=2u l=0.5u ng=1
-* cascode lines from plain 40 uA copies, so that neither line waits on the other at power-up
-* and no start-up circuit is needed; 20% on a copy moves a line by about 50 mV. At 10 uA, NBC
-* came up 40 ns after NBT at wake-up, and the tails overshot to three times their current
+* PMOS cascode line from a plain 40 uA copy of NBT, so that it comes down with NBT and needs no
+* cascode of its own; 20% on the copy moves the line by about 50 mV
 xmnb PBC NBT VEE VEE sg13_hv_nmos w=40u l=1u ng=1
-xmnn pb NBT VEE VEE sg13_hv_nmos w=40u l=1u ng=1
-xmpb pb pb VCC VCC sg13_hv_pmos w=40u l=2u ng=4
-xmpn NBC pb VCC VCC sg13_hv_pmos w=40u l=2u ng=4
 
-* PBC: the same 0.25 V of rppd below VCC
+* PBC: a cascode-density diode on 0.25 V of rppd below VCC, so the PMOS mirror's drains sit
+* about 0.35 V under VCC
 xrpd VCC ps VEE rppd w=4u l=96u
 xmpbd PBC PBC ps VCC sg13_hv_pmos w=10u l=0.5u ng=1
 

@@ -98,7 +98,7 @@ The LO reaches the quad through emitter followers (sixteen drawn units a side, 2
 
 The quad collectors feed a tank made of a centre-tapped spiral (two 0.50 nH halves with k = 0.5) and 340 ohm rppd loads (2 by 2.4 um), which pay back the 2f0 that the larger L_E costs. The coupled spiral shows node X's 2f0 common mode only a third of the differential inductance. The tank centre hangs one Vbe under VCC on eight units whose bases take VCC through 82 ohm, so the quad's resting Vce follows one Vbe over temperature instead of two, and the output followers' collectors hang one Vbe under VCC on 32 more (design notes *Tank centre one Vbe under VCC* and *Operating point with self-heated diodes on the supply*). Emitter followers of eight drawn units a side with 8 mA sinks drive the 100 ohm load.
 
-Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is a cascode-density diode on 0.2 V of rppd, so every main drain sits near 0.25 V. The PMOS copies (the follower and buffer feed and the DAC reference) have their own line made the same way from VCC. Both cascode lines come from plain 40 uA copies, so neither waits on the other and no start-up circuit is needed. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The follower's collector sits on a tap of that drop, 0.15 V over its base, so its Vce stays near one Vbe whatever it carries. The DC plan at the three corners is in the datasheet.
+Every bias copy from IREF is a cascoded mirror. The l = 1 um family (the RF tail sinks, the reference and its 100 uA copies) runs at 1 uA a square under 0.5 um cascodes whose gate line, NBC, is the top of 3.3 kohm of rppd that IREF crosses on its way to NBT, 0.335 V over NBT, so every main drain sits near 0.27 V. At wake-up NBC leads NBT, so no copy runs before its cascode is up and nothing overshoots (design note *The reference's cascode line at wake-up*). The PMOS copies (the follower and buffer feed and the DAC reference) have their own cascode line, a cascode-density diode on 0.25 V of rppd under VCC fed by a plain 40 uA copy of NBT. VBRF is an rppd drop and one Vbe of two drawn units under VCC, so the RF pair's Vce tracks the quad's. The follower's collector sits on a tap of that drop, 0.15 V over its base, so its Vce stays near one Vbe whatever it carries. The DC plan at the three corners is in the datasheet.
 
 EN powers the macro down. A Schmitt trigger with thresholds near 0.37 and 0.63 of VCC and a weak pull-down reads it, so a floating pin reads low and a slow edge switches the bias once. With EN low a switch opens the IREF pin, the NMOS gate lines (NBT, NBC, NBE, NBEC, IDAC) are pulled to VEE and the PMOS lines to VCC, and the core's dummy diodes lose their feed (VDUM). Every current then stops at its root, and the followers' emitters, VBRF and the tank centre are left to their own followers, which hold them a few hundred mV under VCC. At wake-up the lines charge from IREF and their copies. The trim DAC's gate line holds about 30 pF and, fed by the DAC's 4.4 uA alone, took about 10 us to settle, so a follower inside the DAC drives it from a sense node on the reference units' drains, and a precharge follower lifts IDAC to 1.0 to 1.5 V at the edge (design note *Wake-up from power-down*). The trim code stays on its pins while the macro is off.
 

@@ -10,7 +10,7 @@ The reference units' drains now sense the current on their own node (refd, under
 
 ## The order of the lines
 
-NBC, the cascode line of the reference itself, came from a 10 uA copy of NBT. At wake-up it trailed NBT by about 40 ns, and while it was low the reference could not sink the IREF current, so NBT rose past its level and the tails overshot to 7.2 mA (3.3 times their current) at slow_cold. The cascode lines now come from 40 uA copies, and the overshoot at slow_cold is 2.6 mA against 2.0 mA.
+NBC, the cascode line of the reference itself, came from a 10 uA copy of NBT. At wake-up it trailed NBT by about 40 ns, and while it was low the reference could not sink the IREF current, so NBT rose past its level and the tails overshot to 7.2 mA (3.3 times their current) at slow_cold. The cascode lines then came from 40 uA copies, and the overshoot at slow_cold was 2.6 mA against 2.0 mA. NBC now sits on a resistor in the reference's own branch and leads NBT, so the tails no longer overshoot (design note *The reference's cascode line at wake-up*).
 
 ## IDAC's slew
 
