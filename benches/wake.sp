@@ -8,9 +8,10 @@ enkdoubler20 wake-up with the LO on: 0 dBm at 10 GHz, EN rising 5 ns after an op
 * EN high for the on-state reference, then low from the transient's operating point until 5 ns,
 * when the LO has run 4.5 ns from its soft start
 .param tdown=1n tup=5n edge=1n enstart=1
-* the record runs 254 ns past EN's rise at steps of 4 ps or less. Against reltol 1e-4, in a
-* run at fast_hot with 30 ns of EN low, reltol 1e-3 read the RF pair's largest Vce 4 mV low
-* and the output followers' up to 43 mV low, in 486 s of CPU against 1200 s
+* the record runs 254 ns past EN's rise at steps of 4 ps or less. Against reltol 1e-4 at fast_hot
+* and on its models at -40 C, reltol 1e-3 reads the RF pair's largest Vce within 2 mV, the quad's
+* up to 25 mV low and the output followers' steady-state peak up to 39 mV low, in under half the
+* CPU time (1831 and 1981 s at 1e-4)
 .options reltol=1e-3
 
 .control

@@ -434,7 +434,7 @@ belong to the power-down mode. W11 to W13 came from later readings of the quadra
      - VBRF's follower lost its base at wake-up while its MIM held VBRF
        high: up to 2.56 V.
      - breaks the Vce limit
-     - Collector on its base's drop resistor tap: 1.06 to 1.25 V.
+     - Collector on its base's drop resistor tap: 0.91 to 1.10 V.
      - power bench's two Vce rows; ``make wake-vce``
    * - W13
      - With the LO on, overshooting copies sagged VBRF at wake-up: RF pair

@@ -44,6 +44,8 @@ Most of VBRF's drop is now the follower's current, so that current has to be a t
 
 The follower now peaks at 1.059 to 1.245 V through the power bench's wake-up on the tt, ss and ff models at -40 and 125 C and 3.465 V. Its highest figure is on the ss models at -40 C. The largest Vce of any group is then the RF pair's, 1.414 to 1.464 V. The same holds through EN edges of 10 ns and 1 us through 1 kohm and supply ramps from 0 V over 20 ns and 1 us, in all 30 runs of `make wake-vce` (doc/wake-vce.md). On fast_hot's models at 125 and -40 C the off current moved by under 1% and the wake-up by under 0.2 ns.
 
+Since NBC moved onto a resistor in the reference's branch (design note *The reference's cascode line at wake-up*), nothing overshoots at wake-up, and in `make wake-vce` at 52c3a40 the follower peaks at 0.91 to 1.10 V and the RF pair at 1.00 V.
+
 The wake-vce runs take a 0.5 ns largest step. At the power bench's 2 ns, ngspice stopped with "timestep too small" in the follower at the Schmitt trigger's flip on the 1 us EN edge through 1 kohm, both with the old bias and with the new one.
 
 Runs: `signoff sim signoff/enkdoubler20.toml power --corner fast_hot` before and after the fix, and `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot` on both biases. The node table, the sink's copies and the VBRF levels on fast_hot's models come from copies of the fast_hot power runs with the bias subcircuit swapped and its nodes saved, run with ngspice alone. All use the extracted core with the schematic blocks. The six netlists and the 24 further runs come from `make wake-vce`.
