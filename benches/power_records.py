@@ -1088,7 +1088,7 @@ class Report:
         opening = [
             "# Power-down records", "",
             "EN low powers the macro down. A Schmitt trigger on EN, with a weak pull-down so that a floating pin "
-            "reads low, opens the switch from the IREF pin to the tail gate line, holds every sink gate line at VEE "
+            "reads low, opens the switch from the IREF pin to the reference, holds every sink gate line at VEE "
             "and every PMOS line at VCC, and cuts the feed of the core's dummy diodes. CI holds the off current and "
             "the wake-up with the LO off. These records cover what takes too long for CI, on the "
             f"{NETLIST_NOTE}, and every figure names the folder of its run.", "",
