@@ -1,8 +1,8 @@
 # Power-down records
 
-EN low powers the macro down. A Schmitt trigger on EN, with a weak pull-down so that a floating pin reads low, opens the switch from the IREF pin to the tail gate line, holds every sink gate line at VEE and every PMOS line at VCC, and cuts the feed of the core's dummy diodes. CI holds the off current and the wake-up with the LO off. These records cover what takes too long for CI, on the extracted core with the schematic bias, level shifter and buffer, and every figure names the folder of its run.
+EN low powers the macro down. A Schmitt trigger on EN, with a weak pull-down so that a floating pin reads low, opens the switch from the IREF pin to the reference, holds every sink gate line at VEE and every PMOS line at VCC, and cuts the feed of the core's dummy diodes. CI holds the off current and the wake-up with the LO off. These records cover what takes too long for CI, on the extracted core with the schematic bias, level shifter and buffer, and every figure names the folder of its run.
 
-With 0 dBm of LO at 10 GHz and EN low, the current into VCC and IREF 1000 ns after EN falls is 0.39 uA at tt, 0.34 uA at slow_cold, 0.50 uA at fast_hot, against a limit of 10 uA, and it is still falling at tt, slow_cold, fast_hot. With EN low the LO forward-biases a junction further than in the on state in the RF pair at tt, VBRF follower at tt, RF pair at slow_cold, VBRF follower at slow_cold, RF pair at fast_hot, VBRF follower at fast_hot. Slow EN edges of 1 us switch the Schmitt trigger once each, and the tail current leaves and returns as it should, at 3 of 3 corners run. After a 3 ns EN glitch the bias returns to its prior state without oscillating in 6 of 6 runs. With EN held at half of VCC the bias stays off from 0 at tt, on from VCC at tt, off from 0 at slow_cold, on from VCC at slow_cold, off from 0 at fast_hot, on from VCC at fast_hot. From a supply ramp the tail current, VBRF and the DAC reference reach their settled on-state levels in 6 of 6 start-up runs. With and without the HBTs' self-heating the CI power bench's off state draws 0.112 against 0.112 uA and wakes in 450.5 against 450.5 ns at tt, with 1 and 0 NaN messages; 0.087 against 0.087 uA and wakes in 717.0 against 717.1 ns at slow_cold, with 1 and 0 NaN messages; 0.186 against 0.186 uA and wakes in 419.4 against 419.4 ns at fast_hot, with 1 and 0 NaN messages.
+With 0 dBm of LO at 10 GHz and EN low, the current into VCC and IREF 1000 ns after EN falls is 0.39 uA at tt, 0.34 uA at slow_cold, 0.49 uA at fast_hot, against a limit of 10 uA, and it is still falling at tt, slow_cold, fast_hot. With EN low the LO forward-biases a junction further than in the on state in the RF pair at tt, VBRF follower at tt, RF pair at slow_cold, VBRF follower at slow_cold, RF pair at fast_hot, VBRF follower at fast_hot. Slow EN edges of 1 us switch the Schmitt trigger once each, and the tail current leaves and returns as it should, at 3 of 3 corners run. After a 3 ns EN glitch the bias returns to its prior state without oscillating in 6 of 6 runs. With EN held at half of VCC the bias stays off from 0 at tt, on from VCC at tt, off from 0 at slow_cold, on from VCC at slow_cold, off from 0 at fast_hot, on from VCC at fast_hot. From a supply ramp the tail current, VBRF and the DAC reference reach their settled on-state levels in 6 of 6 start-up runs. With and without the HBTs' self-heating the CI power bench's off state draws 0.113 against 0.113 uA and wakes in 483.3 against 483.4 ns at tt, with 1 and 0 NaN messages; 0.087 against 0.087 uA and wakes in 752.5 against 752.5 ns at slow_cold, with 1 and 0 NaN messages; 0.184 against 0.184 uA and wakes in 448.8 against 448.8 ns at fast_hot, with 1 and 0 NaN messages.
 
 ## Off current with the LO on
 
@@ -10,34 +10,34 @@ EN falls 5 ns into the run over 1 ns and stays low for 1 us, with 0 dBm at 10 GH
 
 | Corner | 10 ns (uA) | 30 ns (uA) | 100 ns (uA) | 300 ns (uA) | 1000 ns (uA) | Still falling | Result | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 124.158 | 13.639 | 12.217 | 3.854 | 0.390 | yes | pass | `build/power-records/lo-on/tt/off` |
-| slow_cold | 129.868 | 11.641 | 7.603 | 3.448 | 0.339 | yes | pass | `build/power-records/lo-on/slow_cold/off` |
-| fast_hot | 138.502 | 17.401 | 18.248 | 4.813 | 0.495 | yes | pass | `build/power-records/lo-on/fast_hot/off` |
+| tt | 120.548 | 14.037 | 12.248 | 3.862 | 0.392 | yes | pass | `build/power-records/lo-on/tt/off` |
+| slow_cold | 127.115 | 11.917 | 7.611 | 3.448 | 0.339 | yes | pass | `build/power-records/lo-on/slow_cold/off` |
+| fast_hot | 133.572 | 18.412 | 18.346 | 4.820 | 0.494 | yes | pass | `build/power-records/lo-on/fast_hot/off` |
 
 The largest forward base-collector (Vbc) and base-emitter (Vbe) voltage of each npn13G2 group, with EN low (from the end of EN's fall to the end of the run above) and in the on state (EN high, the same LO, 2 to 10 ns). The LO must forward-bias no junction further with EN low than in the on state, by more than 10 mV.
 
 | Corner | Group | Vbc on (V) | Vbc off (V) | Vbe on (V) | Vbe off (V) | Result | Runs (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|
-| tt | RF pair | -0.068 | 0.470 | 0.794 | 0.794 | FAIL | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
+| tt | RF pair | -0.068 | 0.472 | 0.794 | 0.794 | FAIL | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | quad | 0.590 | 0.590 | 0.896 | 0.896 | pass | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | level shifter followers | 0.206 | 0.207 | 0.812 | 0.812 | pass | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | tank centre | 0.003 | 0.003 | 0.857 | 0.858 | pass | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | buffer collector followers | 0.002 | 0.004 | 0.846 | 0.846 | pass | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | buffer | 0.343 | 0.342 | 0.935 | 0.934 | pass | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
 | tt | VBRF follower | -0.156 | 0.000 | 0.845 | 0.845 | FAIL | `build/power-records/lo-on/tt/on`, `build/power-records/lo-on/tt/off` |
-| slow_cold | RF pair | -0.002 | 0.579 | 0.863 | 0.863 | FAIL | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
+| slow_cold | RF pair | -0.002 | 0.581 | 0.863 | 0.863 | FAIL | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | quad | 0.637 | 0.637 | 0.964 | 0.964 | pass | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | level shifter followers | 0.212 | 0.212 | 0.878 | 0.878 | pass | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | tank centre | 0.003 | 0.003 | 0.917 | 0.917 | pass | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | buffer collector followers | 0.003 | 0.006 | 0.904 | 0.904 | pass | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | buffer | 0.420 | 0.420 | 1.010 | 1.010 | pass | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
 | slow_cold | VBRF follower | -0.156 | 0.000 | 0.906 | 0.906 | FAIL | `build/power-records/lo-on/slow_cold/on`, `build/power-records/lo-on/slow_cold/off` |
-| fast_hot | RF pair | -0.183 | 0.303 | 0.687 | 0.687 | FAIL | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
-| fast_hot | quad | 0.524 | 0.526 | 0.799 | 0.799 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
+| fast_hot | RF pair | -0.183 | 0.304 | 0.687 | 0.687 | FAIL | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
+| fast_hot | quad | 0.524 | 0.525 | 0.799 | 0.799 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
 | fast_hot | level shifter followers | 0.198 | 0.200 | 0.712 | 0.712 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
 | fast_hot | tank centre | 0.003 | 0.003 | 0.765 | 0.765 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
 | fast_hot | buffer collector followers | 0.001 | 0.003 | 0.756 | 0.756 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
-| fast_hot | buffer | 0.266 | 0.266 | 0.835 | 0.835 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
+| fast_hot | buffer | 0.266 | 0.265 | 0.835 | 0.835 | pass | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
 | fast_hot | VBRF follower | -0.157 | 0.000 | 0.754 | 0.754 | FAIL | `build/power-records/lo-on/fast_hot/on`, `build/power-records/lo-on/fast_hot/off` |
 
 ## Power-down in the middle of a trimmed run
@@ -50,9 +50,9 @@ With the LO off, EN falls over 1 us from 0.1 us, stays low 3 us, and rises over 
 
 | Corner | Crossings, fall | Crossings, rise | Peak current, fall (mA) | Peak current, rise (mA) | Tail on (mA) | Tail before the rise (nA) | Tail at the end (mA) | Back within 1% after the rise (ns) | Result | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 25.77 | 0.55 | 2.2072 | 13.62 | 2.2072 | 0 | pass | `build/power-records/slow-edges/tt` |
-| slow_cold | 1 | 1 | 22.43 | 0.53 | 2.0215 | 7.08 | 2.0215 | 0 | pass | `build/power-records/slow-edges/slow_cold` |
-| fast_hot | 1 | 1 | 29.87 | 0.70 | 2.4101 | 26.82 | 2.4101 | 0 | pass | `build/power-records/slow-edges/fast_hot` |
+| tt | 1 | 1 | 25.67 | 0.79 | 2.2072 | 13.87 | 2.2072 | 0 | pass | `build/power-records/slow-edges/tt` |
+| slow_cold | 1 | 1 | 22.33 | 0.52 | 2.0213 | 7.13 | 2.0213 | 0 | pass | `build/power-records/slow-edges/slow_cold` |
+| fast_hot | 1 | 1 | 29.76 | 2.38 | 2.4102 | 26.83 | 2.4102 | 0 | pass | `build/power-records/slow-edges/fast_hot` |
 
 ## EN glitches
 
@@ -60,12 +60,12 @@ With the LO off, EN carries a 3 ns glitch of full swing with 0.5 ns edges: low-g
 
 | Corner | Glitch | Crossings | Before | At the end | Back within 1% after (ns) | Result | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|
-| tt | low-going, from on | 2 | tail 2.2072 mA | tail 2.2072 mA (+0.000%) | 158 | pass | `build/power-records/glitch/tt/from_on` |
-| tt | high-going, from off | 2 | 0.112 uA | 0.056 uA |  | pass | `build/power-records/glitch/tt/from_off` |
-| slow_cold | low-going, from on | 2 | tail 2.0215 mA | tail 2.0215 mA (-0.000%) | 176 | pass | `build/power-records/glitch/slow_cold/from_on` |
+| tt | low-going, from on | 2 | tail 2.2072 mA | tail 2.2072 mA (+0.000%) | 136 | pass | `build/power-records/glitch/tt/from_on` |
+| tt | high-going, from off | 2 | 0.113 uA | 0.057 uA |  | pass | `build/power-records/glitch/tt/from_off` |
+| slow_cold | low-going, from on | 2 | tail 2.0213 mA | tail 2.0213 mA (-0.000%) | 143 | pass | `build/power-records/glitch/slow_cold/from_on` |
 | slow_cold | high-going, from off | 2 | 0.087 uA | 0.042 uA |  | pass | `build/power-records/glitch/slow_cold/from_off` |
-| fast_hot | low-going, from on | 2 | tail 2.4101 mA | tail 2.4101 mA (+0.000%) | 156 | pass | `build/power-records/glitch/fast_hot/from_on` |
-| fast_hot | high-going, from off | 2 | 0.186 uA | 0.115 uA |  | pass | `build/power-records/glitch/fast_hot/from_off` |
+| fast_hot | low-going, from on | 2 | tail 2.4102 mA | tail 2.4102 mA (-0.000%) | 131 | pass | `build/power-records/glitch/fast_hot/from_on` |
+| fast_hot | high-going, from off | 2 | 0.184 uA | 0.113 uA |  | pass | `build/power-records/glitch/fast_hot/from_off` |
 
 ## EN held between the thresholds
 
@@ -74,11 +74,11 @@ With the LO off, EN is brought to half of VCC over 1 ns and held 2 us, from VCC 
 | Corner | From | Schmitt output (of VCC) | State | Current (uA) | Current 100 ns earlier (uA) | Tail (mA) | Result | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0 | 1.000 | off | 121.35 | 121.35 | 0.0000 | pass | `build/power-records/mid-level/tt/from_low` |
-| tt | VCC | 0.000 | on | 25738.54 | 25738.54 | 2.2072 | pass | `build/power-records/mid-level/tt/from_high` |
+| tt | VCC | 0.000 | on | 25633.56 | 25633.56 | 2.2072 | pass | `build/power-records/mid-level/tt/from_high` |
 | slow_cold | 0 | 1.000 | off | 108.30 | 108.30 | 0.0000 | pass | `build/power-records/mid-level/slow_cold/from_low` |
-| slow_cold | VCC | 0.000 | on | 22389.94 | 22389.94 | 2.0215 | pass | `build/power-records/mid-level/slow_cold/from_high` |
-| fast_hot | 0 | 1.000 | off | 123.37 | 123.37 | 0.0000 | pass | `build/power-records/mid-level/fast_hot/from_low` |
-| fast_hot | VCC | 0.001 | on | 29844.36 | 29844.36 | 2.4101 | pass | `build/power-records/mid-level/fast_hot/from_high` |
+| slow_cold | VCC | 0.000 | on | 22294.02 | 22294.02 | 2.0213 | pass | `build/power-records/mid-level/slow_cold/from_high` |
+| fast_hot | 0 | 1.000 | off | 123.36 | 123.37 | 0.0000 | pass | `build/power-records/mid-level/fast_hot/from_low` |
+| fast_hot | VCC | 0.001 | on | 29734.12 | 29734.12 | 2.4102 | pass | `build/power-records/mid-level/fast_hot/from_high` |
 
 ## Start-up
 
@@ -86,24 +86,24 @@ With the LO off, VCC is ramped from 0 to the corner's supply over 1 us by a sour
 
 | Corner | EN | Signal | CI settled on state | Final level | Within 1% after (ns) | Result | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|---|---|
-| tt | tied to VCC | tail | 2.2072 mA | 2.2072 mA | 943 | pass | `build/power-records/start-up/tt/en_tied` |
-| tt | tied to VCC | VBRF | 1.5995 V | 1.5995 V | 998 | pass | `build/power-records/start-up/tt/en_tied` |
-| tt | tied to VCC | DAC reference | 4.5118 uA | 4.5118 uA | 951 | pass | `build/power-records/start-up/tt/en_tied` |
-| tt | rising late | tail | 2.2072 mA | 2.2072 mA | 225 | pass | `build/power-records/start-up/tt/en_late` |
-| tt | rising late | VBRF | 1.5995 V | 1.5995 V | 222 | pass | `build/power-records/start-up/tt/en_late` |
-| tt | rising late | DAC reference | 4.5118 uA | 4.5118 uA | 235 | pass | `build/power-records/start-up/tt/en_late` |
-| slow_cold | tied to VCC | tail | 2.0215 mA | 2.0215 mA | 1047 | pass | `build/power-records/start-up/slow_cold/en_tied` |
-| slow_cold | tied to VCC | VBRF | 1.3820 V | 1.3820 V | 1045 | pass | `build/power-records/start-up/slow_cold/en_tied` |
-| slow_cold | tied to VCC | DAC reference | 4.1323 uA | 4.1323 uA | 1057 | pass | `build/power-records/start-up/slow_cold/en_tied` |
-| slow_cold | rising late | tail | 2.0215 mA | 2.0215 mA | 256 | pass | `build/power-records/start-up/slow_cold/en_late` |
-| slow_cold | rising late | VBRF | 1.3820 V | 1.3820 V | 255 | pass | `build/power-records/start-up/slow_cold/en_late` |
-| slow_cold | rising late | DAC reference | 4.1323 uA | 4.1323 uA | 266 | pass | `build/power-records/start-up/slow_cold/en_late` |
-| fast_hot | tied to VCC | tail | 2.4101 mA | 2.4101 mA | 845 | pass | `build/power-records/start-up/fast_hot/en_tied` |
-| fast_hot | tied to VCC | VBRF | 1.8382 V | 1.8382 V | 997 | pass | `build/power-records/start-up/fast_hot/en_tied` |
-| fast_hot | tied to VCC | DAC reference | 4.9494 uA | 4.9494 uA | 812 | pass | `build/power-records/start-up/fast_hot/en_tied` |
-| fast_hot | rising late | tail | 2.4101 mA | 2.4101 mA | 216 | pass | `build/power-records/start-up/fast_hot/en_late` |
-| fast_hot | rising late | VBRF | 1.8382 V | 1.8382 V | 209 | pass | `build/power-records/start-up/fast_hot/en_late` |
-| fast_hot | rising late | DAC reference | 4.9494 uA | 4.9494 uA | 227 | pass | `build/power-records/start-up/fast_hot/en_late` |
+| tt | tied to VCC | tail | 2.2072 mA | 2.2072 mA | 1026 | pass | `build/power-records/start-up/tt/en_tied` |
+| tt | tied to VCC | VBRF | 1.5995 V | 1.5995 V | 1018 | pass | `build/power-records/start-up/tt/en_tied` |
+| tt | tied to VCC | DAC reference | 4.5118 uA | 4.5118 uA | 1037 | pass | `build/power-records/start-up/tt/en_tied` |
+| tt | rising late | tail | 2.2072 mA | 2.2072 mA | 213 | pass | `build/power-records/start-up/tt/en_late` |
+| tt | rising late | VBRF | 1.5995 V | 1.5995 V | 205 | pass | `build/power-records/start-up/tt/en_late` |
+| tt | rising late | DAC reference | 4.5118 uA | 4.5118 uA | 224 | pass | `build/power-records/start-up/tt/en_late` |
+| slow_cold | tied to VCC | tail | 2.0213 mA | 2.0213 mA | 1071 | pass | `build/power-records/start-up/slow_cold/en_tied` |
+| slow_cold | tied to VCC | VBRF | 1.3819 V | 1.3819 V | 1065 | pass | `build/power-records/start-up/slow_cold/en_tied` |
+| slow_cold | tied to VCC | DAC reference | 4.1327 uA | 4.1327 uA | 1080 | pass | `build/power-records/start-up/slow_cold/en_tied` |
+| slow_cold | rising late | tail | 2.0213 mA | 2.0213 mA | 231 | pass | `build/power-records/start-up/slow_cold/en_late` |
+| slow_cold | rising late | VBRF | 1.3819 V | 1.3819 V | 225 | pass | `build/power-records/start-up/slow_cold/en_late` |
+| slow_cold | rising late | DAC reference | 4.1327 uA | 4.1327 uA | 241 | pass | `build/power-records/start-up/slow_cold/en_late` |
+| fast_hot | tied to VCC | tail | 2.4102 mA | 2.4102 mA | 1021 | pass | `build/power-records/start-up/fast_hot/en_tied` |
+| fast_hot | tied to VCC | VBRF | 1.8381 V | 1.8381 V | 1006 | pass | `build/power-records/start-up/fast_hot/en_tied` |
+| fast_hot | tied to VCC | DAC reference | 4.9496 uA | 4.9496 uA | 1033 | pass | `build/power-records/start-up/fast_hot/en_tied` |
+| fast_hot | rising late | tail | 2.4102 mA | 2.4102 mA | 203 | pass | `build/power-records/start-up/fast_hot/en_late` |
+| fast_hot | rising late | VBRF | 1.8381 V | 1.8381 V | 192 | pass | `build/power-records/start-up/fast_hot/en_late` |
+| fast_hot | rising late | DAC reference | 4.9496 uA | 4.9496 uA | 215 | pass | `build/power-records/start-up/fast_hot/en_late` |
 
 ## Off state without self-heating
 
@@ -111,28 +111,28 @@ The CI power bench's deck runs at every corner as signoff wrote it, and again fr
 
 | Corner | npn13G2 self-heating | Off current (uA) | Wake-up (ns) | NaN messages | Run (extracted core, schematic blocks) |
 |---|---|---|---|---|---|
-| tt | on (as CI runs it) | 0.112 | 450.5 | 1 | `build/power-records/power/spec/power/tt` |
-| tt | off, selft=0 on 196 instances | 0.112 | 450.5 | 0 | `build/power-records/selft0/tt` |
-| slow_cold | on (as CI runs it) | 0.087 | 717.0 | 1 | `build/power-records/power/spec/power/slow_cold` |
-| slow_cold | off, selft=0 on 196 instances | 0.087 | 717.1 | 0 | `build/power-records/selft0/slow_cold` |
-| fast_hot | on (as CI runs it) | 0.186 | 419.4 | 1 | `build/power-records/power/spec/power/fast_hot` |
-| fast_hot | off, selft=0 on 196 instances | 0.186 | 419.4 | 0 | `build/power-records/selft0/fast_hot` |
+| tt | on (as CI runs it) | 0.113 | 483.3 | 1 | `build/power-records/power/spec/power/tt` |
+| tt | off, selft=0 on 196 instances | 0.113 | 483.4 | 0 | `build/power-records/selft0/tt` |
+| slow_cold | on (as CI runs it) | 0.087 | 752.5 | 1 | `build/power-records/power/spec/power/slow_cold` |
+| slow_cold | off, selft=0 on 196 instances | 0.087 | 752.5 | 0 | `build/power-records/selft0/slow_cold` |
+| fast_hot | on (as CI runs it) | 0.184 | 448.8 | 1 | `build/power-records/power/spec/power/fast_hot` |
+| fast_hot | off, selft=0 on 196 instances | 0.184 | 448.8 | 0 | `build/power-records/selft0/fast_hot` |
 
 ## Runs
 
-Made by `make power-records` (`python3 benches/power_records.py --jobs 6 --skip-mid-run`) at commit e96677c, with at most 6 ngspice runs at once, each on one thread. The netlists come from these signoff commands, which also give the CI power bench's figures and the trim codes:
+Made by `make power-records` (`python3 benches/power_records.py --jobs 6 --skip-mid-run`) at commit fe009e7, with at most 6 ngspice runs at once, each on one thread. The netlists come from these signoff commands, which also give the CI power bench's figures and the trim codes:
 
 - `signoff sim signoff/enkdoubler20.toml power --corner tt,slow_cold,fast_hot -j 3 --out build/power-records/power`
 
 Every other run is a deck of this script's in its own folder under build/power-records, beside its log and its waveforms, that includes the header and cells.spice of the signoff run of its corner or sample (the CI power bench's for the nominal corners, the trim bench's for a sample), the top level, the bench's source and the code drivers, and runs there as `ngspice -b NAME.sp` with signoff's .spiceinit.
 
-The target's runs took 170 CPU minutes.
+This document was rewritten by `python3 benches/power_records.py --reuse`, which read the runs that an earlier `make power-records` had left in build/power-records, their decks unchanged, and ran none of them again.
 
 ## Failures
 
-- junctions at tt: the RF pair sees Vbc 0.470 V and Vbe 0.794 V with EN low against -0.068 V and 0.794 V on
+- junctions at tt: the RF pair sees Vbc 0.472 V and Vbe 0.794 V with EN low against -0.068 V and 0.794 V on
 - junctions at tt: the VBRF follower sees Vbc 0.000 V and Vbe 0.845 V with EN low against -0.156 V and 0.845 V on
-- junctions at slow_cold: the RF pair sees Vbc 0.579 V and Vbe 0.863 V with EN low against -0.002 V and 0.863 V on
+- junctions at slow_cold: the RF pair sees Vbc 0.581 V and Vbe 0.863 V with EN low against -0.002 V and 0.863 V on
 - junctions at slow_cold: the VBRF follower sees Vbc 0.000 V and Vbe 0.906 V with EN low against -0.156 V and 0.906 V on
-- junctions at fast_hot: the RF pair sees Vbc 0.303 V and Vbe 0.687 V with EN low against -0.183 V and 0.687 V on
+- junctions at fast_hot: the RF pair sees Vbc 0.304 V and Vbe 0.687 V with EN low against -0.183 V and 0.687 V on
 - junctions at fast_hot: the VBRF follower sees Vbc 0.000 V and Vbe 0.754 V with EN low against -0.157 V and 0.754 V on
