@@ -39,15 +39,16 @@ Figures from `.ci/run` (`make check`) on 2026-12-23 at commit d6b50e1, in a fres
 | band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.279 V | fast_hot's models, -40 C | met |
 | quadrature_error_ss_cold_high and quadrature_error_ss_hot_low (own rows) | 10 deg max | 7.9 deg | slow_cold's models, 125 C, 3.135 V | met |
 | pole_quadrature (own row) | -105 to -75 deg | -91.6 deg | slow_cold | met |
-| power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.19 uA | fast_hot | met |
-| wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 717 ns | slow_cold | met (aim of 200 ns missed) |
-| power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.452 V | fast_hot's models, -40 C | met |
+| power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.18 uA | fast_hot | met |
+| wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 752 ns | slow_cold | met (aim of 200 ns missed) |
+| power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.088 V | fast_hot's models, -40 C | met |
+| wake_vce_max_hot and wake_vce_max_cold, through the wake-up from EN with 0 dBm of LO on the input (own rows) | 1.6 V max | 1.230 V | fast_hot's models, -40 C | met |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 749 ns. Through the power-down and the wake-up the largest Vce of any npn13G2 is the RF pair's, about 100 ns after EN rises, and VBRF's follower peaks at 1.23 V: its collector sits on a tap of the resistor that sets its base, so the two fall together when the bias lines overshoot at wake-up (design note *VBRF's follower at wake-up*). `make wake-vce` (doc/wake-vce.md) repeats that on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.47 V in the 30 runs (extracted core, schematic blocks).
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 786 ns (a copy of its slow_cold run with EN low from the start, ngspice alone). No bias line overshoots at wake-up, since NBC leads NBT (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up, the largest Vce of any npn13G2 is the output followers', 1.06 to 1.09 V about 95 to 125 ns after EN rises, and every other group stays at its on-state level. `make wake-vce` (doc/wake-vce.md) repeats that with the LO off on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.2 V in the 30 runs (extracted core, schematic blocks). With 0 dBm of LO on the input the wake bench reads 1.117 V at fast_hot and 1.230 V on its models at -40 C, each the on-state level at the end of its record. At its reltol of 1e-3 it reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low; the top and band benches hold that steady state, at 1.279 V.
 
-`make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at e96677c. With the LO on and EN low the off current falls to 0.34 to 0.50 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw and the follower's tap), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
+`make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at 0bf0b82. With the LO on and EN low the off current falls to 0.34 to 0.49 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw, the follower's tap and NBC's resistor), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 9 min 19 s of wall time and 56.8 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at d6575be, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.96 deg worst (ss_hot); the crossings do not run the power bench, and the Vce through wake-ups on the ss and ff models is in doc/wake-vce.md.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 9 min 19 s of wall time and 56.8 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.97 deg worst (ss_hot); the crossings do not run the power or wake benches, and the Vce through wake-ups with the LO off on the ss and ff models is in doc/wake-vce.md.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
@@ -72,7 +73,7 @@ Records too long for CI are make targets that write into `doc/`, failures too:
 | `make rc-record` | doc/rc-record.md | the band bench with the drawn RF tracks' estimated resistance beside the capacitance-only run |
 | `make rf-pair` | doc/rf-pair.md | the RF pair's mismatch factor along and across the trim axis for the model record, from top runs with 2% more area on one side |
 | `make model-records` | doc/model-band.md, doc/trim-yield.md | the model over 9 to 11 GHz and the trim yield of 10,000 model dies, beside a whole sign-off run (RUN) |
-| `make wake-vce` | doc/wake-vce.md | the largest npn13G2 Vce through wake-ups from EN through 1 kohm and supply ramps from 0 V, at 3.465 V and both temperature ends on the tt, ss and ff models |
+| `make wake-vce` | doc/wake-vce.md | the largest npn13G2 Vce through wake-ups from EN through 1 kohm and supply ramps from 0 V with the LO off, at 3.465 V and both temperature ends on the tt, ss and ff models |
 | `make power-records` | doc/power-down.md | the off current with the LO on, a power-down and wake-up in the middle of trimmed runs, slow and glitching EN edges, start-up, and the off state without self-heating |
 | `make datasheet-plots` | doc/img | the datasheet's curves from the same run |
 
@@ -121,7 +122,7 @@ With EN low every npn13G2 sits at zero current, which is where the kit's HBT sel
 | power | LO off, code 31, 2 ns steps: EN low for 3 us, the current into VCC and IREF over its last 100 ns, then EN high and the wake-up; the largest Vce of every npn13G2 group over the whole record |
 | wake | LO on, 0 dBm at 10 GHz, code 16, 4 ps steps: from the operating point with EN low, EN rises at 5 ns and the record runs 254 ns more and must end with VBRF and the supply current within 1% of the on-state operating point; the largest Vce of every npn13G2 group over the whole record |
 
-Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, power_down_current and wake_up hold the power-down mode, and power_vce_max_hot and power_vce_max_cold keep every npn13G2 under 1.6 V at 3.465 V from the operating point through the power-down and the wake-up, at 125 C and on fast_hot's models at -40 C.
+Beside the locked rows, the models configuration holds the project's own: band_vce_max_hot and band_vce_max_cold keep every npn13G2 under 1.6 V over the band at 3.465 V (fast_hot's band run covers 125 C, one more band run at its models covers -40 C), quadrature_error_ss_cold_high and quadrature_error_ss_hot_low hold the quadrature error on slow_cold's models at -40 C and 3.465 V and at 125 C and 3.135 V, pole_quadrature holds the RF stage's small-signal phase at f0, power_down_current and wake_up hold the power-down mode, power_vce_max_hot and power_vce_max_cold keep every npn13G2 under 1.6 V at 3.465 V from the operating point through the power-down and the wake-up with the LO off, and wake_vce_max_hot and wake_vce_max_cold do the same through a wake-up with 0 dBm of LO on the input, each at 125 C and on fast_hot's models at -40 C.
 
 Each ngspice run has one thread. In the CI run at b95b0fe, alone on 8 cores, the run folders' file times gave 32 s for the top bench at tt, 42 to 95 s for a trim sample at tt (55 s median, 1.72 top runs, against an aim of 1.6, pending row trim-cpu) and 53 to 87 s at the other corners. The power bench took 54 to 67 s a corner in `signoff sim` runs at a load of about five, before this run.
 

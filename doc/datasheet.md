@@ -55,22 +55,23 @@ The figures below come from the CI run at commit d6b50e1 (the runs at c1fb7cf, b
 | Supply current (mA) | 35 max | 25.6 | | | extracted core |
 | Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.217 | 1.279 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
-| Largest Vce through the power-down and the wake-up at 3.465 V, -40 and 125 C, LO off (V) | 1.6 max | | | 1.452 | extracted core, own rows |
+| Largest Vce through the power-down and the wake-up at 3.465 V, -40 and 125 C, LO off (V) | 1.6 max | | | 1.088 | extracted core, own rows |
+| Largest Vce through the wake-up at 3.465 V, -40 and 125 C, LO on (V) | 1.6 max | | | 1.230 | extracted core, own rows |
 | Largest quad base-collector forward bias over the band (V) | | 0.59 | 0.64 | 0.53 | extracted core |
 | RF pole Q | 0.7 max | 0.27 | 0.26 | 0.29 | extracted core |
 | RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -90.6 | -91.6 | -89.9 | extracted core |
 | Kick settling (ns) | 1 max | 0.48 | 0.50 | 0.47 | extracted core |
 | 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.35 | | | model |
-| Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.19 | extracted core, own row |
-| Wake-up after EN rises (ns) | 1000 max | 450 | 717 | 419 | extracted core, own row |
+| Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.18 | extracted core, own row |
+| Wake-up after EN rises (ns) | 1000 max | 483 | 752 | 449 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.8 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.8 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4; the first two rows hold it at reltol 1e-4.
 
-At the five crossings of the ranges (`make crossings` at d6575be, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.96 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power bench; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
+At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.97 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power or wake benches; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
 
 ## DC plan
 
-The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit 375f925, on the extracted core.
+The operating point with the input off and code 16, from `signoff sim signoff/enkdoubler20.toml dcop --corner tt,slow_cold,fast_hot --out build/sim-dcop` at commit 0bf0b82, on the extracted core with the schematic bias, level shifter and buffer.
 
 | Node (V) | slow_cold, 3.135 V, -40 C | tt, 3.3 V, 27 C | fast_hot, 3.465 V, 125 C |
 |---|---|---|---|
@@ -78,12 +79,12 @@ The operating point with the input off and code 16, from `signoff sim signoff/en
 | quad base (LOP) | 2.269 | 2.499 | 2.765 |
 | quad emitters (X) | 1.383 | 1.676 | 2.040 |
 | RF base | 1.377 | 1.594 | 1.833 |
-| RF emitter | 0.526 | 0.813 | 1.161 |
+| RF emitter | 0.525 | 0.813 | 1.161 |
 | tail node | 0.513 | 0.799 | 1.146 |
 | tank centre | 2.225 | 2.451 | 2.708 |
 | output (OUTP) | 1.275 | 1.554 | 1.895 |
 | quad resting Vce | 0.84 | 0.77 | 0.67 |
-| idle supply current (mA) | 22.2 | 25.6 | 29.7 |
+| idle supply current (mA) | 22.2 | 25.5 | 29.5 |
 
 The tank centre and the output followers' collectors hang one Vbe under VCC, on units whose bases take VCC through a small rppd, so the quad's resting Vce follows one Vbe over temperature. The core's 30 dummy units draw about 30 uA of the idle current at tt as diodes on DUM, and the trim DAC's gate line follower about 270 uA. The RF tail cascodes are tightest at slow_cold, where the tail node sits at 0.513 V over a sink drain held near 0.26 V.
 
@@ -138,17 +139,19 @@ The source impedance is inductive, as usual for emitter followers at this freque
 
 ## Power-down mode
 
-EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records` at 0398704, beside the CI run at a82b2c5, on the design before node X's redraw and the follower's tap; the later record leaves these runs out).
+EN low powers the macro down between frames. The Schmitt trigger on EN opens a switch in series with the IREF pin and pulls every bias line to its rail, so the tails, the followers, the buffer, the DAC, VBRF's follower and the core's dummy diodes all stop at once. The trim code stays on its pins. After a 300 ns power-down in the middle of a trimmed run with the LO on, 2f0 returned within 0.002 dB and f0 stayed at 56.7 dBc or better in the three samples that ran, and f0's part along the trim axis read within the spread that the record's 4 ps step leaves between windows, 0.2 to 0.6 step, which does not resolve the 0.1 step limit (`make power-records` at 0398704, beside the CI run at a82b2c5, on the design before node X's redraw, the follower's tap and NBC's resistor; the later records leave these runs out).
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Current into VCC and IREF, EN low, 3 us after EN falls (uA) | 0.11 | 0.09 | 0.19 | power bench, LO off (row power_down_current, 10 uA max) |
-| Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 450 | 717 | 419 | power bench, code 31, LO off (row wake_up, 1 us max) |
+| Current into VCC and IREF, EN low, 3 us after EN falls (uA) | 0.11 | 0.09 | 0.18 | power bench, LO off (row power_down_current, 10 uA max) |
+| Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 483 | 752 | 449 | power bench, code 31, LO off (row wake_up, 1 us max) |
 | Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.072 | model bench, operating point with EN low (`make model-records`) |
 | Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
-| Peak supply current during the wake-up (mA) | 44.3 | 38.5 | 49.2 | power bench, over 1.1 times the settled current for 43 to 53 ns while the tails overshoot to 2.6 to 3.2 times their current |
+| Peak supply current during the wake-up (mA) | 25.5 | 22.2 | 29.6 | power bench, within 1% of the settled current: the tails and the DAC reference rise to their levels without overshoot |
 
-Through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.414 V at fast_hot and 1.452 V on its models at -40 C, on the RF pair about 100 to 115 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold). VBRF's follower peaks at 1.06 and 1.23 V there. Its collector sits on a tap of the resistor that sets its base, so when the bias lines overshoot at wake-up the base and the collector fall together. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.47 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce`, doc/wake-vce.md, 30 of 30 runs, extracted core).
+No bias line overshoots at wake-up. NBC, the cascode line, is the top of a resistor that IREF crosses on its way to NBT, so it leads NBT, and every copy's cascode is up before its gate line (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.061 V at fast_hot and 1.088 V on its models at -40 C, on the output followers about 95 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold); every other group, VBRF's follower and the RF pair among them, peaks at its on-state level. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with the LO off and EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.2 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce` at 52c3a40, doc/wake-vce.md, 30 of 30 runs, extracted core).
+
+With 0 dBm of LO at 10 GHz on the input, woken from the operating point with EN low, the largest Vce is 1.117 V at fast_hot (the RF pair) and 1.230 V on its models at -40 C (the output followers), each the on-state level at the end of the record, against 1.6 V (wake bench, rows wake_vce_max_hot and wake_vce_max_cold). That bench's reltol of 1e-3 reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low; the top and band benches hold that steady state at 1.279 V.
 
 | EN | Min | Max | Note |
 |---|---|---|---|
@@ -160,7 +163,7 @@ The thresholds come from a 1 us EN ramp up and down on the schematic bias block 
 
 EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the IREF pin sinks only leakage, so the system's reference may stay on, and its output rises to the top of its own compliance (the benches model it 0.1 V under VCC). EN held at half of VCC leaves the macro in a defined state, off when EN came from below and on when it came from above, and with EN at half VCC from below it draws 0.11 to 0.12 mA through the trigger's input stage. A 1 us edge switches the bias exactly once, and a 3 ns glitch either way returns the bias to its prior state (`make power-records`, doc/power-down.md).
 
-The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 124 to 139 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.50 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at e96677c, doc/power-down.md).
+The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 121 to 134 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.49 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at 0bf0b82, doc/power-down.md).
 
 The power bench figures come from the CI run at c1fb7cf on the extracted core, and the model's from the model records beside the CI run at b95b0fe. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
 
