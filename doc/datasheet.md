@@ -33,12 +33,12 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 | IREF | in | bias reference, sunk by the macro; open with EN low | 100 uA from a bandgap voltage over an rppd resistor, so that the trim step tracks R_LS |
 | EN | in | enable, Schmitt trigger with a weak pull-down; floating reads low | 3.3 V CMOS levels, VEE - 0.3 V to VCC + 0.3 V |
 | T4 to T0 (TRIM[4:0]) | in | trim code, static, held through power-down | 3.3 V CMOS levels; code 16 is the DAC midpoint |
-| VCC | supply | | 3.135 to 3.465 V, 25.6 mA typical, 0.1 uA with EN low |
+| VCC | supply | | 3.135 to 3.465 V, 25.5 mA typical, 0.1 uA with EN low |
 | VEE | supply | ground and substrate | |
 
 ## Results
 
-The figures below come from the CI run at commit d6b50e1 (the runs at c1fb7cf, b7c9f08 and 92da928, on the same circuits, printed the same figures, and the curves come from the one at c1fb7cf), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit 9aad07b (the runs at bea1609 and ff046f5, on the same circuits, printed the same figures; the curves' runs are named under Curves), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -48,24 +48,24 @@ The figures below come from the CI run at commit d6b50e1 (the runs at c1fb7cf, b
 | 3f0 suppression, worst over the band (dBc) | 30 min | 48.0 | 47.3 | 49.5 | extracted core |
 | Quadrature error from the output DC term, worst over the band (deg) | 10 max | 3.5 | 7.1 | 8.0 | extracted core |
 | Phase of i_RF at the quad's pins off quadrature, worst over the band (deg) | | 6.1 | 2.6 | 10.0 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 58.7 to 78.0 | 53.8 to 76.2 | 57.9 to 71.4 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 47.0 to 67.6 | 49.1 to 76.1 | 43.7 to 66.7 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.39 to 5.62 | 5.27 to 5.52 | 5.54 to 5.76 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.354 to 0.369 | 0.343 to 0.359 | 0.368 to 0.383 | extracted core, 10 samples |
-| Supply current (mA) | 35 max | 25.6 | | | extracted core |
-| Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.217 | 1.279 | extracted core |
+| f0 suppression after trim (dBc) | 35 min | 57.9 to 84.4 | 51.9 to 68.5 | 57.1 to 70.5 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 47.1 to 64.1 | 49.3 to 62.5 | 45.0 to 55.2 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.47 to 5.58 | 5.35 to 5.47 | 5.63 to 5.72 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.360 to 0.369 | 0.350 to 0.362 | 0.374 to 0.379 | extracted core, 10 samples |
+| Supply current (mA) | 35 max | 25.5 | | | extracted core |
+| Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.218 | 1.279 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
 | Largest Vce through the power-down and the wake-up at 3.465 V, -40 and 125 C, LO off (V) | 1.6 max | | | 1.088 | extracted core, own rows |
 | Largest Vce through the wake-up at 3.465 V, -40 and 125 C, LO on (V) | 1.6 max | | | 1.230 | extracted core, own rows |
 | Largest quad base-collector forward bias over the band (V) | | 0.59 | 0.64 | 0.53 | extracted core |
 | RF pole Q | 0.7 max | 0.27 | 0.26 | 0.29 | extracted core |
-| RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -90.6 | -91.6 | -89.9 | extracted core |
+| RF stage phase at 10 GHz, small signal (deg) | -105 to -75 | -90.7 | -91.6 | -89.9 | extracted core |
 | Kick settling (ns) | 1 max | 0.48 | 0.50 | 0.47 | extracted core |
 | 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.35 | | | model |
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.18 | extracted core, own row |
 | Wake-up after EN rises (ns) | 1000 max | 483 | 752 | 449 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.9 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 53.8 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4; the first two rows hold it at reltol 1e-4.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.97 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 51.9 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4; the first two rows hold it at reltol 1e-4.
 
 At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.97 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power or wake benches; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
 
@@ -90,7 +90,7 @@ The tank centre and the output followers' collectors hang one Vbe under VCC, on 
 
 ## Curves
 
-Drawn by `make datasheet-plots RUN=...` from the folders of the CI run at c1fb7cf and the model's sweep of `make model-records` beside the CI run at b95b0fe, whose design differs only in VBRF's follower and its sink. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+The two band curves are drawn by `make datasheet-plots RUN=...` from the folders of the CI run at c1fb7cf, before NBC's resistor, whose band bench printed this design's figures to the digits of the results table, and the model's sweep of `make model-records` beside the CI run at b95b0fe, whose design differs from c1fb7cf's only in VBRF's follower and its sink. The other curves are drawn by `python3 doc/plots.py` from the folders of the CI run at bea1609, on this design. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
 
 ![2f0 power against input frequency](img/band_p2f0.png)
 
@@ -145,9 +145,9 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 |---|---|---|---|---|
 | Current into VCC and IREF, EN low, 3 us after EN falls (uA) | 0.11 | 0.09 | 0.18 | power bench, LO off (row power_down_current, 10 uA max) |
 | Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 483 | 752 | 449 | power bench, code 31, LO off (row wake_up, 1 us max) |
-| Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.072 | model bench, operating point with EN low (`make model-records`) |
-| Wake-up from the model (ns) | 755 | 1006 | 565 | model bench, the lines' slew and first-order settling (`make model-records`) |
-| Peak supply current during the wake-up (mA) | 25.5 | 22.2 | 29.6 | power bench, within 1% of the settled current: the tails and the DAC reference rise to their levels without overshoot |
+| Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.070 | model bench, operating point with EN low |
+| Wake-up from the model (ns) | 740 | 988 | 554 | model bench, the lines' slew and first-order settling |
+| Peak supply current during the wake-up (mA) | 25.5 | 22.2 | 29.6 | power bench, within 0.1% of the settled current: the tails and the DAC reference rise to their levels without overshoot |
 
 No bias line overshoots at wake-up. NBC, the cascode line, is the top of a resistor that IREF crosses on its way to NBT, so it leads NBT, and every copy's cascode is up before its gate line (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.061 V at fast_hot and 1.088 V on its models at -40 C, on the output followers about 95 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold); every other group, VBRF's follower and the RF pair among them, peaks at its on-state level. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with the LO off and EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.2 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce` at 52c3a40, doc/wake-vce.md, 30 of 30 runs, extracted core).
 
@@ -165,9 +165,9 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 121 to 134 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.49 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at 0bf0b82, doc/power-down.md).
 
-The power bench figures come from the CI run at c1fb7cf on the extracted core, and the model's from the model records beside the CI run at b95b0fe. The bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and the same deck at slow_cold started from the operating point with EN low wakes in 749 ns against 717 ns. The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 35 to 68% longer than the transistors.
+The power and wake bench figures come from the CI run at 9aad07b on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at the same commit. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
 
-The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 207 to 256 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run (extracted core):
+The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 190 to 230 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run at bea1609 (extracted core); none of them overshoots:
 
 ![Wake-up after EN rises](img/wake_up.png)
 
