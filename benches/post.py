@@ -220,6 +220,15 @@ def vce_peak_times(data):
     return {group: (float(vce.max()), float(time[vce.argmax()])) for group, vce in vce_traces(data).items()}
 
 
+def largest_vce_from(data, up):
+    """Largest Vce of any npn13G2 group over the whole record, printing each group's peak and its
+    time from EN rising at up."""
+    peaks = vce_peak_times(data)
+    print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
+                                                 for group, (vce, at) in peaks.items()) + " from EN rising")
+    return max(vce for vce, _ in peaks.values())
+
+
 def vce_peaks(data, cycles, f0):
     """Largest Vce of every npn13G2 group over the last cycles of f0."""
     late = data["time"] >= data["time"][-1] - cycles / f0
@@ -451,12 +460,9 @@ def power():
     print(f"* slowest: {name}; DAC output difference {final * 1e3:.4f} mV at code {DAC_CODE}")
 
     # largest Vce of every npn13G2 group over the whole record: on, powered down and waking
-    peaks = vce_peak_times(data)
-    print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
-                                                 for group, (vce, at) in peaks.items()) + " from EN rising")
     return {"off_ua": supply_ua + iref_ua, "off_supply_ua": supply_ua, "off_iref_ua": iref_ua,
             "wake_ns": value * 1e9, "on_ma": -settle.time_average(time, data["i(vcc)"], *end) * 1e3,
-            "vce_max_v": max(vce for vce, _ in peaks.values())}
+            "vce_max_v": largest_vce_from(data, up)}
 
 
 # wake bench: the record is over once VBRF and the supply current, each averaged over its last
@@ -491,10 +497,7 @@ def wake():
                                          f"after EN rises, {off * 100:.2f}% from the on state, so the wake-up "
                                          f"is not over")
 
-    peaks = vce_peak_times(data)
-    print("* largest Vce by group: " + ", ".join(f"{group} {vce:.3f} V at {(at - up) * 1e9:+.1f} ns"
-                                                 for group, (vce, at) in peaks.items()) + " from EN rising")
-    return {"vce_max_v": max(vce for vce, _ in peaks.values())}
+    return {"vce_max_v": largest_vce_from(data, up)}
 
 
 def main(argv):
