@@ -44,7 +44,7 @@ Figures from `.ci/run` (`make check`) on 2026-12-23 at commit 9aad07b, in a fres
 | power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.088 V | fast_hot's models, -40 C | met |
 | wake_vce_max_hot and wake_vce_max_cold, through the wake-up from EN with 0 dBm of LO on the input (own rows) | 1.6 V max | 1.230 V | fast_hot's models, -40 C | met |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 786 ns (a copy of its slow_cold run with EN low from the start, ngspice alone). No bias line overshoots at wake-up, since NBC leads NBT (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up, the largest Vce of any npn13G2 is the output followers', 1.06 to 1.09 V about 95 to 125 ns after EN rises, and every other group stays at its on-state level. `make wake-vce` (doc/wake-vce.md) repeats that with the LO off on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.2 V in the 30 runs (extracted core, schematic blocks). With 0 dBm of LO on the input the wake bench reads 1.117 V at fast_hot and 1.230 V on its models at -40 C, each the on-state level at the end of its record. At its reltol of 1e-3 it reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low; the top and band benches hold that steady state, at 1.279 V.
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 786 ns (a copy of its slow_cold run with EN low from the start, ngspice alone, extracted core). No bias line overshoots at wake-up, since NBC leads NBT (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up, the largest Vce of any npn13G2 is the output followers', 1.06 to 1.09 V about 95 to 125 ns after EN rises, and every other group stays at its on-state level. `make wake-vce` (doc/wake-vce.md) repeats that with the LO off on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.2 V in the 30 runs (extracted core, schematic blocks). With 0 dBm of LO on the input the wake bench reads 1.117 V at fast_hot and 1.230 V on its models at -40 C, each the on-state level at the end of its record. At its reltol of 1e-3 it reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4, ngspice alone, extracted core); the top and band benches hold that steady state, at 1.279 V.
 
 `make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at 0bf0b82. With the LO on and EN low the off current falls to 0.34 to 0.49 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw, the follower's tap and NBC's resistor), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 

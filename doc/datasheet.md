@@ -65,7 +65,7 @@ The figures below come from the CI run at commit 9aad07b (the runs at bea1609 an
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.18 | extracted core, own row |
 | Wake-up after EN rises (ns) | 1000 max | 483 | 752 | 449 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.97 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 51.9 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4; the first two rows hold it at reltol 1e-4.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.97 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 51.9 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4 (a copy of the run at reltol 1e-4, ngspice alone); the first two rows hold it at reltol 1e-4.
 
 At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.97 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power or wake benches; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
 
@@ -151,7 +151,7 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 
 No bias line overshoots at wake-up. NBC, the cascode line, is the top of a resistor that IREF crosses on its way to NBT, so it leads NBT, and every copy's cascode is up before its gate line (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.061 V at fast_hot and 1.088 V on its models at -40 C, on the output followers about 95 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold); every other group, VBRF's follower and the RF pair among them, peaks at its on-state level. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with the LO off and EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.2 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce` at 52c3a40, doc/wake-vce.md, 30 of 30 runs, extracted core).
 
-With 0 dBm of LO at 10 GHz on the input, woken from the operating point with EN low, the largest Vce is 1.117 V at fast_hot (the RF pair) and 1.230 V on its models at -40 C (the output followers), each the on-state level at the end of the record, against 1.6 V (wake bench, rows wake_vce_max_hot and wake_vce_max_cold). That bench's reltol of 1e-3 reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low; the top and band benches hold that steady state at 1.279 V.
+With 0 dBm of LO at 10 GHz on the input, woken from the operating point with EN low, the largest Vce is 1.117 V at fast_hot (the RF pair) and 1.230 V on its models at -40 C (the output followers), each the on-state level at the end of the record, against 1.6 V (wake bench, rows wake_vce_max_hot and wake_vce_max_cold). That bench's reltol of 1e-3 reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4, ngspice alone, extracted core); the top and band benches hold that steady state at 1.279 V.
 
 | EN | Min | Max | Note |
 |---|---|---|---|
@@ -165,7 +165,7 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 121 to 134 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.49 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at 0bf0b82, doc/power-down.md).
 
-The power and wake bench figures come from the CI run at 9aad07b on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at the same commit. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
+The power and wake bench figures come from the CI run at 9aad07b on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at the same commit. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone, extracted core). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
 
 The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 190 to 230 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run at bea1609 (extracted core); none of them overshoots:
 
