@@ -15,7 +15,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-23 at commit 9aad07b, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
+Figures from `.ci/run` (`make check`) on 2026-12-23 at commit 495bb38, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The wake_up row wakes the macro after 3 us with EN low. Started from the operati
 
 `make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at 0bf0b82. With the LO on and EN low the off current falls to 0.34 to 0.49 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw, the follower's tap and NBC's resistor), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 18 min 25 s of wall time and 82.5 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes; the wake bench's two runs take 10 minutes each of that, and signoff starts them about 8 minutes in. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.97 deg worst (ss_hot); the crossings do not run the power or wake benches, and the Vce through wake-ups with the LO off on the ss and ff models is in doc/wake-vce.md.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 19 min 7 s of wall time and 85.4 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes; the wake bench's two runs take 10 minutes each of that, and signoff starts them about 8 minutes in. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.97 deg worst (ss_hot); the crossings do not run the power or wake benches, and the Vce through wake-ups with the LO off on the ss and ff models is in doc/wake-vce.md.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 
@@ -140,7 +140,7 @@ Each ngspice run has one thread. In the CI run at b95b0fe, alone on 8 cores, the
 | wake-up | NBT slews C_NBT V_NBT / I_REF, then IDAC slews C_IDAC (V_IDAC - V_pre) / I_DAC and settles with tau = C / g to 0.2/31 of its current, tau ln(31 / 0.2); NBT's own settling to 1% is tau ln 100 | each line's level and feed from the operating point, C at 100 MHz for the slew and C and g at 10 kHz for the settling, from a test current into the line; V_pre is the precharge follower's gate less its threshold |
 | power-down current | the current into VCC and IREF at the operating point with EN low | operating point |
 
-At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_agreement, 0.35 dB, CI run). On the same transient the output DC term gives 1.3 deg of quadrature error against 3.9 deg at the quad's pins, so the quad switches 0.70 ps after its base voltage (1.11 ps at slow_cold, 0.49 ps at fast_hot). Its wake-up reads 740, 988 and 554 ns at tt, slow_cold and fast_hot against 483, 752 and 449 ns from the power bench (`signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at 9aad07b, and the CI run), longer because it takes the precharge follower's threshold at its on-state body bias and lets the DAC's loop settle first-order from its whole I / g. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
+At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_agreement, 0.35 dB, CI run). On the same transient the output DC term gives 1.3 deg of quadrature error against 3.9 deg at the quad's pins, so the quad switches 0.70 ps after its base voltage (1.11 ps at slow_cold, 0.49 ps at fast_hot). Its wake-up reads 740, 988 and 554 ns at tt, slow_cold and fast_hot against 483, 752 and 449 ns from the power bench (`signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at 9aad07b, and the CI run at 495bb38), longer because it takes the precharge follower's threshold at its on-state body bias and lets the DAC's loop settle first-order from its whole I / g. The noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. `make model-records` runs the model bench at the three corners and at 27 C and 3.3 V beside a whole sign-off run and writes doc/model-band.md and doc/trim-yield.md.
 
 ## Drawn core
 
