@@ -165,7 +165,7 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 121 to 134 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.49 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at 0bf0b82, doc/power-down.md).
 
-The power and wake bench figures come from the CI run at 495bb38 on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at the same commit. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone, extracted core). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
+The power and wake bench figures come from the CI run at 495bb38 on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at 9aad07b, whose circuits and model are those of 495bb38. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone, extracted core). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
 
 The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 190 to 230 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run at bea1609 (extracted core); none of them overshoots:
 
