@@ -10,6 +10,8 @@ GDS := build/gds/core.gds
 HAVE_MODULES = $(PYTHON) -c 'import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))'
 
 .PHONY: all setup check test tables layout layout-png signoff top sizing lock clean crossings
+# a core GDS whose recipe failed, the tie reach check among it, is removed, not left to look current
+.DELETE_ON_ERROR:
 
 all: check
 
@@ -25,7 +27,7 @@ setup:
 check: setup test tables layout
 	set -e; for config in signoff/*.toml; do case "$$config" in *.limits.toml) continue;; esac; signoff run "$$config"; done
 
-# unit tests of the measurement code
+# unit tests of the measurement code and of the layout's tie reach check
 test: setup
 	$(PYTHON) -m pytest -q
 
@@ -39,18 +41,20 @@ SIMFLAGS ?=
 top: setup $(GDS)
 	signoff sim $(CONFIG) top --corner tt $(SIMFLAGS)
 
-# drawn core: the trim DAC cell, the kit PCells one at a time, then the core cell; layout always
-# redraws it, and the GDS alone is drawn when it is missing or older than its scripts
+# drawn core: the trim DAC cell, the kit PCells one at a time, then the core cell, and its
+# substrate tie reach by LU.b part by part (layout/latchup.py); layout always redraws it, and the
+# GDS alone is drawn when it is missing or older than its scripts
 define draw_core
 	$(PYTHON) layout/trimdac.py
 	$(PYTHON) layout/core.py pcells
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/latchup.py $(GDS) core
 endef
 
 layout: setup
 	$(draw_core)
 
-$(GDS): layout/trimdac.py layout/core.py layout/pcell.py | setup
+$(GDS): layout/trimdac.py layout/core.py layout/pcell.py layout/latchup.py | setup
 	$(draw_core)
 
 # datasheet curves from the folders of a whole sign-off run, into doc/img

@@ -322,7 +322,8 @@ Review of the work on quadrature and what follows it
 
 A reading of the planned work on quadrature, the power-down mode and the
 whole macro's layout against the landed design found ten cases. W6, W7 and W9
-belong to the power-down mode. W11 to W13 came from later readings of the quadrature row and the Vce limit.
+belong to the power-down mode. W11 to W14 came from later readings of the
+quadrature row, the Vce limit and the latch-up rule.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +444,10 @@ belong to the power-down mode. W11 to W13 came from later readings of the quadra
      - NBC on a resistor in the reference's branch; nothing overshoots: 1.12
        and 1.23 V.
      - wake bench's Vce rows
+   * - W14
+     - DAC unit channels and tail and cascode fingers lay up to 59 um from a
+       substrate tie; the kit's deck passes LU.b by whole polygon.
+     - breaks LU.b (20 um)
+     - Tie rows in four widened DAC gaps, tie columns in three MOS-row gaps:
+       17.7 um worst.
+     - ``layout/latchup.py`` in ``make layout``

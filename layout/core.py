@@ -531,9 +531,22 @@ def mos_block(devices, ptap, y_top):
         hline(3, gate_y[gate], min(xs) - 0.2, max(xs) + 0.2, track_w)
         label(gate, 3, xs[0], gate_y[gate])
 
-    # sink sources joined under the middle of the row, to VEE
+    # substrate ties up three gaps, mirrored about the axis: beside each cascode pair and between
+    # the middle sink halves. Kit ptap1 cells 10 um apart on a Metal1 line that crosses the sinks'
+    # VEE bar put every part of the row's Activ within 18 um of a tie (the kit's latch-up rule
+    # LU.b allows 20 um); the ties along the sinks' foot reach only their lowest 20 um
     sink_y = bottom["tail"]
-    metal(1, x0s[2] + 0.5, sink_y - 1.1, right[5] - 0.5, sink_y - 0.6)
+    tie_x = []
+    for slot, low in ((1, y), (3, sink_y), (5, y)):
+        tx = x0s[slot + 1] - gap / 2
+        count = math.ceil((top_y - 0.78 - low) / 10.0) + 1
+        for k in range(count):
+            place(ptap, tx - 0.39, snap(low + k * (top_y - 0.78 - low) / (count - 1)))
+        vline(1, tx, min(low, sink_y - 1.1), top_y - 0.2, 0.5)
+        tie_x.append(tx)
+
+    # sink sources joined under the middle of the row, to VEE and the outer ties
+    metal(1, tie_x[0] - 0.25, sink_y - 1.1, tie_x[-1] + 0.25, sink_y - 0.6)
     stack(0.0, sink_y - 0.85, 1, 4)
     label("VEE", 4, 0.0, sink_y - 0.85)
     return buses, y - 4.5, sink_y - 0.85

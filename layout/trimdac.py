@@ -34,6 +34,19 @@ ROW = 5.0
 XW, XE = 3.5, 64.38
 UNIT_GATE = {"west": 49.8, "east": 0.88}
 
+# substrate tie rows across both columns, each in a gap widened from 1 to 3 um below the
+# array row named here: 1 um is too narrow for a tie, whose pSD keeps 0.4 um from a thick-oxide
+# gate. Four rows, point-symmetric about the array's centre like the units, put every part of a
+# unit's 50 um channel within 15 um of a tie (the kit's latch-up rule LU.b allows 20 um)
+TIE_ROWS = (3, 8, 12, 17)
+TIE_GAP = 2.0
+
+
+def row_y(row):
+    """The bottom of an array row's Activ, in y from the bottom row's."""
+    return ROW * row + TIE_GAP * sum(row >= tied for tied in TIE_ROWS)
+
+
 # channel buses on Metal4, west to east: the gate line (bias) and the reference drains (refd)
 # in the middle, the same bus serving both halves
 CHANNEL = ["drain4", "drain3", "drain2", "drain1", "drain0", "bias", "refd",
@@ -54,7 +67,7 @@ RAIL_Y = -38.5
 BOTTOM = -55.5
 WIDTH = 119.0
 IDAC_X = 60.14
-TAP_TOP = ROW * (len(WEST) + 1) + 4.9
+TAP_TOP = row_y(len(WEST) + 1) + 4.9
 TAP_BOTTOM = MIRROR_Y - 2.5
 
 # horizontal Metal3 buses: first bus's y and nets, top to bottom at BUS_PITCH, with a
@@ -222,7 +235,7 @@ def draw_array(top, cells, ends):
     reach = {}
     for side, row, kind in array_slots():
         x0 = XW if side == "west" else XE
-        y0 = ROW * row
+        y0 = row_y(row)
         top.add(gdstk.Reference(cells["unit"], (x0, y0)))
         outer, inner = STRIP["unit"] if side == "west" else STRIP["unit"][::-1]
         gate = x0 + UNIT_GATE[side]
@@ -413,6 +426,12 @@ def draw_supplies(top, cells, height):
     rect(top, METAL[1], 0.4, PTAP_Y - 0.1, 118.1, PTAP_Y + 1.1)
     rect(top, METAL[1], 12.3, RAIL_Y - 0.1, 58.8, RAIL_Y + 1.1)
     rect(top, METAL[1], 12.3, RAIL_Y, 12.8, PTAP_Y)
+    # the tie rows across the array, in the middle of their gaps, on Metal1 from rail to rail
+    # and clear of the dummies' combs and the units' gate contacts below them
+    for row in TIE_ROWS:
+        y = row_y(row) - (1.0 + TIE_GAP) / 2 - 0.5
+        top.add(gdstk.Reference(cells["ptap_row"], (116.2, y), rotation=quarter))
+        rect(top, METAL[1], 0.4, y + 0.08, 118.1, y + 0.92)
     rect(top, METAL[5], 0, height - 2.4, WIDTH, height)
     for x in (1.0, 117.5):
         stack(top, x, height - 1.2, 1, 5)
@@ -436,7 +455,7 @@ def pin(top, level, name, x0, y0, x1, y1):
 def build():
     cells = kit_devices()
     top = gdstk.Cell("trimdac")
-    height = ROW * (len(WEST) + 2) + 2.9
+    height = row_y(len(WEST) + 1) + ROW + 2.9
     ends = {}
 
     draw_array(top, cells, ends)

@@ -61,7 +61,7 @@ make check    # the test command that .ci/run calls: unit tests, tables, layout,
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, pytest, matplotlib and gdstk, a Python with KLayout's `klayout` module for the kit's PCells (`$PYTHON_EXE`, `/opt/eda/bin/python3` here), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's judge. It runs the benches at every corner and holds each figure to its row.
 
-Both commands above set up a fresh clone through `make setup`, which installs numpy, matplotlib, pytest and gdstk with pip where one is missing, and stops unless `$PYTHON_EXE` has the `klayout` module and ngspice and `signoff` are on PATH. `make top` draws the core when `build/gds/core.gds` is missing or older than the layout scripts, runs the top bench at tt and prints its spur table. The top bench measures at its run's own input frequency (`make top SIMFLAGS="--at fin=9.5e9"`) and refuses one that leaves it fewer than 10 cycles. The trim and model benches run at 10 GHz only. `make check` runs the unit tests of the measurement code, rebuilds the sizing tables into `build/sizing`, builds the drawn core into `build/gds/core.gds` and runs `signoff run` on every configuration in `signoff/`. `make layout` builds the core alone and `make layout-png` redraws `doc/img/core_layout.png` from it.
+Both commands above set up a fresh clone through `make setup`, which installs numpy, matplotlib, pytest and gdstk with pip where one is missing, and stops unless `$PYTHON_EXE` has the `klayout` module and ngspice and `signoff` are on PATH. `make top` draws the core when `build/gds/core.gds` is missing or older than the layout scripts, runs the top bench at tt and prints its spur table. The top bench measures at its run's own input frequency (`make top SIMFLAGS="--at fin=9.5e9"`) and refuses one that leaves it fewer than 10 cycles. The trim and model benches run at 10 GHz only. `make check` runs the unit tests of the measurement code and of the tie reach check, rebuilds the sizing tables into `build/sizing`, builds the drawn core into `build/gds/core.gds` with its tie reach check and runs `signoff run` on every configuration in `signoff/`. `make layout` builds the core alone and `make layout-png` redraws `doc/img/core_layout.png` from it.
 
 Records too long for CI are make targets that write into `doc/`, failures too:
 
@@ -144,20 +144,20 @@ At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_
 
 ## Drawn core
 
-`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps, the base resistors and the dummies' rhigh are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 cell and wires everything with explicit, mirrored wires. `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
+`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps, the base resistors and the dummies' rhigh are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 and ptap1 cells and wires everything with explicit, mirrored wires. `layout/latchup.py` then reads the kit's latch-up rule LU.b part by part: every part of N+Activ in PWell within 20 um of a substrate tie, which the kit's deck judges only by whole polygon. It prints the largest distance, 17.7 um on this core, and fails the build above 20 um (design note *Substrate ties out of reach of long channels*). `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 
 | Array | Placement |
 |---|---|
 | RF pair | 5 rows of 12 units, ABBA along each row and BAAB on the next, a dummy at each row end (every dummy a diode on about 1 uA from the VDUM pin through an 80 kohm rhigh, emitter on VEE by metal; the bias block feeds VDUM from VCC through a switch that opens with EN low); odd rows are flipped so that facing rows share their collector and base tracks, which are 1.2 um wide on Metal3 and Metal4; collectors fed from straps over the middle of the array, emitters and bases from Metal5 spines |
-| tail sinks, cascodes | one row below the array, each device drawn as two halves mirrored about the axis (sinks in 100 um fingers in the middle, cascodes in 110 um fingers at the ends), P and N interleaved |
+| tail sinks, cascodes | one row below the array, each device drawn as two halves mirrored about the axis (sinks in 100 um fingers in the middle, cascodes in 110 um fingers at the ends), P and N interleaved; substrate tie columns up the gaps beside each cascode pair and between the middle sink halves |
 | C_T | two antiparallel halves below the sinks, so that each tail carries one bottom plate |
 | quad | 4 x 4 units, each device's four units on a diagonal, in a ring of dummies; collector spines innermost and set apart, every LO and emitter track across both collector spines, TKP and TKN changing slots from one collector channel to the next; 0.8 um emitter tracks onto spines doubled on Metal5 and TopMetal1 |
 | divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
-| trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
+| trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the unit array's rows 5 um apart, four gaps widened to 3 um for substrate tie rows, point-symmetric about its centre; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
 
-The cell is 216 by 453 um (97,940 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
+The cell is 224 by 453 um (101,560 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
 
 ## Planted faults
 
