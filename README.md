@@ -15,7 +15,7 @@ The RF pair, the quad and the trim DAC are drawn as one cell, `core`, and every 
 
 ## Results
 
-Figures from `.ci/run` (`make check`) on 2026-12-23 at commit 495bb38, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
+Figures from `.ci/run` (`make check`) on 2026-12-24 at commit 5afd220, in a fresh clone beside a read-only copy of the shared documents, with an empty HOME, alone on 8 cores. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Every figure comes from the extracted core with the schematic bias, level shifter and buffer. Rows with samples hold for 10 fixed-seed mismatch samples at each corner. The quadrature error is read from the quad's output DC term, so it includes the quad's own switching delay.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -25,30 +25,30 @@ Figures from `.ci/run` (`make check`) on 2026-12-23 at commit 495bb38, in a fres
 | p2f0_flatness | 2 dB max | 0.47 dB | slow_cold | met |
 | f3_suppression | 30 dBc min | 47.3 dBc | slow_cold | met |
 | quadrature_error, from the output DC term | 10 deg max | 8.0 deg | fast_hot, 9.5 GHz | met |
-| f0_suppression, trimmed and held | 35 dBc min | 51.9 dBc | slow_cold sample 7 | met |
-| f0 before trim (printed) | | 45.0 dBc | fast_hot sample 5 | |
-| trim_range | 5 mV min | 5.35 mV | slow_cold sample 10 | met |
-| trim_step | 0.4 mV max | 0.379 mV | fast_hot sample 7 | met |
+| f0_suppression, trimmed and held | 35 dBc min | 51.7 dBc | slow_cold sample 7 | met |
+| f0 before trim (printed) | | 44.7 dBc | fast_hot sample 5 | |
+| trim_range | 5 mV min | 5.34 mV | slow_cold sample 10 | met |
+| trim_step | 0.4 mV max | 0.381 mV | fast_hot sample 7 | met |
 | supply_current | 35 mA max | 25.5 mA | tt | met |
 | vce_max at 3.465 V, -40 and 125 C, LO on in the steady state | 1.6 V max | 1.279 V | ff process, -40 C | met |
 | pole_q | 0.7 max | 0.29 | fast_hot | met |
 | kick | 1 ns max | 0.50 ns | slow_cold | met |
 | model_agreement, model against transistors | 1 dB max | 0.35 dB | tt | met |
-| f0_suppression_stretch | 40 dBc min | 51.9 dBc | slow_cold sample 7 | met (stretch) |
+| f0_suppression_stretch | 40 dBc min | 51.7 dBc | slow_cold sample 7 | met (stretch) |
 | p2f0_stretch | -1 dBm min | -0.54 dBm | fast_hot | met (stretch) |
 | band_vce_max_hot and band_vce_max_cold (own rows) | 1.6 V max | 1.279 V | fast_hot's models, -40 C | met |
 | quadrature_error_ss_cold_high and quadrature_error_ss_hot_low (own rows) | 10 deg max | 7.97 deg | slow_cold's models, 125 C, 3.135 V | met |
 | pole_quadrature (own row) | -105 to -75 deg | -91.6 deg | slow_cold | met |
 | power_down_current, EN low, into VCC and IREF (own row) | 10 uA max | 0.18 uA | fast_hot | met |
-| wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 752 ns | slow_cold | met (aim of 200 ns missed) |
+| wake_up, EN rising to the DAC within 0.1 code (own row) | 1 us max | 735 ns | slow_cold | met (aim of 200 ns missed) |
 | power_vce_max_hot and power_vce_max_cold, from the operating point through the power-down and the wake-up, LO off (own rows) | 1.6 V max | 1.088 V | fast_hot's models, -40 C | met |
 | wake_vce_max_hot and wake_vce_max_cold, through the wake-up from EN with 0 dBm of LO on the input (own rows) | 1.6 V max | 1.230 V | fast_hot's models, -40 C | met |
 
-The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, the power bench's deck at slow_cold reads 786 ns (a copy of its slow_cold run with EN low from the start, ngspice alone, extracted core). No bias line overshoots at wake-up, since NBC leads NBT (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up, the largest Vce of any npn13G2 is the output followers', 1.06 to 1.09 V about 95 to 125 ns after EN rises, and every other group stays at its on-state level. `make wake-vce` (doc/wake-vce.md) repeats that with the LO off on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.2 V in the 30 runs (extracted core, schematic blocks). With 0 dBm of LO on the input the wake bench reads 1.117 V at fast_hot and 1.230 V on its models at -40 C, each the on-state level at the end of its record. At its reltol of 1e-3 it reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4, ngspice alone, extracted core); the top and band benches hold that steady state, at 1.279 V.
+The wake_up row wakes the macro after 3 us with EN low. Started from the operating point with EN low, the state after a long power-down, a copy of the power bench's slow_cold run read 786 ns where the bench read 752 ns (at 495bb38, before the substrate tie rows in the DAC, ngspice alone, extracted core). No bias line overshoots at wake-up, since NBC leads NBT (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up, the largest Vce of any npn13G2 is the output followers', 1.06 to 1.09 V about 95 to 125 ns after EN rises, and every other group stays at its on-state level. `make wake-vce` (doc/wake-vce.md) repeats that with the LO off on the tt, ss and ff models at -40 and 125 C and 3.465 V, with EN through 1 kohm on 10 ns and 1 us edges and with supply ramps from 0 V over 20 ns and 1 us: every group stays under 1.2 V in the 30 runs (extracted core, schematic blocks). With 0 dBm of LO on the input the wake bench reads 1.117 V at fast_hot and 1.230 V on its models at -40 C, each the on-state level at the end of its record. At its reltol of 1e-3 it reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4 at 495bb38, whose wake bench printed the same figures, ngspice alone, extracted core); the top and band benches hold that steady state, at 1.279 V.
 
-`make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran on this design at 0bf0b82. With the LO on and EN low the off current falls to 0.34 to 0.49 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw, the follower's tap and NBC's resistor), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
+`make power-records RECORDFLAGS=--skip-mid-run` (doc/power-down.md) ran at 0bf0b82, before the core's substrate ties. With the LO on and EN low the off current falls to 0.34 to 0.49 uA after 1 us and is still falling. Slow edges, glitches, EN held at half VCC and both start-ups pass at every corner, and without self-heating the power bench reads the same figures. One requirement fails: with EN low the LO forward-biases the RF pair's base-collector junction by up to 0.58 V, because VBRF stays on its follower near VCC (pending row off-state-junctions, design note *RF pair's base-collector junction with EN low*). The mid-run power-downs were left out of that record; in the last record that ran them (at 0398704, beside the CI run at a82b2c5, before node X's redraw, the follower's tap and NBC's resistor), a power-down of 300 ns in the middle of a trimmed run with the LO on left 2f0 within 0.002 dB and f0 at 56.7 dBc or better in the three samples that ran; f0's part along the trim axis read -0.009, -0.225 and -0.007 step from before, but at the record's 4 ps step that figure moves by 0.2 to 0.6 step between windows even with EN high throughout, so the 0.1 step limit is not resolved (pending row wake-lo-on, design note *Trim-axis resolution of the mid-run power-down record*).
 
-Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 19 min 7 s of wall time and 85.4 CPU minutes (user time of `time .ci/run`), against the budgets of 30 and 150 minutes; the wake bench's two runs take 10 minutes each of that, and signoff starts them about 8 minutes in. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.97 deg worst (ss_hot); the crossings do not run the power or wake benches, and the Vce through wake-ups with the LO off on the ss and ff models is in doc/wake-vce.md.
+Both configurations end SIGNOFF PASS: the core's own (DRC, LVS, extraction, its trim reach row and its planted fault) and the models configuration, which caught its three planted faults. The run exited 0 in 31 min 26 s of wall time and 148.5 CPU minutes (user time of `time .ci/run`), over the aim of 30 minutes and just under the budget of 150 CPU minutes (pending row ci-time). The wake bench's two runs took 16 minutes each of that, and signoff started them about 13 minutes in. The machine ran slower that day than for the run at 495bb38 (19 min 7 s, 85.4 CPU minutes): `signoff sim signoff/enkdoubler20.toml wake --corner fast_hot`, run at 1818ce8 and at 5afd220 side by side, took 13 min 54 s and 14 min 23 s, where each of those runs took 10 minutes in CI then. The phase at the quad's pins, printed beside the quadrature row, reads 6.1, 2.6 and 10.0 deg at tt, slow_cold and fast_hot, and it leaves out node X's capacitance on the quad's side of the bench's sense wire. At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the dcop, pole, dac, top, kick and band benches held, the quadrature error from the output DC term at 7.97 deg worst (ss_hot); the crossings do not run the power or wake benches, and the Vce through wake-ups with the LO off on the ss and ff models is in doc/wake-vce.md.
 
 Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` lists the project's own items that are not met or not built, with their reasons. The datasheet (`doc/datasheet.md`) gives the figures by corner, the DC plan, the trim and noise figures and what the next stage sees at the output.
 

@@ -38,7 +38,7 @@ The macro contains no logic. The trim code is static on its pins, and the succes
 
 ## Results
 
-The figures below come from the CI run at commit 495bb38 (the runs at bea1609, ff046f5 and 9aad07b, on the same circuits, printed the same figures; the curves' runs are named under Curves), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
+The figures below come from the CI run at commit 5afd220 (the curves' runs are named under Curves), one `signoff run` of `signoff/enkdoubler20.toml` on the extracted core with the bias, level shifter and buffer as schematic, which ended SIGNOFF PASS. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -40 C, wcs passives and HBT) and fast_hot (ff, 3.465 V, 125 C, bcs). Where the row has samples, the range covers the 10 fixed-seed mismatch samples of each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -48,10 +48,10 @@ The figures below come from the CI run at commit 495bb38 (the runs at bea1609, f
 | 3f0 suppression, worst over the band (dBc) | 30 min | 48.0 | 47.3 | 49.5 | extracted core |
 | Quadrature error from the output DC term, worst over the band (deg) | 10 max | 3.5 | 7.1 | 8.0 | extracted core |
 | Phase of i_RF at the quad's pins off quadrature, worst over the band (deg) | | 6.1 | 2.6 | 10.0 | extracted core |
-| f0 suppression after trim (dBc) | 35 min | 57.9 to 84.4 | 51.9 to 68.5 | 57.1 to 70.5 | extracted core, 10 samples |
-| f0 suppression before trim, code 16 (dBc) | | 47.1 to 64.1 | 49.3 to 62.5 | 45.0 to 55.2 | extracted core, 10 samples |
-| Trim range, LO-referred (mV) | 5 min | 5.47 to 5.58 | 5.35 to 5.47 | 5.63 to 5.72 | extracted core, 10 samples |
-| Largest trim step (mV) | 0.4 max | 0.360 to 0.369 | 0.350 to 0.362 | 0.374 to 0.379 | extracted core, 10 samples |
+| f0 suppression after trim (dBc) | 35 min | 56.9 to 75.6 | 51.7 to 72.4 | 55.9 to 71.7 | extracted core, 10 samples |
+| f0 suppression before trim, code 16 (dBc) | | 47.3 to 58.3 | 49.2 to 73.5 | 44.7 to 54.4 | extracted core, 10 samples |
+| Trim range, LO-referred (mV) | 5 min | 5.46 to 5.58 | 5.34 to 5.46 | 5.61 to 5.72 | extracted core, 10 samples |
+| Largest trim step (mV) | 0.4 max | 0.358 to 0.367 | 0.349 to 0.357 | 0.373 to 0.381 | extracted core, 10 samples |
 | Supply current (mA) | 35 max | 25.5 | | | extracted core |
 | Largest Vce at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | 1.251 | 1.218 | 1.279 | extracted core |
 | Largest Vce over the band at 3.465 V, -40 and 125 C, LO on, steady state (V) | 1.6 max | | | 1.279 | extracted core |
@@ -63,9 +63,9 @@ The figures below come from the CI run at commit 495bb38 (the runs at bea1609, f
 | Kick settling (ns) | 1 max | 0.48 | 0.50 | 0.47 | extracted core |
 | 2f0 power at 10 GHz, model against transistors (dB) | 1 max | 0.35 | | | model |
 | Current with EN low, 3 us after EN falls (uA) | 10 max | 0.11 | 0.09 | 0.18 | extracted core, own row |
-| Wake-up after EN rises (ns) | 1000 max | 483 | 752 | 449 | extracted core, own row |
+| Wake-up after EN rises (ns) | 1000 max | 543 | 735 | 457 | extracted core, own row |
 
-The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.97 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 51.9 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4 (a copy of the run at reltol 1e-4, ngspice alone); the first two rows hold it at reltol 1e-4.
+The quadrature error is read from the quad's output DC term, which the RF current makes with the quad's switching, so the quad's own delay behind its base voltage is counted. The phase at the pins is printed for comparison and carries no limit. On slow_cold's models the quadrature error reads 6.8 deg at -40 C and 3.465 V and 7.97 deg at 125 C and 3.135 V (own rows). The stretch rows read -0.54 dBm of 2f0 and 51.7 dBc of f0 after trim at worst, both met. The first two Vce rows come from the top and band benches with the LO on, read over their last 20 cycles in the steady state. The third comes from the power bench, read over its whole record with the LO off: the operating point, 3 us with EN low and the wake-up. The fourth comes from the wake bench, with 0 dBm of LO at 10 GHz on the input: from the operating point with EN low, EN rises at 5 ns, and the record runs until VBRF and the supply current are back within 1% of the on state. At -40 C its figure is the output followers' steady-state peak, which that bench's reltol of 1e-3 reads 39 mV under reltol 1e-4 (a copy of the run at reltol 1e-4 at 495bb38, whose wake bench printed the same figures, ngspice alone); the first two rows hold it at reltol 1e-4.
 
 At the five crossings of the ranges (`make crossings` at e822cc2, doc/crossings.md, extracted core) every row of the benches run there held, with EN high: quadrature error from the output DC term 7.97 deg (ss_hot), flatness 1.58 dB (ss_hot), 2f0 -0.60 dBm (ff_hot_low) and vce_max 1.281 V at worst. The crossings run the dcop, pole, dac, top, kick and band benches, not the power or wake benches; the largest Vce through wake-ups and supply ramps on the tt, ss and ff models at both temperature ends and 3.465 V is in the power-down section.
 
@@ -90,7 +90,7 @@ The tank centre and the output followers' collectors hang one Vbe under VCC, on 
 
 ## Curves
 
-The two band curves are drawn by `make datasheet-plots RUN=...` from the folders of the CI run at c1fb7cf, before NBC's resistor, whose band bench printed this design's figures to the digits of the results table, and the model's sweep of `make model-records` beside the CI run at b95b0fe, whose design differs from c1fb7cf's only in VBRF's follower and its sink. The other curves are drawn by `python3 doc/plots.py` from the folders of the CI run at bea1609, on this design. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
+The two band curves are drawn by `make datasheet-plots RUN=...` from the folders of the CI run at c1fb7cf, before NBC's resistor, whose band bench printed this design's figures to the digits of the results table, and the model's sweep of `make model-records` beside the CI run at b95b0fe, whose design differs from c1fb7cf's only in VBRF's follower and its sink. The other curves are drawn by `python3 doc/plots.py` from the folders of the CI run at 5afd220. 2f0 power and quadrature error against input frequency, from the band bench (points, extracted core) with the model's sweep over 9 to 11 GHz (lines, model):
 
 ![2f0 power against input frequency](img/band_p2f0.png)
 
@@ -144,14 +144,14 @@ EN low powers the macro down between frames. The Schmitt trigger on EN opens a s
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | Current into VCC and IREF, EN low, 3 us after EN falls (uA) | 0.11 | 0.09 | 0.18 | power bench, LO off (row power_down_current, 10 uA max) |
-| Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 483 | 752 | 449 | power bench, code 31, LO off (row wake_up, 1 us max) |
+| Wake-up, EN rising to every bias current within 1% and the DAC within 0.1 code (ns) | 543 | 735 | 457 | power bench, code 31, LO off (row wake_up, 1 us max) |
 | Current once every node has charged, EN low (uA) | 0.004 | 0.004 | 0.070 | model bench, operating point with EN low |
-| Wake-up from the model (ns) | 740 | 988 | 554 | model bench, the lines' slew and first-order settling |
-| Peak supply current during the wake-up (mA) | 25.5 | 22.2 | 29.6 | power bench, within 0.1% of the settled current: the tails and the DAC reference rise to their levels without overshoot |
+| Wake-up from the model (ns) | 740 | 989 | 554 | model bench, the lines' slew and first-order settling |
+| Peak supply current during the wake-up (mA) | 25.5 | 22.2 | 29.6 | power bench, at most 0.11% over the settled current: the tails and the DAC reference rise to their levels without overshoot |
 
 No bias line overshoots at wake-up. NBC, the cascode line, is the top of a resistor that IREF crosses on its way to NBT, so it leads NBT, and every copy's cascode is up before its gate line (design note *The reference's cascode line at wake-up*). With the LO off, through the power-down and the wake-up from EN at 3.465 V, the largest collector-emitter voltage of any npn13G2 is 1.061 V at fast_hot and 1.088 V on its models at -40 C, on the output followers about 95 ns after EN rises, against 1.6 V (power bench, rows power_vce_max_hot and power_vce_max_cold); every other group, VBRF's follower and the RF pair among them, peaks at its on-state level. On the tt, ss and ff models at -40 and 125 C and 3.465 V, with the LO off and EN from a source on 1 ns edges, through 1 kohm on 10 ns and 1 us edges, and with VCC ramped from 0 V over 20 ns and 1 us with EN and the code pins on VCC, every group stays under 1.2 V and every run ends at the bench's settled tail current and VBRF (`make wake-vce` at 52c3a40, doc/wake-vce.md, 30 of 30 runs, extracted core).
 
-With 0 dBm of LO at 10 GHz on the input, woken from the operating point with EN low, the largest Vce is 1.117 V at fast_hot (the RF pair) and 1.230 V on its models at -40 C (the output followers), each the on-state level at the end of the record, against 1.6 V (wake bench, rows wake_vce_max_hot and wake_vce_max_cold). That bench's reltol of 1e-3 reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4, ngspice alone, extracted core); the top and band benches hold that steady state at 1.279 V.
+With 0 dBm of LO at 10 GHz on the input, woken from the operating point with EN low, the largest Vce is 1.117 V at fast_hot (the RF pair) and 1.230 V on its models at -40 C (the output followers), each the on-state level at the end of the record, against 1.6 V (wake bench, rows wake_vce_max_hot and wake_vce_max_cold). That bench's reltol of 1e-3 reads the RF pair within 2 mV of reltol 1e-4 and the output followers' steady-state peak up to 39 mV low (copies of its two runs at reltol 1e-4 at 495bb38, whose wake bench printed the same figures, ngspice alone, extracted core); the top and band benches hold that steady state at 1.279 V.
 
 | EN | Min | Max | Note |
 |---|---|---|---|
@@ -165,9 +165,9 @@ EN above VCC + 0.3 V or below VEE - 0.3 V is outside the rating. With EN low the
 
 The RF and LO inputs may carry the LO while the macro is off. With 0 dBm at 10 GHz on the input and EN low, the current into VCC and IREF falls from 121 to 134 uA 10 ns after EN falls, as the followers and the quad peak-detect the LO into their emitter nodes, to 0.34 to 0.49 uA after 1 us, and it is still falling there. The LO then forward-biases the RF pair's base-collector junction by up to 0.58 V (slow_cold), which the on state keeps reverse-biased, because VBRF is left on its follower near VCC (design note *RF pair's base-collector junction with EN low*; not fixed). VBRF's follower rests with its base and collector at VCC, 0 V across the junction (`make power-records RECORDFLAGS=--skip-mid-run` at 0bf0b82, doc/power-down.md).
 
-The power and wake bench figures come from the CI run at 495bb38 on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at 9aad07b, whose circuits and model are those of 495bb38. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low wakes in 786 ns against 752 ns (ngspice alone, extracted core). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 23 to 53% longer than the transistors.
+The power and wake bench figures come from the CI run at 5afd220 on the extracted core, and the model's from `signoff sim signoff/enkdoubler20.toml model --corner tt,slow_cold,fast_hot` at 5afd220. The power bench wakes the macro after 3 us with EN low. After a long power-down the nodes that the followers hold have drifted further towards VCC, and a copy of its slow_cold run started from the operating point with EN low woke in 786 ns where the bench read 752 ns (at 495bb38, before the substrate tie rows in the DAC, ngspice alone, extracted core). The model takes the precharge follower's threshold at its on-state body bias and lets the DAC loop settle first-order from its whole I / g, so it reads 21 to 36% longer than the transistors.
 
-The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 190 to 230 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run at bea1609 (extracted core); none of them overshoots:
+The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V at the edge and then slews on the DAC's own 4.4 uA into the 1.27 pF that its follower's loop needs, while the tail currents, the followers and VBRF are within 1% after 190 to 230 ns. The curve below shows the tail current, the DAC reference current and the DAC output difference, each over its settled level, from the power bench of the CI run at 5afd220 (extracted core); none of them overshoots:
 
 ![Wake-up after EN rises](img/wake_up.png)
 
