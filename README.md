@@ -144,7 +144,7 @@ At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_
 
 ## Drawn core
 
-`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps, the base resistors and the dummies' rhigh are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 and ptap1 cells and wires everything with explicit, mirrored wires. `layout/latchup.py` then reads the kit's latch-up rule LU.b part by part: every part of N+Activ in PWell within 20 um of a substrate tie, which the kit's deck judges only by whole polygon. It prints the largest distance, 17.7 um on this core, and fails the build above 20 um (design note *Substrate ties out of reach of long channels*). `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
+`make layout` builds `build/gds/core.gds`: `layout/trimdac.py` writes the DAC cell, the kit's PCells for the tail and cascode fingers, the MIM caps, the base resistors and the dummies' rhigh are written one at a time into `build/pcells/`, and `layout/core.py` places them with the kit's fixed npn13G2 and ptap1 cells and wires everything with explicit, mirrored wires. `layout/latchup.py` then reads the kit's latch-up rule LU.b part by part: every part of N+Activ in PWell within 20 um of a substrate tie, which the kit's deck judges only by whole polygon. It prints the largest distance, 17.70 um on the drawn core in the CI run at 5afd220, and fails the build above 20 um (design note *Substrate ties out of reach of long channels*). `signoff/core.toml` checks DRC, LVS and extraction on the cell and holds one row on it, the DAC's reach at the quad bases against 4.4 mV (the 5 mV trim range scaled by R_LS's share of the step).
 
 ![core layout](doc/img/core_layout.png)
 
@@ -157,7 +157,7 @@ At tt the model reads +1.71 dBm against +1.37 dBm from the top transient (model_
 | divider, R_B | beside the RF array, mirrored; the ground caps return to the sinks' VEE by Metal2 |
 | trim DAC | above the quad, turned so that its LOP and LON pins face the quad and sit on its axis; the unit array's rows 5 um apart, four gaps widened to 3 um for substrate tie rows, point-symmetric about its centre; the gate line's follower, its rppd sink and the 1.27 pF MIM on IDAC in the corner beside the switch drivers (design note *Compensation of the DAC's reference follower*) |
 
-The cell is 224 by 453 um (101,560 um2 in signoff's figure). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
+The cell is 224 by 453 um (101,560 um2 in signoff's figure, CI run at 5afd220). By the drawn widths and lengths each side carries 0.57 ohm on its emitters, 1.7 ohm on its RF collectors and 1.2 ohm on the quad's emitters (node X's routing is drawn for low capacitance first), and with those in series the band bench moves by at most 0.6 deg and 0.06 dB (`make rc-record`, doc/rc-record.md). What the quad's collectors couple to matters more than how much: TKP and TKN must see the same LO and node X tracks, or f0 and 3f0 leak into the tank (design notes *f0 and 3f0 from one-sided coupling in the quad* and *Series resistance of the RF array's tracks*).
 
 ## Planted faults
 

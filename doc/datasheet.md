@@ -173,6 +173,6 @@ The wake-up is set by the trim DAC's reference. IDAC is lifted to 1.0 to 1.5 V a
 
 ## Layout
 
-The RF pair, the quad and the trim DAC are drawn as one cell, `core` (224 by 453 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`. Every part of the core's N+Activ lies within 17.7 um of a substrate tie, against 20 um in the kit's latch-up rule LU.b read part by part (`make layout`).
+The RF pair, the quad and the trim DAC are drawn as one cell, `core` (224 by 453 um), built by `make layout` from a gdstk script and the kit's cells. Bias, level shifter and output buffer stay schematic, and the inductors are lumped models outside the core. DRC, LVS and capacitance extraction run on the core in `signoff/core.toml`. Every part of the core's N+Activ lies within 17.7 um of a substrate tie, against 20 um in the kit's latch-up rule LU.b read part by part (`make layout` in the CI run at 5afd220, drawn core).
 
 ![Core layout](img/core_layout.png)
